@@ -1,0 +1,17 @@
+.subckt qsp_preset preset vctrl vdd vss
+
+* SWITCH DRIVE
+XMi1 presetb preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the 0.8 pF top switch gate within about 3 ns
+XMi2 presetb preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the 0.8 pF top switch gate within about 3 ns
+XMi3 presetd presetb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the bottom switch gate off the preset input
+XMi4 presetd presetb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the bottom switch gate off the preset input
+
+* SUPPLY SWITCHES
+XMs1 top presetb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=170 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ long channel keeps the off leakage into vctrl under 1 nA when hot
+XMs2 bottom presetd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ long channel as the top switch, its resistance in the ratio of the legs
+
+* DIVIDER
+* The centre is vdd * mtop / (mtop + mbottom) for equal unit resistors, so the ratio is set by the two counts.
+XRt vctrl top vss sky130_fd_pr__res_high_po W=0.5 L=33 m=21 $ mtop, 22.8 kohm units, 0.42 centre
+XRb vctrl bottom vss sky130_fd_pr__res_high_po W=0.5 L=33 m=29 $ mbottom, 455 ohm with mtop sets 9.4 ns on C1
+.ends qsp_preset

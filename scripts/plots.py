@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from quasp import measure  # noqa: E402
+from quasp.raw import read_tran, vector  # noqa: E402
+
+import loop  # noqa: E402
+import vco  # noqa: E402
+
+CORNER = "tt_1v80_27c"
+RUNS = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+
+
+def run_folder(bench, corner=CORNER, temp=None):
+    """The folder `signoff sim` left for one bench and corner."""
+    base = RUNS / f"quasp.sim.{bench}" / "spec" / bench
+    matches = sorted(base.glob(f"{corner}*"))
+    if temp is not None:
+        matches = [path for path in matches if f"temp{temp}" in path.name.replace("=", "")] or matches
+    if not matches:
+        raise SystemExit(f"no {bench} run at {corner} under {base}: run `make {bench}` first")
+    return matches[0]
+
+
+def lock_transient():
+    folder = run_folder("loop")
+    plot = read_tran(folder / "loop.raw")
+    time = vector(plot, "time")
+    vdd = 1.8
+    ref_edges = measure.crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
+    fb_edges = measure.crossings(time, vector(plot, "v(fb)"), vdd / 2, "rise")
+    after = measure.window(ref_edges, loop.PRESET_END, time[-1] - loop.REFERENCE_PERIOD / 2)
+    errors = measure.phase_errors(after, fb_edges)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(after * 1e9, errors * 1e12, ".-", markersize=3)
+    top.axhline(100, color="grey", linestyle=":")
+    top.axhline(-100, color="grey", linestyle=":")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"Lock from preset, transistor loop, {CORNER}")
+    bottom.plot(time * 1e9, vector(plot, "v(xpll.vctrl)"), label="vctrl")
+    bottom.plot(time * 1e9, vector(plot, "v(xpll.vbp)"), label="vbp", alpha=0.6)
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend()
+    figure.tight_layout()
+    figure.savefig(PLOTS / "lock_transient.png", dpi=90)
+
+
+def tuning_curves():
+    folder = run_folder("vco")
+    curves = vco.read_curves(folder)
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for band, (vctrl, frequency) in sorted(curves.items()):
+        axis.plot(vctrl, np.asarray(frequency) / 1e6, "o-", markersize=3, label=f"band {band}")
+    axis.axhline(600, color="grey", linestyle=":")
+    axis.axhline(800, color="grey", linestyle=":")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title(f"Ring tuning curves, transistors, {CORNER}")
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tuning_curves.png", dpi=90)
+
+
+if __name__ == "__main__":
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    tuning_curves()
+    lock_transient()
