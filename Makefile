@@ -7,7 +7,14 @@ CORNER ?= tt_1v80_27c
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: unit signoff
+# The unit tests hold one long transistor run, so they go alongside the sign-off run.
+test:
+	mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(CONFIG); verdict=$$?; \
+	wait $$unit; tests=$$?; \
+	echo "Unit tests:"; cat build/unit.log; \
+	test $$verdict -eq 0 -a $$tests -eq 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

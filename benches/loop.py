@@ -59,9 +59,11 @@ def logic_wave(changes, vdd, edge=100e-12):
     return pwl(points)
 
 
-def sense_plan():
-    """Trim and DSC control times: two decisions inside the lock window."""
-    start = STOP - WINDOW + 2 * REFERENCE_PERIOD
+def sense_plan(reference_delay, control_offset):
+    """Trim and DSC control times: two decisions inside the lock window, every edge at one phase of ph0."""
+    earliest = STOP - WINDOW + 2 * REFERENCE_PERIOD
+    cycles = np.ceil((earliest - reference_delay) / REFERENCE_PERIOD)
+    start = reference_delay + cycles * REFERENCE_PERIOD + control_offset
     plan = {"trim_up": start}
     first = start + 2 * CAL_PERIOD
     plan["decisions"] = []
@@ -196,7 +198,7 @@ def deck(header, netlist, vdd, behavioural, reference_delay, stop, plan):
         "* PHY LOADS",
         *[f"cload{index} ph{index} 0 50f" for index in range(8)],
         "",
-        ".options method=trap klu",
+        ".options method=trap klu trtol=25",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         ".control",
         "set filetype=binary",
@@ -210,8 +212,8 @@ def deck(header, netlist, vdd, behavioural, reference_delay, stop, plan):
     return "\n".join(text) + "\n", prefix
 
 
-def simulate(directory, header, netlist, vdd, behavioural, reference_delay, stop, name):
-    plan = sense_plan()
+def simulate(directory, header, netlist, vdd, behavioural, reference_delay, stop, name, control_offset=0.0):
+    plan = sense_plan(reference_delay, control_offset)
     text, prefix = deck(header, netlist, vdd, behavioural, reference_delay, stop, plan)
     spice.run(text, directory, name, raws=["loop.raw"])
     raw_path = Path(directory) / f"{name}.raw"
@@ -252,7 +254,7 @@ def gain_deck(header, netlist, vdd, vctrl, name):
         lines.append(f"xbuffer{index} {inputs} ph{index} code0 code1 code2 code3 vbn vdd 0 qsp_phase_buffer")
         lines.append(f"cload{index} ph{index} 0 60f")
     lines += [
-        ".options method=trap klu",
+        ".options method=trap klu trtol=25",
         f".tran {STEP:.3e} 60n 0 {STEP:.3e}",
         ".control",
         "set filetype=binary",
@@ -280,6 +282,25 @@ def control_gains(directory, header, netlist, vdd, vctrl):
                        float(np.mean(measure.value_at(time, vector(plot, "v(vctrl)"), edges)))))
     (f_low, _, v_low), (f_high, _, v_high), (f_plain, vbp_plain, _), (f_kick, vbp_kick, _) = points
     return (f_high - f_low) / (v_high - v_low), (f_kick - f_plain) / (vbp_kick - vbp_plain)
+
+
+def control_offset_for(plot, vdd):
+    """Delay after a reference edge that puts the DSC controls 0.8 ns after a ph0 edge in lock.
+
+    The generator's enables are static, so an enable edge inside a pulse would cut it; in lock
+    the pulses fill the first 0.35 ns after each ph0 edge.
+    """
+    time = vector(plot, "time")
+    ph0_edges = measure.crossings(time, vector(plot, "v(ph0)"), vdd / 2, "rise")
+    fb_edges = measure.window(measure.crossings(time, vector(plot, "v(fb)"), vdd / 2, "rise"), 50e-9, time[-1])
+    period = 1 / TARGET_HZ
+    delays = []
+    for edge in fb_edges:
+        earlier = ph0_edges[ph0_edges < edge]
+        if len(earlier) == 0:
+            raise ValueError("no ph0 edge before a feedback edge in the start run")
+        delays.append(edge - earlier[-1])
+    return (0.8e-9 - float(np.median(delays))) % period
 
 
 def figures(plot, prefix, plan, vdd, behavioural):
@@ -355,7 +376,8 @@ def main():
 
     start, _, _ = simulate(directory, header, netlist, vdd, behavioural, 0.0, PRESET_END + 40e-9, "start")
     delay = reference_delay_for(start, vdd)
-    plot, prefix, plan = simulate(directory, header, netlist, vdd, behavioural, delay, STOP, "loop")
+    offset = control_offset_for(start, vdd)
+    plot, prefix, plan = simulate(directory, header, netlist, vdd, behavioural, delay, STOP, "loop", offset)
     results = figures(plot, prefix, plan, vdd, behavioural)
 
     # SPUR

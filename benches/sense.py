@@ -52,24 +52,11 @@ def pwl(points, vdd):
 LEAVES = ["qsp_mux", "qsp_dsc", "qsp_comparator"]
 
 
-def missing_leaves(netlist):
-    """Leaves that the netlist does not define; signoff hands over the bench's own cell only."""
-    defined = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            defined.add(words[1].lower())
-    return [leaf for leaf in LEAVES if leaf not in defined]
-
-
 def deck(header, netlist, vdd, times):
     lines = [
         "* sense bench",
         f".include {header}",
         f".include {netlist}",
-    ]
-    lines += [f".include {spice.CELLS / (leaf + '.spice')}" for leaf in missing_leaves(netlist)]
-    lines += [
         f".param skew={SKEW}",
         f"vsupply vdd 0 {vdd}",
         "",

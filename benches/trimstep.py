@@ -69,6 +69,7 @@ def pwl(events, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
+
 def deck(title, header, netlist, vdd, bit_sources, control):
     low = vdd - SWING
     pulse = f"{EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g}"
@@ -211,7 +212,10 @@ def main():
                 back = mean_in(starts, values, second + SETTLED, STEP_STOP - PERIOD, "code 8 after")
                 for position, code in ((old, 8), (new, 7), (back, 8)):
                     if abs(position - table[code]) > SETTLE_TOLERANCE * lsb:
-                        raise ValueError(f"{name}: code {code} at {position * 1e12:.2f} ps, static {table[code] * 1e12:.2f} ps")
+                        raise ValueError(
+                            f"{name}: code {code} at {position * 1e12:.2f} ps, "
+                            f"static {table[code] * 1e12:.2f} ps"
+                        )
                 down = excess(starts, values, first - PERIOD, first + SETTLED, (old, new))
                 up = excess(starts, values, second - PERIOD, second + SETTLED, (new, back))
                 print(f"{name}: 8 to 7 {down * 1e12:.3f} ps, 7 to 8 {up * 1e12:.3f} ps", file=sys.stderr)

@@ -53,32 +53,21 @@ def control_points(vdd):
     return [low, centre - SLOPE_STEP, centre, centre + SLOPE_STEP, high]
 
 
-def missing_leaves(netlist):
-    """Leaves that the netlist does not define; signoff hands over the bench's own cell only."""
-    defined = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            defined.add(words[1].lower())
-    return [leaf for leaf in LEAVES if leaf not in defined]
-
-
-def timing(guess, pilot=False):
+def timing(guess, coarse=False):
     """Stop time and step for a run whose frequency is known within the margin, or for a pilot."""
     cycles = SKIP_CYCLES + COUNT_CYCLES + 1
-    if pilot:
+    if coarse:
         return START_TIME + PILOT_SPAN * cycles / guess, 1 / (PILOT_STEPS_PER_CYCLE * guess)
     return START_TIME + MARGIN * cycles / guess, 1 / (STEPS_PER_CYCLE * guess)
 
 
-def deck(header, netlist, band, runs, vdd, pilot=False):
+def deck(header, netlist, band, runs, vdd, coarse=False):
     """One deck for one band; runs holds (raw file, vctrl, guessed frequency)."""
     trims = ["trimhigh" if (TRIM >> k) & 1 else "trimlow" for k in range(4)]
     lines = [
         f"vco band {band}",
         f".include {header}",
         f".include {netlist}",
-        *[f".include {spice.CELLS / (leaf + '.spice')}" for leaf in missing_leaves(netlist)],
         spice.parents("qsp_ring"),
         "",
         "* SUPPLY AND INPUTS",
@@ -111,10 +100,9 @@ def deck(header, netlist, band, runs, vdd, pilot=False):
         "",
         ".control",
         "set filetype=binary",
-        "option klu",
     ]
     for raw, point, guess in runs:
-        stop, step = timing(guess, pilot)
+        stop, step = timing(guess, coarse)
         lines += [
             f"alter vcontrol dc={point:.6f}",
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
@@ -138,7 +126,7 @@ def frequency(path, vdd):
 def pilot(header, netlist, directory, band, points, guesses, vdd):
     """Rough frequencies from a coarse run; a point with too few edges keeps its guess."""
     runs = [(f"pilot{band}_{index}.raw", point, guess) for index, (point, guess) in enumerate(zip(points, guesses))]
-    spice.run(deck(header, netlist, band, runs, vdd, pilot=True), directory, f"vco_pilot{band}", [raw for raw, _, _ in runs])
+    spice.run(deck(header, netlist, band, runs, vdd, coarse=True), directory, f"vco_pilot{band}", [raw for raw, _, _ in runs])
     found = []
     for raw, _, guess in runs:
         plot = read_tran(directory / raw)

@@ -6,8 +6,8 @@ xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 
 * PREAMPLIFIER
 xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, twice the reference
-xpair_p pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a 0.3 ps offset sigma
-xpair_n pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a 0.3 ps offset sigma
+xpair_p pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for matching, the spread falls as 1/W
+xpair_n pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for matching, the spread falls as 1/W
 xload_p vdd pre_n vss sky130_fd_pr__res_xhigh_po w=2 l=80 $ 80 kOhm, gain about 10
 xload_n vdd pre_p vss sky130_fd_pr__res_xhigh_po w=2 l=80 $ matches the other load
 

@@ -1,9 +1,12 @@
 .subckt qsp_cp up upb dn dnb vcp vctrl vbp vdd vss
 
 * PUMP CURRENTS
-* One unit is an nfet_01v8 W=0.8 L=2 on vcp, a fifth of the bias diode and 1/40 of a stage tail current.
-* The loop gain is retuned by these two counts alone.
-.param mint=2 mprop=3
+* One unit is an nfet_01v8 W=0.8 L=2 on vcp, about 1/56 of a stage tail current (2.2 uA at the
+* typical lock point).
+* The loop gain is retuned by these two counts alone. With the ring's measured gains at the
+* typical lock point (-1856 MHz/V on vctrl, -493 MHz/V on vbp with vbn held) and the 11.2 kohm
+* bias output, 3 and 14 units give a natural frequency of 1.4 MHz and a damping of 1.2 on C1 = 20 pF.
+.param mint=3 mprop=14
 
 * AMPLIFIER BIAS
 XMb1 ga vcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit for the amplifier tails

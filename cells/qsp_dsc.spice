@@ -18,15 +18,15 @@ xreset_bufp reset reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 * UP/DOWN GENERATOR
 * The dummy gate takes pa delayed, so it switches on pc's rising edge as the others do on theirs.
 xpa_invn pa_n pa vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising phase edge, wide for matching
-xpa_invp pa_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ re-arms between pulses
+xpa_invp pa_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ re-arms the gate well before the next pulse
 xpa_againn pa_late pa_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal load on every inverted phase
 xpa_againp pa_late pa_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal load on every inverted phase
 xpb_invn pb_n pb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising phase edge, wide for matching
-xpb_invp pb_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ re-arms between pulses
+xpb_invp pb_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ re-arms the gate well before the next pulse
 xpb_againn pb_late pb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal load on every inverted phase
 xpb_againp pb_late pb_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal load on every inverted phase
 xpc_invn pc_n pc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising phase edge, wide for matching
-xpc_invp pc_n pc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ re-arms between pulses
+xpc_invp pc_n pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ re-arms the gate well before the next pulse
 xpc_againn pc_late pc_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal load on every inverted phase
 xpc_againp pc_late pc_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal load on every inverted phase
 * gate 1
@@ -174,10 +174,10 @@ xreset_abn va reset vb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xreset_abp va reset_n vb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equalizes A and B within 1 ns
 
 * OFFSET TRIM
-* A unit carries about 32 nA, 0.4 ps of T1-T2 over 32 cycles. The bus is precharged to vcm in
-* reset, so it shares no charge with the cap it joins.
+* A unit carries about 17 nA, 0.4 ps of T1-T2 over 32 cycles at the measured 3.4 mV/ps.
+* The bus is precharged to vcm in reset, so it shares no charge with the cap it joins.
 xtrim_mirror trim_bias bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 2.6 uA
-xtrim_diode trim_bias trim_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2.5 m=80 mult=80 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 80 units
+xtrim_diode trim_bias trim_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2.5 m=150 mult=150 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 150 units, set against the measured gain
 xtrim0 trim0 trim_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1 unit
 xtrim0_switch trim_bus offset0 trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code bit, passes at most 4 uA
 xtrim1 trim1 trim_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2.5 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2 units

@@ -19,7 +19,7 @@ xsqn sq conv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * Two nmos-starved inverters in series give both edges one trimmed ramp each, so no pmos bias branch is needed.
 xs1p s1 sq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rising edge
 xs1n s1 sq s1t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-xs1s s1t ng vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.5 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ 1.7x the diode current gives 2.7 ps per lsb, source on the rail keeps kickback off ng
+xs1s s1t ng vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.5 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ sets 2.7 ps per lsb, source on the rail keeps kickback off ng
 xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rising edge, light ramp load
 xs2n s2 s1 s2t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 xs2s s2t ng vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.5 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ matches xs1s
@@ -52,7 +52,7 @@ xw2 u2 trimb2 nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xv2 u2 trim2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ steers the unit away, holds its drain near nd
 xw3 u3 trimb3 nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ steers the unit to the diode
 xv3 u3 trim3 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ steers the unit away, holds its drain near nd
-xdiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ high overdrive, so ripple on ng moves little current
+xdiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same length as the starve transistors, so the ratio holds at every corner
 
 * BIT INVERTERS
 xip0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size

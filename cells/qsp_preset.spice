@@ -12,6 +12,6 @@ XMs2 bottom presetd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 ad=14.5 as=14.5 p
 
 * DIVIDER
 * The centre is vdd * mtop / (mtop + mbottom) for equal unit resistors, so the ratio is set by the two counts.
-XRt vctrl top vss sky130_fd_pr__res_high_po W=0.5 L=33 m=21 $ mtop, 22.8 kohm units, 0.42 centre
-XRb vctrl bottom vss sky130_fd_pr__res_high_po W=0.5 L=33 m=29 $ mbottom, 455 ohm with mtop sets 9.4 ns on C1
+XRt vctrl top vss sky130_fd_pr__res_high_po W=0.5 L=33 m=22 $ mtop, 22.8 kohm units, 0.44 centre of the oscillator window
+XRb vctrl bottom vss sky130_fd_pr__res_high_po W=0.5 L=33 m=28 $ mbottom, 455 ohm with mtop sets 9.4 ns on C1
 .ends qsp_preset

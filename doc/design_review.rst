@@ -114,8 +114,12 @@ Cases from the second reading
        the bits the buffer briefly sees code 0 or 15, and an edge sent to the
        PHY moves by about 20 ps during normal background calibration.
      - major
-     - See ``qsp_phase_buffer``.
-     - ``trimstep`` bench.
+     - Two poles of about 4 ns on each buffer's starve bias spread a code
+       change over about 30 ns, so skew between the bits moves an edge by a
+       fraction of an LSB. Latching the bits would need a clock between the
+       buffer's edges and four flops in every buffer.
+     - ``trim_glitch`` row of the ``trimstep`` bench: 8 to 7 and 7 to 8 with
+       bit 3 leading and lagging by 300 ps, at every corner.
    * - S3
      - With a loop gain of about 2.8 MHz, ring noise of -88 dBc/Hz at 1 MHz
        integrates to about 8.2 ps, and at a 75 MHz reference the total reaches

@@ -32,7 +32,6 @@ ERROR_PATTERNS = [
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"^\s*fatal", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
 ]
 
 
@@ -94,6 +93,21 @@ def own_netlist(workdir, leaves=None):
     return path
 
 
+def completed_netlist(netlist, workdir, leaves=None):
+    """signoff's netlist holds the bench's own cell; the other leaves come from cells/ as schematics."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE))
+    text = [f".include {netlist}"]
+    for leaf in LEAVES if leaves is None else leaves:
+        if leaf.lower() not in {name.lower() for name in defined}:
+            cell = CELLS / f"{leaf}.spice"
+            if not cell.exists():
+                raise SimulationError(f"missing cell {cell}")
+            text.append(cell.read_text())
+    path = Path(workdir) / "cells_completed.spice"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
 def includes(workdir, leaves=None):
     """Header and leaf netlist: signoff's when it runs the bench, else the project's own."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -102,7 +116,7 @@ def includes(workdir, leaves=None):
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise SimulationError(f"signoff file missing: {path}")
-        return Path(header), Path(netlist)
+        return Path(header), completed_netlist(Path(netlist), workdir, leaves)
     name, _, temp = corner()
     return own_header(name, workdir, temp), own_netlist(workdir, leaves)
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -16,22 +17,18 @@ from quasp import measure  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
 
 import loop  # noqa: E402
-import vco  # noqa: E402
 
 CORNER = "tt_1v80_27c"
 RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
 
 
-def run_folder(bench, corner=CORNER, temp=None):
+def run_folder(bench, suffix="", corner=CORNER):
     """The folder `signoff sim` left for one bench and corner."""
-    base = RUNS / f"quasp.sim.{bench}" / "spec" / bench
-    matches = sorted(base.glob(f"{corner}*"))
-    if temp is not None:
-        matches = [path for path in matches if f"temp{temp}" in path.name.replace("=", "")] or matches
-    if not matches:
-        raise SystemExit(f"no {bench} run at {corner} under {base}: run `make {bench}` first")
-    return matches[0]
+    folder = RUNS / f"quasp.sim.{bench}" / "spec" / bench / f"{corner}{suffix}"
+    if not folder.is_dir():
+        raise SystemExit(f"no {bench} run in {folder}: run `make {bench}` first")
+    return folder
 
 
 def lock_transient():
@@ -59,12 +56,29 @@ def lock_transient():
     figure.savefig(PLOTS / "lock_transient.png", dpi=90)
 
 
+def read_curves(folder):
+    """Band tables that the vco bench wrote to its log: 'CORNER TEMP C band B: V V F MHz ...'."""
+    curves = {}
+    pattern = re.compile(r"band (\d): (.*)$")
+    for line in (folder / "command.log").read_text().splitlines():
+        match = pattern.search(line)
+        if not match:
+            continue
+        pairs = re.findall(r"([-\d.]+) V ([-\d.]+) MHz", match.group(2))
+        curves[int(match.group(1))] = ([float(v) for v, _ in pairs], [float(f) * 1e6 for _, f in pairs])
+    if len(curves) != 8:
+        raise SystemExit(f"{folder / 'command.log'} holds {len(curves)} band tables, not 8")
+    return curves
+
+
 def tuning_curves():
-    folder = run_folder("vco")
-    curves = vco.read_curves(folder)
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
-    for band, (vctrl, frequency) in sorted(curves.items()):
-        axis.plot(vctrl, np.asarray(frequency) / 1e6, "o-", markersize=3, label=f"band {band}")
+    for temp, style in ((-40, "--"), (105, "-")):
+        curves = read_curves(run_folder("vco", f"_temp_{temp}"))
+        for band, (vctrl, frequency) in sorted(curves.items()):
+            axis.plot(vctrl, np.asarray(frequency) / 1e6, style, marker="o", markersize=3,
+                      color=f"C{band}", label=f"band {band}" if temp == 105 else None)
+    axis.text(0.02, 0.96, "solid 105 C, dashed -40 C", transform=axis.transAxes, va="top", fontsize=8)
     axis.axhline(600, color="grey", linestyle=":")
     axis.axhline(800, color="grey", linestyle=":")
     axis.set_xlabel("vctrl (V)")
@@ -77,5 +91,5 @@ def tuning_curves():
 
 if __name__ == "__main__":
     PLOTS.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
+    for name in sys.argv[1:] or ["tuning_curves", "lock_transient"]:
+        globals()[name]()

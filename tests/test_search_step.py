@@ -18,15 +18,13 @@ TARGET_COUNT = 32
 
 
 def search_step_deck(header, netlist, vdd, band, stop):
-    """The whole loop with preset held: the PFD in reset, vctrl on the preset divider."""
-    trims = " ".join(f"trim{stage}_{bit}" for stage in range(8) for bit in range(4))
-    offsets = " ".join(f"offset{bit}" for bit in range(8))
-    phases = " ".join(f"ph{index}" for index in range(8))
-    lines = [
+    """The loop without its sensing path, preset held: the PFD in reset, vctrl on the preset divider."""
+    lines, _ = loop.pll_lines({"sense"})
+    text = [
         "* quasp band search step",
         f".include {header}",
         f".include {netlist}",
-        spice.parents("qsp_pll", "qsp_ring", "qsp_divider"),
+        spice.parents("qsp_divider"),
         f".include {loop.BENCHES / 'lib' / 'drivers.spice'}",
         f"vdd vdd 0 {vdd}",
         f"vbench vbench 0 {vdd}",
@@ -39,27 +37,23 @@ def search_step_deck(header, netlist, vdd, band, stop):
     ]
     for stage in range(8):
         for bit, level in enumerate(loop.bits(loop.TRIM, 4)):
-            lines.append(f"vtrim{stage}_{bit} trim{stage}_{bit} 0 {level * vdd}")
+            text.append(f"vtrim{stage}_{bit} trim{stage}_{bit} 0 {level * vdd}")
     for bit, level in enumerate(loop.bits(band, 3)):
-        lines.append(f"vband{bit} band{bit}_src 0 {level * vdd}")
-        lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
-    for name in ["sel0", "sel1", "sel2", "dsc_run", "dsc_swap", "cmp_clk"] + [f"offset{bit}" for bit in range(8)]:
-        lines.append(f"v{name} {name} 0 0")
-    lines.append(f"vdsc_reset dsc_reset 0 {vdd}")
-    lines += [
-        f"xpll ref {phases} fb cal_clk band0 band1 band2 preset {trims} sel0 sel1 sel2 "
-        f"dsc_reset dsc_run dsc_swap cmp_clk {offsets} cmp vdd 0 qsp_pll",
+        text.append(f"vband{bit} band{bit}_src 0 {level * vdd}")
+        text.append(f"rband{bit} band{bit}_src band{bit} 1k")
+    text += [
+        *lines,
         *[f"cload{index} ph{index} 0 50f" for index in range(8)],
-        ".options method=trap klu",
+        ".options method=trap klu trtol=25",
         f".tran {loop.STEP:.3e} {stop:.6e} 0 {loop.STEP:.3e}",
         ".control",
         "set filetype=binary",
         "run",
-        "write step.raw v(ref) v(cal_clk) v(xpll.vctrl) v(xpll.up) v(xpll.dn)",
+        "write step.raw v(ref) v(cal_clk) v(vctrl) v(up) v(dn)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(text) + "\n"
 
 
 def count_over_window(plot, vdd, start):
@@ -78,7 +72,7 @@ def test_search_step_below_target_counts_short(tmp_path):
     os.environ.pop("SIGNOFF_HEADER", None)
     os.environ.pop("SIGNOFF_NETLIST", None)
     header = spice.own_header("tt_1v80_27c", tmp_path)
-    netlist = spice.own_netlist(tmp_path)
+    netlist = spice.own_netlist(tmp_path, [leaf for role in loop.ROLES if role != "sense" for leaf in loop.LEAVES[role]])
     settle = 100e-9
     start = settle + WAIT_CYCLES * loop.REFERENCE_PERIOD
     stop = start + (COUNT_CYCLES + 1.5) * loop.REFERENCE_PERIOD

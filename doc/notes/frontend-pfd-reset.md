@@ -12,8 +12,8 @@ We timed every stage of the reset loop at the three corners. Edges pulled down b
 
 - The reset detector is now an AOI gate on `au` and `ad` (the inverted latch outputs). Its stacked pull-downs are wide, and each input drives a swapped copy of the stack so both latches see the same load.
 - The pulse is set mostly by the rising edge of `rst` (one PMOS, W = 1.2 um) and by the latch clear edge (W = 6 um pull-up). The latch pull-downs in the loop are wide so they add little.
-- The result is 194 ps at tt, 240 ps at ss and 158 ps at ff. The spread is still about 1.52, so the margins are 8 ps at ff and 10 ps at ss. A further change to the loop must be checked at both ends.
+- The result is 194 ps at tt, 240 ps at ss and 156 ps at ff. The spread is still about 1.53, so the margins are 6 ps at ff and 10 ps at ss. A further change to the loop must be checked at both ends.
 
 ## Crossings
 
-We also ran the `frontend` bench at slow process and -40 C with 1.71 V, and at fast process and 105 C with 1.71 V. The fast and hot case gives 181 ps. The slow and cold case gives 271 ps, which misses the 250 ps limit, because slow and cold is the slowest case for this loop and fast and cold (157 ps) is the fastest. The ratio of 1.73 between them is wider than the window allows, so no resizing of the gate loop can hold both. The case stays listed as unmet. A fix would need a reset delay biased from the ring's own tail current, which tracks the locked stage delay, and that needs a bias port on the PFD.
+We also ran the `frontend` bench at slow process and -40 C with 1.71 V, and at fast process and 105 C with 1.71 V. The fast and hot case gives 181 ps. The slow and cold case gives 271 ps, which misses the 250 ps limit, because slow and cold is the slowest case for this loop and fast and cold (156 ps) is the fastest. The ratio of 1.73 between them is wider than the window allows, so no resizing of the gate loop can hold both. The case stays listed as unmet. A fix would need a reset delay biased from the ring's own tail current, which tracks the locked stage delay, and that needs a bias port on the PFD.

@@ -27,4 +27,4 @@ The ring runs faster when hot. At fixed vctrl the threshold voltage of the pfet_
 
 ## Spread over the corners
 
-Process, supply and temperature together move the ring much more than the ±30% that the band plan assumed. Band 3 at the window centre runs at 351 MHz at ss, 1.71 V and -40 C, 676 MHz at tt and -40 C, 806 MHz at tt and 27 C, 1125 MHz at ff, 1.89 V and -40 C, and 1238 MHz at ff and 105 C. The slow and cold case sets the limit. There 800 MHz is reached only in band 7, at vctrl of about 0.65 V, 85 mV from the fast end of the window. At ff and 105 C band 0 reaches 800 MHz at about 0.81 V, near the centre.
+Process, supply and temperature together move the ring much more than the ±30% for process and supply in the Budgets section of the Quasp architecture. Band 3 at the window centre runs at 351 MHz at ss, 1.71 V and -40 C, 676 MHz at tt and -40 C, 806 MHz at tt and 27 C, 1125 MHz at ff, 1.89 V and -40 C, and 1237 MHz at ff and 105 C. The slow and cold case sets the limit. There 800 MHz is reached only in band 7, at vctrl of about 0.65 V, 85 mV from the fast end of the window. At ff and 105 C band 0 reaches 800 MHz at about 0.79 V, at the centre.
