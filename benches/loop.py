@@ -18,7 +18,7 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 8
 TARGET_HZ = DIVIDE * REFERENCE_HZ
 PRESET_END = 120e-9
-ACQUIRE = 520e-9
+ACQUIRE = 700e-9
 WINDOW_CYCLES = 32
 WINDOW = WINDOW_CYCLES * REFERENCE_PERIOD
 STOP = PRESET_END + ACQUIRE + WINDOW
@@ -27,7 +27,12 @@ STEP = 25e-12
 CAL_PERIOD = 2 * REFERENCE_PERIOD
 
 # OPERATING POINT
-BAND = 3
+# The band the start-up search would keep at each corner, the slowest whose centre reaches 800 MHz.
+# At tt band 3 runs at 806 MHz there. At ss and 105 C band 3 runs at 614 MHz and at ff and -40 C at
+# 1125 MHz; bands 6 and 1 are estimates that scale those by the band ratios measured at tt and the
+# same temperature.
+BANDS = {"tt_1v80_27c": 3, "ss_1v71_105c": 6, "ff_1v89_m40c": 1}
+BAND = BANDS["tt_1v80_27c"]
 TRIM = 8
 SENSE_SELECT = 1
 TRIM_STEP = 2
@@ -369,6 +374,8 @@ def main():
         ACQUIRE = options.acquire_ns * 1e-9
         STOP = PRESET_END + ACQUIRE + WINDOW
 
+    global BAND
+    BAND = BANDS[spice.corner()[0]]
     directory = spice.workdir(options.folder)
     leaves = [leaf for role in ROLES if role not in behavioural for leaf in LEAVES[role]]
     header, netlist = spice.includes(directory, leaves if behavioural else None)

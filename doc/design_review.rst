@@ -50,7 +50,9 @@ Findings of the first review
      - ``preset`` also holds the PFD in reset, so neither pump runs while a
        band is counted. The model's search uses the same open loop.
      - ``tests/test_search_step.py``: one search step on transistors at
-       typical with the band one step below target must count under 32.
+       typical (the loop without its sensing path, preset held, band 2, one
+       below the lock band) must count under 32 cal_clk edges in 64
+       reference cycles.
    * - R4
      - A loop pinned 4 to 5% off slipped a cycle every 20 to 25 reference
        cycles while the windowed frequency count still read in range, so
