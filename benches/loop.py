@@ -317,11 +317,12 @@ def figures(plot, prefix, plan, vdd, behavioural):
     results = {}
 
     # START
-    after_release = measure.window(ref_edges, PRESET_END, STOP)
-    errors = measure.phase_errors(after_release, fb_edges)
-    results["start_error_ps"] = errors[0] * 1e12
-    if abs(errors[0]) < 1e-9:
-        raise ValueError(f"the loop started only {errors[0] * 1e12:.0f} ps from lock, not 1 ns or more")
+    # Only the first edge is paired here: the loop may slip cycles while it acquires.
+    first = measure.window(ref_edges, PRESET_END, STOP)[:1]
+    start_error = measure.phase_errors(first, fb_edges)[0]
+    results["start_error_ps"] = start_error * 1e12
+    if abs(start_error) < 1e-9:
+        raise ValueError(f"the loop started only {start_error * 1e12:.0f} ps from lock, not 1 ns or more")
 
     # LOCK WINDOW
     window_start = STOP - WINDOW

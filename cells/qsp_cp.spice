@@ -5,8 +5,10 @@
 * typical lock point).
 * The loop gain is retuned by these two counts alone. With the ring's measured gains at the
 * typical lock point (-1856 MHz/V on vctrl, -493 MHz/V on vbp with vbn held) and the 11.2 kohm
-* bias output, 3 and 14 units give a natural frequency of 1.4 MHz and a damping of 1.2 on C1 = 20 pF.
-.param mint=3 mprop=14
+* bias output, 3 and 14 units were to give a natural frequency of 1.4 MHz and a damping of 1.2 on
+* C1 = 20 pF. The whole-loop run at tt settled with a slow pole near 290 ns, a damping nearer 1.5, so
+* the proportional pump takes 11 units.
+.param mint=3 mprop=11
 
 * AMPLIFIER BIAS
 XMb1 ga vcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit for the amplifier tails

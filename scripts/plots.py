@@ -39,14 +39,15 @@ def lock_transient():
     ref_edges = measure.crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
     fb_edges = measure.crossings(time, vector(plot, "v(fb)"), vdd / 2, "rise")
     after = measure.window(ref_edges, loop.PRESET_END, time[-1] - loop.REFERENCE_PERIOD / 2)
-    errors = measure.phase_errors(after, fb_edges)
+    # Nearest feedback edge, shown wrapped into half a period while the loop slips cycles
+    errors = np.array([fb_edges[np.argmin(abs(fb_edges - edge))] - edge for edge in after])
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(after * 1e9, errors * 1e12, ".-", markersize=3)
     top.axhline(100, color="grey", linestyle=":")
     top.axhline(-100, color="grey", linestyle=":")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Lock from preset, transistor loop, {CORNER}")
+    top.set_title(f"Acquisition from preset, transistor loop, {CORNER}")
     bottom.plot(time * 1e9, vector(plot, "v(xpll.vctrl)"), label="vctrl")
     bottom.plot(time * 1e9, vector(plot, "v(xpll.vbp)"), label="vbp", alpha=0.6)
     bottom.set_ylabel("V")
