@@ -11,8 +11,8 @@ XMi4 presetd presetb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 
 * the leg still on would otherwise pull vctrl by tens of mV in the gap.
 XMo1 presetn preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so the output switch opens first
 XMo2 presetn preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, so the output switch opens first
-XMo3 vctrl preset mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 40 ohm at the window centre, small beside the divider
-XMo4 vctrl presetn mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cancels most of the nfet's injected charge
+XMo3 vctrl preset mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 ad=29 as=29 pd=200.58 ps=200.58 $ about 60 ohm at ss and the window centre, small beside the divider
+XMo4 vctrl presetn mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=100 ad=29 as=29 pd=200.58 ps=200.58 $ cancels most of the nfet's injected charge
 
 * SUPPLY SWITCHES
 XMs1 top presetb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=170 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ long channel keeps the off leakage into vctrl under 1 nA when hot
@@ -20,6 +20,6 @@ XMs2 bottom presetd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 ad=14.5 as=14.5 p
 
 * DIVIDER
 * The centre is vdd * mtop / (mtop + mbottom) for equal unit resistors, so the ratio is set by the two counts.
-XRt mid top vss sky130_fd_pr__res_high_po W=0.5 L=33 m=22 $ mtop, 22.8 kohm units, 0.44 centre of the oscillator window
-XRb mid bottom vss sky130_fd_pr__res_high_po W=0.5 L=33 m=28 $ mbottom, 455 ohm with mtop and the output switch sets about 10 ns on C1
+XRt mid top vss sky130_fd_pr__res_high_po W=0.5 L=33 m=33 $ mtop, 22.8 kohm units, 0.44 centre of the oscillator window
+XRb mid bottom vss sky130_fd_pr__res_high_po W=0.5 L=33 m=42 $ mbottom, 304 ohm with mtop, plus the output switch, sets about 7 ns on C1
 .ends qsp_preset

@@ -15,19 +15,19 @@ The circuits are hand-written SPICE subcircuits in `cells/`, one leaf cell per f
 
 ## Results
 
-All figures below are from the schematic (transistors with junction areas and estimated wire loads), run through `signoff sim` on the bench named; no layout is drawn yet.
+All figures below are from the schematic (transistors with junction areas and estimated wire loads), run through `signoff sim` on the bench named (the `frontend` figures from the same script run directly with the corner's environment); no layout is drawn yet.
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c | Run |
 |---|---|---|---|---|
 | Lowest frequency, slowest band (at most 600 MHz) | 174 / 370 MHz | 65 / 225 MHz | 532 MHz at 105 C | `vco`, at -40 / 105 C |
 | Highest frequency, fastest band (at least 800 MHz) | 1603 / 1640 MHz | 1016 / 1210 MHz | 2148 MHz at 105 C | `vco`, at -40 / 105 C |
 | Smallest band overlap (at least 5%) | 215 / 68% | 397 / 97% | 47% at 105 C | `vco`, at -40 / 105 C |
-| Right sign at +5 and -5 ps, with mismatch | 7 of 10 samples right, 3 not finished in 10 minutes | see CI | see CI | `sense` |
+| Right sign at +5 and -5 ps, with mismatch (every sample) | 7 of 7 finished samples right (3 hit a 10-minute limit since raised); offsets -1.9 to +1.3 ps | 10 of 10 right; offsets -1.5 to +4.2 ps | 10 of 10 right; offsets -1.6 to +1.6 ps | `sense` |
 | Trim DNL (at most 1 LSB) | 0.45 LSB (LSB 2.79 ps) | 0.43 LSB (LSB 3.69 ps) | 0.46 LSB (LSB 2.00 ps) | `trimstep` |
 | Edge move with 300 ps bit skew (at most 2.7 ps) | 1.10 ps | 1.93 ps | 0.72 ps | `trimstep` |
 | PFD reset pulse (150 to 250 ps) | 194 ps | 240 ps | 157 ps | `frontend` |
-| Integral pump mismatch over its window (at most 5%) | 4.1% | 4.6% | 3.2% | `frontend` |
-| Preset settling (at most 80 ns) | 53 ns | 68 ns | 40 ns | `frontend` |
+| Integral pump mismatch over its window (at most 5%) | 4.3% | 4.9% | 3.0% | `frontend` |
+| Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns | `frontend` |
 | Lock on transistors, phase and frequency | LOOP_TT | see CI | see CI | `loop` |
 
 At the typical lock point (band 3, 800 MHz, vctrl 0.795 V) the oscillator gain is -1856 MHz/V on vctrl and -493 MHz/V on vbp with vbn held, and the bias generator's output resistance is 11.2 kohm (ring and bias runs outside signoff). The loop model, spacing, jitter, logic and flow rows are not built yet.

@@ -10,4 +10,4 @@ The two leg switches open one after the other. The top pfet's gate carries 0.8 p
 
 ## Fix
 
-A transmission gate (nfet and pfet, 40 um each) between the divider's midpoint and vctrl opens straight from the preset input, a gate delay after it falls, and well before either leg switch. The same deck now gives a release step of -1 mV.
+A transmission gate between the divider's midpoint and vctrl opens straight from the preset input, a gate delay after it falls, and well before either leg switch. With 40 um devices the same deck gave a release step of -1 mV, but the gate's resistance slowed the preset to 92 ns at ss_1v71_105c in the `frontend` bench, against 80 ns. The gate is now 100 um each side and the divider legs take 1.5 times the units (33 and 42, still 0.44 of vdd), which brings the Thevenin resistance to about 300 ohm. The release step is then -2.6 mV, about 5 MHz at the ring's gain.
