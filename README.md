@@ -28,11 +28,13 @@ All figures below are from the schematic (transistors with junction areas and es
 | PFD reset pulse (150 to 250 ps) | 194 ps | 240 ps | 157 ps | `frontend` |
 | Integral pump mismatch over its window (at most 5%) | 4.3% | 4.9% | 3.0% | `frontend` |
 | Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns | `frontend` |
-| Lock on transistors, phase and frequency | LOOP_TT | see CI | see CI | `loop` |
+| Lock on transistors, phase and frequency (100 ps, 100 ppm) | not yet measured on the final pump and preset | not yet measured | not yet measured | `loop` |
 
 At the typical lock point (band 3, 800 MHz, vctrl 0.795 V) the oscillator gain is -1856 MHz/V on vctrl and -493 MHz/V on vbp with vbn held, and the bias generator's output resistance is 11.2 kohm (ring and bias runs outside signoff). The loop model, spacing, jitter, logic and flow rows are not built yet.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. The ff_1v89_m40c oscillator case at -40 C had no complete `vco` run when this table was written.
+
+`doc/plots/tuning_curves.png` shows the eight bands at tt_1v80_27c at -40 and 105 C (`vco`). `doc/plots/lock_transient.png` shows the first whole-loop run at tt_1v80_27c (`loop`, 14 proportional pump units, before the preset's output switch): the 36 mV step on vctrl at preset release, the cycle slips it caused, and the settling that followed. Both fixes are described in `doc/notes/`.
 
 ## Running it
 
