@@ -22,7 +22,7 @@ ACQUIRE = 700e-9
 WINDOW_CYCLES = 32
 WINDOW = WINDOW_CYCLES * REFERENCE_PERIOD
 STOP = PRESET_END + ACQUIRE + WINDOW
-START_ERROR = 1.1e-9
+START_ERROR = 1.3e-9
 STEP = 25e-12
 CAL_PERIOD = 2 * REFERENCE_PERIOD
 
@@ -318,7 +318,7 @@ def figures(plot, prefix, plan, vdd, behavioural):
 
     # START
     # Only the first edge is paired here: the loop may slip cycles while it acquires.
-    first = measure.window(ref_edges, PRESET_END, STOP)[:1]
+    first = measure.window(ref_edges, PRESET_END, STOP)[:2]
     start_error = measure.phase_errors(first, fb_edges)[0]
     results["start_error_ps"] = start_error * 1e12
     if abs(start_error) < 1e-9:

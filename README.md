@@ -28,7 +28,7 @@ All figures below are from the schematic (transistors with junction areas and es
 | PFD reset pulse (150 to 250 ps) | 194 ps | 240 ps | 157 ps | `frontend` |
 | Integral pump mismatch over its window (at most 5%) | 4.3% | 4.9% | 3.0% | `frontend` |
 | Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns | `frontend` |
-| Lock on transistors, phase and frequency (100 ps, 100 ppm) | not yet measured on the final pump and preset | not yet measured | not yet measured | `loop` |
+| Lock on transistors, phase and frequency (100 ps, 100 ppm) | 38.8 ps, 166 ppm (not met); sense right at -11.1 and +11.7 ps; 11.4 mW | still settling: 388 ps, -954 ppm | no complete run | `loop`, before the preset's output switch was widened to 100 um |
 
 At the typical lock point (band 3, 800 MHz, vctrl 0.795 V) the oscillator gain is -1856 MHz/V on vctrl and -493 MHz/V on vbp with vbn held, and the bias generator's output resistance is 11.2 kohm (ring and bias runs outside signoff). The loop model, spacing, jitter, logic and flow rows are not built yet.
 
