@@ -249,8 +249,10 @@ def gain_deck(header, netlist, vdd, vctrl, name):
         f"vctrl_src vctrl_in 0 {{{vctrl}+vset}}",
         "rctrl vctrl_in vctrl 1k",
         "iinject vbp 0 {inject}",
-        *[f"vband{bit} band{bit} 0 {level * vdd}" for bit, level in enumerate(bits(BAND, 3))],
-        *[f"vcode{bit} code{bit} 0 {level * vdd}" for bit, level in enumerate(bits(TRIM, 4))],
+        *[f"vband{bit} band{bit}_src 0 {level * vdd}" for bit, level in enumerate(bits(BAND, 3))],
+        *[f"rband{bit} band{bit}_src band{bit} 1k" for bit in range(3)],
+        *[f"vcode{bit} code{bit}_src 0 {level * vdd}" for bit, level in enumerate(bits(TRIM, 4))],
+        *[f"rcode{bit} code{bit}_src code{bit} 1k" for bit in range(4)],
         f"xring vctrl vbp vbn vcp band0 band1 band2 {' '.join(ring)} vdd 0 qsp_ring",
     ]
     for index in range(8):
@@ -317,7 +319,8 @@ def figures(plot, prefix, plan, vdd, behavioural):
     results = {}
 
     # START
-    # Only the first edge is paired here: the loop may slip cycles while it acquires.
+    # Only the first two edges are paired here, since the loop may slip cycles while it acquires;
+    # the second gives phase_errors its period.
     first = measure.window(ref_edges, PRESET_END, STOP)[:2]
     start_error = measure.phase_errors(first, fb_edges)[0]
     results["start_error_ps"] = start_error * 1e12

@@ -32,6 +32,7 @@ ERROR_PATTERNS = [
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"^\s*fatal", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
 ]
 
 

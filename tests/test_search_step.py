@@ -37,7 +37,8 @@ def search_step_deck(header, netlist, vdd, band, stop):
     ]
     for stage in range(8):
         for bit, level in enumerate(loop.bits(loop.TRIM, 4)):
-            text.append(f"vtrim{stage}_{bit} trim{stage}_{bit} 0 {level * vdd}")
+            text.append(f"vtrim{stage}_{bit} trim{stage}_{bit}_src 0 {level * vdd}")
+            text.append(f"rtrim{stage}_{bit} trim{stage}_{bit}_src trim{stage}_{bit} 1k")
     for bit, level in enumerate(loop.bits(band, 3)):
         text.append(f"vband{bit} band{bit}_src 0 {level * vdd}")
         text.append(f"rband{bit} band{bit}_src band{bit} 1k")
