@@ -103,9 +103,9 @@ def control_sources(vdd, plan):
     for bit, level in enumerate(bits(BAND, 3)):
         lines.append(f"vband{bit} band{bit}_src 0 {level * vdd}")
         lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
-    for bit, level in enumerate(bits(SENSE_SELECT, 3)):
-        lines.append(f"vsel{bit} sel{bit}_src 0 {level * vdd}")
-        lines.append(f"xsel{bit} sel{bit}_src sel{bit} vbench 0 bench_driver")
+    for line in range(8):
+        lines.append(f"vsel{line} sel{line}_src 0 {int(line == SENSE_SELECT) * vdd}")
+        lines.append(f"xsel{line} sel{line}_src sel{line} vbench 0 bench_driver")
     for bit in range(8):
         lines.append(f"voffset{bit} offset{bit}_src 0 0")
         lines.append(f"xoffset{bit} offset{bit}_src offset{bit} vbench 0 bench_driver")
@@ -127,8 +127,9 @@ def pll_lines(behavioural):
     trims = " ".join(f"trim{stage}_{bit}" for stage in range(8) for bit in range(4))
     offsets = " ".join(f"offset{bit}" for bit in range(8))
     phases = " ".join(f"ph{index}" for index in range(8))
+    selects = " ".join(f"sel{line}" for line in range(8))
     if not behavioural:
-        return [f"xpll ref {phases} fb cal_clk band0 band1 band2 preset {trims} sel0 sel1 sel2 "
+        return [f"xpll ref {phases} fb cal_clk band0 band1 band2 preset {trims} {selects} "
                 f"dsc_reset dsc_run dsc_swap cmp_clk {offsets} cmp vdd 0 qsp_pll"], "xpll."
     cell = {role: ("behav_" if role in behavioural else "qsp_") for role in ROLES}
     lines = [
@@ -162,7 +163,7 @@ def pll_lines(behavioural):
             lines.append(f"x_dummy{index} ph{index} dummy{index} vdd 0 qsp_tspc_div2")
     if "sense" not in behavioural:
         lines += [
-            f"x_mux {phases} sel0 sel1 sel2 pa pb pc vdd 0 qsp_mux",
+            f"x_mux {phases} {selects} pa pb pc vdd 0 qsp_mux",
             f"x_dsc pa pb pc dsc_reset dsc_run dsc_swap {offsets} va vb vdd 0 qsp_dsc",
             "x_comparator va vb cmp_clk cmp vdd 0 qsp_comparator",
         ]

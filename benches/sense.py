@@ -77,8 +77,8 @@ def deck(header, netlist, vdd, times):
         "dsc_swap": [(0, 0), (times["swap"], 1)],
         "cmp_clk": [(0, 0), (times["latch"], 1), (times["release"], 0)],
     }
-    for bit in range(3):
-        controls[f"sel{bit}"] = [(0, (SELECT >> bit) & 1)]
+    for line in range(8):
+        controls[f"sel{line}"] = [(0, int(line == SELECT))]
     for bit in range(8):
         controls[f"offset{bit}"] = [(0, 0)]
     for name, points in controls.items():
@@ -89,7 +89,7 @@ def deck(header, netlist, vdd, times):
     lines += [
         "",
         "* SENSING PATH",
-        "xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 pa pb pc vdd 0 qsp_mux",
+        "xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pa pb pc vdd 0 qsp_mux",
         f"xdsc pa pb pc dsc_reset dsc_run dsc_swap {offsets} va vb vdd 0 qsp_dsc",
         "xcomparator va vb cmp_clk cmp vdd 0 qsp_comparator",
         "",

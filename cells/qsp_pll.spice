@@ -3,7 +3,7 @@
 + trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3
 + trim6_0 trim6_1 trim6_2 trim6_3 trim7_0 trim7_1 trim7_2 trim7_3
-+ sel0 sel1 sel2 dsc_reset dsc_run dsc_swap cmp_clk
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 dsc_reset dsc_run dsc_swap cmp_clk
 + offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 cmp vdd vss
 
 * LOOP
@@ -37,7 +37,7 @@ xdummy6 ph6 dummy6 vdd vss qsp_tspc_div2
 xdummy7 ph7 dummy7 vdd vss qsp_tspc_div2
 
 * SENSING
-xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 pa pb pc vdd vss qsp_mux
+xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pa pb pc vdd vss qsp_mux
 xdsc pa pb pc dsc_reset dsc_run dsc_swap offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 va vb vdd vss qsp_dsc
 xcomparator va vb cmp_clk cmp vdd vss qsp_comparator
 .ends qsp_pll

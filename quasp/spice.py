@@ -94,19 +94,18 @@ def own_netlist(workdir, leaves=None):
     return path
 
 
-def completed_netlist(netlist, workdir, leaves=None):
-    """signoff's netlist holds the bench's own cell; the other leaves come from cells/ as schematics."""
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE))
-    text = [f".include {netlist}"]
-    for leaf in LEAVES if leaves is None else leaves:
-        if leaf.lower() not in {name.lower() for name in defined}:
-            cell = CELLS / f"{leaf}.spice"
-            if not cell.exists():
-                raise SimulationError(f"missing cell {cell}")
-            text.append(cell.read_text())
-    path = Path(workdir) / "cells_completed.spice"
-    path.write_text("\n".join(text) + "\n")
-    return path
+def checked_netlist(netlist, leaves=None):
+    """signoff's netlist, which must define every leaf the bench simulates.
+
+    signoff hands over only the cells a bench lists, so a leaf missing here means the bench's
+    cell list is short, and filling it from cells/ would hide a drawn block behind its schematic.
+    """
+    defined = {name.lower() for name in
+               re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE)}
+    missing = [leaf for leaf in (LEAVES if leaves is None else leaves) if leaf.lower() not in defined]
+    if missing:
+        raise SimulationError(f"{netlist} lacks {', '.join(missing)}: list them in the bench's cell")
+    return netlist
 
 
 def includes(workdir, leaves=None):
@@ -117,7 +116,7 @@ def includes(workdir, leaves=None):
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise SimulationError(f"signoff file missing: {path}")
-        return Path(header), completed_netlist(Path(netlist), workdir, leaves)
+        return Path(header), checked_netlist(Path(netlist), leaves)
     name, _, temp = corner()
     return own_header(name, workdir, temp), own_netlist(workdir, leaves)
 
