@@ -1,0 +1,207 @@
+import math
+import numbers
+import tomllib
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+COLD_C = -40.0
+HOT_C = 105.0
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass
+class Fit:
+    """Loop parameters fitted at one corner and one reference frequency, SI units.
+
+    Signs are as measured on the ring. It speeds up as vbn rises and as vctrl or vbp
+    fall, so kn_hz_per_v > 0, kp_hz_per_v < 0, dvbn_dvctrl < 0, dvbp_dvctrl > 0 and the
+    tracked gain kv_hz_per_v < 0. Pump currents are magnitudes, named after the pump's
+    own inputs: "up" sources into vctrl or vbp and raises it, "dn" sinks and lowers it.
+    The PFD's up output (feedback late) drives the pump's dn side, as in qsp_pll.
+
+    search_table_hz maps (band, temperature in C) to the frequency at preset_v, for the
+    bands a search visits at the corner's temperature and at -40 C. lock_curves maps
+    (band, temperature) to ((vctrl, frequency), ...) points around the lock point, for
+    every band the model locks in (the search's answer at the corner's temperature and at
+    -40 C), at every temperature the model runs it: the corner's own, or -40 and 105 C
+    with any between interpolated linearly in temperature. Points should span from
+    preset_v past the lock point by the temperature drift; outside them the end segments
+    are extended.
+    """
+
+    corner: str
+    temp_c: float
+    fref_hz: float
+    divide: int
+    lock_band: int
+    vctrl_lock_v: float
+    vbn_lock_v: float
+    vbp_lock_v: float
+    f_lock_hz: float
+    kn_hz_per_v: float
+    kp_hz_per_v: float
+    dvbn_dvctrl: float
+    dvbp_dvctrl: float
+    r_ohm: float
+    preset_v: float
+    window_v: tuple[float, float]
+    i_int_up_a: float
+    i_int_dn_a: float
+    i_prop_up_a: float
+    i_prop_dn_a: float
+    c1_f: float
+    c2_f: float
+    pfd_reset_s: float
+    divider_delay_s: float
+    search_table_hz: dict[tuple[int, float], float] = field(default_factory=dict)
+    lock_curves: dict[tuple[int, float], tuple[tuple[float, float], ...]] = field(default_factory=dict)
+
+    def __post_init__(self):
+        for name in ("divide", "lock_band"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+                raise FitError(f"{name} must be a whole number")
+            setattr(self, name, int(value))
+        self.window_v = tuple(float(value) for value in self.window_v)
+        self.search_table_hz = {(int(band), float(temp)): float(hz)
+                                for (band, temp), hz in self.search_table_hz.items()}
+        self.lock_curves = {(int(band), float(temp)): tuple((float(v), float(hz)) for v, hz in points)
+                            for (band, temp), points in self.lock_curves.items()}
+        self.check()
+
+    @property
+    def kv_hz_per_v(self):
+        """Tracked gain df/dvctrl with the bias generator's vbn and vbp following vctrl."""
+        return self.kn_hz_per_v * self.dvbn_dvctrl + self.kp_hz_per_v * self.dvbp_dvctrl
+
+    @property
+    def reference_period_s(self):
+        return 1.0 / self.fref_hz
+
+    @property
+    def target_hz(self):
+        return self.divide * self.fref_hz
+
+    def search_frequencies(self, temp_c):
+        """{band: frequency at preset_v} measured at temp_c."""
+        table = {band: hz for (band, temp), hz in self.search_table_hz.items() if temp == float(temp_c)}
+        if not table:
+            raise FitError(f"{self.corner}: no search table at {temp_c:g} C")
+        return table
+
+    def curve(self, band, temp_c):
+        """((vctrl, frequency), ...) for band at temp_c, in increasing vctrl."""
+        key = (int(band), float(temp_c))
+        if key not in self.lock_curves:
+            raise FitError(f"{self.corner}: no lock curve for band {band} at {temp_c:g} C")
+        return self.lock_curves[key]
+
+    def check(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, float) and not math.isfinite(value):
+                raise FitError(f"{item.name} is not finite")
+        positive = ("fref_hz", "f_lock_hz", "r_ohm", "i_int_up_a", "i_int_dn_a", "i_prop_up_a", "i_prop_dn_a",
+                    "c1_f", "c2_f")
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise FitError(f"{name} must be positive")
+        for name in ("pfd_reset_s", "divider_delay_s"):
+            if getattr(self, name) < 0:
+                raise FitError(f"{name} must not be negative")
+        if self.divide < 1:
+            raise FitError("divide must be at least 1")
+        if not 0 <= self.lock_band <= 7:
+            raise FitError("lock_band must be 0 to 7")
+        low, high = self.window_v
+        if not low < high:
+            raise FitError("window_v must be (low, high) with low < high")
+        for (band, temp), hz in self.search_table_hz.items():
+            if not 0 <= band <= 7 or not math.isfinite(hz) or hz <= 0:
+                raise FitError(f"search table entry for band {band} at {temp:g} C is invalid")
+        for (band, temp), points in self.lock_curves.items():
+            voltages = [v for v, _ in points]
+            if len(points) < 2:
+                raise FitError(f"lock curve for band {band} at {temp:g} C needs at least two points")
+            if any(b <= a for a, b in zip(voltages, voltages[1:])):
+                raise FitError(f"lock curve for band {band} at {temp:g} C is not in increasing vctrl")
+            if any(not math.isfinite(v) or not math.isfinite(hz) or hz <= 0 for v, hz in points):
+                raise FitError(f"lock curve for band {band} at {temp:g} C holds an invalid point")
+
+    # TOML
+
+    @classmethod
+    def from_toml(cls, path):
+        """Read a Fit written by to_toml. A missing, unknown or garbled key raises FitError."""
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise FitError(f"{path}: {error}") from error
+        return cls.from_dict(data)
+
+    @classmethod
+    def from_dict(cls, data):
+        data = dict(data)
+        search = data.pop("search", [])
+        curves = data.pop("lock_curve", [])
+        scalars = {item.name for item in fields(cls)} - {"search_table_hz", "lock_curves"}
+        unknown = sorted(set(data) - scalars)
+        missing = sorted(scalars - set(data))
+        if unknown:
+            raise FitError(f"unknown key {unknown[0]}")
+        if missing:
+            raise FitError(f"missing key {missing[0]}")
+        try:
+            table = {}
+            for entry in search:
+                _only(entry, {"band", "temp_c", "f_hz"}, "search")
+                table[(entry["band"], entry["temp_c"])] = entry["f_hz"]
+            lock = {}
+            for entry in curves:
+                _only(entry, {"band", "temp_c", "vctrl_v", "f_hz"}, "lock_curve")
+                if len(entry["vctrl_v"]) != len(entry["f_hz"]):
+                    raise FitError("lock_curve vctrl_v and f_hz differ in length")
+                lock[(entry["band"], entry["temp_c"])] = tuple(zip(entry["vctrl_v"], entry["f_hz"]))
+            values = {name: data[name] for name in scalars}
+            for name in scalars - {"corner", "divide", "lock_band", "window_v"}:
+                values[name] = float(values[name])
+            return cls(**values, search_table_hz=table, lock_curves=lock)
+        except (TypeError, ValueError) as error:
+            if isinstance(error, FitError):
+                raise
+            raise FitError(f"bad value: {error}") from error
+
+    def to_toml(self, path):
+        lines = []
+        for item in fields(self):
+            if item.name in ("search_table_hz", "lock_curves"):
+                continue
+            lines.append(f"{item.name} = {_value(getattr(self, item.name))}")
+        for (band, temp), hz in sorted(self.search_table_hz.items()):
+            lines += ["", "[[search]]", f"band = {band}", f"temp_c = {_value(temp)}", f"f_hz = {_value(hz)}"]
+        for (band, temp), points in sorted(self.lock_curves.items()):
+            lines += ["", "[[lock_curve]]", f"band = {band}", f"temp_c = {_value(temp)}",
+                      f"vctrl_v = {_value([v for v, _ in points])}", f"f_hz = {_value([hz for _, hz in points])}"]
+        Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _only(entry, keys, table):
+    if set(entry) != keys:
+        extra = sorted(set(entry) - keys) or sorted(keys - set(entry))
+        raise FitError(f"{table} entry has a wrong key set ({extra[0]})")
+
+
+def _value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        raise FitError("no boolean fields")
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(value)
+    return "[" + ", ".join(_value(item) for item in value) + "]"
