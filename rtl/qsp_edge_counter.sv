@@ -1,0 +1,26 @@
+// Free-running Gray-coded count of cal_clk rising edges, for the band search to read across clocks.
+module qsp_edge_counter #(
+    parameter int WIDTH = 9
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray
+);
+
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] count_next;
+
+    assign count_next = count + 1'b1;
+
+    // Gray code from a register, so that one bit changes on each edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+            gray  <= '0;
+        end else begin
+            count <= count_next;
+            gray  <= count_next ^ (count_next >> 1);
+        end
+    end
+
+endmodule

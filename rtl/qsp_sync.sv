@@ -1,0 +1,39 @@
+// Two-flop synchroniser for levels, or for a Gray-coded bus, crossing into the clk domain.
+module qsp_sync #(
+    parameter int WIDTH = 1,
+    parameter bit FALLING = 1'b0,  // sample on the falling edge of clk
+    parameter logic [WIDTH-1:0] RESET_VALUE = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] meta;
+
+    generate
+        if (FALLING) begin : g_falling
+            always_ff @(negedge clk or negedge rst_n) begin
+                if (!rst_n) begin
+                    meta <= RESET_VALUE;
+                    q    <= RESET_VALUE;
+                end else begin
+                    meta <= d;
+                    q    <= meta;
+                end
+            end
+        end else begin : g_rising
+            always_ff @(posedge clk or negedge rst_n) begin
+                if (!rst_n) begin
+                    meta <= RESET_VALUE;
+                    q    <= RESET_VALUE;
+                end else begin
+                    meta <= d;
+                    q    <= meta;
+                end
+            end
+        end
+    endgenerate
+
+endmodule
