@@ -28,5 +28,12 @@ loop vco sense:
 plots:
 	$(PYTHON) scripts/plots.py
 
+# Each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md.
+CROSSINGS ?= frontend trimstep vco sense
+
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py $(CROSSINGS)
+
 clean:
 	rm -rf build

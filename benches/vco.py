@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,27 +19,33 @@ LEAVES = ["qsp_delay", "qsp_bias", "qsp_phase_buffer"]
 BANDS = range(8)
 FIRST_BAND = 3
 TRIM = 8
-SLOPE_STEP = 0.02
 CONTROL_OHMS = 1e3
 CODE_OHMS = 1e3
 PHY_LOAD = 50e-15
 TAP_LOAD = 10e-15
 
 # TRANSIENT
+# KLU and trtol=25, as in the loop deck, leave the step ceiling to set the step between edges.
 SKIP_CYCLES = 1
 COUNT_CYCLES = 3
 STEPS_PER_CYCLE = 50
-START_TIME = 1e-9
-MARGIN = 1.15
-# Each run's stop time and step come from a guess of its frequency. The first band is guessed by a coarse
-# pilot run long enough for a ring at a third of the fixed guesses, every later band by a measured
-# neighbour scaled by one band step. A run whose guess was off by more than the margin is repeated from
-# its own measurement, up to the attempt count.
-FIRST_GUESS_HZ = [1.2e9, 0.83e9, 0.8e9, 0.77e9, 0.45e9]
-PILOT_SPAN = 3
-PILOT_STEPS_PER_CYCLE = 8
-BAND_RATIO = 1.12
+MIN_STEPS_PER_CYCLE = 40
+START_TIME = 0.5e-9
+MARGIN = 1.2
 ATTEMPTS = 3
+OPTIONS = ".options klu trtol=25"
+
+# FREQUENCY GUESSES
+# Each run's step and stop time come from a guess of its frequency. The first band is guessed by coarse
+# pilot runs at 10 steps a cycle, which end early and are repeated longer only for a window end whose ring
+# was slower than the pilot allowed. Every later band is guessed from its measured neighbour, scaled by the
+# last measured band ratio. A run that came out too fast for its step or too slow for its stop time is
+# repeated from its own measurement.
+PILOT_SLOWEST = [600e6, 200e6, 60e6]
+PILOT_FASTEST = 2.5e9
+PILOT_STEPS_PER_CYCLE = 10
+PILOT_EDGES = 3
+BAND_RATIO = 1.12
 
 
 def fail(message):
@@ -47,22 +53,24 @@ def fail(message):
     sys.exit(1)
 
 
-def control_points(vdd):
-    low, high = V_LOW * vdd, V_HIGH * vdd
-    centre = (low + high) / 2
-    return [low, centre - SLOPE_STEP, centre, centre + SLOPE_STEP, high]
+def window_ends(vdd):
+    return [V_LOW * vdd, V_HIGH * vdd]
 
 
-def timing(guess, coarse=False):
-    """Stop time and step for a run whose frequency is known within the margin, or for a pilot."""
+def timing(guess):
+    """Stop time and step for a run whose frequency is known within the margin."""
     cycles = SKIP_CYCLES + COUNT_CYCLES + 1
-    if coarse:
-        return START_TIME + PILOT_SPAN * cycles / guess, 1 / (PILOT_STEPS_PER_CYCLE * guess)
     return START_TIME + MARGIN * cycles / guess, 1 / (STEPS_PER_CYCLE * guess)
 
 
-def deck(header, netlist, band, runs, vdd, coarse=False):
-    """One deck for one band; runs holds (raw file, vctrl, guessed frequency)."""
+def pilot_timing(attempt):
+    """Stop time and step of a pilot run for a ring between this attempt's slowest and the last one's."""
+    fastest = PILOT_SLOWEST[attempt - 1] if attempt else PILOT_FASTEST
+    return START_TIME + PILOT_EDGES / PILOT_SLOWEST[attempt], 1 / (PILOT_STEPS_PER_CYCLE * fastest)
+
+
+def deck(header, netlist, band, runs, vdd):
+    """One deck for one band; runs holds (raw file, vctrl, stop, step)."""
     trims = ["trimhigh" if (TRIM >> k) & 1 else "trimlow" for k in range(4)]
     lines = [
         f"vco band {band}",
@@ -98,11 +106,12 @@ def deck(header, netlist, band, runs, vdd, coarse=False):
         "* One stage starts unbalanced so the ring leaves its metastable point at once.",
         f".ic v(r0p)={vdd} v(r0n)={0.6 * vdd:.4f}",
         "",
+        OPTIONS,
         ".control",
         "set filetype=binary",
+        "save ph0",
     ]
-    for raw, point, guess in runs:
-        stop, step = timing(guess, coarse)
+    for raw, point, stop, step in runs:
         lines += [
             f"alter vcontrol dc={point:.6f}",
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
@@ -113,85 +122,96 @@ def deck(header, netlist, band, runs, vdd, coarse=False):
     return "\n".join(lines)
 
 
-def frequency(path, vdd):
-    """Mean ph0 frequency over the counted cycles, or None with the edges found."""
+def rising_edges(path, vdd):
     plot = read_tran(path)
-    edges = measure.crossings(vector(plot, "time"), vector(plot, "v(ph0)"), vdd / 2, "rise")
-    needed = SKIP_CYCLES + COUNT_CYCLES + 1
-    if edges.size < needed:
-        return None, edges
-    return measure.mean_frequency(edges[SKIP_CYCLES:needed]), edges
+    return measure.crossings(vector(plot, "time"), vector(plot, "v(ph0)"), vdd / 2, "rise")
 
 
-def pilot(header, netlist, directory, band, points, guesses, vdd):
-    """Rough frequencies from a coarse run; a point with too few edges keeps its guess."""
-    runs = [(f"pilot{band}_{index}.raw", point, guess) for index, (point, guess) in enumerate(zip(points, guesses))]
-    spice.run(deck(header, netlist, band, runs, vdd, coarse=True), directory, f"vco_pilot{band}", [raw for raw, _, _ in runs])
-    found = []
-    for raw, _, guess in runs:
-        plot = read_tran(directory / raw)
-        edges = measure.crossings(vector(plot, "time"), vector(plot, "v(ph0)"), vdd / 2, "rise")
-        found.append(measure.mean_frequency(edges[1:]) if edges.size >= 3 else guess)
+def pilot(header, netlist, directory, points, vdd):
+    """Rough frequencies of the first band at the window ends."""
+    found = [None] * len(points)
+    for attempt in range(len(PILOT_SLOWEST)):
+        pending = [index for index in range(len(points)) if found[index] is None]
+        if not pending:
+            break
+        stop, step = pilot_timing(attempt)
+        runs = [(f"pilot_{index}.raw", points[index], stop, step) for index in pending]
+        spice.run(deck(header, netlist, FIRST_BAND, runs, vdd), directory, f"vco_pilot_{attempt}",
+                  [raw for raw, *_ in runs])
+        for index, (raw, *_) in zip(pending, runs):
+            edges = rising_edges(directory / raw, vdd)
+            if edges.size >= PILOT_EDGES:
+                found[index] = measure.mean_frequency(edges)
+    missing = [f"{points[index]:.3f} V" for index in range(len(points)) if found[index] is None]
+    if missing:
+        raise ValueError(f"band {FIRST_BAND} at {', '.join(missing)} gave fewer than {PILOT_EDGES} edges "
+                         f"in {stop * 1e9:.1f} ns: the ring is slower than {PILOT_SLOWEST[-1] / 1e6:.0f} MHz "
+                         "or has stopped")
     return found
 
 
 def measure_band(header, netlist, directory, band, points, guesses, vdd):
-    runs = [(f"band{band}_{index}.raw", point, guess) for index, (point, guess) in enumerate(zip(points, guesses))]
-    values = [None] * len(runs)
+    """Frequencies of one band at the given control voltages, every run in one ngspice process."""
+    values = [None] * len(points)
+    needed = SKIP_CYCLES + COUNT_CYCLES + 1
     for attempt in range(ATTEMPTS):
-        pending = [index for index in range(len(runs)) if values[index] is None]
+        pending = [index for index in range(len(points)) if values[index] is None]
         if not pending:
             break
-        batch = [runs[index] for index in pending]
-        spice.run(deck(header, netlist, band, batch, vdd), directory, f"vco_band{band}_{attempt}", [raw for raw, _, _ in batch])
-        for index in pending:
-            raw, point, guess = runs[index]
-            value, edges = frequency(directory / raw, vdd)
-            if value is not None and guess / MARGIN <= value <= guess * MARGIN:
+        runs = [(f"band{band}_{index}.raw", points[index], *timing(guesses[index])) for index in pending]
+        spice.run(deck(header, netlist, band, runs, vdd), directory, f"vco_band{band}_{attempt}",
+                  [raw for raw, *_ in runs])
+        for index, (raw, point, stop, step) in zip(pending, runs):
+            edges = rising_edges(directory / raw, vdd)
+            value = measure.mean_frequency(edges[SKIP_CYCLES:needed]) if edges.size >= needed else None
+            if value is not None and 1 / (step * value) >= MIN_STEPS_PER_CYCLE:
                 values[index] = value
                 continue
             if attempt == ATTEMPTS - 1:
-                raise ValueError(f"band {band} at {point:.3f} V: guess {guess / 1e6:.0f} MHz, "
-                                 f"measured {'none' if value is None else f'{value / 1e6:.0f} MHz'} "
-                                 f"from {edges.size} edges")
+                found = "none" if value is None else f"{value / 1e6:.0f} MHz"
+                raise ValueError(f"band {band} at {point:.3f} V: guess {guesses[index] / 1e6:.0f} MHz, "
+                                 f"measured {found} from {edges.size} edges")
             # A run cut short gives its frequency from few edges, so the next one is made longer still.
             if value is None:
-                value = measure.mean_frequency(edges[1:]) / MARGIN if edges.size >= 3 else guess / 3
-            runs[index] = (raw, point, value)
+                value = measure.mean_frequency(edges[1:]) / MARGIN if edges.size >= 3 else guesses[index] / 3
+            guesses[index] = value
     return values
+
+
+def next_guesses(table, band, step):
+    """Guesses for band from its measured neighbour, scaled by the neighbours' own ratio where known."""
+    near, far = table[band - step], table.get(band - 2 * step)
+    if far is None:
+        ratios = [BAND_RATIO ** step] * len(near)
+    else:
+        ratios = [a / b for a, b in zip(near, far)]
+    return [value * ratio for value, ratio in zip(near, ratios)]
 
 
 def main():
     name, vdd, temp = spice.corner()
     directory = spice.workdir("vco")
     header, netlist = spice.includes(directory, LEAVES)
-    points = control_points(vdd)
+    points = window_ends(vdd)
 
     # SWEEP
-    # The pilot and the first band run alone, then the faster and the slower bands run side by side,
-    # each band guessed from its measured neighbour, in folders of their own.
+    # The bands run one after the other in one chain, out from the first band both ways.
     table = {}
-
-    def chain(bands, ratio, folder):
-        folder.mkdir(exist_ok=True)
-        for band in bands:
-            guesses = [value * ratio for value in table[band - 1 if ratio > 1 else band + 1]]
-            table[band] = measure_band(header, netlist, folder, band, points, guesses, vdd)
-
     try:
-        guesses = pilot(header, netlist, directory, FIRST_BAND, points, FIRST_GUESS_HZ, vdd)
+        guesses = pilot(header, netlist, directory, points, vdd)
         table[FIRST_BAND] = measure_band(header, netlist, directory, FIRST_BAND, points, guesses, vdd)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            faster = pool.submit(chain, range(FIRST_BAND + 1, 8), BAND_RATIO, directory / "faster")
-            slower = pool.submit(chain, range(FIRST_BAND - 1, -1, -1), 1 / BAND_RATIO, directory / "slower")
-            faster.result()
-            slower.result()
+        for step, bands in ((1, range(FIRST_BAND + 1, 8)), (-1, range(FIRST_BAND - 1, -1, -1))):
+            for band in bands:
+                guesses = next_guesses(table, band, step)
+                table[band] = measure_band(header, netlist, directory, band, points, guesses, vdd)
     except (spice.SimulationError, ValueError) as error:
         fail(error)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for band in BANDS:
         print(f"{name} {temp:g} C band {band}: "
               + " ".join(f"{point:.3f} V {value / 1e6:.1f} MHz" for point, value in zip(points, table[band])),
               file=sys.stderr)
+    print(f"vco: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr)
 
     # FIGURES
     lowest = [min(table[band]) / 1e6 for band in BANDS]
@@ -201,10 +221,9 @@ def main():
     print(f"f_high_mhz = {highest[-1]:.2f}")
     print(f"overlap_pct = {min(overlaps):.2f}")
     for band in BANDS:
-        values = table[band]
-        gain = (values[3] - values[1]) / (points[3] - points[1]) / 1e6
+        low_end, high_end = table[band]
+        gain = (high_end - low_end) / (points[1] - points[0]) / 1e6
         print(f"gain_b{band}_mhz_per_v = {gain:.1f}")
-        print(f"f_centre_b{band}_mhz = {values[2] / 1e6:.2f}")
 
 
 if __name__ == "__main__":
