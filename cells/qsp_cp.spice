@@ -2,13 +2,12 @@
 
 * PUMP CURRENTS
 * One unit is an nfet_01v8 W=0.8 L=2 on vcp, about 1/56 of a stage tail current (2.2 uA at the
-* typical lock point).
-* The loop gain is retuned by these two counts alone. With the ring's measured gains at the
-* typical lock point (-1856 MHz/V on vctrl, -493 MHz/V on vbp with vbn held) and the 11.2 kohm
-* bias output, 3 and 14 units were to give a natural frequency of 1.4 MHz and a damping of 1.2 on
-* C1 = 20 pF. The whole-loop run at tt settled with a slow pole near 290 ns, a damping nearer 1.5, so
-* the proportional pump takes 11 units.
-.param mint=3 mprop=11
+* typical lock point). Driven by the PFD, a unit delivers about 1.4 uA of integral and 1.1 to 1.4 uA
+* of proportional charge per unit of phase error, less than it holds at DC, so the counts come from
+* the loop model fitted on that charge. 3 and 19 units hold the bandwidth within the reference over
+* 17 to 37 and the peaking under 1.4 dB where the ring's gain on vbp is usable. Two integral units
+* narrow the window where up and down match to 60 mV at ss, 75 MHz.
+.param mint=3 mprop=19
 
 * AMPLIFIER BIAS
 XMb1 ga vcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit for the amplifier tails

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import fit as fitting_bench  # noqa: E402
+from quasp import spice  # noqa: E402
+from quasp.model import LinearLoop, ModelError, lock_time, pole_time_constant_s, temperature_ramp  # noqa: E402
+
+REFERENCE_MHZ = 100
+LEAVES = ["qsp_pfd", "qsp_cp", "qsp_bias", "qsp_loop_filter", "qsp_preset", "qsp_delay", "qsp_phase_buffer",
+          "qsp_tspc_div2", "qsp_div2"]
+
+
+def main():
+    name, vdd, temp = spice.corner()
+    fref = float(os.environ.get("SIGNOFF_FREF_MHZ", REFERENCE_MHZ)) * 1e6
+    directory = spice.workdir(f"model_{fref / 1e6:g}")
+    header, netlist = spice.includes(directory, LEAVES)
+
+    fit, extras = fitting_bench.measure_fit(directory, header, netlist, name, vdd, temp, fref, ramp=True)
+    fit.to_toml(directory / "fit.toml")
+    figures = {}
+    failures = []
+
+    # LINEAR LOOP
+    # A ring whose frequency rises with vbp gives the proportional path the wrong sign, and the
+    # linear loop then has no damping to compute; that is a failure of the loop, not of the bench.
+    if fit.kp_hz_per_v >= 0:
+        failures.append(f"the ring's gain on vbp is {fit.kp_hz_per_v / 1e6:+.1f} MHz/V with vbn held, so the "
+                        "proportional path does not damp the loop")
+    else:
+        linear = LinearLoop.from_fit(fit)
+        figures["zeta"] = linear.zeta
+        try:
+            figures["ref_over_bw"] = linear.ref_over_bw()
+            figures["peaking_db"] = linear.peaking_db()
+            figures["ripple_over_bw"] = linear.ripple_pole_hz / linear.bandwidth_hz()
+        except ValueError as error:
+            failures.append(f"linear loop: {error}")
+        for index, pole in enumerate(linear.poles(), start=1):
+            figures[f"pole{index}_re"] = pole.real
+            figures[f"pole{index}_im"] = pole.imag
+            figures[f"pole{index}_ns"] = pole_time_constant_s(pole, linear.period_s) * 1e9
+
+    # LOCK AND RAMP
+    try:
+        locked, lock = lock_time(fit)
+        figures["lock_us"] = locked * 1e6
+        figures["lock_band"] = lock.search.band
+    except ModelError as error:
+        failures.append(f"lock: {error}")
+    try:
+        ramp = temperature_ramp(fit)
+        figures["ramp_slips"] = ramp.slips
+        figures["ramp_headroom_mv"] = ramp.headroom_v * 1e3
+        figures["ramp_band"] = ramp.band
+    except ModelError as error:
+        failures.append(f"ramp: {error}")
+
+    print(f"model: {fitting_bench.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            failures.append(f"{key} is not finite")
+            continue
+        print(f"{key} = {value:.6g}")
+    if failures:
+        raise ModelError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, fitting_bench.FitError, ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

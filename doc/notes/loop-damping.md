@@ -11,3 +11,7 @@ The natural frequency depends on the integral pump and C1 alone. A pump unit on 
 ## Whole-loop run
 
 The first whole-loop run at tt_1v80_27c (`signoff sim signoff/quasp.toml loop`, 14 proportional units) settled after its cycle slips with a slow pole near 290 ns, which fits a damping nearer 1.5 than 1.2 at this natural frequency. The proportional pump now takes 11 units (about 24 uA). That run's slips came from the preset release step (see the preset note), not from the loop.
+
+## Later
+
+These counts were set on the pump currents held at DC and on the ring's gains at typical alone. The fitted model now sets them from the charge the pumps deliver per cycle, at every corner and at 75 and 100 MHz (see the pump count note).
