@@ -5,35 +5,39 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import fit  # noqa: E402
 from quasp import measure, spice  # noqa: E402
-from quasp.raw import read_raw, read_tran, vector  # noqa: E402
+from quasp.raw import read_tran, vector  # noqa: E402
+
+LEAVES = ["qsp_pfd", "qsp_cp", "qsp_bias", "qsp_loop_filter", "qsp_preset", "qsp_tspc_div2", "qsp_div2",
+          "qsp_delay", "qsp_phase_buffer"]
 
 # REFERENCE AND PHASE STEPS
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
 FIRST_EDGE = 1e-9
 HELD_CYCLES = 2
-CYCLES_PER_OFFSET = 3
+CYCLES_PER_OFFSET = 2
 PFD_STEP = 10e-12
 OFFSETS_PS = [0, 20, -20, 50, -50, 200, -200]
 GAIN_TOLERANCE = 0.10
 
 # PUMP
-WINDOW_CENTRE = 0.42
-PUMP_REFERENCE_CURRENT = 20e-6
-SWEEP_STEP = 0.01
+SWEEP_STEP = 0.005
+SWEEP_SLEW = 0.1e6
+SWEEP_SETTLE = 50e-9
 SWEEP_MARGIN = 0.02
 MATCH_LIMIT = 0.05
 CURRENT_LIMIT = 0.10
-BIAS_RESISTANCE = 10e3
 
 # DIVIDERS
 TSPC_COARSE_GHZ = np.arange(1.0, 8.01, 0.5)
 DIV2_COARSE_GHZ = np.arange(0.5, 6.01, 0.25)
-FINE_POINTS = 10
-DIVIDER_CYCLES = 48
-DIVIDER_SETTLE_CYCLES = 16
+FINE_POINTS = 6
+DIVIDER_CYCLES = 32
+DIVIDER_SETTLE_CYCLES = 12
 
 # PRESET
 PRESET_RUN = 300e-9
@@ -50,14 +54,41 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 .ends bench_driver
 """
 
-# The pump bias diode copies the bias generator's (W=4 L=2), whose current sets every pump unit.
-PUMP_BIAS = f"""ivcp vdd vcp {PUMP_REFERENCE_CURRENT}
-xvcp vcp vcp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-"""
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class LockPoint:
+    """Band and vctrl where the ring runs at the target, found by the loop fit's own search."""
+
+    def __init__(self, directory, header, netlist, corner, vdd, temp):
+        bench = fit.Bench(Path(directory), Path(header), Path(netlist), corner, vdd, temp, 1 / REF_PERIOD)
+        preset, _, _ = bench.preset_and_filter()
+        self.band, table = bench.search(temp, preset)
+        known = [fit.Point(self.band, temp, vctrl=preset, frequency=table[self.band])] if self.band in table else []
+        guess = table[6] * fit.BAND_RATIO if self.band == 7 else None
+        self.vctrl, _ = bench.lock(self.band, temp, known, "lock", preset, guess)
+        bias = bench.bias(self.vctrl, self.band)
+        self.vbn, self.vbp, self.vcp = bias["vbn"], bias["vbp"], bias["vcp"]
+
+
+def bias_lines(vdd, band, vctrl, vbn, copy="", stages=True):
+    """The bias generator on vctrl, with the gates of four idle ring stages as its load when stages is
+    set; copy suffixes its nodes."""
+    lines = []
+    for bit in range(3):
+        lines += [f"vband{copy}{bit} bandsource{copy}{bit} 0 {(band >> bit & 1) * vdd}",
+                  f"rband{copy}{bit} bandsource{copy}{bit} band{copy}{bit} 1k"]
+    bands = " ".join(f"band{copy}{bit}" for bit in range(3))
+    lines.append(f"xbias{copy} {vctrl} vbp{copy} vbn{copy} vcp{copy} {bands} vdd 0 qsp_bias")
+    for stage in range(4 if stages else 0):
+        lines.append(f"xstage{copy}{stage} vdd {vctrl} stage{copy}{stage}p stage{copy}{stage}n vbn{copy} vbp{copy} "
+                     f"{bands} vdd 0 qsp_delay")
+    # The bias amplifier's operating point is found directly from near its answer.
+    lines.append(f".nodeset v(vbn{copy})={vbn:.4f}")
+    return lines
 
 
 def head(title, header, netlist, vdd):
@@ -126,15 +157,17 @@ def edges_pwl(rises, period, vdd):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def pfd_deck(header, netlist, vdd):
+def pfd_deck(header, netlist, vdd, point):
     starts, offsets = pfd_schedule()
     release = FIRST_EDGE + (HELD_CYCLES - 0.5) * REF_PERIOD
     stop = starts[-1] + REF_PERIOD
     lines = [
-        head("* frontend pfd", header, netlist, vdd), PUMP_BIAS,
-        f"vctrl vctrl 0 {WINDOW_CENTRE * vdd}",
-        f"vbias bias 0 {WINDOW_CENTRE * vdd}",
-        f"rbias bias vbp {BIAS_RESISTANCE}",
+        head("* frontend pfd", header, netlist, vdd),
+        f"vctrl vctrl 0 {point.vctrl:.6f}",
+        # The pulse widths depend on the bias only through vcp, so the ring stages stay out of the
+        # long runs.
+        *bias_lines(vdd, point.band, "vctrl", point.vbn, stages=False),
+        "xfilter vctrl vbp vdd 0 qsp_loop_filter",
         f"vrefsrc ref_src 0 PWL({edges_pwl(starts, REF_PERIOD, vdd)})",
         f"rref ref_src ref_in {SOURCE_RESISTANCE}",
         "xref ref_in ref vdd 0 bench_driver",
@@ -144,8 +177,8 @@ def pfd_deck(header, netlist, vdd):
         f"vpresetsrc preset_src 0 PWL(0 {vdd} {release:.6e} {vdd} {release + REF_EDGE:.6e} 0)",
         f"rpreset preset_src preset_in {SOURCE_RESISTANCE}",
         "xpreset preset_in preset vdd 0 bench_driver",
-        "xpfd ref fb preset up upb dn dnb vdd 0 qsp_pfd",
-        "xcp up upb dn dnb vcp vctrl vbp vdd 0 qsp_cp",
+        "xpfd ref fb preset vcp up upb dn dnb vdd 0 qsp_pfd",
+        "xcp dn dnb up upb vcp vctrl vbp vdd 0 qsp_cp",
         ".options method=trap",
         ".control",
         f"tran 10p {stop:.6e} 0 {PFD_STEP:.6e}",
@@ -156,8 +189,8 @@ def pfd_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def pfd_figures(directory, header, netlist, vdd):
-    spice.run(pfd_deck(header, netlist, vdd), directory, "pfd", ["pfd.raw"])
+def pfd_figures(directory, header, netlist, vdd, point):
+    spice.run(pfd_deck(header, netlist, vdd, point), directory, "pfd", ["pfd.raw"])
     plot = read_tran(directory / "pfd.raw")
     time = vector(plot, "time")
     up_wave, dn_wave = vector(plot, "v(up)"), vector(plot, "v(dn)")
@@ -192,27 +225,75 @@ def pfd_figures(directory, header, netlist, vdd):
     return {"pfd_reset_ps": reset * 1e12, "pfd_gain_ok": gain_ok}
 
 
-# PUMP CURRENTS OVER THE OUTPUT WINDOW
+# PUMP CURRENTS
 
-def cp_deck(header, netlist, vdd):
-    stop = vdd - SWEEP_MARGIN
-    return "\n".join([
-        head("* frontend pump", header, netlist, vdd), PUMP_BIAS,
+def pump_deck(header, netlist, vdd, point):
+    """Pumps on the bias generator's own vcp at the lock point: one pair held at the lock vctrl and
+    vbp, one pair on an output ramped over the range."""
+    low, high = SWEEP_MARGIN, vdd - SWEEP_MARGIN
+    stop = SWEEP_SETTLE + (high - low) / SWEEP_SLEW
+    lines = [
+        head("* frontend pump", header, netlist, vdd),
+        f"vctrl vctrl 0 {point.vctrl:.6f}",
+        *bias_lines(vdd, point.band, "vctrl", point.vbn),
         f"vhigh high 0 {vdd}",
         "vlow low 0 0",
-        f"vsweep out 0 {WINDOW_CENTRE * vdd}",
-        "xup high low low high vcp upint upprop vdd 0 qsp_cp",
-        "vupint out upint 0",
-        "vupprop out upprop 0",
-        "xdn low high high low vcp dnint dnprop vdd 0 qsp_cp",
-        "vdnint dnint out 0",
-        "vdnprop dnprop out 0",
+        f"vheld held 0 {point.vbp:.6f}",
+        # A slow ramp stands in for a DC sweep, whose every point needs gmin stepping with the bias
+        # generator in the deck. It puts 0.1 % of the pump current into the outputs' own capacitance.
+        f"vsweep out 0 pwl(0 {low:.4f} {SWEEP_SETTLE:.6e} {low:.4f} {stop:.6e} {high:.4f})",
+    ]
+    # Each pump's own up input raises its outputs.
+    for name, drive in (("up", "high low low high"), ("dn", "low high high low")):
+        lines += [
+            f"xlock{name} {drive} vcp lockint{name} lockprop{name} vdd 0 qsp_cp",
+            f"vlockint{name} vctrl lockint{name} 0",
+            f"vlockprop{name} held lockprop{name} 0",
+            f"xsweep{name} {drive} vcp sweepint{name} sweepprop{name} vdd 0 qsp_cp",
+            f"vsweepint{name} out sweepint{name} 0",
+            f"vsweepprop{name} out sweepprop{name} 0",
+        ]
+    meters = " ".join(f"i(v{kind}{pump}{name})" for kind in ("lock", "sweep") for pump in ("int", "prop")
+                      for name in ("up", "dn"))
+    step = SWEEP_STEP / SWEEP_SLEW
+    lines += [
+        ".options method=trap",
         ".control",
-        f"dc vsweep {SWEEP_MARGIN} {stop:.4f} {SWEEP_STEP}",
-        "write cp.raw i(vupint) i(vupprop) i(vdnint) i(vdnprop)",
+        "set filetype=binary",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f"write cp.raw v(out) {meters}",
         ".endc",
         ".end",
-    ]) + "\n"
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(directory, header, netlist, vdd, point):
+    """Integral and proportional pump currents, up and down, at the lock point, and each over the
+    output ramp; in amperes, positive as the pump drives them.
+
+    Returns (lock currents by name, ramp voltage, ramp currents by name), names as int_up.
+    """
+    spice.run(pump_deck(header, netlist, vdd, point), directory, "cp", ["cp.raw"])
+    plot = read_tran(directory / "cp.raw")
+    time = vector(plot, "time")
+    ramp = time >= SWEEP_SETTLE
+    voltage = vector(plot, "v(out)")[ramp]
+    if np.any(np.diff(voltage) <= 0):
+        raise BenchError("the output ramp does not rise at every step")
+    # A meter reads positive when current flows from the held node into the pump, which is a down
+    # current; an up current reads negative. The lock pair's outputs never move, so its currents
+    # are read at the end of the settling time.
+    settled = int(np.argmax(ramp))
+    lock, sweep = {}, {}
+    for pump in ("int", "prop"):
+        for name, sign in (("up", -1), ("dn", 1)):
+            lock[f"{pump}_{name}"] = sign * float(vector(plot, f"i(vlock{pump}{name})")[settled])
+            sweep[f"{pump}_{name}"] = sign * vector(plot, f"i(vsweep{pump}{name})")[ramp]
+    for name, value in lock.items():
+        if value <= 0:
+            raise BenchError(f"pump current {name} flows the wrong way at the lock point")
+    return lock, voltage, sweep
 
 
 def pump_window(voltage, up, down, centre):
@@ -235,32 +316,21 @@ def pump_window(voltage, up, down, centre):
     return low, high, nominal
 
 
-def cp_figures(directory, header, netlist, vdd):
-    spice.run(cp_deck(header, netlist, vdd), directory, "cp", ["cp.raw"])
-    plots = read_raw(directory / "cp.raw")
-    if len(plots) != 1:
-        raise BenchError(f"cp.raw holds {len(plots)} plots")
-    plot = plots[0]
-    voltage = np.real(vector(plot, "v(v-sweep)"))
-    # Both meters read negative when up sources into the output and down sinks from it.
-    signed = {name: np.real(vector(plot, f"i(v{name})")) for name in ("upint", "upprop", "dnint", "dnprop")}
-    centre = WINDOW_CENTRE * vdd
-    middle = int(np.argmin(np.abs(voltage - centre)))
-    for name, current in signed.items():
-        if current[middle] >= 0:
-            raise BenchError(f"pump current {name} flows the wrong way at the window centre")
-    currents = {name: -current for name, current in signed.items()}
-    low_int, high_int, nominal_int = pump_window(voltage, currents["upint"], currents["dnint"], centre)
-    low_prop, high_prop, nominal_prop = pump_window(voltage, currents["upprop"], currents["dnprop"], centre)
+def cp_figures(directory, header, netlist, vdd, point):
+    lock, voltage, currents = pump_currents(directory, header, netlist, vdd, point)
+    low_int, high_int, nominal_int = pump_window(voltage, currents["int_up"], currents["int_dn"], point.vctrl)
+    low_prop, high_prop, nominal_prop = pump_window(voltage, currents["prop_up"], currents["prop_dn"], point.vctrl)
     low, high = max(low_int, low_prop), min(high_int, high_prop)
     print(f"pump integral {nominal_int * 1e6:.2f} uA, {voltage[low_int]:.2f} to {voltage[high_int]:.2f} V; "
           f"proportional {nominal_prop * 1e6:.2f} uA, {voltage[low_prop]:.2f} to {voltage[high_prop]:.2f} V",
           file=sys.stderr)
 
-    up, down = currents["upint"][low:high + 1], currents["dnint"][low:high + 1]
+    up, down = currents["int_up"][low:high + 1], currents["int_dn"][low:high + 1]
     mismatch = float(np.max(np.abs(up - down) / ((up + down) / 2)))
-    return {"cp_mismatch_pct": 100 * mismatch, "cp_window_low_v": float(voltage[low]),
-            "cp_window_high_v": float(voltage[high])}
+    figures = {"cp_mismatch_pct": 100 * mismatch, "cp_window_low_v": float(voltage[low]),
+               "cp_window_high_v": float(voltage[high])}
+    figures.update({f"i_{name}_ua": value * 1e6 for name, value in lock.items()})
+    return figures
 
 
 # DIVIDER TOGGLE RATE
@@ -358,9 +428,8 @@ def divider_fmax(directory, header, netlist, vdd, cell, coarse_ghz):
 
 # PRESET SETTLING ON C1
 
-def preset_deck(header, netlist, vdd):
-    lines = [head("* frontend preset", header, netlist, vdd), PUMP_BIAS,
-             f"vbias bias 0 {WINDOW_CENTRE * vdd}",
+def preset_deck(header, netlist, vdd, point):
+    lines = [head("* frontend preset", header, netlist, vdd),
              "vlow low 0 0",
              f"vhigh high 0 {vdd}",
              clock("preset", "preset", vdd, 2 * PRESET_RUN, PRESET_EDGE_AT, REF_EDGE)]
@@ -369,9 +438,9 @@ def preset_deck(header, netlist, vdd):
             f"vpresetsupply{name} vdd presetvdd{name} 0",
             f"xpreset{name} preset vctrl{name} presetvdd{name} 0 qsp_preset",
             f"xfilter{name} vctrl{name} vbp{name} vdd 0 qsp_loop_filter",
-            f"rbias{name} bias vbp{name} {BIAS_RESISTANCE}",
-            f"xcp{name} low high low high vcp vctrl{name} vbp{name} vdd 0 qsp_cp",
+            f"xcp{name} low high low high vcp{name} vctrl{name} vbp{name} vdd 0 qsp_cp",
         ]
+        lines += bias_lines(vdd, point.band, f"vctrl{name}", point.vbn, name, stages=False)
     lines += [
         f".ic v(vctrla)=0 v(vctrlb)={vdd}",
         ".options method=trap",
@@ -397,8 +466,8 @@ def settle_time(time, value, start, band):
     return time[last + 1] - start
 
 
-def preset_figures(directory, header, netlist, vdd):
-    spice.run(preset_deck(header, netlist, vdd), directory, "preset", ["preset.raw"])
+def preset_figures(directory, header, netlist, vdd, point):
+    spice.run(preset_deck(header, netlist, vdd, point), directory, "preset", ["preset.raw"])
     plot = read_tran(directory / "preset.raw")
     time = vector(plot, "time")
     edge = measure.crossings(time, vector(plot, "v(preset)"), vdd / 2, "rise")
@@ -420,16 +489,19 @@ def preset_figures(directory, header, netlist, vdd):
 def main():
     directory = spice.workdir("frontend")
     name, vdd, temp = spice.corner()
-    header, netlist = spice.includes(directory, leaves=[
-        "qsp_pfd", "qsp_cp", "qsp_loop_filter", "qsp_preset", "qsp_tspc_div2", "qsp_div2"])
+    header, netlist = spice.includes(directory, leaves=LEAVES)
     print(f"corner {name}, {vdd} V, {temp} C", file=sys.stderr)
 
-    figures = {}
-    figures.update(pfd_figures(directory, header, netlist, vdd))
-    figures.update(cp_figures(directory, header, netlist, vdd))
+    point = LockPoint(directory, header, netlist, name, vdd, temp)
+    print(f"lock point: band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V, vbp {point.vbp:.4f} V, "
+          f"vcp {point.vcp:.4f} V", file=sys.stderr)
+    figures = {"lock_band": point.band, "lock_vctrl_v": point.vctrl, "lock_vcp_v": point.vcp}
+    figures.update(pfd_figures(directory, header, netlist, vdd, point))
+    figures.update(cp_figures(directory, header, netlist, vdd, point))
     figures["div_fmax_mhz"] = divider_fmax(directory, header, netlist, vdd, "qsp_tspc_div2", TSPC_COARSE_GHZ)
     figures["div2_fmax_mhz"] = divider_fmax(directory, header, netlist, vdd, "qsp_div2", DIV2_COARSE_GHZ)
-    figures.update(preset_figures(directory, header, netlist, vdd))
+    figures.update(preset_figures(directory, header, netlist, vdd, point))
+    print(f"frontend: {fit.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
@@ -437,6 +509,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, BenchError, ValueError) as error:
+    except (spice.SimulationError, BenchError, fit.FitError, ValueError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         sys.exit(1)

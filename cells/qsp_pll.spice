@@ -7,7 +7,7 @@
 + offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 cmp vdd vss
 
 * LOOP
-xpfd ref fb preset up upb dn dnb vdd vss qsp_pfd
+xpfd ref fb preset vcp up upb dn dnb vdd vss qsp_pfd
 * The ring speeds up as vctrl falls, so the detector's up output drives the
 * pump's lowering side and dn its raising side.
 xcp dn dnb up upb vcp vctrl vbp vdd vss qsp_cp
