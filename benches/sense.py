@@ -4,89 +4,137 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from quasp import measure, spice  # noqa: E402
+from quasp import sensing, spice  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
 
+LEAVES = ["qsp_mux", "qsp_dsc", "qsp_comparator"]
+DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
+
 # TIMING
+# The controls follow a ph0 edge by the divider and the sequencer's flop, as cal_clk's do. Reset
+# and the latch wait are cut to a few cycles; the 16 + 16 cycles of integration are the product's.
 PERIOD = 1.25e-9
-SPACING = PERIOD / 8
+FIRST_EDGE = 0.5e-9
+EDGE = 60e-12
+CONTROL_LAG = 0.45e-9
+RESET_CYCLES = 4
+RUN_CYCLES = 32
+LATCH_CYCLES = 3
 SKEW = 2.5e-12
 DIFFERENCE = 2 * SKEW
-EDGE = 60e-12
-FIRST_EDGE = 0.5e-9
-CONTROL_LAG = 0.9e-9
-RESET_CYCLES = 2
-RUN_CYCLES = 32
 STEP = 5e-12
 
 SELECT = 1
-PHASE_RESISTANCE = 100
-CONTROL_RESISTANCE = 1000
+TRIPLE = (0, 1, 2)
+ROUTE_LOAD = 20e-15
+STATIC_RESISTANCE = 1000
+SAVED = "v(va) v(vb) v(cmp)"
 
 
-def schedule():
-    """Control edges sit 0.9 ns after a ph0 edge, clear of the generator's pulses."""
-    first = FIRST_EDGE + CONTROL_LAG
-    run = first + RESET_CYCLES * PERIOD
-    swap = run + RUN_CYCLES // 2 * PERIOD
-    stop = run + RUN_CYCLES * PERIOD
-    latch = stop + PERIOD
+def schedule(period=PERIOD, lag=CONTROL_LAG):
+    """Control edges of one decision: e0 reset and select, e1 run, e2 swap, e3 stop, then the latch."""
+    reset = FIRST_EDGE + lag
+    run = reset + RESET_CYCLES * period
+    swap = run + RUN_CYCLES // 2 * period
+    stop = run + RUN_CYCLES * period
+    latch = stop + LATCH_CYCLES * period
     return {
-        "run": run, "swap": swap, "stop": stop, "latch": latch,
-        "sample": latch - 0.2e-9, "release": latch + PERIOD,
-        "read": latch + 2 * PERIOD, "end": latch + 2.4 * PERIOD,
+        "reset": reset, "run": run, "swap": swap, "stop": stop, "latch": latch,
+        "sample": latch - 0.1e-9, "read": latch + period, "end": latch + 1.5 * period,
     }
 
 
-def pwl(points, vdd):
-    """Logic levels (time, 0 or 1) as PWL points with 100 ps edges."""
-    text = [f"0 {points[0][1] * vdd}"]
-    level = points[0][1]
-    for time, new in points[1:]:
-        text.append(f"{time:.6e} {level * vdd}")
-        text.append(f"{time + 100e-12:.6e} {new * vdd}")
+def logic_wave(changes, vdd):
+    """PWL points for a logic level that changes at the given times, with 100 ps edges."""
+    points = [f"0 {changes[0][1] * vdd}"]
+    level = changes[0][1]
+    for time, new in changes[1:]:
+        points.append(f"{time:.6e} {level * vdd}")
+        points.append(f"{time + 100e-12:.6e} {new * vdd}")
         level = new
-    return " ".join(text)
+    return " ".join(points)
 
 
-LEAVES = ["qsp_mux", "qsp_dsc", "qsp_comparator"]
+def driven(name, wave, vdd):
+    """A bench source behind the kit-device driver, so the block sees a logic gate's edge."""
+    return [f"v{name} {name}_src 0 pwl({wave})", f"x{name} {name}_src {name} vdd 0 bench_driver"]
 
 
-def deck(header, netlist, vdd, times):
-    lines = [
-        "* sense bench",
-        f".include {header}",
-        f".include {netlist}",
-        f".param skew={SKEW}",
-        f"vsupply vdd 0 {vdd}",
-        "",
-        "* PHASES",
-    ]
-    width = PERIOD / 2 - EDGE
+def static(name, level, vdd):
+    """A line that holds one level for the whole run, through a logic output's resistance."""
+    value = f"{{{level.strip('{}')}*{vdd}}}" if isinstance(level, str) else level * vdd
+    return [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} {STATIC_RESISTANCE}"]
+
+
+# The phase drivers are the bench driver's devices with mult set, which switches off the kit's
+# mismatch and nothing else: their own spread would change the spacings the bench sets, and the
+# phases' mismatch belongs to the ring and the buffers.
+PHASE_DRIVER = """.subckt phase_driver in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1000000
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1000000
+.ends phase_driver"""
+
+
+def phase_lines(vdd, period, held=()):
+    """ph0 to ph2 run at 45 degrees, ph1 moved by the parameter skew; the other phases and any
+    phase in held sit at vdd or 0 as given."""
+    lines = [PHASE_DRIVER, f".param skew={SKEW}"]
+    width = period / 2 - EDGE
+    spacing = period / 8
     for phase in range(8):
-        delay = f"{FIRST_EDGE + phase * SPACING:.6e}"
-        if phase == 1:
-            delay = f"{{{delay}+skew}}"
-        lines.append(f"vph{phase} ph{phase}_src 0 pulse(0 {vdd} {delay} {EDGE} {EDGE} {width:.6e} {PERIOD})")
-        lines.append(f"rph{phase} ph{phase}_src ph{phase} {PHASE_RESISTANCE}")
+        node = f"ph{phase}"
+        if phase in TRIPLE and phase not in dict(held):
+            delay = f"{FIRST_EDGE + phase * spacing:.6e}"
+            if phase == 1:
+                delay = f"{{{delay}+skew}}"
+            lines.append(f"v{node} {node}_src 0 pulse(0 {vdd} {delay} {EDGE} {EDGE} {width:.6e} {period:.6e})")
+            lines.append(f"x{node} {node}_src {node} vdd 0 phase_driver")
+        else:
+            lines += static(node, dict(held).get(phase, 0), vdd)
+        lines.append(f"c{node} {node} 0 {ROUTE_LOAD}")
+    return lines
 
-    lines += ["", "* CONTROLS"]
-    controls = {
+
+def control_lines(vdd, times, code):
+    """The calibration sequencer's controls for one decision, and a static offset code."""
+    lines = []
+    waves = {
         "dsc_reset": [(0, 1), (times["run"], 0)],
         "dsc_run": [(0, 0), (times["run"], 1), (times["stop"], 0)],
         "dsc_swap": [(0, 0), (times["swap"], 1)],
-        "cmp_clk": [(0, 0), (times["latch"], 1), (times["release"], 0)],
+        "cmp_clk": [(0, 0), (times["latch"], 1)],
     }
     for line in range(8):
-        controls[f"sel{line}"] = [(0, int(line == SELECT))]
-    for bit in range(8):
-        controls[f"offset{bit}"] = [(0, 0)]
-    for name, points in controls.items():
-        lines.append(f"v{name} {name}_src 0 pwl({pwl(points, vdd)})")
-        lines.append(f"r{name} {name}_src {name} {CONTROL_RESISTANCE}")
+        if line == SELECT:
+            waves[f"sel{line}"] = [(0, 0), (times["reset"], 1), (times["latch"], 0)]
+        else:
+            lines += static(f"sel{line}", 0, vdd)
+    for name, changes in waves.items():
+        lines += driven(name, logic_wave(changes, vdd), vdd)
+    for bit, level in enumerate(sensing.code_bits(code)):
+        lines.append(f".param code{bit}={level}")
+        lines += static(f"offset{bit}", f"{{code{bit}}}", vdd)
+    return lines
 
+
+def deck(header, netlist, vdd, runs, period=PERIOD, held=(), title="sense bench"):
+    """One deck, one transient for each run of (raw file, skew, offset code, step ceiling)."""
+    times = schedule(period)
     offsets = " ".join(f"offset{bit}" for bit in range(8))
-    lines += [
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {DRIVERS}",
+        f"vsupply vdd 0 {vdd}",
+        "",
+        "* PHASES",
+        *phase_lines(vdd, period, held),
+        "",
+        "* CONTROLS",
+        *control_lines(vdd, times, runs[0][2]),
         "",
         "* SENSING PATH",
         "xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pa pb pc vdd 0 qsp_mux",
@@ -97,46 +145,39 @@ def deck(header, netlist, vdd, times):
         "xload_n cmp_load cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
         "xload_p cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "",
+        f".save {SAVED}",
         ".control",
-        f"tran {STEP} {times['end']:.6e}",
-        "write sense_pos.raw v(va) v(vb) v(cmp)",
-        f"alterparam skew={-SKEW}",
-        "reset",
-        f"tran {STEP} {times['end']:.6e}",
-        "write sense_neg.raw v(va) v(vb) v(cmp)",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    for raw, skew, code, step in runs:
+        lines += [f"alterparam code{bit}={level}" for bit, level in enumerate(sensing.code_bits(code))]
+        lines += [f"alterparam skew={skew}", "reset", f"tran {step} {times['end']:.6e}", f"write {raw} {SAVED}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", times
 
 
 def read(path, times, vdd):
     plot = read_tran(path)
-    time = vector(plot, "time")
-    difference = vector(plot, "v(va)") - vector(plot, "v(vb)")
-    ab = measure.value_at(time, difference, times["sample"])
-    bit = measure.decision(time, vector(plot, "v(cmp)"), times["read"], vdd)
-    return ab, bit
+    return sensing.reading(vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)"),
+                           vector(plot, "v(cmp)"), times["sample"], times["read"], vdd)
 
 
 def main():
     directory = spice.workdir("sense")
     header, netlist = spice.includes(directory, LEAVES)
     _, vdd, _ = spice.corner()
-    times = schedule()
-    spice.run(deck(header, netlist, vdd, times), directory, "sense", ["sense_pos.raw", "sense_neg.raw"])
+    runs = [("sense_pos.raw", SKEW, 0, STEP), ("sense_neg.raw", -SKEW, 0, STEP)]
+    text, times = deck(header, netlist, vdd, runs)
+    spice.run(text, directory, "sense", [raw for raw, *_ in runs])
 
     ab_pos, bit_pos = read(directory / "sense_pos.raw", times, vdd)
     ab_neg, bit_neg = read(directory / "sense_neg.raw", times, vdd)
-    gain = (ab_pos - ab_neg) / (2 * DIFFERENCE)
-    if gain == 0:
-        raise ValueError("A-B does not move with T1-T2")
-    offset = -(ab_pos + ab_neg) / 2 / gain
+    gain = sensing.gain(ab_pos, ab_neg, DIFFERENCE)
 
-    print(f"right_sign = {int(bit_pos == 1 and bit_neg == 0)}")
+    print(f"right_sign = {sensing.right_sign(bit_pos, bit_neg)}")
     print(f"ab_pos_mv = {ab_pos * 1e3:.3f}")
     print(f"ab_neg_mv = {ab_neg * 1e3:.3f}")
-    print(f"offset_ps = {offset * 1e12:.3f}")
+    print(f"gain_mv_per_ps = {gain * 1e-9:.3f}")
+    print(f"offset_ps = {sensing.offset(ab_pos, ab_neg, gain) * 1e12:.3f}")
 
 
 if __name__ == "__main__":
