@@ -39,6 +39,10 @@ module qsp_cal (
     // DECISION TIMER
     logic       active;
     logic [1:0] phase;            // e0 to e3 of the decision in flight
+    logic       last_cycle;       // from e3 to e4
+    logic       latch;            // from the falling edge after e3 to the one after e4
+    logic [7:0] sel_rise;
+    logic [7:0] sel_fall;
     logic       in_test;          // the decision in flight is the self-test's
     logic       boundary;
     logic       calibrate;
@@ -142,31 +146,31 @@ module qsp_cal (
             active     <= 1'b0;
             phase      <= '0;
             in_test    <= 1'b0;
-            sel        <= '0;
+            last_cycle <= 1'b0;
+            sel_rise   <= '0;
             dsc_reset  <= 1'b0;
             dsc_run    <= 1'b0;
             dsc_swap   <= 1'b0;
-            cmp_clk    <= 1'b0;
             dsc_offset <= '0;
         end else if (!locked) begin
             active     <= 1'b0;
             phase      <= '0;
             in_test    <= 1'b0;
-            sel        <= '0;
+            last_cycle <= 1'b0;
+            sel_rise   <= sel_fall;
             dsc_reset  <= 1'b0;
             dsc_run    <= 1'b0;
             dsc_swap   <= 1'b0;
-            cmp_clk    <= 1'b0;
             dsc_offset <= sign_magnitude(offset);
         end else if (start) begin
             active     <= 1'b1;
             phase      <= 2'd0;
             in_test    <= start_test;
-            sel        <= 8'b1 << (start_test ? test_index : next_index);
+            last_cycle <= 1'b0;
+            sel_rise   <= sel_fall ^ (8'b1 << (start_test ? test_index : next_index));
             dsc_reset  <= 1'b1;
             dsc_run    <= 1'b0;
             dsc_swap   <= 1'b0;
-            cmp_clk    <= 1'b0;
             dsc_offset <= sign_magnitude(start_test ? test_offset : offset_next);
         end else if (active) begin
             phase <= phase + 2'd1;
@@ -177,20 +181,42 @@ module qsp_cal (
                 end
                 2'd1: dsc_swap <= 1'b1;
                 2'd2: begin
-                    dsc_run <= 1'b0;
-                    sel     <= '0;
-                    cmp_clk <= 1'b1;
+                    dsc_run    <= 1'b0;
+                    last_cycle <= 1'b1;
                 end
                 default: begin
                     active     <= 1'b0;
                     in_test    <= 1'b0;
-                    cmp_clk    <= 1'b0;
+                    last_cycle <= 1'b0;
                     dsc_swap   <= 1'b0;
                     dsc_offset <= sign_magnitude(offset);
                 end
             endcase
         end
     end
+
+    // LATCH ON THE FALLING EDGE
+    // Timing exception: these flops run on the falling edge of cal_clk. The DSC retimes dsc_run on
+    // pc, so its integration can end an output period after e3, and the comparator's preamplifier
+    // needs 3 ns on the last pulse pair. Latching half a cal_clk period after e3 gives 10 ns at
+    // 800 MHz, and keeps sel on the triple until then.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            latch    <= 1'b0;
+            sel_fall <= '0;
+        end else begin
+            latch <= last_cycle;
+            if (last_cycle) begin
+                sel_fall <= sel_rise;
+            end
+        end
+    end
+
+    // cmp_clk rises on the falling edge after e3 and falls at e4. sel drops on that falling edge and
+    // takes the next triple at e4, which may be the same one. Only one flop of each pair changes on
+    // any edge, so neither output glitches.
+    assign cmp_clk = last_cycle && latch;
+    assign sel     = sel_rise ^ sel_fall;
 
     // CALIBRATION
     // The trims and the offset keep their codes while the sequencer is held; everything else restarts.

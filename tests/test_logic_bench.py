@@ -179,3 +179,100 @@ def test_signed_words():
 
 def test_trim_word_order():
     assert environment.trims_of(0xF0000008) == (8, 0, 0, 0, 0, 0, 0, 15)
+
+
+# DECISION SEQUENCE
+
+E0, E1, E2, E3, LATCH, IDLE = (environment.E0, environment.E1, environment.E2, environment.E3, environment.LATCH,
+                               environment.IDLE)
+
+
+def decision_edges(triple, offset_bits=0):
+    """(rising, pattern, sel, dsc_offset) after each edge of one decision, e0 to the falling edge after e3."""
+    sel = 1 << triple
+    edges = []
+    for pattern in (E0, E1, E2, E3):
+        edges += [(True, pattern, sel, offset_bits), (False, pattern, sel, offset_bits)]
+    edges[-1] = (False, LATCH, 0, offset_bits)
+    return edges
+
+
+def follow(edges, locked=True):
+    """Steps given and the names of the checks that failed, in order."""
+    sequence = environment.DecisionSequence()
+    steps, failed = [], []
+    for rising, pattern, sel, offset_bits in edges:
+        step, checks = sequence.edge(rising, pattern, sel, offset_bits, locked)
+        steps.append(step)
+        failed += [name for name, passed, _ in checks if not passed and name not in failed]
+    return steps, failed
+
+
+def test_a_decision_in_order_passes():
+    edges = decision_edges(3) + [(True, IDLE, 0, 0), (False, IDLE, 0, 0)]
+    steps, failed = follow(edges)
+    assert steps == [E0, None, E1, None, E2, None, E3, LATCH, IDLE, None]
+    assert failed == []
+
+
+def test_back_to_back_decisions_on_the_same_triple_pass():
+    steps, failed = follow(decision_edges(5, 0x83) + decision_edges(5, 0x84) + decision_edges(6))
+    assert steps.count(E0) == 3 and steps.count(LATCH) == 3
+    assert failed == []
+
+
+def test_latch_at_e3_is_caught():
+    edges = decision_edges(2)
+    edges[6] = (True, LATCH, 0, 0)
+    edges[7] = (False, LATCH, 0, 0)
+    _, failed = follow(edges + decision_edges(3))
+    assert "sensing: controls follow the decision sequence" in failed
+    assert "sensing: e0 follows the latch or idle" in failed
+
+
+def test_sel_held_through_the_latch_is_caught():
+    edges = decision_edges(2)
+    edges[7] = (False, LATCH, 1 << 2, 0)
+    _, failed = follow(edges)
+    assert failed == ["sensing: sel low from the falling edge after e3"]
+
+
+def test_latch_on_the_next_rising_edge_is_caught():
+    edges = decision_edges(2)
+    edges[7] = (False, E3, 1 << 2, 0)
+    _, failed = follow(edges + [(True, LATCH, 0, 0)])
+    assert "sensing: cmp_clk rises on the falling edge after e3" in failed
+    assert "sensing: controls follow the decision sequence" in failed
+
+
+def test_a_control_moving_on_another_falling_edge_is_caught():
+    edges = decision_edges(4)
+    edges[1] = (False, E1, 1 << 4, 0)
+    _, failed = follow(edges)
+    assert failed == ["sensing: no other falling edge moves a control"]
+
+
+def test_sel_dropped_before_the_latch_is_caught():
+    edges = decision_edges(4)
+    edges[6] = (True, E3, 0, 0)
+    _, failed = follow(edges)
+    assert "sensing: sel on the triple from e0 to e3" in failed
+
+
+def test_run_and_swap_out_of_order_are_caught():
+    edges = decision_edges(1)
+    edges[2:6] = [(True, E2, 2, 0), (False, E2, 2, 0), (True, E1, 2, 0), (False, E1, 2, 0)]
+    _, failed = follow(edges)
+    assert failed[:2] == ["sensing: e2 follows e1", "sensing: e1 follows e0"]
+
+
+def test_two_triples_at_e0_are_caught():
+    edges = [(True, E0, 0b11, 0)]
+    _, failed = follow(edges)
+    assert failed == ["sensing: sel one-hot at e0"]
+
+
+def test_idle_cut_short_by_a_loss_of_lock_passes():
+    edges = decision_edges(2)[:4] + [(True, IDLE, 0, 0)]
+    assert follow(edges, locked=False)[1] == []
+    assert follow(edges, locked=True)[1] == ["sensing: idle only after the latch or on a loss of lock"]

@@ -61,10 +61,12 @@ COUNT_SPAN = SETTLE_CYCLES + COUNT_CYCLES
 SEARCH_CYCLES = 3 * COUNT_SPAN
 RESET_SYNC_CYCLES = 2
 
+# (dsc_reset, dsc_run, dsc_swap, cmp_clk) after each edge of a decision
 E0 = (1, 0, 0, 0)
 E1 = (0, 1, 0, 0)
 E2 = (0, 1, 1, 0)
-E3 = (0, 0, 1, 1)
+E3 = (0, 0, 1, 0)
+LATCH = (0, 0, 1, 1)
 IDLE = (0, 0, 0, 0)
 
 
@@ -143,8 +145,78 @@ class Checks:
                 handle.write(json.dumps(entry) + "\n")
 
 
+class DecisionSequence:
+    """The sensing controls against the decision sequence, one cal_clk edge at a time.
+
+    edge() returns the step that the edge gave (E0, E1, E2, E3, LATCH or IDLE, None for a falling
+    edge that moves nothing or an unknown pattern) and the checks it made as (name, passed, detail).
+    sel must stay one-hot on the triple from e0 to e3, and only the falling edge after e3 may move a
+    control, raising cmp_clk and dropping sel.
+    """
+
+    def __init__(self):
+        self.restart()
+
+    def restart(self):
+        self.due = None
+        self.held = None
+        self.triple = None
+
+    def edge(self, rising, pattern, sel, offset_bits, locked=True):
+        checks = []
+
+        def check(name, condition, detail=""):
+            checks.append((name, bool(condition), detail))
+
+        # falling edges
+        if not rising:
+            if self.due == LATCH:
+                check("sensing: cmp_clk rises on the falling edge after e3", pattern == LATCH, f"pattern {pattern}")
+                check("sensing: sel low from the falling edge after e3", sel == 0, f"sel {sel:#04x}")
+                self.held = (pattern, sel, offset_bits)
+                self.due = E0
+                return LATCH, checks
+            if self.held is not None:
+                check("sensing: no other falling edge moves a control", (pattern, sel, offset_bits) == self.held,
+                      f"{pattern}, sel {sel:#04x}, dsc_offset {offset_bits:#04x} after {self.held}")
+            return None, checks
+
+        # rising edges
+        self.held = (pattern, sel, offset_bits)
+        step = pattern
+        if pattern == E0:
+            one_hot = sel != 0 and sel & (sel - 1) == 0
+            check("sensing: sel one-hot at e0", one_hot, f"sel {sel:#04x}")
+            check("sensing: e0 follows the latch or idle", self.due in (None, E0), f"e0 when {self.due} was due")
+            self.triple = sel.bit_length() - 1 if one_hot else None
+            self.due = E1
+        elif pattern == E1:
+            check("sensing: e1 follows e0", self.due == E1, f"e1 when {self.due} was due")
+            self.due = E2
+        elif pattern == E2:
+            check("sensing: e2 follows e1", self.due == E2, f"e2 when {self.due} was due")
+            self.due = E3
+        elif pattern == E3:
+            check("sensing: e3 follows e2", self.due == E3, f"e3 when {self.due} was due")
+            self.due = LATCH
+        elif pattern == IDLE:
+            # a loss of lock holds the sequencer in reset at once, so it may cut a decision short
+            check("sensing: idle only after the latch or on a loss of lock", self.due in (None, E0) or not locked,
+                  f"idle when {self.due} was due")
+            check("sensing: sel low when idle", sel == 0, f"sel {sel:#04x}")
+            self.due = None
+            self.triple = None
+        else:
+            check("sensing: controls follow the decision sequence", False, f"pattern {pattern} on a rising edge")
+            step = None
+
+        if pattern in (E1, E2, E3) and self.triple is not None:
+            check("sensing: sel on the triple from e0 to e3", sel == 1 << self.triple, f"sel {sel:#04x}")
+        return step, checks
+
+
 class Decision:
-    """One decision as the DUT drove it, from its e0 to its e3."""
+    """One decision as the DUT drove it, from its e0 to the next e0."""
 
     def __init__(self, start_fs, triple, offset_bits, trims, in_test):
         self.run = None
@@ -189,6 +261,7 @@ class Bench:
         self.kick = Event()
 
         # sensing
+        self.trim_pins = [getattr(dut, f"trim{k}") for k in range(PHASES)]
         self.decisions = []
         self.calibration = None
         self.calibration_armed = False
@@ -389,7 +462,7 @@ class Bench:
     # SENSING
 
     def output_trims(self):
-        return tuple(int(getattr(self.dut, f"trim{k}").value) for k in range(PHASES))
+        return tuple(int(pin.value) for pin in self.trim_pins)
 
     def stop_calibration_model(self):
         """No more model decisions, as before a write that holds the calibration in reset."""
@@ -403,62 +476,44 @@ class Bench:
 
     async def _sensing(self):
         dut = self.dut
+        sequence = DecisionSequence()
         current = None
-        due = None
+        controls = [getattr(dut, name) for name in ("sel", "dsc_reset", "dsc_run", "dsc_swap", "cmp_clk", "dsc_offset")]
         while True:
-            await RisingEdge(dut.cal_clk)
+            await dut.cal_clk.value_change
             await ReadOnly()
             if not int(dut.rst_n.value):
-                current = due = None
+                sequence.restart()
+                current = None
                 continue
-            names = ("sel", "dsc_reset", "dsc_run", "dsc_swap", "cmp_clk", "dsc_offset")
-            values = [getattr(dut, name).value for name in names]
+            rising = int(dut.cal_clk.value) == 1
+            values = [control.value for control in controls]
             if not all(value.is_resolvable for value in values):
                 self.check("sensing: controls known", False, "unknown sensing control")
+                sequence.held = None
                 continue
             sel, reset, run, swap, latch, offset_bits = (int(value) for value in values)
-            trims = self.output_trims()
-            pattern = (reset, run, swap, latch)
+            locked = bool(int(dut.locked.value)) if rising else True
+            step, results = sequence.edge(rising, (reset, run, swap, latch), sel, offset_bits, locked)
+            for name, passed, detail in results:
+                self.check(name, passed, detail)
 
-            if pattern == E0:
-                self.check("sensing: sel one-hot at e0", sel != 0 and sel & (sel - 1) == 0, f"sel {sel:#04x}")
-                self.check("sensing: e0 follows e3 or idle", due in (None, E0), f"e0 when {due} was due")
-                current = Decision(self.now(), max(sel.bit_length() - 1, 0), offset_bits, trims,
+            if step == E0:
+                current = Decision(self.now(), sequence.triple or 0, offset_bits, self.output_trims(),
                                    bool(int(dut.u_cal.in_test.value)))
                 self.decisions.append(current)
                 self._decision_started(current)
-                due = E1
-            elif pattern == E1:
-                self.check("sensing: e1 follows e0", due == E1)
-                due = E2
-                if current is not None and current.cal_done is not None and self.calibration is not None:
+            elif step == IDLE:
+                current = None
+            elif current is not None and step in (E1, E2, E3, LATCH):
+                self.check("sensing: trims steady through a decision", self.output_trims() == current.trims)
+                self.check("sensing: dsc_offset steady through a decision", offset_bits == current.offset_bits)
+                if step == E1 and current.cal_done is not None and self.calibration is not None:
                     self.check("calibration: cal_done as the model", int(dut.cal_done.value) == current.cal_done,
                                f"decision at {current.start_fs} fs")
-            elif pattern == E2:
-                self.check("sensing: e2 follows e1", due == E2)
-                due = E3
-            elif pattern == E3:
-                self.check("sensing: e3 follows e2", due == E3)
-                self.check("sensing: sel low at e3", sel == 0, f"sel {sel:#04x}")
-                due = E0
-                if current is not None:
+                if step == LATCH:
                     current.cmp = decide(self.phase_map, self.sensor, current.trims, current.offset, current.triple)
                     cocotb.start_soon(self._comparator(current.cmp))
-            elif pattern == IDLE:
-                # a loss of lock holds the sequencer in reset at once, so it may cut a decision short
-                self.check("sensing: idle only after e3 or on a loss of lock",
-                           due in (None, E0) or not int(dut.locked.value), f"idle when {due} was due")
-                self.check("sensing: sel low when idle", sel == 0, f"sel {sel:#04x}")
-                due = None
-                current = None
-            else:
-                self.check("sensing: controls follow e0 to e3", False, f"pattern {pattern}")
-
-            if current is not None and pattern in (E1, E2, E3):
-                self.check("sensing: trims steady through a decision", trims == current.trims)
-                self.check("sensing: dsc_offset steady through a decision", offset_bits == current.offset_bits)
-                if pattern != E3:
-                    self.check("sensing: sel steady from e0 to e2", sel == 1 << current.triple)
 
     async def _comparator(self, value):
         await Timer(COMPARATOR_DELAY_FS, "fs")

@@ -173,6 +173,7 @@ def parse_reset_log(text):
 
 
 def workdir():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "logic" / "bench"))
+    # Absolute, because the reset test runs vvp from inside the folder.
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "logic" / "bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder

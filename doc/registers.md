@@ -77,3 +77,20 @@ For each triple (k-1, k, k+1) the self-test runs an 8-step binary search of the 
 The errors are copied when `test_busy` falls and hold until the next self-test ends. A loss of lock during the searches ends the test early and leaves the previous errors and `test_fail`. Reset clears them.
 
 The reset value of LIMIT is 12 ps over the largest offset step, rounded down. It is set from 0.36 ps, the largest step that the first cut showed, until the `dsc` bench has measured the step at every corner and at 600 and 800 MHz. The parameter `LIMIT_RESET` of `qsp_ctrl` takes the new value. At a smaller real step the same count is a tighter limit in picoseconds, so a part out of limit never passes.
+
+## Decision timing
+
+Every decision, of the calibration or of the self-test, takes four cal_clk cycles, 80 ns at 800 MHz. The sensing controls move on these edges:
+
+| Edge of cal_clk | Controls |
+|---|---|
+| e0, rising | `sel` one-hot on the triple, `dsc_reset` high, `dsc_offset` set, and a trim or offset write that is due lands |
+| e1, rising | `dsc_reset` low, `dsc_run` high |
+| e2, rising | `dsc_swap` high |
+| e3, rising | `dsc_run` low |
+| falling edge after e3 | `cmp_clk` high, `sel` all low |
+| e4, rising | `cmp` taken, `cmp_clk` and `dsc_swap` low; e4 is the e0 of the next decision |
+
+Between decisions every control is low and `dsc_offset` shows the calibration offset. The DSC takes `dsc_run` and `dsc_swap` on its own pc edge, so its integration can end up to one output period after e3, and the comparator's preamplifier needs 3 ns on the last pulse pair. The latch therefore waits half a cal_clk period after e3, which gives 10 ns at 800 MHz, and `sel` holds the triple until then.
+
+The flops behind that edge are the sequencer's only ones on the falling edge of cal_clk. Their paths to and from the rising-edge flops have half a cal_clk period, 10 ns at 800 MHz. `cmp_clk` is the AND and each bit of `sel` the XOR of one rising-edge and one falling-edge flop. Only one flop of a pair changes on any edge, so neither output glitches, and `sel` can take the same triple again at e4.
