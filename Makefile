@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/quasp.toml
 CORNER ?= tt_1v80_27c
 
-.PHONY: setup test unit signoff loop vco sense plots clean
+.PHONY: setup test unit signoff loop loop-full vco sense plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,12 @@ signoff:
 
 loop vco sense:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The whole loop on transistors from preset, about an hour of one core, outside CI.
+loop-full:
+	mkdir -p build
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop_full.py > build/loop-full-$(CORNER).log 2>&1; \
+	status=$$?; cat build/loop-full-$(CORNER).log; exit $$status
 
 plots:
 	$(PYTHON) scripts/plots.py

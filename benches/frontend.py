@@ -55,7 +55,6 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 """
 
 
-
 class BenchError(RuntimeError):
     pass
 

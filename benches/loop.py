@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import fit as fitting_bench  # noqa: E402
+import inlock as in_lock_bench  # noqa: E402
 from quasp import measure, settling, spice  # noqa: E402
 from quasp.model import Circuit, LinearOscillator, Loop, ModelError  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
@@ -160,18 +160,6 @@ def settling_figures(plot, fit, vdd, release, stop):
     return results, final, errors, model
 
 
-def in_lock(directory, header, netlist, vdd, fit, vctrl, vbp):
-    """The whole transistor deck started in lock, where benches/inlock.py provides it."""
-    path = BENCHES / "inlock.py"
-    if not path.is_file():
-        print("loop: benches/inlock.py is not there yet, so the in-lock rows get no figures", file=sys.stderr)
-        return {}
-    specification = importlib.util.spec_from_file_location("inlock", path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module.run(directory, header, netlist, vdd, fit, vctrl, vbp)
-
-
 def main():
     name, vdd, temp = spice.corner()
     directory = spice.workdir("loop")
@@ -189,7 +177,7 @@ def main():
     np.savetxt(directory / "response.txt", np.column_stack([errors, model]) * 1e12, fmt="%.3f",
                header="run_ps model_ps")
     if not options.settling_only:
-        results.update(in_lock(directory, header, netlist, vdd, fit, final["vctrl"], final["vbp"]))
+        results.update(in_lock_bench.run(directory, header, netlist, vdd, fit, final["vctrl"], final["vbp"]))
 
     print(f"loop: {fitting_bench.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
     for key, value in results.items():

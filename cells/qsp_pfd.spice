@@ -18,8 +18,8 @@ XMd6 nd yd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps
 
 * RESET DELAY BIAS
 * One pump unit on vcp carries about 2.2 uA at the lock point at every corner, because the band
-* trim scales the bias generator's pump leg with the ring. Its copy starves the reset detector,
-* which holds the reset pulse where gate delays alone spread by 1.7 over the corners.
+* trim scales the bias generator's pump leg with the ring. A copy of it starves the reset detector,
+* so part of the reset pulse stays fixed where gate delays spread by 1.7 over the corners.
 XMb1 pb vcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one pump unit
 XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pump's mirror input
 XMb3 nb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ 35 uA, a dense diode keeps the starving device small

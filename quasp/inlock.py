@@ -1,0 +1,95 @@
+import math
+
+import numpy as np
+
+from quasp.measure import _array, _edges, _number
+
+
+# COUNT
+
+def cycle_counts(ref_edges, edges):
+    """Edges of another signal within half a reference period either side of each reference edge.
+
+    The window is half open, [edge - T/2, edge + T/2), with T the median reference period, so an
+    edge that falls on a boundary is counted once.
+    """
+    ref = _edges(ref_edges, "reference edges", 2)
+    other = _edges(edges, "edges")
+    half = float(np.median(np.diff(ref))) / 2
+    return np.searchsorted(other, ref + half, side="left") - np.searchsorted(other, ref - half, side="left")
+
+
+def count_right(ref_edges, ph0_edges, fb_edges, divide):
+    """1 when every reference edge has exactly divide ph0 edges and one fb edge around it, else 0."""
+    if int(divide) != divide or divide < 1:
+        raise ValueError(f"divide must be a positive whole number, not {divide!r}")
+    ph0 = cycle_counts(ref_edges, ph0_edges)
+    fb = cycle_counts(ref_edges, fb_edges)
+    return int(np.all(ph0 == divide) and np.all(fb == 1))
+
+
+# CORRECTION
+
+def corrected(error_before, error_first, error_last, step):
+    """True when a step of the reference edge shows in the phase error and the loop then shrinks it.
+
+    Errors are feedback minus reference edge times; step is how far the reference edge moved, later
+    being positive, so the error must fall by at least half the step at once and then lose magnitude.
+    """
+    before = _number(error_before, "error before the step")
+    first = _number(error_first, "first error after the step")
+    last = _number(error_last, "last error after the step")
+    step = _number(step, "step")
+    if step == 0:
+        raise ValueError("step must not be zero")
+    jump = first - before
+    return bool(np.sign(jump) == -np.sign(step) and abs(jump) >= abs(step) / 2 and abs(last) < abs(first))
+
+
+def moved_right(value_before, value_after, step):
+    """True when a control voltage moved the way that slows the ring for a later reference edge.
+
+    The ring slows as vctrl and vbp rise, so a later reference edge (positive step) must raise them.
+    """
+    before = _number(value_before, "value before the step")
+    after = _number(value_after, "value after the step")
+    step = _number(step, "step")
+    if step == 0:
+        raise ValueError("step must not be zero")
+    return bool(np.sign(after - before) == np.sign(step))
+
+
+# SENSING
+
+def sense_right(differences, decisions, floor):
+    """1 when every decision is 1 for T1 > T2 and 0 for T1 < T2, each |T1 - T2| at least floor, else 0."""
+    differences = _array(differences, "spacing differences")
+    decisions = np.asarray(decisions)
+    if decisions.shape != differences.shape:
+        raise ValueError(f"{decisions.size} decisions for {differences.size} spacing differences")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("a decision is neither 0 nor 1")
+    floor = _number(floor, "floor", positive=True)
+    right = (decisions == (differences > 0)) & (np.abs(differences) >= floor)
+    return int(np.all(right))
+
+
+# SPUR
+
+def spur_dbc(amplitudes, gains, reference_hz):
+    """Reference sideband of the ring's frequency ripple, from ripple amplitudes on its control nodes
+    and the ring's gain on each.
+
+    The deviations are added in magnitude, which bounds their phasor sum from above.
+    """
+    amplitudes = _array(amplitudes, "ripple amplitudes")
+    gains = _array(gains, "gains")
+    if amplitudes.size != gains.size:
+        raise ValueError(f"{amplitudes.size} ripple amplitudes for {gains.size} gains")
+    if np.any(amplitudes < 0):
+        raise ValueError("a ripple amplitude is negative")
+    reference = _number(reference_hz, "reference frequency", positive=True)
+    deviation = float(np.sum(np.abs(amplitudes * gains)))
+    if deviation == 0:
+        raise ValueError("no frequency ripple")
+    return 20 * math.log10(deviation / (2 * reference))

@@ -20,14 +20,15 @@ We found the lock points for the development decks with short ring runs of our o
 
 ## Results
 
-Reset pulse with coincident inputs, from the `frontend` bench (schematic):
+Reset pulse with coincident inputs, from the `frontend` bench (`signoff sim signoff/quasp.toml frontend`, schematic), each at the lock band and vctrl that the loop fit's search finds there:
 
-| Case | Lock band | Reset pulse |
-|---|---|---|
-| tt_1v80_27c | 3 | 201.3 ps |
-| ss_1v71_105c | 6 | 236.3 ps |
-| ff_1v89_m40c | | |
-| ss, -40 C, 1.71 V | | |
-| ff, 105 C, 1.71 V | | |
+| Case | Lock band | Lock vctrl | Reset pulse |
+|---|---|---|---|
+| tt_1v80_27c | 3 | 0.791 V | 201.3 ps |
+| tt, -40 C | 4 | 0.781 V | 197.7 ps |
+| ss_1v71_105c | 6 | 0.774 V | 236.3 ps |
+| ff_1v89_m40c | 1 | 0.854 V | 168.8 ps |
+| ss, -40 C, 1.71 V | 7 | 0.649 V | 229.9 ps |
+| ff, 105 C, 1.71 V | 1 | 0.755 V | 197.7 ps |
 
-The widths still follow the phase difference within 0.6 ps at 20, 50 and 200 ps of either sign at tt_1v80_27c.
+The margins are now 19 ps at ff_1v89_m40c and 14 ps at ss_1v71_105c. The slow and cold crossing is kept as its own row, `pfd_reset_cold`. In every case the widths still follow the phase difference within 10% at 20, 50 and 200 ps of either sign, within 0.6 ps at tt_1v80_27c.

@@ -16,4 +16,4 @@ We timed every stage of the reset loop at the three corners. Edges pulled down b
 
 ## Crossings
 
-We also ran the `frontend` bench at slow process and -40 C with 1.71 V, and at fast process and 105 C with 1.71 V. The fast and hot case gives 181 ps. The slow and cold case gives 271 ps, which misses the 250 ps limit, because slow and cold is the slowest case for this loop and fast and cold (156 ps) is the fastest. The ratio of 1.73 between them is wider than the window allows, so no resizing of the gate loop can hold both. The case stays listed as unmet. A fix would need a reset delay biased from the ring's own tail current, which tracks the locked stage delay, and that needs a bias port on the PFD.
+We also ran the `frontend` bench at slow process and -40 C with 1.71 V, and at fast process and 105 C with 1.71 V. The fast and hot case gives 181 ps. The slow and cold case gives 271 ps, which misses the 250 ps limit, because slow and cold is the slowest case for this loop and fast and cold (156 ps) is the fastest. The ratio of 1.73 between them is wider than the window allows, so no resizing of the gate loop can hold both. A fix needed a part of the loop whose delay does not follow the gates, as described in the later note "PFD reset delay biased from the pump unit".
