@@ -181,7 +181,7 @@ def search_deck(header, netlist, stage, stage_text, vdd, start_band, end_band, s
     lines += [
         "",
         "* LOOP HELD IN PRESET",
-        "xpfd ref fb preset up upb dn dnb vdd 0 qsp_pfd",
+        "xpfd ref fb preset vcp up upb dn dnb vdd 0 qsp_pfd",
         "xcp dn dnb up upb vcp vctrl vbp vdd 0 qsp_cp",
         "xfilter vctrl vbp vdd 0 qsp_loop_filter",
         "xpreset preset vctrl vdd 0 qsp_preset",
