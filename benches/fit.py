@@ -47,7 +47,7 @@ DRIFT_PER_C = 3e-3  # fall of the ring's frequency at a fixed vctrl, per degree 
 HOT_GUESS = 1.8
 HOT_MARGIN = 1.6
 LOCK_TOLERANCE = 1e-2
-LOCK_STEPS = 3
+LOCK_STEPS = 5
 GAIN_STEP = 0.025
 
 # BIAS AND PUMPS

@@ -30,8 +30,8 @@ Findings of the first review
        times (T1-T2) over C, about 6.4 mV/ps, and pump mismatch cancels.
      - ``sense`` bench (A-B at +5 and -5 ps, chopped offset, ``sense_sign``
        at every corner with mismatch) and the planted fault
-       ``tests/faults/dsc_swap_generator.patch``, which must fail
-       ``sense_sign``.
+       ``tests/faults/dsc_swap_generator.patch``, which must fail the
+       ``dsc`` bench's nominal sign row ``dsc_sign``.
    * - R2
      - The DSC, comparator and multiplexer offset is shared by all seven
        decisions. Calibration then bends the spacings into a ramp of about
@@ -39,9 +39,10 @@ Findings of the first review
      - blocker (spacing)
      - The closure triple (7, 0, 1) steps the signed ``dsc_offset`` instead of
        a trim, so the shared offset is nulled to one offset step.
-     - The offset DAC is in ``qsp_dsc``. The model case with the servo off,
-       the ``spacing`` run with injected offset and the logic bench case come
-       with the model and the logic (pending).
+     - The offset DAC is in ``qsp_dsc``. ``tests/test_model_calibration.py``
+       shows the ramp with the servo off and the closure with it on; the
+       logic bench runs the calibration with the closure triple. The
+       ``spacing`` run with injected offset is pending.
    * - R3
      - ``preset`` held only vctrl while the proportional pump still drove vbp.
        The loop stayed type I during the band search and every band within
@@ -49,10 +50,11 @@ Findings of the first review
      - blocker
      - ``preset`` also holds the PFD in reset, so neither pump runs while a
        band is counted. The model's search uses the same open loop.
-     - ``tests/test_search_step.py``: one search step on transistors at
-       typical (the loop without its sensing path, preset held, band 2, one
-       below the lock band) must count under 32 cal_clk edges in 64
-       reference cycles.
+     - ``tests/test_search_step.py``: search steps on transistors at
+       typical with preset held. Band 1, below the target, must count under
+       32 cal_clk edges in 64 reference cycles and band 4, above it, 32 or
+       more; each count matches the band's measured frequency within one
+       count, and up and dn stay low.
    * - R4
      - A loop pinned 4 to 5% off slipped a cycle every 20 to 25 reference
        cycles while the windowed frequency count still read in range, so
@@ -61,8 +63,8 @@ Findings of the first review
      - Lock is judged by the alternation of cal_clk sampled on the falling
        reference edge; 128 unbroken alternations assert ``locked`` and a break
        is loss of lock.
-     - Logic bench cases at 4% low, 2% high and one injected slip (pending,
-       with the logic).
+     - The logic bench's ``loss_of_lock`` case and the model's detector tests
+       (``tests/test_model_loop.py``) at a frequency error and one slip.
    * - R5
      - ``loop_sense`` had no known answer, because the transistor loop has no
        mismatch and T1-T2 is under 1 ps there.
@@ -78,15 +80,16 @@ Findings of the first review
      - major
      - The self-test searches ``dsc_offset`` for each triple, removes the
        mean and sums the differences around the ring into spacing errors.
-     - Logic bench cases with the triangle, cosine and alternating maps
-       (pending, with the logic).
+     - The logic bench's ``self_test_maps`` case and
+       ``tests/test_model_calibration.py`` with the triangle, cosine and
+       alternating maps.
    * - R7
      - A search starting at band 4 never measured band 0.
      - major
      - Reset band 3, then test 1 or 5, then 0, 2, 4 or 6, keeping 7 when 6
        falls short.
-     - Logic bench cases whose answers are 0 and 7; model rows at
-       ff_1v89_m40c and 75 MHz (pending).
+     - The logic bench's ``band_answers`` case with answers 0 and 7, and the
+       model's search tests; the model rows at ff_1v89_m40c and 75 MHz.
 
 Cases from the second reading
 -----------------------------
@@ -108,9 +111,10 @@ Cases from the second reading
      - major
      - ``dsc_offset`` is 8 bits, sign and magnitude, at 0.4 ps a step, about
        51 ps each way.
-     - The DAC range is in ``qsp_dsc``. The self-test case with neighbouring
-       errors of +12 and -12 ps comes with the self-test controller
-       (pending).
+     - The DAC range is in ``qsp_dsc``, its step measured by the ``dsc``
+       bench. ``tests/test_model_calibration.py`` passes neighbours at +12
+       and -12 ps; the same case on each spacing sample is pending with the
+       ``spacing`` bench.
    * - S2
      - A trim step from 8 to 7 changes all four binary bits. With skew between
        the bits the buffer briefly sees code 0 or 15, and an edge sent to the
@@ -130,3 +134,174 @@ Cases from the second reading
      - The ring is sized for about -91 dBc/Hz at 1 MHz, and the jitter bench
        reports the worse of 75 and 100 MHz.
      - ``jitter`` row (pending, with the jitter bench).
+
+Findings on the first transistor cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CI took 7,090 s of its 7,200 s: the loop deck ran 52 minutes, ``vco.py``
+       ran two simulators on one core's share, the DSC fault reran 30 sense
+       samples and the search-step test ran beside signoff.
+     - blocker
+     - The two-run lock check (L5), the ``vco`` bench at the window ends with
+       one simulator a run, the DSC fault on the short ``dsc`` bench, a CPU
+       budget per bench.
+     - ``doc/ci-time.md`` records each bench's CPU minutes and the wall time of
+       ``.ci/run``. The search-step test still takes more than its 5 CPU
+       minutes (``signoff/pending``).
+   * - L2
+     - 3 integral and 11 proportional units gave a damping of 0.95 and about
+       1.65 dB of peaking with the half-period delay and the ripple pole.
+     - major
+     - Counts and C2 from the fitted model, damping near 1.25, bandwidth within
+       the reference over 18 to 30, peaking at most 1.1 dB.
+     - ``loop_peaking`` and ``loop_bandwidth`` from the ``model`` bench at
+       three corners and both references, which also prints every closed-loop
+       pole; the planted fault ``tests/faults/cp_proportional_mirror.patch``.
+   * - L3
+     - The first loop settled slower than its stated gains predict, and no
+       bench measured the pump currents at the lock point.
+     - major
+     - ``frontend`` measures the integral and proportional currents, up and
+       down, at the lock vctrl and vbp, and the model is fitted on the pumps'
+       charge per cycle.
+     - ``model_agreement`` at every corner.
+   * - L4
+     - The loop deck had no operating point at ff_1v89_m40c, since the ring's
+       DC solution is its metastable point and the clocked nodes are held only
+       by off devices.
+     - major
+     - Initial conditions on the ring and dividers, nodesets on the held nodes
+       and a 1 Tohm shunt on every node of the whole-loop decks. The error rule
+       stays.
+     - ``lock_count`` and ``lock_correction`` at ff_1v89_m40c.
+   * - L5
+     - The whole transistor loop took 52 minutes for 1.1 us at typical and
+       could not settle within a corner's budget.
+     - major
+     - A settling run with a fitted behavioural oscillator and dividers
+       (``benches/behav/``), and an in-lock run of the whole transistor deck,
+       at every corner. The whole settling run at typical is ``make loop-
+       full``, outside CI.
+     - ``lock_phase``, ``lock_freq``, ``lock_count``, ``lock_correction``; the
+       ``make loop-full`` result in the README.
+   * - L6
+     - Phase buffer delay spread by 22 ps (one sigma) against a trim of -25 to
+       +15 ps.
+     - blocker (spacing)
+     - A buffer whose delay is set by well-matched devices, delay sigma at most
+       2 ps.
+     - Open: the buffer is not rebuilt yet (``signoff/pending``).
+   * - L7
+     - Three idle multiplexer taps loaded each phase by 55 to 60 fF and a
+       selected tap moved its phase by up to 5.5 ps.
+     - major
+     - One always-switching tap inverter per phase feeds its three
+       transmission-gate taps, with one-hot select lines.
+     - ``tap_move`` row of the ``taps`` bench at every corner.
+   * - L8
+     - DSC gain of 3.4 mV/ps, a smaller offset range than stated and a step of
+       about 1.1 ps between offset codes 0x00 and 0x80.
+     - major
+     - A lighter comparator input, balanced up and down charge, a dummy bus on
+       the other cap and the range stated as measured.
+     - ``dsc_gain``, ``dsc_dac_monotonic``, ``dsc_dac_zero_step`` and the two
+       step rows of the ``dsc`` bench.
+   * - L9
+     - sense_sign had little margin at ss_1v71_105c, offsets reaching +4.2 ps
+       against the 5 ps test.
+     - major
+     - The gain of L8, the offset traced block by block and sized so that the
+       mean plus 3 sigma stays under 2.5 ps.
+     - ``sense_sign`` with its printed offsets. The offsets are still larger
+       than the plan's 2.5 ps (``signoff/pending``).
+   * - L10
+     - A trim write moved the next decision by up to one LSB, because the
+       buffer's bias settles for about 30 ns.
+     - minor
+     - Trim k is written at the start of decision k+2.
+     - The logic bench's check of every write against the decision schedule
+       (``tests/logic``).
+   * - L11
+     - A bench saw only its own cell, and the netlist helper silently filled in
+       the other leaves from ``cells/``.
+     - major
+     - Every bench lists each leaf it simulates, and a leaf missing from the
+       netlist fails the run.
+     - ``quasp.spice.checked_netlist``; the drawn blocks' runs (pending).
+   * - L12
+     - Figures could not be traced to a run, and the search-step test asserted
+       only a count under 32.
+     - major
+     - Every figure names its run; the test checks the count against the band's
+       measured frequency within one count, a band above the target, a band
+       code that differs reversed and up and dn low in preset.
+     - ``tests/test_search_step.py``; the README's tables.
+   * - L13
+     - The bands at ss and ff were scaled from typical ratios.
+     - major
+     - The model's search picks the band from tuning measured at that corner,
+       and the ramp runs on tuning measured at both temperature ends.
+     - ``ramp_slips`` and ``ramp_headroom`` at three corners and both
+       references.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Decisions on triples (0, 1, 2) and (4, 5, 6) are 480 ns apart, too long
+       for the in-lock run.
+     - major
+     - Buffers 1 and 2 at codes 10 and 6 give about -6 and +6 LSB on the
+       consecutive triples (0, 1, 2) and (1, 2, 3), decided at the sequencer's
+       timing on the transistor cal_clk.
+     - ``loop_sense``, ``lock_count`` and ``lock_correction`` from the one in-
+       lock run.
+   * - M2
+     - The DSC gain budget blamed unequal up and down charge, and a self-test
+       that turns codes into picoseconds at a nominal step misreads a large
+       error.
+     - major
+     - The ``dsc`` bench measures the gain and the offset step at every corner
+       and at 600 and 800 MHz; the self-test's limit register counts steps; the
+       DSC fault sits on the nominal sign row.
+     - The ``dsc`` bench rows and the fault
+       ``tests/faults/dsc_swap_generator.patch`` on ``dsc_sign``; the logic
+       bench's self-test cases with the largest step.
+   * - M3
+     - The one configuration is of kind models, which runs no DRC, LVS or
+       extraction.
+     - major
+     - ``quasp_dsc`` and ``quasp_comparator`` configurations of kind analog
+       with their locked limits.
+     - Open: the blocks are not drawn yet (``signoff/pending``).
+   * - M4
+     - The CI budget of 320 CPU minutes was optimistic.
+     - major
+     - The model measures only the bands its search visits and the lock band at
+       both temperature ends, and each bench's time is recorded.
+     - ``doc/ci-time.md``.
+   * - M5
+     - At a 1.5 ps LSB the trim runs short on the fast side of code 8.
+     - minor
+     - An LSB of 2 to 3 ps at every corner.
+     - ``trim_lsb`` row of the ``trimstep`` bench; the spacing run's end-stop
+       distances (pending).

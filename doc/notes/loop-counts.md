@@ -24,6 +24,17 @@ The counts `mint` and `mprop` in `qsp_cp` and C2 in `qsp_loop_filter` are set fr
 
 Each row is one run of `signoff sim signoff/quasp.toml model --corner CORNER --at fref_mhz=REF`. The damping is not given where kp is positive, since the linear loop is unstable there. The ramp at tt_1v80_27c with 75 MHz runs in band 2, the band the search keeps at -40 C, on the corner fit's kp of band 1, so its slips say more about the fit than about band 2.
 
-## Open
+## With the gate-switched ring
 
-The three cases whose lock band is 0 or 1 fail loop_peaking and loop_bandwidth whatever the counts, and the two at 75 MHz fail lock_time and ramp_slips too. They wait for a ring whose frequency falls with vbp in every band. ss_1v71_105c with 75 MHz meets loop_peaking by 0.11 dB only.
+Once the ring's band segments were switched at their gates (see the note on the segment gates), kp kept its sign in every band, and the same counts and C2 meet every model row at the three corners and both references. Each row is one run of `signoff sim signoff/quasp.toml model --corner CORNER --at fref_mhz=REF` on the schematic.
+
+| Case | Lock band | kp (MHz/V) | Damping | Reference over bandwidth | Peaking | Ripple pole over bandwidth | Lock | Ramp slips, headroom |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c, 100 MHz | 4 | -594 | 1.15 | 25.6 | 1.05 dB | 11.3 | 3.7 us | 0, 569 mV |
+| tt_1v80_27c, 75 MHz | 2 | -590 | 1.31 | 23.8 | 0.85 dB | 10.4 | 5.0 us | 0, 623 mV |
+| ss_1v71_105c, 100 MHz | 7 | -411 | 1.07 | 27.8 | 1.18 dB | 11.5 | 3.5 us | 0, 453 mV |
+| ss_1v71_105c, 75 MHz | 4 | -496 | 1.25 | 27.0 | 0.92 dB | 12.1 | 5.0 us | 0, 547 mV |
+| ff_1v89_m40c, 100 MHz | 1 | -817 | 1.55 | 18.5 | 0.65 dB | 8.9 | 3.5 us | 0, 672 mV |
+| ff_1v89_m40c, 75 MHz | 0 | -707 | 1.42 | 21.2 | 0.75 dB | 10.4 | 5.1 us | 0, 653 mV |
+
+The peaking at ss_1v71_105c with 100 MHz is 0.08 dB over the plan's 1.1 dB aim and well inside the specification's 1.5 dB. At that case the band search at -40 C first missed its lock point within three steps, because the ring's gain at 430 MHz is far from the typical guess that sizes the first step; the fit now allows five steps.

@@ -21,4 +21,4 @@ Not traced to the device level yet. The sign follows the band: negative in bands
 
 ## Fix
 
-None within the loop's counts and C2: a damping that follows kp cannot be held near 1.25 when kp runs from -778 to +364 MHz/V. The counts are set for the cases with a usable kp (see the counts note), and the cases with the lock in bands 0 and 1 stay open. The ring needs a load whose frequency falls monotonically with vbp in every band, or the proportional charge must reach the ring by a path whose gain keeps its sign, for example vbn.
+The cause was in the ring: an off load segment, switched at its sources, loaded the output by an amount that vbp set. The segments are now switched at their gates (see the note on the segment gates), and kp runs from -411 to -817 MHz/V over the six cases of the `model` bench, listed in the note on the counts.
