@@ -31,6 +31,7 @@ loop-full:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop_full.py > build/loop-full-$(CORNER).log 2>&1; \
 	status=$$?; cat build/loop-full-$(CORNER).log; exit $$status
 
+# Redraws doc/plots from the runs under build/runs/plots, and names the command of any run that is missing.
 plots:
 	$(PYTHON) scripts/plots.py
 

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
+import argparse
 import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -55,6 +58,13 @@ def fail(message):
 
 def window_ends(vdd):
     return [V_LOW * vdd, V_HIGH * vdd]
+
+
+def window_points(vdd, count):
+    """count control voltages evenly over the window, both ends included."""
+    if count < 2:
+        raise ValueError(f"{count} points cannot span the control window")
+    return list(np.linspace(V_LOW * vdd, V_HIGH * vdd, count))
 
 
 def timing(guess):
@@ -189,16 +199,27 @@ def next_guesses(table, band, step):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--curve-points", type=int, metavar="N",
+                        help="sweep N control voltages a band over the window and write curves.txt, for the plot")
+    options = parser.parse_args()
+
     name, vdd, temp = spice.corner()
+    ends = window_ends(vdd)
+    try:
+        points = ends if options.curve_points is None else window_points(vdd, options.curve_points)
+    except ValueError as error:
+        fail(error)
     directory = spice.workdir("vco")
     header, netlist = spice.includes(directory, LEAVES)
-    points = window_ends(vdd)
+    (directory / "curves.txt").unlink(missing_ok=True)
 
     # SWEEP
     # The bands run one after the other in one chain, out from the first band both ways.
     table = {}
     try:
-        guesses = pilot(header, netlist, directory, points, vdd)
+        # The pilot runs at the window ends only, and the points between take their guesses on the line.
+        guesses = list(np.interp(points, ends, pilot(header, netlist, directory, ends, vdd)))
         table[FIRST_BAND] = measure_band(header, netlist, directory, FIRST_BAND, points, guesses, vdd)
         for step, bands in ((1, range(FIRST_BAND + 1, 8)), (-1, range(FIRST_BAND - 1, -1, -1))):
             for band in bands:
@@ -212,6 +233,10 @@ def main():
               + " ".join(f"{point:.3f} V {value / 1e6:.1f} MHz" for point, value in zip(points, table[band])),
               file=sys.stderr)
     print(f"vco: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr)
+    if options.curve_points is not None:
+        rows = [(band, point, value / 1e6) for band in BANDS for point, value in zip(points, table[band])]
+        np.savetxt(directory / "curves.txt", rows, fmt=["%d", "%.6f", "%.3f"],
+                   header=f"{name} {temp:g} C\nband vctrl_v frequency_mhz")
 
     # FIGURES
     lowest = [min(table[band]) / 1e6 for band in BANDS]
@@ -221,8 +246,8 @@ def main():
     print(f"f_high_mhz = {highest[-1]:.2f}")
     print(f"overlap_pct = {min(overlaps):.2f}")
     for band in BANDS:
-        low_end, high_end = table[band]
-        gain = (high_end - low_end) / (points[1] - points[0]) / 1e6
+        low_end, high_end = table[band][0], table[band][-1]
+        gain = (high_end - low_end) / (points[-1] - points[0]) / 1e6
         print(f"gain_b{band}_mhz_per_v = {gain:.1f}")
 
 
