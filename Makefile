@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/quasp.toml
 CORNER ?= tt_1v80_27c
 
-.PHONY: setup test unit signoff loop loop-full vco sense plots clean
+.PHONY: setup test unit signoff loop loop-full vco sense model dsc frontend trimstep taps logic plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,7 +22,7 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-loop vco sense:
+loop vco sense model dsc frontend trimstep taps logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The whole loop on transistors from preset, about an hour of one core, outside CI.

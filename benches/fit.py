@@ -250,7 +250,8 @@ class Bench:
                 return True
             point.guess = frequency
         elif edges.size >= 3:
-            point.guess = measure.mean_frequency(edges[1:])
+            # The first edge is the start-up's, so two intervals are the most a short run gives.
+            point.guess = 1 / float(edges[-1] - edges[-2])
         else:
             point.guess /= 3
         point.margin = SEARCH_MARGIN

@@ -24,6 +24,7 @@ SENSE_FLOOR = 5e-12
 
 # TIMING
 START_RUN = 25e-9
+START_MEASURED = 10e-9  # ph0 edges from here on give the start run's ring frequency
 SETTLE = 30e-9
 CAL_DIVIDE = 2  # reference periods in a cal_clk period
 CLOCK_TO_Q = 150e-12  # the sequencer's flops, from a cal_clk edge to a control edge
@@ -237,6 +238,16 @@ def deck(header, netlist, vdd, fit, vctrl, vbp, vbn, plan, stop, raw, saved):
 
 # START RUN
 
+def start_frequency(plot, vdd):
+    """The ring's frequency from the start run's ph0 edges after START_MEASURED."""
+    time = vector(plot, "time")
+    edges = measure.crossings(time, vector(plot, "v(ph0)"), vdd / 2, "rise")
+    edges = edges[edges >= START_MEASURED]
+    if edges.size < 8:
+        raise InLockError(f"the start run gave {edges.size} ph0 edges after {START_MEASURED:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def plan_from_start(plot, vdd, period):
     """Reference edges on the start run's fb, with the steps, and the decisions' cal_clk edges."""
     time = vector(plot, "time")
@@ -338,10 +349,23 @@ def run(directory, header, netlist, vdd, fit, vctrl, vbp):
     vbn = fit.vbn_lock_v + fit.dvbn_dvctrl * (vctrl - fit.vctrl_lock_v)
     spent = cpu_seconds()
 
-    start_saved = ["v(ref)", "v(fb)", "v(cal_clk)"]
-    spice.run(deck(header, netlist, vdd, fit, vctrl, vbp, vbn, None, START_RUN, "inlock_start.raw", start_saved),
-              directory, "inlock_start", ["inlock_start.raw"])
-    plan = plan_from_start(read_tran(directory / "inlock_start.raw"), vdd, period)
+    # The whole ring runs a little off the stand-in's frequency at the same biases, because its phases
+    # carry the multiplexer taps and dividers. The first start run measures it, and the second starts
+    # from biases moved onto the target along the loop's own tracking.
+    start_saved = ["v(ref)", "v(fb)", "v(cal_clk)", "v(ph0)"]
+    results = {}
+    for attempt in range(2):
+        name = f"inlock_start{attempt}"
+        spice.run(deck(header, netlist, vdd, fit, vctrl, vbp, vbn, None, START_RUN, f"{name}.raw", start_saved),
+                  directory, name, [f"{name}.raw"])
+        start_plot = read_tran(directory / f"{name}.raw")
+        error = start_frequency(start_plot, vdd) / fit.target_hz - 1
+        results[f"start{attempt}_ppm"] = error * 1e6
+        if attempt == 0:
+            step = -error * fit.target_hz / fit.kv_hz_per_v
+            vctrl, vbp, vbn = vctrl + step, vbp + fit.dvbp_dvctrl * step, vbn + fit.dvbn_dvctrl * step
+    results["inlock_vctrl_v"] = vctrl
+    plan = plan_from_start(start_plot, vdd, period)
 
     saved = ["v(ref)", "v(fb)", "v(cal_clk)", "v(cmp)", *[f"v(ph{index})" for index in range(4)],
              "v(xpll.vctrl)", "v(xpll.vbp)", "v(xpll.vbn)", "i(vdd)"]
@@ -351,7 +375,8 @@ def run(directory, header, netlist, vdd, fit, vctrl, vbp):
     time = vector(plot, "time")
     half = vdd / 2
 
-    results, ref, fb = corrections(plot, plan, vdd)
+    corrected, ref, fb = corrections(plot, plan, vdd)
+    results.update(corrected)
     ph0 = measure.crossings(time, vector(plot, "v(ph0)"), half, "rise")
     # Only reference edges whose whole cycle lies inside the run are counted.
     whole = ref[(ref - period / 2 >= time[0]) & (ref + period / 2 <= time[-1])]

@@ -30,6 +30,20 @@ At ff and -40 C the leakage of an off device is so small that the nodes which on
 
 The whole-loop decks add a shunt of 1 Tohm from every node to ground (`gshunt=1e-12`), which draws at most 2 pA at 1.89 V. The operating point at ff then converges in dynamic gmin stepping with no singular matrix, and the error rule that fails a run on one stays. The nodesets stay for the state they give: vbn near its lock value, the detector's reset nodes, the multiplexer's group and mid nodes, and the comparator's hold latch.
 
+## The whole ring runs off the stand-in's frequency
+
+### What we saw
+
+With the ring's gate-switched segments, the in-lock run at ss_1v71_105c gave `correction_right` = 0. The phase error was already -153 ps at the reference edge before the first step, and after the early step it grew from -16 to -115 ps in five cycles, so the loop's pull towards lock hid the step's correction.
+
+### Cause
+
+The settling run's vctrl and vbp set the stand-in to the target, but the whole ring carries the multiplexer taps and the dividers on its phases, where the fit's ring deck has a lumped load. At the same biases it ran 2150 ppm fast at ss_1v71_105c and 1220 ppm fast at tt_1v80_27c (start runs, schematic).
+
+### Fix
+
+Two start runs. The first measures the ring's frequency from its ph0 edges after 10 ns, and the second starts from vctrl, vbp and vbn moved onto the target along the fit's tracked gain. The second start ran 75 ppm fast at ss_1v71_105c and 189 ppm slow at tt_1v80_27c, the error before the first step fell to -88 and -71 ps, and both corrections came out right (`python3 benches/inlock.py FIT --vctrl V --vbp V` with the fit and the settling run's end point of the `loop` bench at each corner). The extra start run costs about 1.5 CPU minutes.
+
 ## Node names the decks rely on
 
 | Block | Nodes | Use |
