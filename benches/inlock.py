@@ -56,10 +56,6 @@ STATE = {
 # comparator's hold latch, whose balanced point Newton would otherwise find.
 HELD = {
     "xpfd": {"yu": 1, "yd": 1, "rstb": 1, "rst": 0},
-    # Idle taps are all high, so each group's stack pulls its node low, and a tap's mid node floats
-    # low once its phase is low.
-    "xmux": {**{f"{selector}_group{group}": 0 for selector in "abc" for group in range(2)},
-             **{f"{selector}{line}_mid": 0 for selector in "abc" for line in range(8)}},
     "xcomparator": {"hold": 0, "hold_n": 1},
 }
 
@@ -196,7 +192,8 @@ def loop_deck(header, netlist, vdd, band, reference, waves, preset, trims, start
         "",
         # At ff and -40 C the nodes that only leakage holds leave the operating point's matrix singular
         # even from nodesets on the answer; a 1 Tohm shunt on every node gives them a path, at 2 pA.
-        ".options method=trap klu trtol=25 gshunt=1e-12",
+        # trtol stays at its default: at ff_1v89_m40c the first 90 ns took 1.5 times as long with 25.
+        ".options method=trap klu gshunt=1e-12",
         f".save {' '.join(saved)}",
         f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control",

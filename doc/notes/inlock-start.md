@@ -28,7 +28,7 @@ At ff and -40 C the leakage of an off device is so small that the nodes which on
 
 ### Fix
 
-The whole-loop decks add a shunt of 1 Tohm from every node to ground (`gshunt=1e-12`), which draws at most 2 pA at 1.89 V. The operating point at ff then converges in dynamic gmin stepping with no singular matrix, and the error rule that fails a run on one stays. The nodesets stay for the state they give: vbn near its lock value, the detector's reset nodes, the multiplexer's group and mid nodes, and the comparator's hold latch.
+The whole-loop decks add a shunt of 1 Tohm from every node to ground (`gshunt=1e-12`), which draws at most 2 pA at 1.89 V. The operating point at ff then converges in dynamic gmin stepping with no singular matrix, and the error rule that fails a run on one stays. The nodesets stay for the state they give: vbn near its lock value, the detector's reset nodes and the comparator's hold latch. The multiplexer has keepers on its buses since it was rebuilt, so it has no held node left.
 
 ## The whole ring runs off the stand-in's frequency
 
@@ -52,7 +52,6 @@ Two start runs. The first measures the ring's frequency from its ph0 edges after
 | `qsp_pfd` | qbu, qbd; yu, yd, rstb, rst | initial condition; nodesets |
 | `qsp_tspc_div2` (divider and seven dummies) | n3 | initial condition |
 | `qsp_div2` (xd200, xfb, xcal) | m1, m2, s1, s2 | initial condition |
-| `qsp_mux` | a_group0 to c_group1, a0_mid to c7_mid | nodesets |
 | `qsp_comparator` | hold, hold_n | nodesets |
 
 ## Results

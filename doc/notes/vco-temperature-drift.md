@@ -28,3 +28,14 @@ The ring runs faster when hot. At fixed vctrl the threshold voltage of the pfet_
 ## Spread over the corners
 
 Process, supply and temperature together move the ring much more than the ±30% for process and supply in the Budgets section of the Quasp architecture. Band 3 at the window centre runs at 351 MHz at ss, 1.71 V and -40 C, 676 MHz at tt and -40 C, 806 MHz at tt and 27 C, 1125 MHz at ff, 1.89 V and -40 C, and 1237 MHz at ff and 105 C. The slow and cold case sets the limit. There 800 MHz is reached only in band 7, at vctrl of about 0.65 V, 85 mV from the fast end of the window. At ff and 105 C band 0 reaches 800 MHz at about 0.79 V, at the centre.
+
+## With the gate-switched segments
+
+Once the band segments were switched at their gates (see the note on the segment gates), the model's search at tt_1v80_27c keeps band 4, and the `model` bench's fit puts the lock point at vctrl 0.835 V, with a tracked gain of -2226 MHz/V, -594 MHz/V on vbp with vbn held and 9.98 kohm at vbp (`signoff sim signoff/quasp.toml model --corner tt_1v80_27c --at fref_mhz=100`, schematic). The tuning curves of band 4 at -40 and 105 C (`benches/vco.py --curve-points 6` at tt_1v80_27c, the runs behind `doc/plots/tuning_curves.png`) give these figures, interpolated between sweep points 79 mV apart.
+
+| Temperature | f at vctrl = 0.835 V | vctrl for 800 MHz |
+|---|---|---|
+| -40 C | 648 MHz | 0.776 V |
+| 105 C | 937 MHz | 0.910 V |
+
+The drift is 134 mV over the range, as before. The model's ramp from -40 to 105 C and back, with the band frozen, keeps at least 453 mV from the window ends at every corner and both references (the `model` bench rows).
