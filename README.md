@@ -11,45 +11,113 @@ cal_clk <- /2 static <- fb
 ph[7:0] -> mux (3 of 8) -> up/down generator -> two pumps, two caps -> comparator -> cmp
 ```
 
-The circuits are hand-written SPICE subcircuits in `cells/`, one leaf cell per file, with the parents `qsp_ring`, `qsp_divider` and `qsp_pll` built only from leaves. Benches are in `benches/`, the measurement code in `quasp/`, and the design notes in `doc/`.
+The circuits are hand-written SPICE subcircuits in `cells/`, one leaf cell per file, with the parents `qsp_ring`, `qsp_divider` and `qsp_pll` built only from leaves. The control logic is synthesisable SystemVerilog in `rtl/`, with its registers in `doc/registers.md`. The sampled loop model is the Python package `quasp.model`, benches are in `benches/`, the measurement code in `quasp/`, and the design notes in `doc/notes/`. `doc/design_review.rst` lists every review finding with the test that covers it.
+
+## Ports
+
+The analog macro `qsp_pll` and the logic `qsp_ctrl` meet at these signals. Buses are little-endian, bit 0 first.
+
+| Signal | Width | From | Meaning |
+|---|---|---|---|
+| ref | 1 | pad | 75 to 100 MHz reference |
+| ph0 to ph7 | 8 | `qsp_pll` | the eight phases, 45 degrees apart, to the PHY |
+| fb | 1 | `qsp_pll` | ph0 divided by 8, to the detector |
+| cal_clk | 1 | `qsp_pll` | fb divided by 2, the logic's calibration clock |
+| preset | 1 | `qsp_ctrl` | holds vctrl at the window centre and the detector in reset |
+| band | 3 | `qsp_ctrl` | ring band |
+| trim0 to trim7 | 8 x 4 | `qsp_ctrl` | phase buffer trims, code 8 at reset |
+| sel | 8 | `qsp_ctrl` | one-hot, the middle phase of the sensed triple |
+| dsc_reset, dsc_run, dsc_swap | 3 | `qsp_ctrl` | DSC reset, integration window and chopping swap |
+| cmp_clk | 1 | `qsp_ctrl` | comparator latch |
+| dsc_offset | 8 | `qsp_ctrl` | sign and magnitude offset code of the DSC |
+| cmp | 1 | `qsp_pll` | the comparator's decision |
+
+`qsp_ctrl` also has the APB3 port, `rst_n`, `ref_clk` and the status outputs `locked`, `cal_done`, `cal_fail`, `test_fail` and `irq`.
+
+
 
 ## Results
 
-All figures below are from the schematic (transistors with junction areas and estimated wire loads), run through `signoff sim` on the bench named (the `frontend` figures from the same script run directly with the corner's environment); no layout is drawn yet.
+All figures below come from one `.ci/run` on a clean clone of commit 3f65b34, whose circuits, benches and configuration are those of this commit (`signoff run signoff/quasp.toml`, each bench at each corner). They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run. No layout is drawn yet.
 
-| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c | Run |
-|---|---|---|---|---|
-| Lowest frequency, slowest band (at most 600 MHz) | 174 / 370 MHz | 65 / 225 MHz | 532 MHz at 105 C | `vco`, at -40 / 105 C |
-| Highest frequency, fastest band (at least 800 MHz) | 1603 / 1640 MHz | 1016 / 1210 MHz | 2148 MHz at 105 C | `vco`, at -40 / 105 C |
-| Smallest band overlap (at least 5%) | 215 / 68% | 397 / 97% | 47% at 105 C | `vco`, at -40 / 105 C |
-| Right sign at +5 and -5 ps, with mismatch (every sample) | 7 of 7 finished samples right (3 hit a 10-minute limit since raised); offsets -1.9 to +1.3 ps | 10 of 10 right; offsets -1.5 to +4.2 ps | 10 of 10 right; offsets -1.6 to +1.6 ps | `sense` |
-| Trim DNL (at most 1 LSB) | 0.45 LSB (LSB 2.79 ps) | 0.43 LSB (LSB 3.69 ps) | 0.46 LSB (LSB 2.00 ps) | `trimstep` |
-| Edge move with 300 ps bit skew (at most 2.7 ps) | 1.10 ps | 1.93 ps | 0.72 ps | `trimstep` |
-| PFD reset pulse (150 to 250 ps) | 194 ps | 240 ps | 157 ps | `frontend` |
-| Integral pump mismatch over its window (at most 5%) | 4.3% | 4.9% | 3.0% | `frontend` |
-| Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns | `frontend` |
-| Lock on transistors, phase and frequency (100 ps, 100 ppm) | 38.8 ps, 166 ppm (not met); sense right at -11.1 and +11.7 ps; 11.4 mW | still settling: 388 ps, -954 ppm | no complete run | `loop`, before the preset's output switch was widened to 100 um |
+### Oscillator, at -40 / 105 C (`vco`)
 
-At the typical lock point (band 3, 800 MHz, vctrl 0.795 V) the oscillator gain is -1856 MHz/V on vctrl and -493 MHz/V on vbp with vbn held, and the bias generator's output resistance is 11.2 kohm (ring and bias runs outside signoff). The loop model, spacing, jitter, logic and flow rows are not built yet.
+| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| Lowest frequency, slowest band (at most 600 MHz) | 193 / 392 MHz | 73 / 241 MHz | 381 / 577 MHz |
+| Highest frequency, fastest band (at least 800 MHz) | 1616 / 1637 MHz | 965 / 1165 MHz | 2458 / 2182 MHz |
+| Smallest band overlap (at least 5%) | 233 / 74% | 435 / 98% | 157 / 61% |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. The ff_1v89_m40c oscillator case at -40 C had no complete `vco` run when this table was written.
+### Loop, model, at 75 / 100 MHz (`model`)
 
-`doc/plots/tuning_curves.png` shows the eight bands at tt_1v80_27c at -40 and 105 C (`vco`). `doc/plots/lock_transient.png` shows the first whole-loop run at tt_1v80_27c (`loop`, 14 proportional pump units, before the preset's output switch): the 36 mV step on vctrl at preset release, the cycle slips it caused, and the settling that followed. Both fixes are described in `doc/notes/`.
+| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| Reference over bandwidth (15 to 50) | 23.8 / 25.6 | 27.0 / 27.8 | 21.2 / 18.5 |
+| Peaking (at most 1.5 dB) | 0.85 / 1.05 dB | 0.92 / 1.18 dB | 0.75 / 0.65 dB |
+| Lock time, band search included (at most 10 us) | 5.0 / 3.7 us | 5.0 / 3.5 us | 5.1 / 3.5 us |
+| Slips on the -40 to 105 C ramp (none) | 0 / 0 | 0 / 0 | 0 / 0 |
+| Least headroom on the ramp (at least 0 mV) | 623 / 569 mV | 547 / 453 mV | 653 / 672 mV |
+
+### Loop on transistors, 100 MHz (`loop`)
+
+| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 2.1 ps | 1.1 ps | 3.2 ps |
+| Settling run: frequency error, last 32 cycles (at most 100 ppm) | 0.8 ppm | 0.6 ppm | -0.9 ppm |
+| Model against the settling run, first 64 cycles (at most 20%) | 16.6% | 11.9% | 18.7% |
+| In-lock run: 8 ph0 and 1 fb edge per reference edge, 19 cycles | right | right | right |
+| In-lock run: 150 ps reference steps of each sign corrected | right | right | right |
+| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -16.4 ps said 0, +20.5 ps said 1 | -20.6 ps said 0, +20.9 ps said 1 | -12.9 ps said 0, +10.9 ps said 1 |
+| Power in lock, calibration running, loads on (at most 16 mW at typical) | 10.6 mW | 9.8 mW | 12.4 mW |
+| Reference spur from the control ripple (at most -35 dBc, estimate) | -49.5 dBc | -54.7 dBc | -49.1 dBc |
+
+The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (4, 7 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`.
+
+### Sensing path (`sense`, `dsc`, `taps`)
+
+| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| Right sign at +5 and -5 ps with mismatch (every sample) | 10 of 10; offsets -3.8 to +1.7 ps | 10 of 10; offsets -3.9 to +3.6 ps | 10 of 10; offsets -3.0 to +0.8 ps |
+| Sign without mismatch (right) | right | right | right |
+| DSC gain (at least 6 mV/ps) | 9.42 mV/ps | 7.15 mV/ps | 12.46 mV/ps |
+| Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
+| Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.251 / 0.251 ps | 0.235 / 0.235 ps | 0.277 / 0.277 ps |
+| Tap edge move, selected against idle (at most 0.3 ps) | 0.046 ps | 0.051 ps | 0.058 ps |
+
+### Blocks (`frontend`, `trimstep`)
+
+| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| PFD reset pulse (150 to 250 ps) | 201 ps | 223 ps; 219 ps at -40 C | 167 ps |
+| PFD widths follow the phase within 10% | yes | yes | yes |
+| Integral pump mismatch over its window (at most 5%) | 1.2% | 0.9% | 1.4% |
+| Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns |
+| Trim step (2 to 3 ps) | 2.73 ps | 3.62 ps, not met | 1.95 ps, not met |
+| Trim DNL (at most 1 LSB) | 0.45 LSB | 0.43 LSB | 0.46 LSB |
+| Edge move with 300 ps bit skew (at most 2.7 ps) | 1.05 ps | 1.90 ps | 0.70 ps |
+
+### Logic (`logic`)
+
+The cocotb bench around the model ran its eleven cases with no failed check, and the Icarus reset test left no output unknown. All three planted faults were caught: the halved proportional mirror fails `loop_peaking`, the swapped generator outputs fail `dsc_sign`, and the calibration step to buffer k+1 fails `logic_bench`.
+
+The spacing, jitter and flow rows have no bench yet. They and the rows not met are listed in `signoff/pending`, which CI prints.
+
+### Whole transistor loop from preset (`make loop-full`)
+
+The whole transistor deck at tt_1v80_27c, started in preset in band 4 with a reference error of 1148 ps and left to acquire for 1.4 us, ended with a worst phase error of 21.2 ps and a frequency error of 31.5 ppm over its last 32 reference cycles, at vctrl 0.836 V and 8.04 mW without the sensing path running (schematic, 82.6 CPU minutes). It ran on commit 60c10c3, whose cells are those of this commit, with the whole-loop deck then at a trtol of 25.
+
+### Plots
+
+`doc/plots/tuning_curves.png` shows the eight bands at tt_1v80_27c at -40 and 105 C, six points a band (`benches/vco.py --curve-points 6`, schematic). `doc/plots/lock_transient.png` shows the `loop` bench's settling run at tt_1v80_27c against the model, with vctrl and vbp (`python3 benches/loop.py --settling-only`, schematic front end with the fitted stand-in for ring and dividers).
 
 ## Running it
 
-The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off.
-
-Set up and run the main job, the whole transistor loop at the typical corner:
-
-```
-make setup && make loop
-```
+The project needs ngspice 45, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the tests, which are the unit tests and `signoff run signoff/quasp.toml` over every corner:
 
 ```
-make test
+make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone. One bench at one corner is `make vco CORNER=ss_1v71_105c`, and `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `frontend`, `trimstep`, `taps`, `logic`). `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.

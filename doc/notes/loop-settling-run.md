@@ -16,12 +16,12 @@ The model's step response starts from the run's state at the first reference edg
 
 ## Results
 
-With 3 and 19 units and C2 of 0.2 pF, on the schematic:
+With 3 and 19 units, C2 of 0.2 pF and the gate-switched ring, from the `loop` bench of one `.ci/run` on a clean clone (schematic front end, fitted stand-in):
 
-| Corner | Start error | Phase error, last 32 cycles | Frequency error | Model agreement | Slips, run and model |
-|---|---|---|---|---|---|
-| tt_1v80_27c | 1430 ps | 2.5 ps | 0.4 ppm | 6.6% | 0, 0 |
-| ss_1v71_105c | 1397 ps | 12.6 ps | -11.4 ppm | 4.0% | 0, 0 |
-| ff_1v89_m40c | 1293 ps | 1323 ps | -3880 ppm | 24% | 3, 1 |
+| Corner | Lock band | Start error | Phase error, last 32 cycles | Frequency error | Model agreement | Slips, run and model |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 4 | 1206 ps | 2.1 ps | 0.8 ppm | 16.6% | 2, 2 |
+| ss_1v71_105c | 7 | 1532 ps | 1.1 ps | 0.6 ppm | 11.9% | 0, 0 |
+| ff_1v89_m40c | 1 | 1278 ps | 3.2 ps | -0.9 ppm | 18.7% | 0, 0 |
 
-The typical row is from `signoff sim signoff/quasp.toml loop --corner tt_1v80_27c` (8.3 CPU minutes for the fit and the settling run). The ss row is the settling run of the same command at ss_1v71_105c, whose in-lock run then failed in its own start run, so the bench printed nothing; the figures were taken from that run's `settling.raw` by the bench's own `settling_figures`. The ff row is `python3 benches/loop.py --settling-only` at ff_1v89_m40c with the project's own model header (13.1 CPU minutes). At ff the ring's gain on vbp is near zero in the lock band, the loop has almost no damping and was still swinging after 300 cycles (see the note on the ring's gain on vbp). At typical the error stayed within 25 ps from cycle 75 on.
+The slips count every pass of the error through half a reference period. At tt_1v80_27c the band kept by the search runs 13% fast at the preset vctrl, and the error swings to about -5.8 ns before it settles (`doc/plots/lock_transient.png`), which the run and the model both count as two slips.
