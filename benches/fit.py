@@ -250,8 +250,9 @@ class Bench:
                 return True
             point.guess = frequency
         elif edges.size >= 3:
-            # The first edge is the start-up's, so two intervals are the most a short run gives.
-            point.guess = 1 / float(edges[-1] - edges[-2])
+            # The first edge is the start-up's, and a run this short may leave one interval after it.
+            later = edges[1:]
+            point.guess = measure.mean_frequency(later) if later.size >= 3 else 1 / float(later[1] - later[0])
         else:
             point.guess /= 3
         point.margin = SEARCH_MARGIN

@@ -25,6 +25,7 @@ SENSE_FLOOR = 5e-12
 # TIMING
 START_RUN = 25e-9
 START_MEASURED = 10e-9  # ph0 edges from here on give the start run's ring frequency
+START_EDGES = 8
 SETTLE = 30e-9
 CAL_DIVIDE = 2  # reference periods in a cal_clk period
 CLOCK_TO_Q = 150e-12  # the sequencer's flops, from a cal_clk edge to a control edge
@@ -240,9 +241,9 @@ def start_frequency(plot, vdd):
     time = vector(plot, "time")
     edges = measure.crossings(time, vector(plot, "v(ph0)"), vdd / 2, "rise")
     edges = edges[edges >= START_MEASURED]
-    if edges.size < 8:
+    if edges.size < START_EDGES:
         raise InLockError(f"the start run gave {edges.size} ph0 edges after {START_MEASURED:g} s")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return measure.mean_frequency(edges)
 
 
 def plan_from_start(plot, vdd, period):
@@ -356,10 +357,10 @@ def run(directory, header, netlist, vdd, fit, vctrl, vbp):
         spice.run(deck(header, netlist, vdd, fit, vctrl, vbp, vbn, None, START_RUN, f"{name}.raw", start_saved),
                   directory, name, [f"{name}.raw"])
         start_plot = read_tran(directory / f"{name}.raw")
-        error = start_frequency(start_plot, vdd) / fit.target_hz - 1
-        results[f"start{attempt}_ppm"] = error * 1e6
+        frequency = start_frequency(start_plot, vdd)
+        results[f"start{attempt}_ppm"] = (frequency / fit.target_hz - 1) * 1e6
         if attempt == 0:
-            step = -error * fit.target_hz / fit.kv_hz_per_v
+            step = inlock.start_step(frequency, fit.target_hz, fit.kv_hz_per_v)
             vctrl, vbp, vbn = vctrl + step, vbp + fit.dvbp_dvctrl * step, vbn + fit.dvbn_dvctrl * step
     results["inlock_vctrl_v"] = vctrl
     plan = plan_from_start(start_plot, vdd, period)

@@ -28,6 +28,18 @@ def count_right(ref_edges, ph0_edges, fb_edges, divide):
     return int(np.all(ph0 == divide) and np.all(fb == 1))
 
 
+# START
+
+def start_step(frequency_hz, target_hz, gain_hz_per_v):
+    """The vctrl step that moves a ring at frequency_hz onto target_hz along the loop's tracked gain."""
+    frequency = _number(frequency_hz, "frequency", positive=True)
+    target = _number(target_hz, "target frequency", positive=True)
+    gain = _number(gain_hz_per_v, "tracked gain")
+    if gain == 0:
+        raise ValueError("the tracked gain must not be zero")
+    return (target - frequency) / gain
+
+
 # CORRECTION
 
 def corrected(error_before, error_first, error_last, step):

@@ -14,6 +14,29 @@ PH0 = np.arange(1, 12 * 8 + 8) * 1.25 * NS - 0.4 * NS
 FB = REF + 20 * PS
 
 
+# START
+
+def test_fast_ring_steps_vctrl_up_on_a_falling_gain():
+    # 1000 ppm fast at 800 MHz on -2000 MHz/V: 0.4 mV up.
+    assert inlock.start_step(800.8e6, 800e6, -2000e6) == pytest.approx(0.4e-3, rel=1e-9)
+
+
+def test_slow_ring_steps_vctrl_down_twice_as_far_for_twice_the_error():
+    assert inlock.start_step(798.4e6, 800e6, -2000e6) == pytest.approx(-0.8e-3, rel=1e-9)
+
+
+def test_ring_on_target_takes_no_step():
+    assert inlock.start_step(800e6, 800e6, -2000e6) == 0
+
+
+@pytest.mark.parametrize("frequency, target, gain", [
+    (800e6, 800e6, 0), (NAN, 800e6, -2e9), (800e6, -800e6, -2e9), (0, 800e6, -2e9), ("fast", 800e6, -2e9),
+])
+def test_start_step_rejects_bad_inputs(frequency, target, gain):
+    with pytest.raises((ValueError, TypeError)):
+        inlock.start_step(frequency, target, gain)
+
+
 # COUNT
 
 def test_locked_edges_count_right():

@@ -14,3 +14,9 @@ The Newton trouble during sensing is not explained yet.
 ## Fix
 
 None yet. The row stays unmet at ff until the ring's gain on vbp is usable there, which belongs to the ring and the bias generator. The run time at ff is to be measured again with the new multiplexer and DSC.
+
+## With the gate-switched ring
+
+The ring's gain on vbp is now -817 MHz/V at the ff lock point (see the note on the segment gates), and the in-lock run starts from biases corrected by a first start run (see the note on starting the loop in lock). In the CI run of commit 3f65b34 both corrections at ff_1v89_m40c came out right.
+
+The run then met a new limit. The `loop` bench at ff took longer than its 40-minute time-out in the first CI run with the two start runs, so the ff rows gave no figure. The whole-loop deck had run with a trtol of 25, which lets trap take long steps that are then cut back. The first 90 ns of the ff deck took 1,066 s of CPU with 25 and 719 s with the default of 7, on a loaded machine (gear at trtol 25 took 927 s, and holding the sensing controls idle 923 s). The decks now use the default, and the bench has 60 minutes a run. The loop at ff then took 44 minutes, 31 of them in the in-lock run. At tt_1v80_27c the default made the in-lock run slower, 16.4 CPU minutes against 12.3.
