@@ -19,6 +19,8 @@ DAC_STEP = 50e-12
 # ph0 and ph1 held low keep every generator gate shut while pc still clocks the retimed run.
 DAC_HELD = ((0, 0), (1, 0))
 CODES = {"zero": 0, "negative_zero": 0x80, "top": FULL_SCALE, "bottom": 0x80 | FULL_SCALE}
+# The step at zero is a row at 800 MHz only.
+STEP_CODES = ("zero", "top", "bottom")
 
 
 def decisions(directory, header, netlist, vdd):
@@ -29,12 +31,12 @@ def decisions(directory, header, netlist, vdd):
     return {name: sense.read(directory / f"dsc_{name}.raw", times, vdd) for name in ("pos", "neg")}
 
 
-def dac_readings(directory, header, netlist, vdd, period, tag):
-    """A-B at each code of CODES with the generator shut, so only the offset current moves the caps."""
-    runs = [(f"dac_{tag}_{name}.raw", 0, code, DAC_STEP) for name, code in CODES.items()]
+def dac_readings(directory, header, netlist, vdd, period, tag, names):
+    """A-B at the named codes of CODES with the generator shut, so only the offset current moves the caps."""
+    runs = [(f"dac_{tag}_{name}.raw", 0, CODES[name], DAC_STEP) for name in names]
     text, times = sense.deck(header, netlist, vdd, runs, period=period, held=DAC_HELD, title="dsc offset DAC")
     spice.run(text, directory, f"dac_{tag}", [raw for raw, *_ in runs])
-    return {name: sense.read(directory / f"dac_{tag}_{name}.raw", times, vdd)[0] for name in CODES}
+    return {name: sense.read(directory / f"dac_{tag}_{name}.raw", times, vdd)[0] for name in names}
 
 
 # Superposition check: the DAC is seven binary groups of one unit source, so its levels follow from
@@ -137,8 +139,8 @@ def main():
     gain = sensing.gain(ab_pos, ab_neg, sense.DIFFERENCE)
 
     steps = {}
-    for tag, period in (("800", sense.PERIOD), ("600", SLOW_PERIOD)):
-        dac = dac_readings(directory, header, netlist, vdd, period, tag)
+    for tag, period, names in (("800", sense.PERIOD, CODES), ("600", SLOW_PERIOD, STEP_CODES)):
+        dac = dac_readings(directory, header, netlist, vdd, period, tag, names)
         steps[tag] = sensing.dac_steps({0: dac["zero"], FULL_SCALE: dac["top"], -FULL_SCALE: dac["bottom"]}, gain)
         if tag == "800":
             zero_step = (dac["negative_zero"] - dac["zero"]) / gain

@@ -27,18 +27,26 @@ CONTROL_OHMS = 1e3
 SOURCE_OHMS = 50
 
 # OSCILLATOR RUNS
-# Each run skips one cycle and counts four. Tracking runs drive vctrl through the bias
-# generator, whose vbp still moves by about 0.1% of the frequency in the first cycles, which
-# is small beside the search's and the curves' needs.
+# Held runs skip one cycle and count four. Tracking runs drive vctrl through the bias generator,
+# whose vbp still moves in the first cycles, so they skip two and count two: over 15 cycles at
+# tt_1v80_27c and at ss_1v71_105c and -40 C that came within 0.17% of the settled frequency,
+# closer than one and four, and an even count cancels the alternate long and short periods of
+# the slow ring.
 STEPS_PER_CYCLE = 50
-TRACKING_SKIP = 1
-TRACKING_COUNT = 4
+TRACKING_SKIP = 2
+TRACKING_COUNT = 2
 HELD_SKIP = 1
 HELD_COUNT = 4
 START_TIME = 0.3e-9
 FAST_MARGIN = 1.1
 SEARCH_MARGIN = 1.3
 NEAR_MARGIN = 1.12
+# The first count at the corner's temperature has no earlier point to guess from. Band 3 at the
+# preset runs from 547 MHz (ss_1v71_105c) to 1080 MHz (ff_1v89_m40c), so one run covers 500 to
+# 1150 MHz whatever the reference.
+FIRST_GUESS = 1e9
+FIRST_FAST = 1.15
+FIRST_MARGIN = 2.0
 ATTEMPTS = 3
 BAND_RATIO = 1.13
 RELATIVE_GAIN_GUESS = -2.3  # df/dvctrl over f, per volt, at the typical lock point
@@ -46,6 +54,7 @@ RELATIVE_KN_GUESS = 4.8  # df/dvbn over f
 DRIFT_PER_C = 3e-3  # fall of the ring's frequency at a fixed vctrl, per degree colder, as a share
 HOT_GUESS = 1.8
 HOT_MARGIN = 1.6
+REACH_MARGIN = 1.45
 LOCK_TOLERANCE = 1e-2
 LOCK_STEPS = 5
 GAIN_STEP = 0.025
@@ -68,7 +77,7 @@ DETECTOR_COINCIDENT = 3
 DETECTOR_OFFSETS = [0.1e-9, -0.1e-9, 0.4e-9, -0.4e-9, 1.2e-9, -1.2e-9]
 DETECTOR_SETTLE = 40e-9
 DETECTOR_STEP = 10e-12
-DETECTOR_MAX_STEP = 50e-12
+DETECTOR_MAX_STEP = 100e-12  # trtol=1 refines the pulses; the ceiling only paces the quiet spans
 EDGE = 100e-12
 DIVIDER_CYCLES = 24
 
@@ -105,6 +114,7 @@ class Point:
     vbp: float = None
     guess: float = 800e6
     margin: float = SEARCH_MARGIN
+    fast: float = FAST_MARGIN
     frequency: float = None
     vbn_mean: float = None
     vbp_mean: float = None
@@ -198,7 +208,7 @@ class Bench:
     def timing(self, point):
         skip, count = (HELD_SKIP, HELD_COUNT) if point.held else (TRACKING_SKIP, TRACKING_COUNT)
         cycles = skip + count + 1.5
-        step = 1 / (STEPS_PER_CYCLE * FAST_MARGIN * point.guess)
+        step = 1 / (STEPS_PER_CYCLE * point.fast * point.guess)
         return START_TIME + cycles * point.margin / point.guess, step
 
     def oscillate(self, points, name):
@@ -206,7 +216,8 @@ class Bench:
         pending = list(points)
         for attempt in range(ATTEMPTS):
             lines = self.head(f"oscillator {name}", pending[0].temp) + self.ring(pending[0])
-            lines += [".options method=trap", ".control", "set filetype=binary"]
+            # KLU gives the same time points and frequencies as the default solver here, in two thirds of the time.
+            lines += [".options method=trap klu", ".control", "set filetype=binary"]
             raws = []
             for index, point in enumerate(pending):
                 stop, step = self.timing(point)
@@ -241,7 +252,7 @@ class Bench:
         if edges.size >= needed:
             counted = edges[skip:needed]
             frequency = measure.mean_frequency(counted)
-            if point.guess / point.margin <= frequency <= point.guess * FAST_MARGIN:
+            if point.guess / point.margin <= frequency <= point.guess * point.fast:
                 point.frequency = frequency
                 inside = (time >= counted[0]) & (time <= counted[-1])
                 span = np.ptp(time[inside])
@@ -256,10 +267,11 @@ class Bench:
         else:
             point.guess /= 3
         point.margin = SEARCH_MARGIN
+        point.fast = FAST_MARGIN
         return False
 
-    def tracking(self, band, temp, vctrl, guess, margin, name):
-        point = Point(band, temp, vctrl=vctrl, guess=guess, margin=margin)
+    def tracking(self, band, temp, vctrl, guess, margin, name, fast=FAST_MARGIN):
+        point = Point(band, temp, vctrl=vctrl, guess=guess, margin=margin, fast=fast)
         self.oscillate([point], name)
         self.note(f"{self.corner} {temp:g} C band {band} vctrl {vctrl:.4f} V: {point.frequency / 1e6:.2f} MHz, "
                   f"vbn {point.vbn_mean:.4f} V, vbp {point.vbp_mean:.4f} V")
@@ -275,11 +287,12 @@ class Bench:
         table = {}
 
         def frequency_of_band(band):
-            guess = first_guess or self.target
+            guess, margin, fast = (first_guess, SEARCH_MARGIN, FAST_MARGIN) if first_guess else \
+                (FIRST_GUESS, FIRST_MARGIN, FIRST_FAST)
             if table:
                 nearest = min(table, key=lambda known: abs(known - band))
-                guess = table[nearest] * BAND_RATIO ** (band - nearest)
-            table[band] = self.tracking(band, temp, preset, guess, SEARCH_MARGIN, f"search{temp:g}_{band}").frequency
+                guess, margin, fast = table[nearest] * BAND_RATIO ** (band - nearest), SEARCH_MARGIN, FAST_MARGIN
+            table[band] = self.tracking(band, temp, preset, guess, margin, f"search{temp:g}_{band}", fast).frequency
             return table[band]
 
         kept = band_search(frequency_of_band, self.fref, DIVIDE)
@@ -667,11 +680,14 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
             hot_vctrl, curves[(cold_band, HOT_C)] = bench.lock(cold_band, HOT_C, hot_known, "lockhot")
         reach = hot_vctrl - max(point.vctrl for point in curves[(cold_band, COLD_C)])
         if reach > 0:
-            top = sorted(curves[(cold_band, COLD_C)], key=lambda point: point.vctrl)[-2:]
-            guess = top[-1].frequency + (hot_vctrl - top[-1].vctrl) * (top[-1].frequency - top[0].frequency) / (
-                top[-1].vctrl - top[0].vctrl)
+            # From the cold curve's top to the hot lock point the ring keeps 0.59 to 0.78 of its
+            # frequency when cold and 0.75 to 0.87 when hot, over the corners, so the hot curve's
+            # share sizes this run from above and its margin covers the rest.
+            top = max(curves[(cold_band, COLD_C)], key=lambda point: point.vctrl)
+            hot = sorted((point.vctrl, point.frequency) for point in curves[(cold_band, HOT_C)])
+            guess = top.frequency * bench.target / float(np.interp(top.vctrl, *zip(*hot)))
             curves[(cold_band, COLD_C)].append(
-                bench.tracking(cold_band, COLD_C, hot_vctrl, guess, SEARCH_MARGIN, "coldreach"))
+                bench.tracking(cold_band, COLD_C, hot_vctrl, guess, REACH_MARGIN, "coldreach"))
 
     lock_curves = {}
     for key, known_points in curves.items():

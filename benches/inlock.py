@@ -246,8 +246,12 @@ def start_frequency(plot, vdd):
     return measure.mean_frequency(edges)
 
 
-def plan_from_start(plot, vdd, period):
-    """Reference edges on the start run's fb, with the steps, and the decisions' cal_clk edges."""
+def plan_from_start(plot, vdd, period, frequency, target):
+    """Reference edges on the start run's fb, with the steps, and the decisions' cal_clk edges.
+
+    The start run's ring ran at frequency, and the main run's starts at the target, so the fb and
+    cal_clk edges are moved to where the target would place them.
+    """
     time = vector(plot, "time")
     half = vdd / 2
     fb = measure.crossings(time, vector(plot, "v(fb)"), half, "rise")
@@ -260,6 +264,7 @@ def plan_from_start(plot, vdd, period):
     if not delays:
         raise InLockError("no ref edge follows an fb edge in the start run")
     source_lead = float(np.median(delays)) + EDGE / 2
+    fb, cal = (inlock.at_target(edges, fb[0], frequency, target) for edges in (fb, cal))
 
     cal_period = CAL_DIVIDE * period
     e0 = cal[-1] + cal_period * np.ceil((SETTLE - cal[-1]) / cal_period)
@@ -348,22 +353,20 @@ def run(directory, header, netlist, vdd, fit, vctrl, vbp):
     spent = cpu_seconds()
 
     # The whole ring runs a little off the stand-in's frequency at the same biases, because its phases
-    # carry the multiplexer taps and dividers. The first start run measures it, and the second starts
-    # from biases moved onto the target along the loop's own tracking.
+    # carry the multiplexer taps and dividers. The start run measures it, and the main run starts from
+    # biases moved onto the target along the loop's own tracking, with the start run's edges stretched
+    # to the target.
     start_saved = ["v(ref)", "v(fb)", "v(cal_clk)", "v(ph0)"]
     results = {}
-    for attempt in range(2):
-        name = f"inlock_start{attempt}"
-        spice.run(deck(header, netlist, vdd, fit, vctrl, vbp, vbn, None, START_RUN, f"{name}.raw", start_saved),
-                  directory, name, [f"{name}.raw"])
-        start_plot = read_tran(directory / f"{name}.raw")
-        frequency = start_frequency(start_plot, vdd)
-        results[f"start{attempt}_ppm"] = (frequency / fit.target_hz - 1) * 1e6
-        if attempt == 0:
-            step = inlock.start_step(frequency, fit.target_hz, fit.kv_hz_per_v)
-            vctrl, vbp, vbn = vctrl + step, vbp + fit.dvbp_dvctrl * step, vbn + fit.dvbn_dvctrl * step
+    spice.run(deck(header, netlist, vdd, fit, vctrl, vbp, vbn, None, START_RUN, "inlock_start.raw", start_saved),
+              directory, "inlock_start", ["inlock_start.raw"])
+    start_plot = read_tran(directory / "inlock_start.raw")
+    frequency = start_frequency(start_plot, vdd)
+    results["start_ppm"] = (frequency / fit.target_hz - 1) * 1e6
+    step = inlock.start_step(frequency, fit.target_hz, fit.kv_hz_per_v)
+    vctrl, vbp, vbn = vctrl + step, vbp + fit.dvbp_dvctrl * step, vbn + fit.dvbn_dvctrl * step
     results["inlock_vctrl_v"] = vctrl
-    plan = plan_from_start(start_plot, vdd, period)
+    plan = plan_from_start(start_plot, vdd, period, frequency, fit.target_hz)
 
     saved = ["v(ref)", "v(fb)", "v(cal_clk)", "v(cmp)", *[f"v(ph{index})" for index in range(4)],
              "v(xpll.vctrl)", "v(xpll.vbp)", "v(xpll.vbn)", "i(vdd)"]

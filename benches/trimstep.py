@@ -34,19 +34,23 @@ STATIC_STOP = 12e-9
 STATIC_FROM = 6e-9
 
 # CODE STEPS
-# Each run steps the code from 8 to 7 and back with one skew order. The five start offsets
-# are a fifth of a period apart, so one of the 300 ps skew windows holds any output edge.
+# One run steps the code between 8 and 7 twenty times: each direction in each skew order at five
+# start offsets a fifth of a period apart, so one of the 300 ps skew windows holds any output edge.
+# A segment is a whole number of periods, so every change keeps its offset. At ss_1v71_105c a step
+# to code 8 is still about a quarter lsb from its static delay 24 ns after it, so a segment stays 40 ns.
 SKEW = 300e-12
 OFFSETS = 5
 FIRST_CHANGE = 12e-9
 SEGMENT = 40e-9
 SETTLED = 32e-9
-STEP_STOP = FIRST_CHANGE + 2 * SEGMENT + PERIOD
 # A steady position more than a quarter lsb from the static table means the run has not
 # settled, and the bench fails rather than measure against it.
 SETTLE_TOLERANCE = 0.25
 
-STEP = 5e-12
+# The static codes keep 5 ps, where a 10 ps ceiling moved single code steps by up to 0.1 ps at
+# ff_1v89_m40c. The code steps run at 10 ps, which moved their worst excess by 0.013 ps at most.
+STATIC_STEP = 5e-12
+STEP = 10e-12
 
 
 def fail(message):
@@ -123,25 +127,44 @@ def static_deck(header, netlist, vdd):
     for code in CODES:
         control += [f"alter vbit{k} dc={bit * vdd:g}" for k, bit in enumerate(bits(code))]
         control += [
-            f"tran {STEP / 2:g} {STATIC_STOP:g} 0 {STEP:g}",
+            f"tran {STATIC_STEP / 2:g} {STATIC_STOP:g} 0 {STATIC_STEP:g}",
             f"write static{code}.raw v(sourcep) v(sourcen) v(out)",
             "destroy all",
         ]
     return deck("trimstep static codes", header, netlist, vdd, ["dc 0"] * 4, control)
 
 
-def step_deck(header, netlist, vdd, first, bit3_leads):
-    """Code 8, then 7 at first, then 8 again one segment later."""
-    second = first + SEGMENT
-    early, late = (0, SKEW) if bit3_leads else (SKEW, 0)
-    sources = []
-    for k in range(3):
-        sources.append(pwl([(0, 0), (first + late, 1), (second + late, 0)], vdd))
-    sources.append(pwl([(0, 1), (first + early, 0), (second + early, 1)], vdd))
+def changes():
+    """(time, new code, bit 3 leads) of every code step, 8 to 7 and back for each order and offset."""
+    events = []
+    for offset in range(OFFSETS):
+        for bit3_leads in (True, False):
+            for code in (7, 8):
+                time = FIRST_CHANGE + len(events) * SEGMENT + offset * PERIOD / OFFSETS
+                events.append((time, code, bit3_leads))
+    return events
+
+
+def step_stop():
+    return changes()[-1][0] + SEGMENT + PERIOD
+
+
+def bit_events():
+    """(time, level) events of each trim bit: bit 3 and the lower three bits move SKEW apart."""
+    events = [[(0, bit)] for bit in bits(8)]
+    for time, code, bit3_leads in changes():
+        early, late = (0, SKEW) if bit3_leads else (SKEW, 0)
+        for k, level in enumerate(bits(code)):
+            events[k].append((time + (early if k == 3 else late), level))
+    return events
+
+
+def step_deck(header, netlist, vdd):
     control = [
-        f"tran {STEP / 2:g} {STEP_STOP:g} 0 {STEP:g}",
+        f"tran {STEP / 2:g} {step_stop():.6e} 0 {STEP:g}",
         "write step.raw v(sourcep) v(sourcen) v(out)",
     ]
+    sources = [pwl(events, vdd) for events in bit_events()]
     return deck("trimstep code steps", header, netlist, vdd, sources, control)
 
 
@@ -199,27 +222,31 @@ def main():
         print("delay ps by code: " + " ".join(f"{value * 1e12:.2f}" for value in table), file=sys.stderr)
 
         # CODE STEPS
+        spice.run(step_deck(header, netlist, vdd), directory, "trimstep_steps", ["step.raw"])
+        starts, values = delays(directory / "step.raw", vdd)
+        # Steady stretches: before the first change, then from SETTLED after each change to the next
+        times = [time for time, _, _ in changes()]
+        begins = [STATIC_FROM - PERIOD] + [time + SETTLED for time in times]
+        ends = [time - PERIOD for time in times] + [step_stop() - PERIOD]
+        positions = [mean_in(starts, values, begin, end, f"segment {index}")
+                     for index, (begin, end) in enumerate(zip(begins, ends))]
+        # The coarser ceiling moves the delays of codes 7 and 8 alike, by up to 0.8 ps, so the settling
+        # check places the static table on the first segment, which starts settled at code 8.
+        shift = positions[0] - table[8]
+        codes = [8] + [code for _, code, _ in changes()]
+        for index, (position, code) in enumerate(zip(positions, codes)):
+            if abs(position - shift - table[code]) > SETTLE_TOLERANCE * lsb:
+                raise ValueError(
+                    f"segment {index}: code {code} at {(position - shift) * 1e12:.2f} ps, "
+                    f"static {table[code] * 1e12:.2f} ps"
+                )
         worst = 0.0
-        for bit3_leads in (True, False):
-            for offset in range(OFFSETS):
-                first = FIRST_CHANGE + offset * PERIOD / OFFSETS
-                second = first + SEGMENT
-                name = f"trimstep_{'lead' if bit3_leads else 'lag'}{offset}"
-                spice.run(step_deck(header, netlist, vdd, first, bit3_leads), directory, name, ["step.raw"])
-                starts, values = delays(directory / "step.raw", vdd)
-                old = mean_in(starts, values, STATIC_FROM - PERIOD, first - PERIOD, "code 8 before")
-                new = mean_in(starts, values, first + SETTLED, second - PERIOD, "code 7")
-                back = mean_in(starts, values, second + SETTLED, STEP_STOP - PERIOD, "code 8 after")
-                for position, code in ((old, 8), (new, 7), (back, 8)):
-                    if abs(position - table[code]) > SETTLE_TOLERANCE * lsb:
-                        raise ValueError(
-                            f"{name}: code {code} at {position * 1e12:.2f} ps, "
-                            f"static {table[code] * 1e12:.2f} ps"
-                        )
-                down = excess(starts, values, first - PERIOD, first + SETTLED, (old, new))
-                up = excess(starts, values, second - PERIOD, second + SETTLED, (new, back))
-                print(f"{name}: 8 to 7 {down * 1e12:.3f} ps, 7 to 8 {up * 1e12:.3f} ps", file=sys.stderr)
-                worst = max(worst, down, up)
+        for index, (time, code, bit3_leads) in enumerate(changes()):
+            moved = excess(starts, values, time - PERIOD, time + SETTLED, positions[index:index + 2])
+            order = "bit 3 leading" if bit3_leads else "bit 3 lagging"
+            print(f"trimstep: {8 if code == 7 else 7} to {code}, {order}, at {time * 1e9:.2f} ns: "
+                  f"{moved * 1e12:.3f} ps", file=sys.stderr)
+            worst = max(worst, moved)
     except (spice.SimulationError, ValueError) as error:
         fail(str(error))
 

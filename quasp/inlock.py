@@ -40,6 +40,16 @@ def start_step(frequency_hz, target_hz, gain_hz_per_v):
     return (target - frequency) / gain
 
 
+def at_target(edges, first_edge, frequency_hz, target_hz):
+    """Edge times of a ring at frequency_hz, moved to where a ring at target_hz would place them:
+    each edge keeps its count of whole cycles after first_edge."""
+    times = _array(edges, "edges")
+    first = _number(first_edge, "first edge")
+    frequency = _number(frequency_hz, "frequency", positive=True)
+    target = _number(target_hz, "target frequency", positive=True)
+    return first + (times - first) * frequency / target
+
+
 # CORRECTION
 
 def corrected(error_before, error_first, error_last, step):

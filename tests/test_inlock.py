@@ -37,6 +37,27 @@ def test_start_step_rejects_bad_inputs(frequency, target, gain):
         inlock.start_step(frequency, target, gain)
 
 
+def test_fast_ring_edges_move_later_at_the_target():
+    # 1000 ppm fast: 8 cycles from the first edge take 8 ps longer at the target.
+    edges = 0.4 * NS + np.arange(3) * 10 * NS
+    moved = inlock.at_target(edges, edges[0], 800.8e6, 800e6)
+    assert moved == pytest.approx(edges + np.arange(3) * 10 * PS, abs=1e-15)
+
+
+def test_slow_ring_edges_move_earlier_and_the_first_stays():
+    moved = inlock.at_target([1 * NS, 21 * NS], 1 * NS, 798.4e6, 800e6)
+    assert moved == pytest.approx([1 * NS, 21 * NS - 40 * PS], abs=1e-15)
+
+
+@pytest.mark.parametrize("edges, first, frequency, target", [
+    (None, 0, 800e6, 800e6), ([], 0, 800e6, 800e6), ([1 * NS, NAN], 0, 800e6, 800e6), ([1 * NS], NAN, 800e6, 800e6),
+    ([1 * NS], 0, 0, 800e6), ([1 * NS], 0, 800e6, -800e6),
+])
+def test_at_target_rejects_bad_inputs(edges, first, frequency, target):
+    with pytest.raises((ValueError, TypeError)):
+        inlock.at_target(edges, first, frequency, target)
+
+
 # COUNT
 
 def test_locked_edges_count_right():

@@ -1,0 +1,62 @@
+# model bench run time
+
+## What we saw
+
+A run of the `model` bench took 8.5 to 10.5 CPU minutes of ngspice (the bench's own count, one run at a time on a machine shared with other work), and 8.7 to 11.9 in the CI run of commit 3f65b34. The plan gives 36 minutes to all six runs, and the planted proportional-mirror fault reruns all six after every other check, so these runs set the end of CI.
+
+We profiled one run at tt_1v80_27c with each reference (`SIGNOFF_CORNER=tt_1v80_27c SIGNOFF_FREF_MHZ=REF python3 benches/model.py`, schematic, each deck timed). Every figure of the bench comes from the fit, so each deck serves the model rows through the parameters below.
+
+| Decks | Decks, 75 / 100 MHz | CPU s, 75 / 100 MHz | Parameters of the fit |
+|---|---|---|---|
+| Band search at 27 C | 4 / 3 | 110 / 81 | search table, lock band |
+| Lock point at 27 C | 1 / 1 | 29 / 29 | lock vctrl, tuning curve |
+| Preset and filter, bias, pumps, gate load, divider | 5 / 5 | 23 / 22 | preset, C1, C2, tracking, R, window, loads, divider delay |
+| Held gains, four points in one deck | 1 / 1 | 67 / 62 | kn, kp |
+| Detector | 1 / 1 | 34 / 29 | reset pulse, pump currents |
+| Band search at -40 C | 3 / 3 | 99 / 87 | search table at -40 C |
+| Lock point at -40 C | 1 / 1 | 34 / 28 | cold tuning curve |
+| Start and lock point at 105 C | 3 / 3 | 86 / 78 | hot tuning curve |
+| Cold curve up to the hot lock point | 1 / 2 | 49 / 94 | cold tuning curve |
+
+Oscillator decks took about 90% of the time. Each runs the four ring stages, the eight phase buffers and the bias generator (766 transistors) for about 490 time points at 50 a cycle, at about 50 ms a point, and spends about 3.5 s in its operating point, which always needs gmin stepping. One to three decks of every run in CI repeated a count whose guess was off: the first count of the search, which did not fit band 3, the cold-curve run guessed from a straight line through the two top points of a bent curve, and steps of the search and the cold lock point.
+
+## Cuts
+
+- The oscillator decks use KLU. On band 3 at the preset at tt_1v80_27c it gave the same 487 time points and the same frequency to the last printed digit as the default solver, in 16.5 s against 24.9 s, and the four held points of the gain deck likewise, in 43.6 s against 62.5 s. The detector deck ran slower with KLU (62 s against 29 s), so the other decks keep the default solver.
+- Tracking runs skip two cycles and count two, in place of one and four, so they run 5.5 cycles in place of 6.5. In runs of 15 cycles the two counts came closer to the frequency of cycles 7 to 15 than the old four: -0.17% against -0.21% on band 3 at the preset at tt_1v80_27c (739.09 MHz settled), and +0.01% against -0.06% on band 3 at ss_1v71_105c and -40 C (309.41 MHz), whose periods alternate long and short by 0.4%, which an even count cancels. Held runs keep one and four, because their periods spread by ±0.1% from cycle to cycle and kn and kp are differences of a few percent.
+- The first count of the search at the corner's temperature covers 500 to 1150 MHz. Band 3 at the preset runs from 547 MHz at ss_1v71_105c to 1080 MHz at ff_1v89_m40c, and the old run, sized for the target, missed it in four of the six CI runs. The run has 1.6 times the time points of a plain one, which is less than the second deck it saves.
+- The cold curve's run at the hot lock point takes its guess from the hot curve: the ring keeps 0.59 to 0.78 of its frequency from the cold curve's top to that vctrl when cold, and 0.75 to 0.87 when hot, over the CI runs. The guess is the hot share of the cold top frequency, with a slow margin of 1.45. The old straight-line guess needed a second deck in three of the six CI runs.
+- The detector's step ceiling is 100 ps in place of 50 ps. trtol=1 still refines the pulses, and the ceiling only paces the 35 ns between them. Against a 20 ps ceiling on the tt_1v80_27c, 100 MHz detector deck, the four pump currents came within 0.17% (0.21% with 50 ps) and the reset pulse within 0.05 ps, with 4,018 time points in place of 6,986.
+
+Tried and dropped:
+
+- trtol=25 in the oscillator decks, as the `vco` bench uses it, took 18.1 s against 16.5 s on the search deck and 51 s against 44 s on the gain deck, since the step ceiling sets the time points here.
+- Saving only ph0, vbn and vbp (16.4 s against 16.5 s), skipping the direct Newton attempt of the operating point (3.6 s against 3.7 s) and an initial condition on all eight ring nodes (4.5 s).
+- A detector settle of 20 ns per offset in place of 40 ns. The proportional pump still delivers charge 5 to 10 ns after a pulse, and its fitted currents fell by 1.4%.
+
+## Results
+
+Each row is one run of `SIGNOFF_CORNER=CORNER SIGNOFF_FREF_MHZ=REF python3 benches/model.py` (schematic), before and after the cuts. CPU minutes are the bench's own count of simulator time. The machine ran other benches beside these runs, at a load of 2 to 8 on 8 cores, which moves CPU time by up to about 15%, so the time points are given too.
+
+| Run | CPU minutes | Decks | Time points | Reference over bandwidth | Peaking | Lock | Ramp slips | Ramp headroom |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c, 75 MHz, before | 8.9 | 20 | 17,859 | 23.81 | 0.854 dB | 4.993 us | 0 | 622.9 mV |
+| tt_1v80_27c, 75 MHz, after | 5.9 | 19 | 13,687 | 23.53 | 0.841 dB | 4.993 us | 0 | 622.9 mV |
+| tt_1v80_27c, 100 MHz, before | 8.5 | 20 | 17,560 | 25.58 | 1.053 dB | 3.715 us | 0 | 569.2 mV |
+| tt_1v80_27c, 100 MHz, after | 5.7 | 19 | 13,297 | 25.56 | 1.051 dB | 3.715 us | 0 | 569.1 mV |
+| ss_1v71_105c, 75 MHz, before | 10.5 | 24 | 19,754 | 27.00 | 0.919 dB | 5.047 us | 0 | 546.6 mV |
+| ss_1v71_105c, 75 MHz, after | 6.8 | 23 | 15,106 | 26.90 | 0.915 dB | 5.047 us | 0 | 547.3 mV |
+
+The other three cases, after the cuts, took 6.0 minutes (ff_1v89_m40c, 75 MHz), 5.0 (ff_1v89_m40c, 100 MHz) and 5.3 (ss_1v71_105c, 100 MHz), against 10.8, 8.7 and 10.6 in the CI run. Their figures moved as little: the reference over bandwidth by 0.4% at most (21.21 to 21.30 at ff_1v89_m40c with 75 MHz), the peaking by 0.004 dB, the ramp headroom by 0.4 mV, and the lock times and slips not at all.
+
+ss_1v71_105c with 75 MHz was the slowest case in CI (11.9 minutes) and here. The lock band and the ramp's band stayed the same in every case. The six runs now take 34.7 CPU minutes against the plan's 36, but a run is still 5.0 to 6.8 minutes against the aim of 4.
+
+## What moved
+
+- At tt_1v80_27c with 75 MHz the reference over bandwidth fell by 1.2% and the peaking by 0.013 dB. The fit's kp went from -590.2 to -597.9 MHz/V: the lock point moved by 0.16 mV with the new tracking count, and the two held points at vbp ±25 mV moved by 0.26 and 0.65 MHz. Held runs spread by ±0.1% from cycle to cycle, about ±0.4 MHz over four cycles at 600 MHz, which is about ±2% on kp, so the move lies within the resolution of kp. The other cases moved by 0.4% or less.
+- The ramp headroom moved by 0.7 mV at most and the lock time not at all.
+- The search tables moved by -0.16% to +0.32%, most at ss_1v71_105c and -40 C (band 5, 384.56 to 385.79 MHz), where the ring is slowest. There the step size alone moves a count by about 0.2%: band 3 at the preset gave 309.43 MHz in the 15-cycle run and 308.77 MHz in the bench, with the same two counted cycles. No search kept another band.
+
+## Left
+
+The oscillator decks are still about 85% of a run. The operating point of each (about 3.5 s, 14 decks a run) and the band searches at two temperatures are the largest parts left. At ss_1v71_105c the cold lock point still takes five decks, because the first step from the preset, sized by the typical gain, overshoots band 7 at -40 C and its run is repeated.
