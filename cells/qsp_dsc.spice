@@ -99,9 +99,6 @@ xgate3_nb gate3_s1 pa_late gate3_s2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4
 xgate3_nr gate3_s2 run3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xspare_bufn spare spare_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xspare_bufp spare spare_n vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-cpulse1 pulse1 vss 5f
-cpulse2 pulse2 vss 5f
-cspare spare vss 5f
 
 * GENERATOR SWAP
 * Each select has its own control pair for the same reason as the enables.
@@ -176,7 +173,6 @@ xdump1 dump1 dump1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 xdown1 pump1 down1_high sink1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdown1_dump vdd down1_low sink1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsink1 sink1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 160 uA, 4x the reference
-cpump1 pump1 vss 5f
 * pump 2
 xsource2 source2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xup2 pump2 up2_low source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -185,7 +181,6 @@ xdump2 dump2 dump2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 xdown2 pump2 down2_high sink2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdown2_dump vdd down2_low sink2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsink2 sink2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cpump2 pump2 vss 5f
 
 * CAP SWAP
 xcap_swap_invn cap_swap_n swap_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -277,6 +272,4 @@ xdummy_a va to_b_n dummy_sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xdummy_b vb to_a_n dummy_sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdummy_idle trim_dump run_r dummy_sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim_dump_diode trim_dump trim_dump vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ near the caps' level with every unit
-csum sum vss 5f
-cdummy_sum dummy_sum vss 5f
 .ends qsp_dsc
