@@ -74,23 +74,35 @@ class PhaseMap:
 class Sensor:
     """The shared multiplexer, DSC and comparator offset delta and the offset DAC step, in ps.
 
-    noise_ps is the rms of a fresh input-referred error on every decision; the calibration
-    draws it from its own seeded generator, and decide() takes the drawn value.
+    triple_ps, when given, holds each triple's own offset on top of delta (triple k in place k),
+    as its three multiplexer paths add it. noise_ps is the rms of a fresh input-referred error on
+    every decision; the calibration draws it from its own seeded generator, and decide() takes
+    the drawn value.
     """
 
     offset_ps: float
     step_ps: float
     noise_ps: float = 0.0
+    triple_ps: tuple[float, ...] = ()
 
     def __post_init__(self):
         if not math.isfinite(self.offset_ps) or not math.isfinite(self.step_ps) or self.step_ps <= 0:
             raise ValueError("a sensor needs a finite offset and a positive step")
         if not math.isfinite(self.noise_ps) or self.noise_ps < 0:
             raise ValueError("sensing noise must be zero or positive")
+        triple = tuple(float(value) for value in self.triple_ps)
+        if triple and (len(triple) != PHASES or not all(math.isfinite(value) for value in triple)):
+            raise ValueError("per-triple offsets are eight finite values")
+        object.__setattr__(self, "triple_ps", triple)
 
-    def reading(self, difference_ps, offset, noise=0.0):
-        """(T1 - T2) + delta + v step (+ the drawn noise), for the signed offset value v."""
-        return difference_ps + self.offset_ps + _offset(offset) * self.step_ps + noise
+    def reading(self, difference_ps, offset, noise=0.0, k=None):
+        """(T1 - T2) + delta + delta_k + v step (+ the drawn noise), for the signed offset value v."""
+        own = 0.0
+        if self.triple_ps:
+            if k is None:
+                raise ValueError("a sensor with per-triple offsets needs the triple")
+            own = self.triple_ps[k % PHASES]
+        return difference_ps + self.offset_ps + own + _offset(offset) * self.step_ps + noise
 
 
 def offset_bits(value):
@@ -110,7 +122,7 @@ def offset_value(bits):
 
 def decide(phase_map, sensor, trims, offset, k, noise=0.0):
     """cmp of the decision on triple (k-1, k, k+1): 1 when the reading is above zero."""
-    return int(sensor.reading(phase_map.difference(trims, k), offset, noise) > 0)
+    return int(sensor.reading(phase_map.difference(trims, k), offset, noise, k) > 0)
 
 
 # CALIBRATION

@@ -1,0 +1,123 @@
+import numpy as np
+
+from quasp import measure
+
+PHASES = 8
+CODES = 16
+
+
+# EDGE PAIRS
+
+def delays_after(references, edges, period):
+    """Delay from each reference edge to the first edge after it, which must come within a period."""
+    references = measure._edges(references, "reference edges")
+    edges = measure._edges(edges, "edges")
+    period = measure._number(period, "period", positive=True)
+    index = np.searchsorted(edges, references, side="right")
+    if np.any(index >= edges.size):
+        raise ValueError(f"reference at {references[index >= edges.size][0]:g} has no edge after it")
+    delays = edges[index] - references
+    if np.any(delays >= period):
+        raise ValueError(f"reference at {references[delays >= period][0]:g} has no edge within a period")
+    return delays
+
+
+def mean_delay(references, edges, period, start, stop, minimum=1):
+    """Mean delay of the edges that follow the references inside [start, stop)."""
+    references = measure._edges(references, "reference edges")
+    inside = references[(references >= start) & (references < stop)]
+    if inside.size < minimum:
+        raise ValueError(f"{inside.size} reference edges in [{start:g}, {stop:g}), need {minimum}")
+    return float(np.mean(delays_after(inside, edges, period)))
+
+
+# PHASE POSITIONS
+
+def positions(edges, start, stop):
+    """Phase k's mean position against phase 0, less k T / 8, and the period, over [start, stop).
+
+    edges holds the rising edges of phases 0 to 7. Each phase 0 edge in the window is paired
+    with the edge of every phase nearest to that phase's slot, so a phase that has moved past
+    a neighbour keeps its own place. A position a quarter period or more from its slot cannot
+    come from delay spread and fails, as a reversed or badly swapped phase order would.
+    """
+    if edges is None or len(edges) != PHASES:
+        raise ValueError("positions need the edges of eight phases")
+    edges = [measure._edges(phase, f"edges of phase {k}", 2) for k, phase in enumerate(edges)]
+    zero = edges[0]
+    period = float(np.median(np.diff(zero)))
+    first = max(phase[0] for phase in edges) + period / 2
+    last = min(phase[-1] for phase in edges) - period
+    chosen = zero[(zero >= start) & (zero < stop) & (zero >= first) & (zero <= last)]
+    if chosen.size == 0:
+        raise ValueError(f"no phase 0 edge in [{start:g}, {stop:g}) with edges of every phase around it")
+    if chosen.size > 1:
+        period = float(np.mean(np.diff(chosen)))
+    slots = np.arange(PHASES) * period / PHASES
+    position = np.zeros(PHASES)
+    for k in range(1, PHASES):
+        targets = chosen + slots[k]
+        index = np.clip(np.searchsorted(edges[k], targets), 1, edges[k].size - 1)
+        before, after = edges[k][index - 1], edges[k][index]
+        nearest = np.where(targets - before <= after - targets, before, after)
+        position[k] = float(np.mean(nearest - chosen)) - slots[k]
+    far = np.flatnonzero(np.abs(position) >= period / 4)
+    if far.size:
+        raise ValueError(f"phase {far[0]} lies {position[far[0]] * 1e12:.1f} ps from its slot: "
+                         "the phase order is wrong")
+    return position, period
+
+
+# TRIM TABLES
+
+def trim_tables(delays):
+    """Phase k's buffer delay at each code, codes 0 to 15 in rows, in the model's orientation.
+
+    delays[code][k] is buffer k's delay at that code from its own ring crossing, so the ring's
+    own spread drops out. A higher code must give a shorter delay over the whole range, so a
+    table that rises from code 0 to 15 (a reversed bit order or a crossed phase) fails.
+    """
+    table = np.asarray(delays, dtype=float)
+    if table.shape != (CODES, PHASES):
+        raise ValueError(f"trim delays need {CODES} codes of {PHASES} phases, not {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("a trim delay is not finite")
+    rising = np.flatnonzero(table[-1] >= table[0])
+    if rising.size:
+        raise ValueError(f"buffer {rising[0]} is no faster at code 15 than at code 0")
+    return table.T
+
+
+# SENSING PATH
+
+def path_error(phase_edges, output_edges, period, start, stop):
+    """T1 - T2 error that the three selected paths add, per cycle, mean over [start, stop).
+
+    phase_edges and output_edges are the rising edges of phases k-1, k, k+1 and of pa, pb, pc.
+    Each path's delay is taken from its phase edge to the next output edge, and the error is
+    (dB - dA) - (dC - dB); positive reads as phase k late.
+    """
+    if phase_edges is None or output_edges is None or len(phase_edges) != 3 or len(output_edges) != 3:
+        raise ValueError("a path error needs three phases and three outputs")
+    reference = measure._edges(phase_edges[0], "edges of phase k-1")
+    reference = reference[(reference >= start) & (reference < stop)]
+    if reference.size == 0:
+        raise ValueError(f"no edge of phase k-1 in [{start:g}, {stop:g})")
+    delays = []
+    for phase, output in zip(phase_edges, output_edges):
+        phase = measure._edges(phase, "phase edges")
+        # The cycle's own edge of each phase is the first at or after phase k-1's.
+        index = np.searchsorted(phase, reference)
+        if np.any(index >= phase.size):
+            raise ValueError("a phase ends before its cycle")
+        delays.append(delays_after(phase[index], output, period))
+    first, middle, last = delays
+    return float(np.mean(2 * middle - first - last))
+
+
+def triple_offsets(path_errors, shared_ps):
+    """Each triple's input-referred offset: its paths' error plus the DSC and comparator's own."""
+    errors = measure._array(path_errors, "path errors", PHASES)
+    if errors.size != PHASES:
+        raise ValueError("eight path errors, one a select line")
+    return errors + measure._number(shared_ps, "shared offset")
