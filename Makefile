@@ -1,17 +1,26 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/quasp.toml
 CORNER ?= tt_1v80_27c
 
-.PHONY: setup test unit signoff loop loop-full vco sense model dsc frontend trimstep taps logic plots clean
+# The drawn blocks' own configurations run first, as they are short and fail early on a broken layout.
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+
+.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc frontend trimstep taps logic spacing comparator dsc-drawn plots layout-plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# The unit tests hold one long transistor run, so they go alongside the sign-off run.
-test:
+# The GDS of each drawn block, written by its script and never committed.
+layout:
+	mkdir -p build/gds
+	for script in layout/qsp_*.py; do $(LAYOUT_PYTHON) $$script || exit 1; done
+
+# The unit tests hold one long transistor run, so they go alongside the sign-off runs.
+test: layout
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	signoff run $(CONFIG); verdict=$$?; \
+	verdict=0; for config in $(CONFIGS); do signoff run $$config || verdict=1; done; \
 	wait $$unit; tests=$$?; \
 	echo "Unit tests:"; cat build/unit.log; \
 	test $$verdict -eq 0 -a $$tests -eq 0
@@ -19,11 +28,22 @@ test:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	verdict=0; for config in $(CONFIGS); do signoff run $$config || verdict=1; done; test $$verdict -eq 0
 
 loop vco sense model dsc frontend trimstep taps logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The drawn blocks' benches on their extracted netlists.
+comparator:
+	signoff sim signoff/quasp_comparator.toml comparator --corner $(CORNER)
+
+dsc-drawn:
+	signoff sim signoff/quasp_dsc.toml dsc --corner $(CORNER)
+
+# Ten mismatch samples at typical through the calibration rounds, about two CPU hours, outside CI.
+spacing:
+	signoff sim benches/quasp_spacing.toml spacing --corner tt_1v80_27c
 
 # The whole loop on transistors from preset, about an hour of one core, outside CI.
 loop-full:
@@ -34,6 +54,9 @@ loop-full:
 # Redraws doc/plots from the runs under build/runs/plots, and names the command of any run that is missing.
 plots:
 	$(PYTHON) scripts/plots.py
+
+layout-plots: layout
+	$(LAYOUT_PYTHON) scripts/layout_plot.py
 
 # Each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md.
 CROSSINGS ?= frontend trimstep vco sense

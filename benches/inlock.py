@@ -145,6 +145,8 @@ def nodesets(vdd, vbn):
     values = {"xpll.vbn": vbn}
     for block, nodes in HELD.items():
         values.update({f"xpll.{block}.{node}": level * vdd for node, level in nodes.items()})
+    # The drawn comparator's series load resistors leave the operating point singular without these.
+    values.update({f"xpll.xcomparator.{node}": vdd - 0.4 for node in ("pre_p", "pre_n")})
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in values.items())
 
 

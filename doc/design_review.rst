@@ -42,7 +42,8 @@ Findings of the first review
      - The offset DAC is in ``qsp_dsc``. ``tests/test_model_calibration.py``
        shows the ramp with the servo off and the closure with it on; the
        logic bench runs the calibration with the closure triple. The
-       ``spacing`` run with injected offset is pending.
+       ``spacing`` bench runs each sample with +3 and -3 ps injected; with the
+       first-cut buffer its trims reach their end stops (``signoff/pending``).
    * - R3
      - ``preset`` held only vctrl while the proportional pump still drove vbp.
        The loop stayed type I during the band search and every band within
@@ -237,7 +238,9 @@ Findings on the first transistor cut
      - major
      - Every bench lists each leaf it simulates, and a leaf missing from the
        netlist fails the run.
-     - ``quasp.spice.checked_netlist``; the drawn blocks' runs (pending).
+     - ``quasp.spice.checked_netlist``; the drawn comparator's extracted
+       netlist reaches the ``sense``, ``dsc`` and ``loop`` benches through their
+       ``cell`` lists. The drawn DSC's is kept out (``signoff/pending``).
    * - L12
      - Figures could not be traced to a run, and the search-step test asserted
        only a count under 32.
@@ -292,7 +295,10 @@ Findings on the revised plan
      - major
      - ``quasp_dsc`` and ``quasp_comparator`` configurations of kind analog
        with their locked limits.
-     - Open: the blocks are not drawn yet (``signoff/pending``).
+     - ``signoff/quasp_comparator.toml`` and ``signoff/quasp_dsc.toml`` in
+       CI, with DRC, LVS and extraction; the fault
+       ``tests/faults/comparator_via.patch`` fails LVS. The drawn DSC's gain
+       row fails at ss_1v71_105c (``signoff/pending``).
    * - M4
      - The CI budget of 320 CPU minutes was optimistic.
      - major
@@ -303,5 +309,5 @@ Findings on the revised plan
      - At a 1.5 ps LSB the trim runs short on the fast side of code 8.
      - minor
      - An LSB of 2 to 3 ps at every corner.
-     - ``trim_lsb`` row of the ``trimstep`` bench; the spacing run's end-stop
-       distances (pending).
+     - ``trim_lsb`` row of the ``trimstep`` bench; the ``spacing`` bench
+       prints each trim's least distance from its end stops.

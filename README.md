@@ -100,7 +100,37 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 
 The cocotb bench around the model ran its eleven cases with no failed check, and the Icarus reset test left no output unknown. All three planted faults were caught: the halved proportional mirror fails `loop_peaking`, the swapped generator outputs fail `dsc_sign`, and the calibration step to buffer k+1 fails `logic_bench`.
 
-The spacing, jitter and flow rows have no bench yet. They and the rows not met are listed in `signoff/pending`, which CI prints.
+### Drawn comparator and DSC (`signoff/quasp_comparator.toml`, `signoff/quasp_dsc.toml`)
+
+The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The figures below are from `signoff run` of each configuration and from `signoff sim` of its bench at the other corners (extracted layout).
+
+| Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| Comparator offset with mismatch, worst of ten samples (at most 5 mV) | 4.39 mV | 4.73 mV | 4.11 mV |
+| Drawn DSC gain with the right sign in both orders (at least 2.5 mV/ps) | 11.97 mV/ps | fails: the run flop never takes the run | 10.67 mV/ps |
+
+- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 230 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC carries 3.05 pF of wiring.
+- The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
+- The drawn DSC's retiming flops fail at ss_1v71_105c, where their minimum clock inverters and pass gates drive the drawn wire, and the drawn generator adds 1 to 3 ps of offset (`doc/notes/layout-dsc.md`). The DSC's extracted netlist therefore stays out of the loop benches, which simulate the comparator's extracted netlist and the DSC's schematic.
+- The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
+
+`doc/plots/layout_qsp_comparator.png` and `doc/plots/layout_qsp_dsc.png` show the two layouts (`make layout-plots`).
+
+### Spacing (`make spacing`)
+
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simulates the ring with its bias and its eight loaded buffers at every trim code, then the multiplexer paths, two DSC decisions and the offset DAC, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic, then the model). A sample takes about 13 CPU minutes against the 4 that CI can give it, so the bench runs outside CI until it is cut.
+
+| Figure (limit) | Ten samples |
+|---|---|
+| Worst adjacent spacing error before trim | 36.9 to 161.7 ps |
+| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 13.4 to 134.4 ps, not met |
+| Least distance of a trim from its end stops | 0 in every sample |
+| Worst triple's sensing path error | 2.9 to 5.3 ps |
+| Offset DAC step | 0.225 to 0.263 ps |
+
+The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). The self-test's limit register, which counts steps of the largest measured step, fails parts above 7.4 to 8.7 ps at these samples' steps (`doc/notes/spacing-self-test-limit.md`).
+
+The jitter and flow rows have no bench yet. They and the rows not met are listed in `signoff/pending`, which CI prints.
 
 ### Whole transistor loop from preset (`make loop-full`)
 
@@ -112,12 +142,12 @@ The whole transistor deck at tt_1v80_27c, started in preset in band 4 with a ref
 
 ## Running it
 
-The project needs ngspice 45, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice 45, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`), Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
-Run the tests, which are the unit tests and `signoff run signoff/quasp.toml` over every corner:
+Run the tests, which are the unit tests and `signoff run` of every configuration in `signoff/` over every corner, after `make layout` has drawn the GDS:
 
 ```
 make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `frontend`, `trimstep`, `taps`, `logic`). `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `frontend`, `trimstep`, `taps`, `logic`). `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists, and `make spacing` the ten spacing samples, outside CI. `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
