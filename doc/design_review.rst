@@ -238,9 +238,11 @@ Findings on the first transistor cut
      - major
      - Every bench lists each leaf it simulates, and a leaf missing from the
        netlist fails the run.
-     - ``quasp.spice.checked_netlist``; the drawn comparator's extracted
-       netlist reaches the ``sense``, ``dsc`` and ``loop`` benches through their
-       ``cell`` lists. The drawn DSC's is kept out (``signoff/pending``).
+     - ``quasp.spice.checked_netlist``; the drawn blocks' extracted netlists
+       reach the ``sense``, ``dsc`` and ``loop`` benches through their ``cell``
+       lists once they are listed with their layouts, which waits on the
+       drawn DSC at ss_1v71_105c and the benches' latch wait
+       (``signoff/pending``).
    * - L12
      - Figures could not be traced to a run, and the search-step test asserted
        only a count under 32.

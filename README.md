@@ -111,7 +111,8 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 - Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 230 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC carries 3.05 pF of wiring.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The drawn DSC's retiming flops fail at ss_1v71_105c, where their minimum clock inverters and pass gates drive the drawn wire, and the drawn generator adds 1 to 3 ps of offset (`doc/notes/layout-dsc.md`). The DSC's extracted netlist therefore stays out of the loop benches, which simulate the comparator's extracted netlist and the DSC's schematic.
+- The drawn DSC's retiming flops fail at ss_1v71_105c, where their minimum clock inverters and pass gates drive the drawn wire, and the drawn generator adds 1 to 3 ps of offset (`doc/notes/layout-dsc.md`).
+- The loop benches still simulate both blocks' schematics. With the comparator's extracted netlist in them, the `loop` bench held every row at tt_1v80_27c and ff_1v89_m40c, but the drawn comparator took about 1.9 ns to turn `cmp` from 1 to 0 at ss_1v71_105c, past the `sense` bench's read 1.25 ns after the latch clock, so one sample of ten read the wrong sign, and the `dsc` bench at ff_1v89_m40c read `cmp` halfway. The product takes `cmp` a whole cal_clk period (20 ns) after the latch clock, so the benches' shortened latch wait has to grow before the extracted comparator goes back in (`doc/notes/layout-comparator-timing.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 
 `doc/plots/layout_qsp_comparator.png` and `doc/plots/layout_qsp_dsc.png` show the two layouts (`make layout-plots`).
