@@ -38,7 +38,7 @@ The analog macro `qsp_pll` and the logic `qsp_ctrl` meet at these signals. Buses
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 3f65b34, whose circuits, benches and configuration are those of this commit (`signoff run signoff/quasp.toml`, each bench at each corner). They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run. No layout is drawn yet.
+All figures below come from one `.ci/run` on a clean clone of commit 3f65b34, whose circuits, benches and configuration are those of this commit (`signoff run signoff/quasp.toml`, each bench at each corner). They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run. The benches have since been cut for time and the DSC's schematic has lost its estimated wire loads. The CI run of commit 71589c0 (`doc/ci-time.md`), with those changes and the drawn comparator's extracted netlist in the loop benches, met every row that this run met except two that the extracted comparator missed, and the comparator's schematic is back in those benches.
 
 ### Oscillator, at -40 / 105 C (`vco`)
 

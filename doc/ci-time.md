@@ -1,22 +1,26 @@
 # CI time
 
-One `.ci/run` on a clean clone of commit 3f65b34 took 5,699 s (95 minutes) on 8 cores, with an empty HOME. Its verdict was SIGNOFF OPEN, and all 437 unit tests passed. signoff gives each run one core, so a run's minutes below are the time from its start to its last file in `build/signoff/quasp`. On a core of its own that time is close to its CPU time. The benches' own counts of simulator CPU agree within about 15%: the model bench gives 8.7 to 11.9 minutes a run, the loop bench 24.9, 21.8 and 43.1 minutes at tt, ss and ff, and the frontend bench 4.3 to 7.2.
+One `.ci/run` on a clean clone of commit 71589c0 took 5,338 s (89 minutes) on 8 cores, with an empty HOME. That commit simulated the drawn comparator's extracted netlist in the `sense`, `dsc` and `loop` benches, and its verdict was SIGNOFF FAIL on two rows that the extracted comparator missed (`doc/notes/layout-comparator-timing.md`). The commit after it puts the comparator's schematic back and changes nothing else that CI runs. Its `sense` bench at ss_1v71_105c (ten samples) and `dsc` bench at ff_1v89_m40c were rerun with `signoff sim` and met every row. All 517 unit tests passed beside signoff, in 9.3 minutes.
 
-| Bench | Runs | Minutes, all runs | Plan's budget | Started, ended (minutes into the run) |
+signoff gives each run one core, so a run's minutes below are the time from its start to its last file in `build/signoff/`. On a core of its own that time is close to its CPU time. Other work shared the machine for the first hour of this run, and the extracted comparator made the `sense` runs longer, so those minutes are high.
+
+| Stage or bench | Runs | Minutes, all runs | Plan's budget | Started, ended (minutes into the run) |
 |---|---|---|---|---|
-| `vco` | 6 | 33.0 | 36 | 0, 6.9 |
-| `model` | 6 | 66.7 | 36 | 0, 16.8 |
-| `sense` | 30 | 90.3 | 90 | 6.4, 25.0 |
-| `loop` | 3 | 90.2 | 45 | 22.8, 66.7 |
-| `logic` | 1 | 0.2 | 3 | 23.6, 23.8 |
-| `frontend` | 4 | 21.9 | 25 with `trimstep` | 23.6, 32.2 |
-| `trimstep` | 3 | 40.4 | 25 with `frontend` | 25.0, 42.0 |
-| `dsc` | 3 | 26.5 | 6 | 29.2, 48.0 |
-| `taps` | 3 | 6.7 | | 38.4, 43.1 |
-| fault `cal_step_next` (logic) | 1 | 0.3 | | 66.7, 67.1 |
-| fault `cp_proportional_mirror` (model) | 6 | 55.5 | | 66.7, 94.9 |
-| fault `dsc_swap_generator` (dsc) | 3 | 25.5 | | 66.7, 84.4 |
+| `quasp_comparator` (DRC, LVS, extraction, offset bench, via fault) | 1 + 1 | under 1 | | 0.1, 0.5 |
+| `quasp_dsc` (DRC, LVS, extraction, gain bench) | 3 | about 20 | | 0.5, 7.9 |
+| `vco` | 6 | 37.4 | 36 | 7.9, 15.4 |
+| `model` | 6 | 43.4 | 36 | 7.9, 21.0 |
+| `sense` | 30 | 132.1 | 90 | 15.2, 37.5 |
+| `loop` | 3 | 81.4 | 45 | 32.9, 70.8 |
+| `logic` | 1 | 0.3 | 3 | 33.5, 33.9 |
+| `frontend` | 4 | 18.5 | 25 with `trimstep` | 33.9, 42.9 |
+| `trimstep` | 3 | 22.9 | 25 with `frontend` | 37.5, 46.1 |
+| `dsc` | 3 | 22.9 | 6 | 39.2, 52.5 |
+| `taps` | 3 | 6.8 | | 45.6, 49.4 |
+| fault `cal_step_next` (logic) | 1 | 0.3 | | 70.9, 71.2 |
+| fault `cp_proportional_mirror` (model) | 6 | 35.8 | | 70.9, 89.0 |
+| fault `dsc_swap_generator` (dsc) | 3 | 24.0 | | 70.9, 86.3 |
 
-The unit tests ran beside signoff and took 9.8 minutes, most of it the transistor search-step test.
+Against the run of commit 3f65b34 (95 minutes), the model runs fell from 66.7 to 43.4 minutes, the loop from 90.2 to 81.4, and trimstep from 40.4 to 22.9 (`doc/notes/bench-time-model.md`, `bench-time-loop.md` and `bench-time-blocks.md`). The drawn blocks' configurations added about 8 minutes, nearly all of it the drawn DSC's gain bench.
 
-The run is set by one chain. The loop runs start after the 30 sense samples, about 23 minutes in. The loop at ff_1v89_m40c takes 44 minutes, 31 of them in the whole-deck in-lock run. The faults wait for every other check, and the six model runs of the proportional-mirror fault then take 28 minutes on their quarter of the cores. The largest cuts left are the model bench, which repeats its whole fit for each reference, and the in-lock run at ff.
+The run is still set by one chain. The loop runs start after the 30 sense samples, about 33 minutes in, and the loop at ff_1v89_m40c takes about 38 minutes, 25 of them in the whole-deck in-lock run. The faults wait for every other check, and the six model runs of the proportional-mirror fault then take 18 minutes on their quarter of the cores. The `spacing` bench (about 134 CPU minutes for ten samples) is not in this run.
