@@ -19,6 +19,7 @@ CLOCK_EDGE = 1e-9
 READ = 4.9e-9
 END = 5e-9
 STEP_CEILING = 10e-12
+FAILED_LEVEL = -99
 
 # DSC STAND-IN
 HOLD_CAP = 0.85e-12             # one DSC cap on each input, as after the integration
@@ -63,6 +64,10 @@ def deck(header, netlist, vdd):
         "  alterparam vdiff = $middle",
         "  reset",
         f"  tran {STEP_CEILING:g} {END:g}",
+        # A failed meas keeps its old value, so each step starts from levels that the reading refuses.
+        f"  let out_level = {FAILED_LEVEL:g}",
+        f"  let in_p = {-FAILED_LEVEL:g}",
+        f"  let in_n = {FAILED_LEVEL:g}",
         f"  meas tran out_level find v(out) at={READ:g}",
         f"  meas tran in_p find v(inp) at={CLOCK_EDGE:g}",
         f"  meas tran in_n find v(inn) at={CLOCK_EDGE:g}",

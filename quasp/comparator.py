@@ -3,6 +3,7 @@ import re
 
 STEP_LINE = re.compile(r"^search step (\d+) vdiff (\S+) out (\S+) applied (\S+)\s*$")
 UNDECIDED = (0.2, 0.8)          # out between these fractions of vdd is no decision
+RAIL_MARGIN = 0.1               # out beyond the rails by this fraction of vdd is no reading
 APPLIED_TOLERANCE = 2e-6        # volts between the set and the measured input difference
 
 
@@ -32,6 +33,8 @@ def search_steps(log_text, count):
 
 def decision(out, vdd):
     """1 when the comparator decided inp above inn, 0 when below."""
+    if not -RAIL_MARGIN * vdd <= out <= (1 + RAIL_MARGIN) * vdd:
+        raise ValueError(f"output {out:.3f} V outside the supply")
     if UNDECIDED[0] * vdd < out < UNDECIDED[1] * vdd:
         raise ValueError(f"undecided output {out:.3f} V")
     return int(out >= UNDECIDED[1] * vdd)

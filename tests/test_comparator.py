@@ -53,6 +53,12 @@ def test_undecided_output_fails():
         comparator.input_offset(comparator.search_steps(text, 11), VDD)
 
 
+def test_failed_measure_fails():
+    text = LOG.replace("out 1.80001 applied -0.004\n", "out -99 applied -0.004\n")
+    with pytest.raises(ValueError, match="outside the supply"):
+        comparator.input_offset(comparator.search_steps(text, 11), VDD)
+
+
 def test_input_not_applied_fails():
     text = LOG.replace("vdiff -0.005 out 4.52472E-06 applied -0.005", "vdiff -0.005 out 4.52472E-06 applied 0.005")
     with pytest.raises(ValueError, match="input difference"):
