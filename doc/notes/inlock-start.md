@@ -42,7 +42,7 @@ The settling run's vctrl and vbp set the stand-in to the target, but the whole r
 
 ### Fix
 
-Two start runs. The first measures the ring's frequency from its ph0 edges after 10 ns, and the second starts from vctrl, vbp and vbn moved onto the target along the fit's tracked gain. The second start ran 75 ppm fast at ss_1v71_105c and 189 ppm slow at tt_1v80_27c, the error before the first step fell to -88 and -71 ps, and both corrections came out right (`python3 benches/inlock.py FIT --vctrl V --vbp V` with the fit and the settling run's end point of the `loop` bench at each corner). The extra start run costs about 1.5 CPU minutes.
+Two start runs. The first measures the ring's frequency from its ph0 edges after 10 ns, and the second starts from vctrl, vbp and vbn moved onto the target along the fit's tracked gain. The second start ran 75 ppm fast at ss_1v71_105c and 189 ppm slow at tt_1v80_27c, the error before the first step fell to -88 and -71 ps, and both corrections came out right (`python3 benches/inlock.py FIT --vctrl V --vbp V` with the fit and the settling run's end point of the `loop` bench at each corner). The extra start run cost 1.5 to 3.4 CPU minutes a corner, so it was later dropped: the main run now starts from the moved biases and takes its fb and cal_clk edges from the first start run, stretched to the target frequency (`quasp.inlock.at_target`, see the note on the loop bench's run time).
 
 ## Node names the decks rely on
 
