@@ -3,8 +3,15 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/quasp.toml
 CORNER ?= tt_1v80_27c
 
-# The drawn blocks' own configurations run first, as they are short and fail early on a broken layout.
-CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+# The drawn blocks' own configurations are short and take a core or three, so they run beside the main one.
+DRAWN := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
+# Each drawn configuration's output is printed after the main run's, from its log.
+SIGNOFF_ALL = verdict=0; drawn=""; \
+	for config in $(DRAWN); do signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & drawn="$$drawn $$!"; done; \
+	signoff run $(CONFIG) || verdict=1; \
+	for job in $$drawn; do wait $$job || verdict=1; done; \
+	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done
 
 .PHONY: setup layout test unit signoff loop loop-full vco sense model dsc frontend trimstep taps logic spacing comparator dsc-drawn plots layout-plots clean
 
@@ -20,7 +27,7 @@ layout:
 test: layout
 	mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	verdict=0; for config in $(CONFIGS); do signoff run $$config || verdict=1; done; \
+	$(SIGNOFF_ALL); \
 	wait $$unit; tests=$$?; \
 	echo "Unit tests:"; cat build/unit.log; \
 	test $$verdict -eq 0 -a $$tests -eq 0
@@ -29,7 +36,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	verdict=0; for config in $(CONFIGS); do signoff run $$config || verdict=1; done; test $$verdict -eq 0
+	$(SIGNOFF_ALL); test $$verdict -eq 0
 
 loop vco sense model dsc frontend trimstep taps logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
