@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import sense  # noqa: E402
 from quasp import measure, sensing, spice  # noqa: E402
 from quasp import spacing as phases  # noqa: E402
 from quasp.model import PhaseMap, Sensor, calibrate, limit_steps, self_test  # noqa: E402
@@ -18,23 +16,32 @@ LEAVES = ["qsp_delay", "qsp_bias", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux
 
 # LOCK POINT
 # Band 4 is the band that the model's search keeps at tt_1v80_27c, where its fit puts the lock
-# at about 0.835 V and -2226 MHz/V. The search corrects the guess by that slope, then by secant.
+# at about 0.835 V and -2226 MHz/V. A short run at the guess gives the frequency that the long run
+# will settle to, and the slope corrects the guess before the long run.
 PERIOD = 1.25e-9
 TARGET = 1 / PERIOD
 BAND = 4
 CONTROL_AT_1V8 = 0.835
 SLOPE_GUESS = -2226e6
 TOLERANCE = 0.002
-SEARCH_RUNS = 4
+SEARCH_RUNS = 3
 CONTROL_OHMS = 1e3
 LOGIC_OHMS = 1e3
 PHY_LOAD = 50e-15
+
+# The ring runs about 0.35% slower over its first cycles than in the long run's window, as its
+# bias settles: 0.9960 to 0.9975 of the long run's frequency over 2 to 4.5 ns, in the 23 long
+# runs of ten samples.
+SEARCH_STOP = 4.5e-9
+SEARCH_FROM = 2.0e-9
+START_RATIO = 0.9965
 
 # RING RUNS
 # The ring starts mid-cycle from an initial condition, and its bias and the buffers' code filters
 # settle over many cycles, so the positions come from a long run. The trim tables come from short
 # runs and the first ring crossing of each buffer, the same in every run, where the start-up is
-# common to every code (0.3 ps from a table taken a cycle later, on the first sample).
+# common to every code. The long run at code 8 starts the same way, so its first cycles give
+# code 8's delays.
 RING_STEP = 10e-12
 LONG_STOP = 11e-9
 LONG_FROM = 7.4e-9
@@ -42,17 +49,44 @@ SHORT_STOP = 2.4e-9
 SHORT_FROM = 0.3e-9
 RING_START = {"r0p": 1, "r0n": 0, "r1p": 1, "r1n": 0, "r2p": 0, "r2n": 1, "r3p": 0, "r3n": 1}
 
+# Codes 0, 1, 2, 4, 8 and 15 fix each buffer's table, bit by bit (see phases.complete_table).
+MEASURED_CODES = (8, 0, 1, 2, 4, 15)
+
 # SENSING PATH
 # Bench drivers with the kit's mismatch switched off (mult) give the mux eight ideal phases, so the
-# paths' own errors and the DSC and comparator's offset are what the runs measure. Each select line
-# runs alone inside the DSC's reset, and its third cycle gives its paths' error. The decisions
-# keep the 5 ps step ceiling; the DAC runs have no pulses to resolve.
+# paths' own errors and the DSC and comparator's offset are what the runs measure.
+DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
+FIRST_EDGE = 0.5e-9
+PHASE_EDGE = 60e-12
+ROUTE_LOAD = 20e-15
+SAVED = ["v(va)", "v(vb)", "v(cmp)"]
+
+# One run steps the select lines from 0 to 7 with the DSC held in reset. Line k passes its
+# triple's rising edges in cycle PATH_CYCLE + PATH_SPACING k, and the next line is selected once
+# they are out. Each line is read in its second cycle: in the first, pa came out 1 ps late on
+# every line of one sample, and in the second it agreed with a run of that line alone within
+# 0.06 ps.
+PATH_CYCLE = 2
+PATH_SPACING = 2
+PATH_SWITCH = 0.45e-9
+PATH_STEP = 5e-12
+
+# The decisions and DAC runs follow the sequencer's controls with a short window: the controls
+# lag a ph0 edge as cal_clk's do, the integration is cut to DECISION_CYCLES with the swap at its
+# middle, and cmp_clk rises a cycle after the stop. Gain and step are read at this window. Over a
+# whole decision the pulses' A-B per cycle falls by about a quarter and the DAC's by 5%, so this
+# window reads the step about 15% below a whole decision (0.208 against 0.246 ps on one sample).
+# The reset ends a cycle before the run, and each reading is taken from the A-B held then: the
+# level that the reset leaves depends on the operating point that ngspice finds (0.07 or -1.3 mV
+# on one sample), which a short window would weigh eight times as much as a decision does.
+CONTROL_LAG = 0.45e-9
+RESET_CYCLES = 0
+DECISION_CYCLES = 4
+LATCH_CYCLES = 1
+SKEW = 2.5e-12
 DECISION_STEP = 5e-12
 DAC_STEP = 50e-12
 FULL_SCALE = 127
-PATH_FROM = sense.FIRST_EDGE + 1.9 * PERIOD
-PATH_CYCLES = 1
-PATH_STOP = 4.8e-9
 DECISION_LINE = 1
 
 # MODEL
@@ -141,7 +175,7 @@ def ring_deck(header, netlist, vdd, runs):
 
 
 PHASE_VECTORS = [f"v(ph{k})" for k in range(8)]
-SHORT_VECTORS = PHASE_VECTORS + [f"v({node})" for node in RING_NODES]
+RING_VECTORS = PHASE_VECTORS + [f"v({node})" for node in RING_NODES]
 
 
 def rising(plot, name, vdd):
@@ -149,102 +183,158 @@ def rising(plot, name, vdd):
     return measure.crossings(time, vector(plot, name), vdd / 2, "rise")
 
 
-def long_run(header, netlist, directory, vdd, control, tag):
-    """Code 8 at one vctrl: frequency and positions over the settled window."""
-    raw = f"long_{tag}.raw"
-    deck = ring_deck(header, netlist, vdd, [(raw, control, 8, LONG_STOP, PHASE_VECTORS)])
-    spice.run(deck, directory, f"spacing_long_{tag}", [raw])
+def search_run(header, netlist, directory, vdd, control, attempt):
+    """Frequency that a long run at this vctrl settles to, from a short run's mean period."""
+    raw = f"search{attempt}.raw"
+    deck = ring_deck(header, netlist, vdd, [(raw, control, 8, SEARCH_STOP, PHASE_VECTORS)])
+    spice.run(deck, directory, f"spacing_search{attempt}", [raw])
     plot = read_tran(directory / raw)
+    periods = []
+    for k in range(8):
+        edges = measure.window(rising(plot, f"v(ph{k})", vdd), SEARCH_FROM, SEARCH_STOP)
+        if edges.size < 2:
+            raise ValueError(f"ph{k} has {edges.size} edges after {SEARCH_FROM:g} s in the search run")
+        periods.append(np.mean(np.diff(edges)))
+    return 1 / np.mean(periods) / START_RATIO
+
+
+def buffer_delays(plot, vdd, chosen=None):
+    """Each buffer's delay from its ring crossing, at the crossings chosen in the session's first run."""
+    time = vector(plot, "time")
+    edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
+    crossings = []
+    for k in range(8):
+        inputs = vector(plot, f"v(r{k % 4}p)") - vector(plot, f"v(r{k % 4}n)")
+        crossings.append(measure.crossings(time, inputs if k < 4 else -inputs, 0.0, "rise"))
+    if chosen is None:
+        chosen = [float(measure.window(found, SHORT_FROM, SHORT_FROM + 1.1 * PERIOD)[0]) for found in crossings]
+    delays = [phases.mean_delay(crossings[k], edges[k], PERIOD, start - PERIOD / 2, start + PERIOD / 2)
+              for k, start in enumerate(chosen)]
+    return delays, chosen
+
+
+def ring_session(header, netlist, directory, vdd, control, attempt):
+    """The long run at code 8, then a short run at each other measured code, in one session.
+
+    Returns the frequency, positions and period of the long run and each measured code's delays."""
+    runs = [(f"long{attempt}.raw", control, 8, LONG_STOP, RING_VECTORS)]
+    runs += [(f"code{code}.raw", control, code, SHORT_STOP, RING_VECTORS) for code in MEASURED_CODES[1:]]
+    spice.run(ring_deck(header, netlist, vdd, runs), directory, f"spacing_ring{attempt}", [run[0] for run in runs])
+
+    plot = read_tran(directory / runs[0][0])
     edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
     position, period = phases.positions(edges, LONG_FROM, LONG_STOP)
-    return 1 / period, position, period
+    delays, chosen = buffer_delays(plot, vdd)
+    measured = {8: delays}
+    for raw, _, code, *_ in runs[1:]:
+        measured[code] = buffer_delays(read_tran(directory / raw), vdd, chosen)[0]
+    return 1 / period, position, period, measured
 
 
-def lock_point(header, netlist, directory, vdd):
-    """The vctrl for 800 MHz in band 4, by a short measured search; returns the last run's result."""
-    points = []
+def ring_point(header, netlist, directory, vdd):
+    """The lock point, positions at code 8 and measured delays; the long run must land within TOLERANCE."""
     control = CONTROL_AT_1V8 * vdd / 1.8
+    predicted = search_run(header, netlist, directory, vdd, control, 0)
+    print(f"spacing: search: vctrl {control:.5f} V, {predicted / 1e6:.2f} MHz expected", file=sys.stderr)
+    points = [(control, predicted)]
+    control += (TARGET - predicted) / SLOPE_GUESS
     for attempt in range(SEARCH_RUNS):
-        frequency, position, period = long_run(header, netlist, directory, vdd, control, attempt)
-        points.append((control, frequency))
-        print(f"spacing: search {attempt}: vctrl {control:.5f} V, {frequency / 1e6:.2f} MHz", file=sys.stderr)
+        frequency, position, period, measured = ring_session(header, netlist, directory, vdd, control, attempt)
+        print(f"spacing: long run {attempt}: vctrl {control:.5f} V, {frequency / 1e6:.2f} MHz", file=sys.stderr)
         if abs(frequency / TARGET - 1) <= TOLERANCE:
-            return control, frequency, position, period, len(points)
-        if len(points) == 1:
-            slope = SLOPE_GUESS
-        else:
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            slope = (f1 - f0) / (v1 - v0)
-            if slope >= 0:
-                raise ValueError(f"the ring does not slow as vctrl rises ({slope / 1e6:.0f} MHz/V)")
+            return control, frequency, position, period, measured, attempt + 1
+        (v0, f0), (v1, f1) = points[-1], (control, frequency)
+        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else SLOPE_GUESS
+        if slope >= 0:
+            raise ValueError(f"the ring does not slow as vctrl rises ({slope / 1e6:.0f} MHz/V)")
+        points.append((control, frequency))
         control += (TARGET - frequency) / slope
-    raise ValueError(f"no vctrl within {TOLERANCE:.1%} of 800 MHz in {SEARCH_RUNS} runs")
-
-
-def code_runs(header, netlist, directory, vdd, control):
-    """Every code from 0 to 15 on all eight buffers together; the delay table, codes by buffers.
-
-    Each buffer's delay is taken at the same ring crossing in every run, the first after
-    SHORT_FROM in code 8's run, so no run averages another cycle of the start-up."""
-    # Code 8 runs first: from scratch, the operating point at code 0 met a singular matrix on
-    # some samples, and each later operating point starts from the one before.
-    order = [8] + [code for code in range(phases.CODES) if code != 8]
-    runs = [(f"code{code}.raw", control, code, SHORT_STOP, SHORT_VECTORS) for code in order]
-    spice.run(ring_deck(header, netlist, vdd, runs), directory, "spacing_codes", [run[0] for run in runs])
-    delays = {}
-    chosen = None
-    for raw, _, code, *_ in runs:
-        plot = read_tran(directory / raw)
-        time = vector(plot, "time")
-        edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
-        crossings = []
-        for k in range(8):
-            inputs = vector(plot, f"v(r{k % 4}p)") - vector(plot, f"v(r{k % 4}n)")
-            crossings.append(measure.crossings(time, inputs if k < 4 else -inputs, 0.0, "rise"))
-        if chosen is None:
-            chosen = [float(measure.window(found, SHORT_FROM, SHORT_FROM + 1.1 * PERIOD)[0]) for found in crossings]
-        delays[code] = [phases.mean_delay(crossings[k], edges[k], PERIOD, start - PERIOD / 2, start + PERIOD / 2)
-                        for k, start in enumerate(chosen)]
-    return phases.trim_tables([delays[code] for code in range(phases.CODES)])
+    raise ValueError(f"no vctrl within {TOLERANCE:.1%} of 800 MHz in {SEARCH_RUNS} long runs")
 
 
 # SENSING DECK
 
+# The bench driver's devices with mult set, which switches off the kit's mismatch and nothing else.
+PHASE_DRIVER = """.subckt phase_driver in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1000000
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1000000
+.ends phase_driver"""
+
+
+def decision_schedule():
+    """Control edges of one short decision and the times it is read at."""
+    release = FIRST_EDGE + CONTROL_LAG + RESET_CYCLES * PERIOD
+    run = release + PERIOD
+    stop = run + DECISION_CYCLES * PERIOD
+    latch = stop + LATCH_CYCLES * PERIOD
+    return {"release": release, "held": run - 0.1e-9, "run": run, "swap": run + DECISION_CYCLES // 2 * PERIOD,
+            "stop": stop, "latch": latch, "sample": latch - 0.1e-9, "read": latch + PERIOD,
+            "end": latch + PERIOD + 0.1e-9}
+
+
+def path_schedule():
+    """Each select line's first phase edge, the time it is selected and the run's end."""
+    reference = [FIRST_EDGE + (PATH_CYCLE + line * PATH_SPACING) * PERIOD + (line - 1) * PERIOD / 8
+                 for line in range(8)]
+    selected = [0.0] + [edge + PERIOD / 4 + PATH_SWITCH for edge in reference[:-1]]
+    return reference, selected, reference[-1] + PERIOD / 4 + PATH_SWITCH
+
+
+def driven(name, points, vdd):
+    """A bench source behind the kit-device driver; points hold (time, level expression)."""
+    wave = [f"0 {{({points[0][1]})*{vdd}}}"]
+    for (_, before), (time, level) in zip(points, points[1:]):
+        wave += [f"{time:.6e} {{({before})*{vdd}}}", f"{time + 100e-12:.6e} {{({level})*{vdd}}}"]
+    return [f"v{name} {name}_src 0 pwl({' '.join(wave)})", f"x{name} {name}_src {name} vdd 0 bench_driver"]
+
+
+def static(name, level, vdd):
+    return [f"v{name} {name}_src 0 {{({level})*{vdd}}}", f"r{name} {name}_src {name} {LOGIC_OHMS:g}"]
+
+
 def sensing_deck(header, netlist, vdd, runs):
     """The mux, DSC and comparator fed by eight ideal phases, one transient a run.
 
-    runs holds (raw, parameters, stop, step, saved); the parameters are select, skew (ph1's
-    move), swing (0 holds ph0 and ph1 low, so no pump gate opens), others (0 holds ph3 to ph7
-    low) and the offset code. ph2 always runs, as pc clocks the DSC's retiming. The DSC's
-    controls follow one decision's schedule in every run."""
-    times = sense.schedule()
-    width = PERIOD / 2 - sense.EDGE
+    runs holds (raw, parameters, stop, step, saved); the parameters are paths (1 steps the select
+    lines with the DSC held in reset), skew (ph1's move), swing (0 holds ph0 and ph1 low, so no
+    pump gate opens), others (0 holds ph3 to ph7 low) and the offset code. ph2 always runs, as
+    pc clocks the DSC's retiming."""
+    times = decision_schedule()
+    _, selected, _ = path_schedule()
+    width = PERIOD / 2 - PHASE_EDGE
     offsets = " ".join(f"offset{bit}" for bit in range(8))
     lines = [
         "spacing: mux, DSC and comparator with mismatch",
         f".include {header}",
         f".include {netlist}",
-        f".include {sense.DRIVERS}",
-        sense.PHASE_DRIVER,
+        f".include {DRIVERS}",
+        PHASE_DRIVER,
         f"vsupply vdd 0 {vdd}",
         "",
         "* PHASES",
-        f".param skew=0 swing=1 others=1 select={DECISION_LINE}",
+        f".param paths=0 skew=0 swing=1 others=1 select={DECISION_LINE}",
+        ".param " + " ".join(f"code{bit}=0" for bit in range(8)),
     ]
     for k in range(8):
-        delay = f"{sense.FIRST_EDGE + k * PERIOD / 8:.6e}"
+        delay = f"{FIRST_EDGE + k * PERIOD / 8:.6e}"
         level = {0: f"{{swing*{vdd}}}", 1: f"{{swing*{vdd}}}", 2: f"{vdd}"}.get(k, f"{{others*{vdd}}}")
         if k == 1:
             delay = f"{{{delay}+skew}}"
         lines += [
-            f"vph{k} ph{k}_src 0 pulse(0 {level} {delay} {sense.EDGE} {sense.EDGE} {width:.6e} {PERIOD:.6e})",
+            f"vph{k} ph{k}_src 0 pulse(0 {level} {delay} {PHASE_EDGE:g} {PHASE_EDGE:g} {width:.6e} {PERIOD:.6e})",
             f"xph{k} ph{k}_src ph{k} vdd 0 phase_driver",
-            f"cph{k} ph{k} 0 {sense.ROUTE_LOAD}",
+            f"cph{k} ph{k} 0 {ROUTE_LOAD:g}",
         ]
-    lines += ["", "* CONTROLS"]
-    lines += [line for line in sense.control_lines(vdd, times, 0) if "sel" not in line]
-    for line in range(8):
-        lines += sense.static(f"sel{line}", f"{{(select=={line})}}", vdd)
+    lines += ["", "* CONTROLS", "* With paths=1 the DSC stays in reset and the select lines step from 0 to 7."]
+    decide = "(1-paths)"
+    lines += driven("dsc_reset", [(0, 1), (times["release"], "paths")], vdd)
+    lines += driven("dsc_run", [(0, 0), (times["run"], decide), (times["stop"], 0)], vdd)
+    lines += driven("dsc_swap", [(0, 0), (times["swap"], decide)], vdd)
+    lines += driven("cmp_clk", [(0, 0), (times["latch"], decide)], vdd)
+    for bit in range(8):
+        lines += static(f"offset{bit}", f"code{bit}", vdd)
     lines += [
         "",
         "* SENSING PATH",
@@ -255,50 +345,74 @@ def sensing_deck(header, netlist, vdd, runs):
         "xload_n cmp_load cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
         "xload_p cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "",
-        ".options method=trap",
+        "* SELECT LINES",
+        "* Their drivers come after the sensing path, so that the path draws the same mismatch as with",
+        "* static select lines in the sense bench.",
+    ]
+    for line in range(8):
+        held = f"(select=={line})*(1-paths)"
+        points = [(0, f"{held}+paths*{int(line == 0)}")]
+        if line > 0:
+            points.append((selected[line], f"{held}+paths"))
+        if line < 7:
+            points.append((selected[line + 1], held))
+        lines += driven(f"sel{line}", points, vdd)
+    lines += [
+        "",
+        f".options {SENSING_OPTIONS}",
         ".control",
         "set filetype=binary",
     ]
     for raw, parameters, stop, step, saved in runs:
-        code = parameters.get("code", 0)
-        values = {"select": parameters.get("select", DECISION_LINE), "skew": parameters.get("skew", 0),
-                  "swing": parameters.get("swing", 1), "others": parameters.get("others", 1)}
-        values.update({f"code{bit}": level for bit, level in enumerate(sensing.code_bits(code))})
+        values = {"paths": parameters.get("paths", 0), "select": DECISION_LINE,
+                  "skew": parameters.get("skew", 0), "swing": parameters.get("swing", 1),
+                  "others": parameters.get("others", 1)}
+        values.update({f"code{bit}": level for bit, level in enumerate(sensing.code_bits(parameters.get("code", 0)))})
         lines += [f"alterparam {name}={value}" for name, value in values.items()]
-        lines += ["reset", f"tran {step} {stop:.6e} 0 {step}", f"write {raw} {' '.join(saved)}", "destroy all"]
+        lines += ["reset", f"tran {step:g} {stop:.6e} 0 {step:g}", f"write {raw} {' '.join(saved)}", "destroy all"]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), times
+    return "\n".join(lines)
+
+
+SENSING_OPTIONS = "method=trap klu"
+
+
+def read_decision(directory, raw, times, vdd):
+    """A-B that the run integrated, from the level held after the reset, and the decision."""
+    plot = read_tran(directory / raw)
+    return phases.integrated_reading(vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)"),
+                                     vector(plot, "v(cmp)"), times["held"], times["sample"], times["read"], vdd)
 
 
 def sensing_path(header, netlist, directory, vdd):
     """Each select line's path error, the gain, the offset of the decisions on DECISION_LINE and the
     DAC's steps, in seconds, all from one session, so the runs share one draw of mismatch."""
-    path_vectors = [f"v(ph{k})" for k in range(8)] + ["v(pa)", "v(pb)", "v(pc)"]
-    runs = [(f"path{line}.raw", {"select": line}, PATH_STOP, DECISION_STEP, path_vectors) for line in range(8)]
-    times = sense.schedule()
-    saved = sense.SAVED.split()
+    times = decision_schedule()
+    reference, _, path_stop = path_schedule()
+    path_vectors = PHASE_VECTORS + ["v(pa)", "v(pb)", "v(pc)"]
+    runs = [("paths.raw", {"paths": 1}, path_stop, PATH_STEP, path_vectors)]
     # The decisions and the DAC runs hold the phases that line 1 does not select, which
     # only cost time there.
-    runs += [("decide_pos.raw", {"skew": sense.SKEW, "others": 0}, times["end"], DECISION_STEP, saved),
-             ("decide_neg.raw", {"skew": -sense.SKEW, "others": 0}, times["end"], DECISION_STEP, saved)]
+    runs += [("decide_pos.raw", {"skew": SKEW, "others": 0}, times["end"], DECISION_STEP, SAVED),
+             ("decide_neg.raw", {"skew": -SKEW, "others": 0}, times["end"], DECISION_STEP, SAVED)]
     codes = {0: 0, FULL_SCALE: FULL_SCALE, -FULL_SCALE: 0x80 | FULL_SCALE}
-    runs += [(f"dac{index}.raw", {"swing": 0, "others": 0, "code": code}, times["end"], DAC_STEP, saved)
+    runs += [(f"dac{index}.raw", {"swing": 0, "others": 0, "code": code}, times["end"], DAC_STEP, SAVED)
              for index, code in enumerate(codes.values())]
-    text, times = sensing_deck(header, netlist, vdd, runs)
-    spice.run(text, directory, "spacing_sensing", [run[0] for run in runs])
+    spice.run(sensing_deck(header, netlist, vdd, runs), directory, "spacing_sensing", [run[0] for run in runs])
 
+    plot = read_tran(directory / "paths.raw")
+    phase_edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
+    outputs = [rising(plot, f"v({node})", vdd) for node in ("pa", "pb", "pc")]
     errors = []
-    for line in range(8):
-        plot = read_tran(directory / f"path{line}.raw")
-        triple = [rising(plot, f"v(ph{(line + offset) % 8})", vdd) for offset in (-1, 0, 1)]
-        outputs = [rising(plot, f"v({node})", vdd) for node in ("pa", "pb", "pc")]
-        errors.append(phases.path_error(triple, outputs, PERIOD, PATH_FROM, PATH_FROM + PATH_CYCLES * PERIOD))
+    for line, edge in enumerate(reference):
+        triple = [phase_edges[(line + offset) % 8] for offset in (-1, 0, 1)]
+        errors.append(phases.path_error(triple, outputs, PERIOD, edge - PERIOD / 8, edge + 3 * PERIOD / 8))
 
-    ab_pos, bit_pos = sense.read(directory / "decide_pos.raw", times, vdd)
-    ab_neg, bit_neg = sense.read(directory / "decide_neg.raw", times, vdd)
-    gain = sensing.gain(ab_pos, ab_neg, sense.DIFFERENCE)
+    ab_pos, bit_pos = read_decision(directory, "decide_pos.raw", times, vdd)
+    ab_neg, bit_neg = read_decision(directory, "decide_neg.raw", times, vdd)
+    gain = sensing.gain(ab_pos, ab_neg, 2 * SKEW)
     offset = sensing.offset(ab_pos, ab_neg, gain)
-    readings = {steps: sense.read(directory / f"dac{index}.raw", times, vdd)[0]
+    readings = {steps: read_decision(directory, f"dac{index}.raw", times, vdd)[0]
                 for index, steps in enumerate(codes)}
     up, down = sensing.dac_steps(readings, gain)
     if up <= 0 or down <= 0:
@@ -307,6 +421,11 @@ def sensing_path(header, netlist, directory, vdd):
 
 
 # MODEL
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def least_stop(result):
     return min(result.end_stop_distance)
@@ -327,14 +446,15 @@ def main():
         header, netlist = spice.includes(directory, LEAVES)
 
         # RING AND BUFFERS
-        control, frequency, position, period, searches = lock_point(header, netlist, directory, vdd)
-        tables = code_runs(header, netlist, directory, vdd, control)
+        control, frequency, position, period, measured, searches = ring_point(header, netlist, directory, vdd)
+        tables = phases.trim_tables(phases.complete_table(measured))
+        ring_cpu = cpu_seconds()
 
         # SENSING PATH
         path_errors, gain, own, step_up, step_down, right = sensing_path(header, netlist, directory, vdd)
     except (spice.SimulationError, ValueError, OSError) as error:
         fail(error)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total_cpu = cpu_seconds()
 
     # PHASE MAP AND OFFSETS IN PS
     step = (step_up + step_down) / 2 * 1e12
@@ -368,10 +488,13 @@ def main():
 
     # LOG
     log = sys.stderr
-    print(f"spacing: {name}, vctrl {control:.5f} V after {searches} runs, {frequency / 1e6:.2f} MHz", file=log)
+    print(f"spacing: {name}, vctrl {control:.5f} V after a search run and {searches} long run(s), "
+          f"{frequency / 1e6:.2f} MHz", file=log)
     print("spacing: position ps " + " ".join(f"{value:+.2f}" for value in phase_map.position_ps), file=log)
     print("spacing: spacing error ps " + " ".join(f"{value:+.2f}" for value in phase_map.spacings([8] * 8)), file=log)
     print("spacing: lsb ps " + " ".join(f"{value:.3f}" for value in lsb), file=log)
+    print(f"spacing: trim tables from codes {', '.join(map(str, sorted(measured)))}, the others from each "
+          "buffer's bit model", file=log)
     for k in range(8):
         print(f"spacing: buffer {k} delay ps by code " + " ".join(f"{value:.2f}" for value in phase_map.trim_ps[k]),
               file=log)
@@ -391,7 +514,7 @@ def main():
           f"true {np.round(shifted.spacings(trims) / step, 1).tolist()} steps", file=log)
     print(f"spacing: self-test with +12 and -12 ps alone: errors {alone_reading.errors}, "
           f"true {np.round(alone_map.spacings([8] * 8) / step, 1).tolist()} steps", file=log)
-    print(f"spacing: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s", file=log)
+    print(f"spacing: ngspice CPU {total_cpu:.1f} s, {ring_cpu:.1f} s of it in the ring runs", file=log)
 
     # FIGURES
     print(f"frequency_mhz = {frequency / 1e6:.3f}")
@@ -401,10 +524,11 @@ def main():
     print(f"end_stop = {least_stop(calibrated)}")
     print(f"cal_fail = {int(calibrated.cal_fail)}")
     print(f"lsb_min_ps = {lsb.min():.3f}")
-    print(f"gain_mv_per_ps = {gain * 1e-9:.3f}")
+    print(f"window_cycles = {DECISION_CYCLES}")
+    print(f"window_gain_mv_per_ps = {gain * 1e-9:.3f}")
     print(f"sense_right_sign = {right}")
-    print(f"dac_step_up_ps = {step_up * 1e12:.4f}")
-    print(f"dac_step_down_ps = {step_down * 1e12:.4f}")
+    print(f"window_dac_step_up_ps = {step_up * 1e12:.4f}")
+    print(f"window_dac_step_down_ps = {step_down * 1e12:.4f}")
     print(f"offset_own_ps = {own * 1e12:.3f}")
     print(f"offset_path_worst_ps = {np.max(np.abs(path_errors)) * 1e12:.3f}")
     print(f"offset_shared_ps = {np.mean(offsets):.3f}")

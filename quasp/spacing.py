@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.optimize import brentq
 
 from quasp import measure
 
@@ -88,6 +89,50 @@ def trim_tables(delays):
     return table.T
 
 
+def bit_model(delay_at, a):
+    """Delays at codes 0 to 15 of d(c) = a + (d0 - a) / (1 + sum of b_i x_i), x_i from code 2^i."""
+    d0 = delay_at[0]
+    x = np.array([(d0 - a) / (delay_at[1 << bit] - a) - 1 for bit in range(4)])
+    bits = (np.arange(CODES)[:, None] >> np.arange(4)) & 1
+    return a + (d0 - a) / (1 + bits @ x)
+
+
+def complete_column(delay_at):
+    """One buffer's delays at every code from its delays at codes 0, 1, 2, 4, 8 and 15.
+
+    The trim adds binary groups of current to a base current that starves the buffer's ramps, so
+    the delay is a fixed part a plus a part inverse to the current, and codes 0 and 2^i give each
+    group's share x_i for a given a. Code 15 fixes a. A table that is linear in its bits is the
+    limit of a far below every delay, where the groups' steps add.
+    """
+    span = delay_at[0] - delay_at[15]
+    if not all(delay_at[0] > delay_at[1 << bit] > delay_at[15] for bit in range(4)):
+        raise ValueError("a trim bit does not shorten the delay between codes 0 and 15")
+    low, high = delay_at[15] - 1000 * span, delay_at[15] - 1e-6 * span
+    excess = [bit_model(delay_at, a)[15] - delay_at[15] for a in (low, high)]
+    if excess[0] < 0 < excess[1]:
+        fixed = brentq(lambda a: bit_model(delay_at, a)[15] - delay_at[15], low, high, xtol=1e-9 * span)
+        return bit_model(delay_at, fixed)
+    if abs(excess[0]) <= 0.01 * span:
+        bits = (np.arange(CODES)[:, None] >> np.arange(4)) & 1
+        return delay_at[0] + bits @ np.array([delay_at[1 << bit] - delay_at[0] for bit in range(4)])
+    raise ValueError(f"code 15 misses its bits' delay by {excess[0] / span:.1%} of the range")
+
+
+def complete_table(measured):
+    """delays[code][k] at codes 0 to 15 from measured, which maps codes 0, 1, 2, 4, 8 and 15 to
+    the eight buffers' delays."""
+    if measured is None or any(code not in measured for code in (0, 1, 2, 4, 8, 15)):
+        raise ValueError("the trim table needs codes 0, 1, 2, 4, 8 and 15")
+    known = {code: measure._array(value, f"delays at code {code}", PHASES) for code, value in measured.items()}
+    if any(value.size != PHASES for value in known.values()):
+        raise ValueError("every measured code needs eight delays")
+    table = np.empty((CODES, PHASES))
+    for k in range(PHASES):
+        table[:, k] = complete_column({code: float(value[k]) for code, value in known.items()})
+    return table
+
+
 # SENSING PATH
 
 def path_error(phase_edges, output_edges, period, start, stop):
@@ -113,6 +158,16 @@ def path_error(phase_edges, output_edges, period, start, stop):
         delays.append(delays_after(phase[index], output, period))
     first, middle, last = delays
     return float(np.mean(2 * middle - first - last))
+
+
+def integrated_reading(time, va, vb, cmp, held, sample, read, vdd):
+    """A-B that a decision integrated, from the level held at held to the one at sample, and the
+    decision read at read."""
+    difference = np.asarray(va, dtype=float) - np.asarray(vb, dtype=float)
+    if measure._number(held, "held time") >= measure._number(sample, "sample time"):
+        raise ValueError("the held level must come before the sample")
+    return (measure.value_at(time, difference, sample) - measure.value_at(time, difference, held),
+            measure.decision(time, cmp, read, vdd))
 
 
 def triple_offsets(path_errors, shared_ps):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -158,3 +160,102 @@ def test_triple_offsets_add_the_shared_offset():
         spacing.triple_offsets([0.5] * 7, 0.0)
     with pytest.raises(ValueError):
         spacing.triple_offsets([0.5] * 8, None)
+
+
+# TABLE FROM SIX CODES
+
+BITS = (np.arange(16)[:, None] >> np.arange(4)) & 1
+
+
+def starved_delays(fixed=400e-12, share=300e-12, groups=(0.031, 0.064, 0.118, 0.26)):
+    """Delays of a buffer whose trim adds current groups to a base current, codes by buffers."""
+    column = fixed + share / (1 + BITS @ np.array(groups))
+    return np.stack([column + k * 1e-12 for k in range(8)], axis=1)
+
+
+def measured_codes(table, codes=(0, 1, 2, 4, 8, 15)):
+    return {code: table[code] for code in codes}
+
+
+def test_six_codes_give_a_starved_buffer_at_every_code():
+    table = starved_delays()
+    assert spacing.complete_table(measured_codes(table)) == pytest.approx(table, abs=1e-18)
+
+
+def test_six_codes_give_a_table_linear_in_its_bits():
+    table = falling_delays()
+    assert spacing.complete_table(measured_codes(table)) == pytest.approx(table, abs=1e-18)
+
+
+def test_six_codes_give_a_sampled_table_within_0p15_ps():
+    # Buffers 0 to 7 at codes 0 to 15, in ps, from a full 16-code run of the spacing bench
+    # (tt_1v80_27c, sample 10, schematic).
+    table = np.loadtxt(Path(__file__).parent / "cases" / "spacing_trim_table.txt").T
+    error = spacing.complete_table(measured_codes(table)) - table
+    assert np.max(np.abs(error)) < 0.15
+
+
+def test_a_code_that_does_not_follow_its_bits_fails():
+    table = starved_delays()
+    added = table[0, 2] + sum(table[1 << bit, 2] - table[0, 2] for bit in range(4))
+    table[15, 2] = added - 0.05 * (table[0, 2] - added)
+    with pytest.raises(ValueError, match="code 15"):
+        spacing.complete_table(measured_codes(table))
+
+
+def test_a_bit_that_slows_the_buffer_fails():
+    table = starved_delays()
+    table[4, 5] = table[0, 5] + 1e-12
+    with pytest.raises(ValueError, match="bit"):
+        spacing.complete_table(measured_codes(table))
+
+
+@pytest.mark.parametrize("codes", [(0, 1, 2, 4, 8), (0, 1, 2, 3, 8, 15)])
+def test_missing_codes_fail(codes):
+    with pytest.raises(ValueError, match="codes 0, 1, 2, 4, 8 and 15"):
+        spacing.complete_table(measured_codes(starved_delays(), codes))
+
+
+def test_garbled_measured_delays_fail():
+    measured = measured_codes(starved_delays())
+    measured[2] = measured[2].copy()
+    measured[2][6] = np.nan
+    with pytest.raises(ValueError):
+        spacing.complete_table(measured)
+    measured = measured_codes(starved_delays())
+    measured[8] = measured[8][:7]
+    with pytest.raises(ValueError):
+        spacing.complete_table(measured)
+
+
+# DECISION READING
+
+def decision_case(held_level=1.3e-3, slope=2e-3 / 1e-9, bit=1):
+    time = np.linspace(0, 10e-9, 1001)
+    difference = held_level + slope * np.clip(time - 3e-9, 0, 4e-9)
+    va = 0.9 + difference / 2
+    vb = 0.9 - difference / 2
+    cmp = np.where(time > 8.5e-9, 1.8 * bit, 0.0)
+    return time, va, vb, cmp
+
+
+def test_reading_takes_the_integrated_ab_from_the_held_level():
+    ab, bit = spacing.integrated_reading(*decision_case(), 2.9e-9, 8.3e-9, 9.5e-9, 1.8)
+    assert ab == pytest.approx(8e-3)
+    assert bit == 1
+    ab, bit = spacing.integrated_reading(*decision_case(-2e-3, -1e-3 / 1e-9, 0), 2.9e-9, 8.3e-9, 9.5e-9, 1.8)
+    assert ab == pytest.approx(-4e-3)
+    assert bit == 0
+
+
+def test_reading_with_its_times_swapped_or_outside_the_run_fails():
+    with pytest.raises(ValueError):
+        spacing.integrated_reading(*decision_case(), 8.3e-9, 2.9e-9, 9.5e-9, 1.8)
+    with pytest.raises(ValueError):
+        spacing.integrated_reading(*decision_case(), 2.9e-9, 8.3e-9, 12e-9, 1.8)
+
+
+def test_undecided_comparator_fails():
+    time, va, vb, cmp = decision_case()
+    with pytest.raises(ValueError, match="undecided"):
+        spacing.integrated_reading(time, va, vb, np.full_like(time, 0.9), 2.9e-9, 8.3e-9, 9.5e-9, 1.8)

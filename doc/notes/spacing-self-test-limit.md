@@ -2,9 +2,11 @@
 
 ## What we saw
 
-The `spacing` bench runs the model's self-test on each mismatch sample, with the offset step measured on that sample and the limit register at its reset value of 33 steps (12 ps over 0.36 ps). In the ten samples at tt_1v80_27c the steps were 0.225 to 0.263 ps, so the register passed at most 7.4 to 8.7 ps. A map with no error but +12 ps and -12 ps on spacings 3 and 4, read through each sample's sensing path, set `test_fail` in all ten samples (46 and -54 steps on sample 1). A part exactly at the specification's 12 ps is therefore failed.
+The `spacing` bench runs the model's self-test on each mismatch sample, with the offset step measured on that sample and the limit register at its reset value of 33 steps (12 ps over 0.36 ps). In the first run of the ten samples at tt_1v80_27c, with 32-cycle decisions, the steps were 0.225 to 0.263 ps, so the register passed at most 7.4 to 8.7 ps. A map with no error but +12 ps and -12 ps on spacings 3 and 4, read through each sample's sensing path, set `test_fail` in all ten samples (46 and -54 steps on sample 1). A part exactly at the specification's 12 ps is therefore failed.
 
-The same case also read 3.3 to 8.1 steps away from the map at its worst, depending on the sample. The search removes only the mean of the eight readings, so each triple's own path error (0.4 to 5.4 ps on sample 1) is summed around the ring into the spacing errors.
+The bench now reads the step over a 4-cycle window, which gives 0.192 to 0.228 ps on the same samples, about 15% below a whole decision's (see the note on the bench's run time). With those steps the same case set `test_fail` in all ten samples again (54 and -63 steps on sample 1), and the register's limit came to 6.3 to 7.5 ps.
+
+The same case also read 4.1 to 9.6 steps away from the map at its worst, depending on the sample (3.3 to 8.1 with the larger 32-cycle steps). The search removes only the mean of the eight readings, so each triple's own path error (0.4 to 5.3 ps on sample 1) is summed around the ring into the spacing errors.
 
 ## Cause
 
