@@ -38,7 +38,7 @@ unit:
 signoff: layout
 	$(SIGNOFF_ALL); test $$verdict -eq 0
 
-loop vco sense model dsc frontend trimstep taps logic:
+loop vco sense model dsc frontend trimstep taps logic spacing:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The drawn blocks' benches on their extracted netlists.
@@ -47,10 +47,6 @@ comparator:
 
 dsc-drawn:
 	signoff sim signoff/quasp_dsc.toml dsc --corner $(CORNER)
-
-# Ten mismatch samples at typical through the calibration rounds, about two CPU hours, outside CI.
-spacing:
-	signoff sim benches/quasp_spacing.toml spacing --corner tt_1v80_27c
 
 # The whole loop on transistors from preset, about an hour of one core, outside CI.
 loop-full:
