@@ -34,9 +34,12 @@ def decisions(directory, header, netlist, vdd):
 def dac_readings(directory, header, netlist, vdd, period, tag, names):
     """A-B at the named codes of CODES with the generator shut, so only the offset current moves the caps."""
     runs = [(f"dac_{tag}_{name}.raw", 0, CODES[name], DAC_STEP) for name in names]
-    text, times = sense.deck(header, netlist, vdd, runs, period=period, held=DAC_HELD, title="dsc offset DAC")
+    # No figure uses these runs' decisions, and at code 0x00 A-B is within a microvolt of zero, where
+    # the latch can still be halfway at a read, so they end at the latch clock.
+    text, times = sense.deck(header, netlist, vdd, runs, period=period, held=DAC_HELD, title="dsc offset DAC",
+                             until="latch")
     spice.run(text, directory, f"dac_{tag}", [raw for raw, *_ in runs])
-    return {name: sense.read(directory / f"dac_{tag}_{name}.raw", times, vdd)[0] for name in names}
+    return {name: sense.read_difference(directory / f"dac_{tag}_{name}.raw", times) for name in names}
 
 
 # Superposition check: the DAC is seven binary groups of one unit source, so its levels follow from

@@ -12,14 +12,18 @@ DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
 
 # TIMING
 # The controls follow a ph0 edge by the divider and the sequencer's flop, as cal_clk's do. Reset
-# and the latch wait are cut to a few cycles; the 16 + 16 cycles of integration are the product's.
+# and the latch wait are cut to two cycles and one, since A-B settles within 1 uV in 0.94 ns after
+# the stop edge. The 16 + 16 cycles of integration are the product's.
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.5e-9
 EDGE = 60e-12
 CONTROL_LAG = 0.45e-9
-RESET_CYCLES = 4
+RESET_CYCLES = 2
 RUN_CYCLES = 32
-LATCH_CYCLES = 3
+LATCH_CYCLES = 1
+# The sequencer takes cmp at the next cal_clk edge, 20 ns after the latch clock. The bench reads it
+# 4 ns after, twice the drawn comparator's slowest change of state, and stops soon after the read.
+READ_WAIT = 4e-9
 SKEW = 2.5e-12
 DIFFERENCE = 2 * SKEW
 STEP = 5e-12
@@ -40,7 +44,7 @@ def schedule(period=PERIOD, lag=CONTROL_LAG):
     latch = stop + LATCH_CYCLES * period
     return {
         "reset": reset, "run": run, "swap": swap, "stop": stop, "latch": latch,
-        "sample": latch - 0.1e-9, "read": latch + period, "end": latch + 1.5 * period,
+        "sample": latch - 0.1e-9, "read": latch + READ_WAIT, "end": latch + READ_WAIT + 0.2e-9,
     }
 
 
@@ -119,8 +123,9 @@ def control_lines(vdd, times, code):
     return lines
 
 
-def deck(header, netlist, vdd, runs, period=PERIOD, held=(), title="sense bench"):
-    """One deck, one transient for each run of (raw file, skew, offset code, step ceiling)."""
+def deck(header, netlist, vdd, runs, period=PERIOD, held=(), title="sense bench", until="end"):
+    """One deck, one transient for each run of (raw file, skew, offset code, step ceiling), each
+    ending at the scheduled time until."""
     times = schedule(period)
     offsets = " ".join(f"offset{bit}" for bit in range(8))
     lines = [
@@ -153,7 +158,7 @@ def deck(header, netlist, vdd, runs, period=PERIOD, held=(), title="sense bench"
     ]
     for raw, skew, code, step in runs:
         lines += [f"alterparam code{bit}={level}" for bit, level in enumerate(sensing.code_bits(code))]
-        lines += [f"alterparam skew={skew}", "reset", f"tran {step} {times['end']:.6e}", f"write {raw} {SAVED}"]
+        lines += [f"alterparam skew={skew}", "reset", f"tran {step} {times[until]:.6e}", f"write {raw} {SAVED}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", times
 
@@ -162,6 +167,12 @@ def read(path, times, vdd):
     plot = read_tran(path)
     return sensing.reading(vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)"),
                            vector(plot, "v(cmp)"), times["sample"], times["read"], vdd)
+
+
+def read_difference(path, times):
+    """A-B just before the latch, for runs that end there and take no decision."""
+    plot = read_tran(path)
+    return sensing.difference(vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)"), times["sample"])
 
 
 def main():

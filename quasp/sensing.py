@@ -159,7 +159,11 @@ def window_mean(time, value, start, stop):
 
 # READING A DECISION
 
+def difference(time, va, vb, sample):
+    """A-B at the sample time."""
+    return measure.value_at(time, np.asarray(va, dtype=float) - np.asarray(vb, dtype=float), sample)
+
+
 def reading(time, va, vb, cmp, sample, read, vdd):
     """A-B just before the latch and the decision read afterwards."""
-    difference = np.asarray(va, dtype=float) - np.asarray(vb, dtype=float)
-    return measure.value_at(time, difference, sample), measure.decision(time, cmp, read, vdd)
+    return difference(time, va, vb, sample), measure.decision(time, cmp, read, vdd)

@@ -9,6 +9,7 @@ from quasp.raw import read_raw
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dsc  # noqa: E402
+import sense  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -156,6 +157,32 @@ def test_reading_fails_on_an_undecided_output():
     time = np.array([0, 10]) * NS
     with pytest.raises(ValueError):
         sensing.reading(time, [1, 1], [1, 1], [0.9, 0.9], 5 * NS, 10 * NS, 1.8)
+
+
+def test_difference_is_a_minus_b_in_either_order():
+    time = np.array([0, 10, 20]) * NS
+    high, low = np.array([1.0, 1.03, 1.05]), np.array([1.0, 0.99, 0.97])
+    assert sensing.difference(time, high, low, 15 * NS) == pytest.approx(0.06, abs=1e-12)
+    assert sensing.difference(time, low, high, 15 * NS) == pytest.approx(-0.06, abs=1e-12)
+
+
+@pytest.mark.parametrize("sample", [25 * NS, NAN])
+def test_difference_rejects_a_sample_outside_the_record(sample):
+    with pytest.raises(ValueError):
+        sensing.difference(np.array([0, 10, 20]) * NS, [1, 1, 1], [1, 1, 1], sample)
+
+
+def test_the_decision_is_read_after_the_latch_and_before_the_end():
+    times = sense.schedule()
+    assert times["read"] - times["latch"] == pytest.approx(4 * NS)
+    assert times["sample"] < times["latch"] < times["read"] < times["end"]
+
+
+def test_the_dac_runs_end_at_the_latch_and_the_sign_runs_after_the_read():
+    sign, times = sense.deck("h", "n", 1.8, [("a.raw", 0, 0, 5 * PS)])
+    dac, _ = sense.deck("h", "n", 1.8, [("a.raw", 0, 0, 5 * PS)], until="latch")
+    assert f"tran {5 * PS} {times['end']:.6e}" in sign
+    assert f"tran {5 * PS} {times['latch']:.6e}" in dac
 
 
 # DAC CURRENTS FILE

@@ -71,6 +71,43 @@ The two sign runs at the 5 ps ceiling take 3.5 to 4.5 minutes a corner, about ha
 | tt_1v80_27c | 8.3 | 7.7 |
 | ff_1v89_m40c | 10.2 | 9.8 |
 
+### Second cut
+
+- The sign runs are the `sense` deck and take its cuts.
+- The seven offset DAC runs take no decision, so they end at the latch clock. At 800 MHz a run is 44.7 ns in place of 51.6 ns, at 600 MHz 59.3 ns in place of 68.5 ns, with 13% fewer time points and Newton iterations.
+- The four 800 MHz DAC runs of tt_1v80_27c, run by hand as for `sense`, took 85.5 CPU seconds before and 69.7 s after.
+
+Every figure at tt_1v80_27c with the extracted comparator, before and after, moved by at most one digit in its last place: A-B at +5 ps 39.331 and 39.330 mV, at -5 ps -55.987 and -55.988 mV, gain 9.532 mV/ps, offset -0.874 ps, DAC steps 0.2504 ps at 800 MHz and 0.3310 and 0.3311 ps at 600 MHz, superposition 0.260 lsb, DNL 0.161 lsb.
+
+| Corner | Minutes, extracted comparator | Minutes, schematic |
+|---|---|---|
+| tt_1v80_27c | 9.3 before, 5.8 after | 4.6 after |
+| ss_1v71_105c | 6.7 after | 3.7 after |
+| ff_1v89_m40c | 8.9 after | 6.0 after |
+
+These minutes run from a run's first deck to its last file. The extracted runs after the cut ran two at a time and the schematic runs one at a time, while the machine's load average moved between 5 and 7 on its 8 cores, so the rows differ mostly by load. By Newton iterations the cut takes about a tenth of the bench, which stays well above the plan's 2 minutes a run.
+
 ## sense
 
-The sense deck is the `dsc` sign deck with mismatch, and it was not changed. A sign run at tt_1v80_27c is 11,829 time points at the 5 ps ceiling, 3.4 Newton iterations each, and three quarters of its time is spent evaluating devices, so the solver does not set it. What the deck could still give up is the reset and latch waits, 7 of its 41 cycles, and a change there moves A-B and needs the 30 samples run both ways.
+### What was cut
+
+- Reset went from four ring cycles to two, and the wait from the stop edge to the latch clock from three cycles to one. Reset holds both caps at one level from the operating point on, and A-B read 0.0000 mV at the run edge either way. After the stop edge A-B settles within 1 uV in 0.94 ns at all three corners, so the sample 0.1 ns before the latch clock (1.15 ns after the stop edge) takes the settled value.
+- The read of `cmp` moved from 1.25 ns to 4 ns after the latch clock for the drawn comparator (`doc/notes/layout-comparator-timing.md`), which gives back 2.3 ns.
+- A run is 48.9 ns in place of 51.6 ns, 11,216 time points in place of 11,829 and 38,065 Newton iterations in place of 40,205, 5% fewer of each. The 5 ps ceiling, the 32 cycles of integration and both decisions stay.
+
+### What moved
+
+Samples 1 and 2 at tt_1v80_27c with the extracted comparator, before and after:
+
+| Figure | Sample 1 before | after | Sample 2 before | after |
+|---|---|---|---|---|
+| ab_pos_mv | 49.765 | 49.765 | 12.715 | 12.714 |
+| ab_neg_mv | -43.091 | -43.092 | -83.373 | -83.374 |
+| gain_mv_per_ps | 9.286 | 9.286 | 9.609 | 9.609 |
+| offset_ps | 0.359 | 0.359 | -3.677 | -3.677 |
+
+### Minutes
+
+The load on the machine moved a run's CPU time by more than the cut, so both decks of sample 1 at tt_1v80_27c were also run by hand (`ngspice -b`), one after the other on one core, at a load average of about 6. The old deck took 179.6 CPU seconds for its two decisions and the new one 149.5 s. Only 5% of that 17% is the shorter run, and the rest is the load, since the new deck's two decisions alone differed by 12% (78.0 and 69.0 s).
+
+Under `signoff sim` with the extracted comparator, ten samples at ss_1v71_105c took 2,265 CPU seconds (3.8 minutes a run, `-j 3`), and ten at each of tt_1v80_27c and ff_1v89_m40c 3,284 s (2.7 minutes a run, `-j 2`), at load averages of 5 to 7. The thirty runs took 92 CPU minutes, against the plan's 90, on a machine that was never quiet. The ceiling sets the time points, three quarters of a decision is spent evaluating devices (67 of 89 s in the old deck), and the integration is 40 of the 48.9 ns, so without a coarser ceiling or a shorter integration there is little left to cut.
