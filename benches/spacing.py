@@ -83,6 +83,9 @@ CONTROL_LAG = 0.45e-9
 RESET_CYCLES = 0
 DECISION_CYCLES = 4
 LATCH_CYCLES = 1
+# The sequencer takes cmp 20 ns after the latch clock; 4 ns is twice the drawn comparator's slowest
+# change of state.
+READ_WAIT = 4e-9
 SKEW = 2.5e-12
 DECISION_STEP = 5e-12
 DAC_STEP = 50e-12
@@ -270,8 +273,8 @@ def decision_schedule():
     stop = run + DECISION_CYCLES * PERIOD
     latch = stop + LATCH_CYCLES * PERIOD
     return {"release": release, "held": run - 0.1e-9, "run": run, "swap": run + DECISION_CYCLES // 2 * PERIOD,
-            "stop": stop, "latch": latch, "sample": latch - 0.1e-9, "read": latch + PERIOD,
-            "end": latch + PERIOD + 0.1e-9}
+            "stop": stop, "latch": latch, "sample": latch - 0.1e-9, "read": latch + READ_WAIT,
+            "end": latch + READ_WAIT + 0.1e-9}
 
 
 def path_schedule():
@@ -341,6 +344,8 @@ def sensing_deck(header, netlist, vdd, runs):
         "xmux " + " ".join(f"ph{k}" for k in range(8)) + " " + " ".join(f"sel{line}" for line in range(8))
         + " pa pb pc vdd 0 qsp_mux",
         f"xdsc pa pb pc dsc_reset dsc_run dsc_swap {offsets} va vb vdd 0 qsp_dsc",
+        # The drawn comparator's series loads leave the operating point singular without it.
+        f".nodeset v(xcomparator.pre_p)={vdd - 0.4:.3f} v(xcomparator.pre_n)={vdd - 0.4:.3f}",
         "xcomparator va vb cmp_clk cmp vdd 0 qsp_comparator",
         "xload_n cmp_load cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
         "xload_p cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
