@@ -33,6 +33,7 @@ SOURCE_OHMS = 50
 # closer than one and four, and an even count cancels the alternate long and short periods of
 # the slow ring.
 STEPS_PER_CYCLE = 50
+OSCILLATOR_RELTOL = 2e-3
 TRACKING_SKIP = 2
 TRACKING_COUNT = 2
 HELD_SKIP = 1
@@ -217,7 +218,8 @@ class Bench:
         for attempt in range(ATTEMPTS):
             lines = self.head(f"oscillator {name}", pending[0].temp) + self.ring(pending[0])
             # KLU gives the same time points and frequencies as the default solver here, in two thirds of the time.
-            lines += [".options method=trap klu", ".control", "set filetype=binary"]
+            # reltol=2e-3 takes 30% off a count, with no step rejected, and moves its frequency by under 0.1%.
+            lines += [f".options method=trap klu reltol={OSCILLATOR_RELTOL:g}", ".control", "set filetype=binary"]
             raws = []
             for index, point in enumerate(pending):
                 stop, step = self.timing(point)

@@ -26,11 +26,10 @@ SENSE_FLOOR = 5e-12
 START_RUN = 25e-9
 START_MEASURED = 10e-9  # ph0 edges from here on give the start run's ring frequency
 START_EDGES = 8
-SETTLE = 30e-9
 CAL_DIVIDE = 2  # reference periods in a cal_clk period
 CLOCK_TO_Q = 150e-12  # the sequencer's flops, from a cal_clk edge to a control edge
-STEPS = ((7, 150e-12), (13, -150e-12))  # (reference edge, offset of the reference from there on)
-OBSERVED = 5  # reference cycles after each step
+STEPS = ((7, 150e-12), (12, -150e-12))  # (reference edge, offset of the reference from there on)
+OBSERVED = 4  # reference cycles after each step
 COUNTED_CYCLES = 10
 RIPPLE_CYCLES = (2, 7)  # reference edges that bound the ripple window, before the first step
 EDGE = 100e-12
@@ -113,32 +112,7 @@ def codes(vdd, band, trims, preset):
 
 
 def idle_waves():
-    """The sensing controls between decisions: caps in reset, nothing selected."""
-    waves = {f"sel{line}": [(0.0, 0)] for line in range(8)}
-    waves.update({"dsc_reset": [(0.0, 1)], "dsc_run": [(0.0, 0)], "dsc_swap": [(0.0, 0)], "cmp_clk": [(0.0, 0)]})
-    return waves
-
-
-def sequencer_waves(cal_edges):
-    """The calibration sequencer's controls for one decision on each triple of SENSED, as its flops
-    on cal_clk would place them."""
-    waves = idle_waves()
-    for decision, middle in enumerate(SENSED):
-        e = cal_edges[4 * decision:4 * decision + 5] + CLOCK_TO_Q
-        waves[f"sel{middle}"] += [(e[0], 1), (e[3], 0)]
-        waves["dsc_reset"] += [(e[0], 1), (e[1], 0)]
-        waves["dsc_run"] += [(e[1], 1), (e[3], 0)]
-        waves["dsc_swap"] += [(e[2], 1), (e[4], 0)]
-        waves["cmp_clk"] += [(e[3], 1), (e[4], 0)]
-    waves["dsc_reset"].append((cal_edges[-1] + CLOCK_TO_Q, 1))
-    for name, changes in waves.items():
-        # Drop changes to the level already held, such as reset rising again at e4.
-        kept = [changes[0]]
-        for time, level in changes[1:]:
-            if level != kept[-1][1]:
-                kept.append((time, level))
-        waves[name] = kept
-    return waves
+    return inlock.idle_controls()
 
 
 def nodesets(vdd, vbn):
@@ -268,17 +242,19 @@ def plan_from_start(plot, vdd, period, frequency, target):
     source_lead = float(np.median(delays)) + EDGE / 2
     fb, cal = (inlock.at_target(edges, fb[0], frequency, target) for edges in (fb, cal))
 
+    # The run starts in lock, and the sequencer starts a decision on the first cal_clk edge once
+    # locked, so the first decision starts on the run's first cal_clk edge.
     cal_period = CAL_DIVIDE * period
-    e0 = cal[-1] + cal_period * np.ceil((SETTLE - cal[-1]) / cal_period)
-    cal_edges = e0 + cal_period * np.arange(9)
-    stop = cal_edges[-1] + CLOCK_TO_Q + 2 * EDGE
+    cal_edges = cal[0] + cal_period * np.arange(4 * len(SENSED) + 1)
 
     # Reference edges fall on the start run's fb edges, then follow at the reference period. The
     # first fb edge comes early from the dividers' start state, and it needs its reference edge too.
     if fb[0] < source_lead + EDGE:
         raise InLockError(f"the first fb edge at {fb[0]:g} s comes before a reference edge can reach it")
-    later = fb[-1] + period * np.arange(1, np.ceil((stop - fb[-1]) / period))
+    decided = cal_edges[-1] + CLOCK_TO_Q + 2 * EDGE
+    later = fb[-1] + period * np.arange(1, np.ceil((decided - fb[-1]) / period) + STEPS[-1][0] + OBSERVED)
     edges = np.concatenate((fb, later))
+    stop = max(decided, edges[STEPS[-1][0] + OBSERVED] + period / 2 + 2 * EDGE)
     edges = edges[edges < stop - period / 2]
     if edges.size <= STEPS[-1][0] + OBSERVED:
         raise InLockError(f"only {edges.size} reference edges fit the run")
@@ -287,7 +263,7 @@ def plan_from_start(plot, vdd, period, frequency, target):
         offsets[index:] = offset
     plan = Plan(period=period, ref_edges=edges + offsets, offsets=offsets, cal_edges=cal_edges,
                 source_lead=source_lead, stop=stop)
-    plan.waves = sequencer_waves(cal_edges)
+    plan.waves = inlock.sequencer_controls(cal_edges, SENSED, CLOCK_TO_Q)
     return plan
 
 

@@ -50,6 +50,54 @@ def at_target(edges, first_edge, frequency_hz, target_hz):
     return first + (times - first) * frequency / target
 
 
+# SEQUENCER
+
+def idle_controls():
+    """The sensing controls between decisions: caps in reset, nothing selected."""
+    changes = {f"sel{line}": [(0.0, 0)] for line in range(8)}
+    changes.update({"dsc_reset": [(0.0, 1)], "dsc_run": [(0.0, 0)], "dsc_swap": [(0.0, 0)], "cmp_clk": [(0.0, 0)]})
+    return changes
+
+
+def sequencer_controls(cal_edges, middles, clock_to_q):
+    """The calibration sequencer's sensing controls for consecutive decisions, one on each triple
+    around middles, as (time, level) changes from the rising cal_clk edges e0 to e4 of each.
+
+    Each decision holds dsc_reset from e0, runs from e1, swaps at e2 and stops at e3. The latch
+    flops run on the falling edge after e3: there cmp_clk rises and sel drops, and cmp_clk falls
+    at e4, where the next decision starts. The falling edge lies half a cal_clk period after e3.
+    """
+    edges = _edges(cal_edges, "cal_clk edges", 2)
+    middles = [int(middle) for middle in middles]
+    if edges.size < 4 * len(middles) + 1:
+        raise ValueError(f"{edges.size} cal_clk edges for {len(middles)} decisions, {4 * len(middles) + 1} needed")
+    if len(set(middles)) != len(middles) or not all(0 <= middle < 8 for middle in middles):
+        raise ValueError(f"middle phases must be distinct, from 0 to 7, not {middles}")
+    lag = _number(clock_to_q, "clock to output")
+    if lag < 0:
+        raise ValueError("the clock to output delay must not be negative")
+    changes = idle_controls()
+    for decision, middle in enumerate(middles):
+        e = edges[4 * decision:4 * decision + 5]
+        latch = e[3] + (e[4] - e[3]) / 2
+        e, latch = e + lag, latch + lag
+        changes[f"sel{middle}"] += [(e[0], 1), (latch, 0)]
+        changes["dsc_reset"] += [(e[0], 1), (e[1], 0)]
+        changes["dsc_run"] += [(e[1], 1), (e[3], 0)]
+        changes["dsc_swap"] += [(e[2], 1), (e[4], 0)]
+        changes["cmp_clk"] += [(latch, 1), (e[4], 0)]
+    changes["dsc_reset"].append((edges[4 * len(middles)] + lag, 1))
+
+    # Drop changes to the level already held, such as reset rising again at e0.
+    for name, wave in changes.items():
+        kept = [wave[0]]
+        for time, level in wave[1:]:
+            if level != kept[-1][1]:
+                kept.append((time, level))
+        changes[name] = kept
+    return changes
+
+
 # CORRECTION
 
 def corrected(error_before, error_first, error_last, step):

@@ -158,6 +158,57 @@ def test_moved_right_rejects_zero_step():
         inlock.moved_right(0.79, 0.80, 0)
 
 
+# SEQUENCER
+
+CAL = 2 * NS + 20 * NS * np.arange(9)
+LAG = 150 * PS
+
+
+def in_ns(changes):
+    return [(round(time / NS, 6), level) for time, level in changes]
+
+
+def test_two_decisions_follow_the_sequencer():
+    controls = inlock.sequencer_controls(CAL, (1, 2), LAG)
+    assert in_ns(controls["sel1"]) == [(0, 0), (2.15, 1), (72.15, 0)]
+    assert in_ns(controls["sel2"]) == [(0, 0), (82.15, 1), (152.15, 0)]
+    assert in_ns(controls["dsc_reset"]) == [(0, 1), (22.15, 0), (82.15, 1), (102.15, 0), (162.15, 1)]
+    assert in_ns(controls["dsc_run"]) == [(0, 0), (22.15, 1), (62.15, 0), (102.15, 1), (142.15, 0)]
+    assert in_ns(controls["dsc_swap"]) == [(0, 0), (42.15, 1), (82.15, 0), (122.15, 1), (162.15, 0)]
+    assert all(controls[f"sel{line}"] == [(0, 0)] for line in (0, 3, 4, 5, 6, 7))
+
+
+def test_latch_comes_on_the_falling_edge_after_e3():
+    # cmp_clk rises half a cal_clk period after e3, not at e3, and falls at e4.
+    controls = inlock.sequencer_controls(CAL, (1, 2), LAG)
+    assert in_ns(controls["cmp_clk"]) == [(0, 0), (72.15, 1), (82.15, 0), (152.15, 1), (162.15, 0)]
+
+
+def test_decisions_take_the_triples_in_the_order_given():
+    controls = inlock.sequencer_controls(CAL, (2, 1), LAG)
+    assert in_ns(controls["sel2"])[1] == (2.15, 1)
+    assert in_ns(controls["sel1"])[1] == (82.15, 1)
+
+
+def test_idle_controls_hold_the_caps_in_reset():
+    controls = inlock.idle_controls()
+    assert controls["dsc_reset"] == [(0, 1)]
+    assert all(controls[name] == [(0, 0)] for name in controls if name != "dsc_reset")
+
+
+@pytest.mark.parametrize("edges, middles, lag", [
+    (CAL[:8], (1, 2), LAG),
+    (CAL[::-1], (1, 2), LAG),
+    (CAL, (1, 1), LAG),
+    (CAL, (1, 8), LAG),
+    (CAL, (1, 2), -LAG),
+    (np.where(CAL > 50 * NS, NAN, CAL), (1, 2), LAG),
+])
+def test_sequencer_rejects_bad_input(edges, middles, lag):
+    with pytest.raises(ValueError):
+        inlock.sequencer_controls(edges, middles, lag)
+
+
 # SENSING
 
 def test_right_signs_pass():

@@ -60,3 +60,67 @@ The run of the unchanged benches here gave the CI run's figures to the last digi
 - The main run's start follows the start run's measurement and the settling run's end point, and both moved. At ff_1v89_m40c the start run measured -1748 ppm where the CI run's first start run measured -1519 ppm, the main run's phase error before the first step was -61 ps in place of -48 ps, and the errors after both steps moved by 9 to 16 ps with it. At tt_1v80_27c they moved by 4 to 11 ps. Both corrections kept their signs and shrank.
 - The spur estimate moved by 0.6 dB at both corners, from the ripple on vbp over reference edges 2 to 7 (994 to 1063 uV at tt_1v80_27c). The loop is still pulling in that window: windows one cycle earlier or one cycle shorter give 412 to 1186 uV from the same CI run, so 0.6 dB lies inside the estimate's spread.
 - The T1 - T2 of the decisions moved by 0.6 ps at most, and power by 0.001 mW.
+
+## Why ff_1v89_m40c costs twice as much a nanosecond
+
+We ran the first 40 ns of the in-lock deck alone at both corners with ngspice's statistics (`rusage all`), from the decks of earlier runs of the unchanged bench with the sensing controls moved 40 ns earlier, so that the window holds a selected triple and an integration (schematic).
+
+| 40 ns of the in-lock deck | tt_1v80_27c | ff_1v89_m40c |
+|---|---|---|
+| Operating point | 21 s, 868 iterations | 75 s, 1,958 iterations |
+| Transient | 156 s | 303 s |
+| Time points, rejected | 2,835, 654 | 3,607, 927 |
+| Newton iterations a point | 4.7 | 6.8 |
+
+A Newton iteration costs the same at both corners (12 ms). ff_1v89_m40c needs 27% more time points, because its faster edges get more of the steps rejected by the truncation error, and 43% more iterations a point, because each step crosses more of an edge. The sensing adds to both: in the whole run at ff_1v89_m40c the accepted points came at 49 a ns with the sensing idle, 63 with a triple selected and 74 while the DSC integrates (43, 51 and 58 at tt_1v80_27c).
+
+Tried and dropped, each on the same 40 ns at ff_1v89_m40c against 362 s of CPU:
+
+- reltol=2e-3: 2,816 time points, 412 rejected, but 13.6 iterations a point, 454 s. Edges moved by up to 9.5 ps.
+- A step ceiling of 12.5 ps in place of 25 ps: 3,847 time points, 336 rejected, 5.7 iterations a point, 345 s, within the spread of the shared machine. Edges moved by up to 23 ps over the 40 ns, so the in-lock run keeps its ceiling and its start run measures the ring at the same step.
+- vntol=1e-5 and abstol=1e-10: 3,570 time points, 908 rejected, 6.8 iterations a point, 364 s, so no node with small currents or voltages holds Newton back.
+- trtol=25 was tried before and took 1.5 times as long (see the note on the in-lock run at ff_1v89_m40c).
+
+## The decisions' schedule
+
+The first decision started on the first cal_clk edge after 30 ns, so the run spent 42 ns with the sensing idle before it. The run starts in lock, and the sequencer starts a decision on the first cal_clk edge once locked, so the first decision now starts on the run's first cal_clk edge (2.05 ns at ff_1v89_m40c). The reference steps come at edges 7 and 12 in place of 7 and 13, and each correction is judged four cycles after its step in place of five, so that both fit inside the two decisions. The run then ends at 167 ns in place of 202 ns. The decisions also latch on the falling edge of cal_clk after e3, as the sequencer does (see the note on the in-lock run latched at e3), so `sel` stays on its triple 10 ns longer.
+
+We did not shorten the settling run. Its worst phase error over 32 cycles reached the floor of 1.4 to 2.9 ps after about 224 cycles at tt_1v80_27c and ff_1v89_m40c, but ss_1v71_105c has the lowest bandwidth (fref/27) and was not measured at fewer cycles.
+
+## Results of the schedule and the oscillator tolerance
+
+Each column is one run of `SIGNOFF_CORNER=CORNER python3 benches/loop.py` (schematic) with each deck timed. Before is the unchanged bench, after has the new schedule and latch, and the last column adds reltol=2e-3 in the fit's oscillator decks (see the note on the model bench's run time). CPU minutes are the bench's own count. The machine ran other work at a load of 6 to 8 on 8 cores, and decks that no change touched took up to 45% longer in one run than in another (the settling run at tt_1v80_27c took 205, 311 and 275 s), so the time points of the in-lock run are given too.
+
+| Decks, CPU minutes | tt_1v80_27c before | tt_1v80_27c after | tt_1v80_27c, oscillator tolerance too | ff_1v89_m40c before | ff_1v89_m40c after | ff_1v89_m40c, oscillator tolerance too |
+|---|---|---|---|---|---|---|
+| Fit | 1.6 | 2.2 | 2.6 | 3.5 | 2.7 | 3.1 |
+| Settling run | 3.4 | 5.2 | 4.6 | 6.7 | 4.0 | 5.5 |
+| Start run | 1.3 | 1.8 | 1.4 | 3.3 | 2.6 | 2.8 |
+| In-lock run | 10.3 | 10.9 | 9.2 | 24.2 | 18.2 | 18.4 |
+| Bench total | 16.6 | 20.1 | 17.9 | 37.7 | 27.4 | 29.9 |
+| In-lock run, length and time points | 201 ns, 10,235 | 166 ns, 8,907 | 166 ns, 8,902 | 202 ns, 12,527 | 167 ns, 11,143 | 167 ns, 11,148 |
+
+| Figure | tt_1v80_27c before | tt_1v80_27c after | tt_1v80_27c, oscillator tolerance too | ff_1v89_m40c before | ff_1v89_m40c after | ff_1v89_m40c, oscillator tolerance too |
+|---|---|---|---|---|---|---|
+| phase_error_ps | 1.95 | 1.95 | 2.30 | 3.05 | 3.05 | 3.43 |
+| freq_error_ppm | 0.69 | 0.69 | 0.69 | -0.82 | -0.82 | 0.40 |
+| agree_pct | 16.46 | 16.46 | 16.82 | 18.85 | 18.85 | 18.51 |
+| start run, ppm from the target | 1621 | 1621 | 1329 | -1748 | -1748 | 36 |
+| count_right (whole cycles) | 1 (19) | 1 (16) | 1 (16) | 1 (19) | 1 (16) | 1 (16) |
+| correction_right | 1 | 1 | 1 | 1 | 1 | 1 |
+| error before the first step | -89.7 ps | -110.1 ps | -102.8 ps | -58.5 ps | -52.4 ps | -49.0 ps |
+| error at and 4 cycles after the late step (5 before) | -253.7, -179.2 ps | -266.6, -206.4 ps | -259.4, -192.4 ps | -215.0, -105.0 ps | -205.2, -116.6 ps | -202.1, -110.1 ps |
+| error at and 4 cycles after the early step (5 before) | 125.2, -56.2 ps | 107.0, -36.0 ps | 122.9, -26.4 ps | 206.7, -32.0 ps | 202.5, -16.4 ps | 208.8, -14.0 ps |
+| sense_right, T1 - T2 on (0, 1, 2) and (1, 2, 3) | 1, -16.9 and 19.9 ps | 1, -16.8 and 20.3 ps | 1, -17.3 and 19.3 ps | 1, -13.0 and 11.6 ps | 1, -12.5 and 11.1 ps | 1, -12.5 and 11.9 ps |
+| power_mw | 10.564 | 10.826 | 10.827 | 12.384 | 12.673 | 12.673 |
+| spur_dbc (vbp ripple) | -49.1 (1052 uV) | -46.4 (1433 uV) | -47.0 (1347 uV) | -48.4 (875 uV) | -49.3 (784 uV) | -50.9 (671 uV) |
+
+The in-lock run is 17% shorter and has 11% to 13% fewer time points, since the 40 ns it lost were the cheapest, with the sensing idle. Its CPU time fell by a quarter at ff_1v89_m40c, where the decks that no change touched ran 30% faster than in the before run, so most of that is the machine. The loop stays above 15 minutes a corner at both corners.
+
+## What moved
+
+- The first decision now runs during the first seven reference cycles, where the start run measured the ring with the sensing idle, so the phase error before the first step moved by -20 ps at tt_1v80_27c and +6 ps at ff_1v89_m40c, and the errors after the steps moved with it. The later latch keeps `sel` and the DSC's pulses on 10 ns longer in each decision, and power rose by 0.26 mW at tt_1v80_27c and 0.29 mW at ff_1v89_m40c. Both are the product's sequence, which runs its decisions back to back in the background.
+- The spur estimate's window (reference edges 2 to 7) now holds the first integration, and the ripple on vbp rose from 1052 to 1433 uV at tt_1v80_27c (2.7 dB) and fell from 875 to 784 uV at ff_1v89_m40c. The window held a selected triple before too, and it is still the loop pulling in after its start, so the estimate keeps its wide spread.
+- The correction is judged one cycle earlier, and the early step now comes five cycles after the late one, so the errors at the early step start from a different point. Every correction kept its sign and shrank.
+- T1 - T2 moved by 0.6 ps at most, from windows at other times of the run.
+- The oscillator tolerance moved the fit's lock point by +0.2 mV at tt_1v80_27c (kp -594.7 to -587.6 MHz/V) and by -0.6 mV at ff_1v89_m40c (kp -818.1 to -797.6 MHz/V), so the fit's ring counts moved by about 0.05% and 0.15%. The start run then found the whole ring 1329 ppm fast in place of 1621 ppm at tt_1v80_27c, and 36 ppm fast in place of 1748 ppm slow at ff_1v89_m40c. The settling run's phase error moved by 0.35 and 0.38 ps, its frequency error by 1.2 ppm at ff_1v89_m40c, and the model agreement by 0.4 percentage points. The spur estimate at ff_1v89_m40c moved by another 1.5 dB within its window's spread.

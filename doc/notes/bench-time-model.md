@@ -60,3 +60,52 @@ ss_1v71_105c with 75 MHz was the slowest case in CI (11.9 minutes) and here. The
 ## Left
 
 The oscillator decks are still about 85% of a run. The operating point of each (about 3.5 s, 14 decks a run) and the band searches at two temperatures are the largest parts left. At ss_1v71_105c the cold lock point still takes five decks, because the first step from the preset, sized by the typical gain, overshoots band 7 at -40 C and its run is repeated.
+
+## Second look
+
+A run of the unchanged bench at tt_1v80_27c with 75 MHz (`SIGNOFF_CORNER=tt_1v80_27c SIGNOFF_FREF_MHZ=75 python3 benches/model.py`, schematic, each deck timed) took 5.5 CPU minutes and gave the figures of the run above to the last digit.
+
+| Decks | Decks | CPU s |
+|---|---|---|
+| Band search at 27 C | 3 | 55.9 |
+| Lock point at 27 C | 1 | 16.1 |
+| Preset and filter, bias, pumps, gate load, divider | 5 | 20.3 |
+| Held gains, four points in one deck | 1 | 50.8 |
+| Detector | 1 | 19.9 |
+| Band search at -40 C | 3 | 69.0 |
+| Lock point at -40 C | 1 | 19.9 |
+| Start and lock point at 105 C | 3 | 50.2 |
+| Cold curve up to the hot lock point | 1 | 25.3 |
+| Run | 19 | 327.4 |
+
+ngspice's own statistics (`rusage all`) split the lock-point deck, run alone, into 4.0 s of netlist parsing and subcircuit expansion, 2.8 s of operating point (409 Newton iterations) and 13.7 s of transient: 420 time points, 48 of them rejected, at 4.6 Newton iterations a point. Every oscillator deck pays the parsing and the operating point, about 30% of a run together, and the truncation error, not the step ceiling, sets the time points.
+
+Tried and dropped:
+
+- Twice the step ceiling (25 points a cycle) gave 410 time points in place of 420, 96 of them rejected, and took 19.1 s against 17.6 s on the lock-point deck. On the gain deck it saved 8%, but the held points moved by 0.1% to 0.3% and kp by 3.6% (-576.5 against -597.9 MHz/V), beyond its resolution of about 2%.
+- Half the step ceiling gave 706 time points, none rejected, in 25.1 s, and moved the lock-point frequency by 0.06% (595.98 against 596.37 MHz), so the present ceiling is accurate enough and no faster step pays.
+
+### A looser relative tolerance in the oscillator decks
+
+The oscillator decks now run at reltol=2e-3 in place of the default 1e-3. Run alone back to back at tt_1v80_27c with 75 MHz, the lock-point deck took 12.4 s against 17.6 s, with 357 time points and none rejected (420 and 48 before), and the gain deck 42.7 s against 59.3 s. The lock-point frequency moved by -0.08% (595.89 against 596.37 MHz), towards the 595.98 MHz of half the step ceiling. Of the held points, kn moved by +0.2% (3235.1 against 3227.9 MHz/V) and kp by -0.9% (-592.6 against -597.9 MHz/V), inside kp's resolution of about 2%.
+
+The whole-loop deck behaves the other way: there the same tolerance took more Newton iterations a point and more time (see the note on the loop bench's run time), so it applies to the oscillator decks alone.
+
+| Run, schematic | CPU minutes | Time points, oscillator decks | Reference over bandwidth | Peaking | Lock | Ramp slips | Ramp headroom |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c, 75 MHz, before | 5.5 | 7,294 | 23.53 | 0.841 dB | 4.993 us | 0 | 622.9 mV |
+| tt_1v80_27c, 75 MHz, after | 4.8 | 6,935 | 23.66 | 0.847 dB | 4.993 us | 0 | 623.7 mV |
+| tt_1v80_27c, 100 MHz, before | 5.7 | | 25.56 | 1.051 dB | 3.715 us | 0 | 569.1 mV |
+| tt_1v80_27c, 100 MHz, after | 4.3 | 6,960 | 25.82 | 1.071 dB | 3.725 us | 0 | 569.3 mV |
+| ss_1v71_105c, 75 MHz, before | 6.8 | | 26.90 | 0.915 dB | 5.047 us | 0 | 547.3 mV |
+| ss_1v71_105c, 75 MHz, after | 4.5 | 8,565 | 26.77 | 0.907 dB | 5.047 us | 0 | 547.1 mV |
+| ff_1v89_m40c, 75 MHz, before | 6.0 | | 21.30 | | | | |
+| ff_1v89_m40c, 75 MHz, after | 3.7 | 5,754 | 21.01 | 0.739 dB | 5.073 us | 0 | 654.0 mV |
+
+The before rows at 100 MHz, at ss_1v71_105c and at ff_1v89_m40c are the runs of the first cut above, of the same bench and cells. Time points are the accepted points in the oscillator decks' raw files. The machine ran other work at a load of 6 to 8 on 8 cores, which moved the CPU time of unchanged decks by up to 45% between runs (the settling run at tt_1v80_27c took 205 s in one run and 311 s in the next), so the back-to-back deck times above are the better measure of the saving.
+
+The reference over bandwidth moved by -1.4% to +1.0% and the peaking by 0.020 dB at most, through kp and kn, which moved inside their resolution (kp -597.9 to -595.2 MHz/V at tt_1v80_27c with 75 MHz). The counts moved most at ff_1v89_m40c, where the lock point of the `loop` bench's fit moved by 0.6 mV, about 0.15% of frequency (see the note on the loop bench's run time). At tt_1v80_27c with 75 MHz the lock band and the ramp's band stayed the same, the lock times moved by 0.01 us at most at tt_1v80_27c and ss_1v71_105c, and no case slipped.
+
+## Left
+
+A run now takes 3.7 to 4.8 CPU minutes in the four cases measured, against the aim of 3. What is left to cut is the parsing and operating point of the fourteen oscillator decks, which the search cannot share as long as each deck is a separate ngspice run: the next band depends on the count just made. One ngspice session per temperature, fed each point by the search as it goes, would save about 4 s a deck.
