@@ -76,3 +76,21 @@ Loading the spare output with 100 fF changed nothing. A faster pulse edge helps:
 These are the `dsc` bench of `signoff run signoff/quasp_dsc.toml -j 1` on the extracted DSC and comparator. Against the schematic's 0.1 ps the offset is still far too large for the sensing budget, though both orders now read right at tt_1v80_27c and ff_1v89_m40c.
 
 The generator needs pulse edges near the schematic's, which this style of drawing, with every terminal on its own stub and long tracks, does not give. A compact generator, with the gates' devices sharing diffusion and the buffers driving the selects over short wires, is the next attempt.
+
+## Later attempts, not kept
+
+Four more layouts were drawn and checked, each with DRC clean in both decks and LVS matched. None held the gain row at all three corners, so the layout and schematic above stay in the product and these are recorded here. Figures are A-B at +5 and -5 ps from the `dsc` bench of `signoff/quasp_dsc.toml` on the extracted DSC and comparator.
+
+| Attempt | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c | Area |
+|---|---|---|---|---|
+| A: compact retiming flops (one n and one p strip each), pulse buffers 48 by 96 um | +54.1 / -52.1 mV | +199.0 / -9.8 mV | -17.5 / -115.4 mV, wrong sign | 61,563 um2 |
+| B: as A, with a sync flop before each flop and output drivers after it | +1.7 / -107.7 mV | +208.6 / -7.1 mV | -44.9 / -136.3 mV, wrong sign | 67,726 um2 |
+| C: as B, with the enable latched while pc is high, so that a control change blanks a whole pulse pair | +15.5 / -89.4 mV | +210.2 / -3.8 mV | +62.1 / -27.9 mV | 72,822 um2 |
+| D: as C, with a stronger latch input and one stage less after it | +43.6 / -61.0 mV | +205.8 / -7.9 mV | -9.6 / -98.5 mV, wrong sign | 72,822 um2 |
+
+- The compact flops take the run at ss_1v71_105c, where the stub-style flops never did, and the wider pulse buffers end the runt pulses that the slow corner gave (pulse1 peaked at 1.51 V with the 16 by 32 um buffers).
+- At ff_1v89_m40c the integration itself has the right sign, but the steps at the swap and at the stop are nearly equal in both orders and larger than the signal. The retimed controls have about 0.74 ns from the capture edge, 0.2 ns after pc, to the next pa, and the flop, its drivers and about 150 fF of swap wiring took about 0.9 ns, so the first pair after a change lost its first pulse.
+- C read the right sign at every corner only because the stop stepped A-B by +71 mV in both orders at ff_1v89_m40c, so it is not counted as a fix. In D the start and stop steps are gone at tt_1v80_27c and ff_1v89_m40c, and a steady error of -1.1 to -2.8 mV a pair against 1.7 mV of signal keeps its sign across the swap at ff_1v89_m40c. An error that the chopping keeps comes from the pulse widths or from T1 always coming first in the period, not from the pumps' or caps' mismatch.
+- On the schematic every attempt kept the `dsc` bench's rows of `signoff/quasp.toml` at tt_1v80_27c (D: 10.76 mV/ps, offset -0.74 ps, steps 0.223 and 0.296 ps). In D's schematic the controls arrive while the enable latch is still open, so nothing is blanked there. A blanking that depends on the drawn wire's delay is not a design, which is a second reason D was not kept.
+
+The control path has to fit in the idle part of the cycle at every corner, and the flop's own delay (0.40 to 0.49 ns) uses most of it. The next attempt takes the control changes out of the race by design: the sequencer changes run and swap only at a pulse pair's start through a second, explicit stage clocked from pa, and the generator and its pulse buffers are drawn compactly with the selects beside them.
