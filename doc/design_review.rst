@@ -238,11 +238,10 @@ Findings on the first transistor cut
      - major
      - Every bench lists each leaf it simulates, and a leaf missing from the
        netlist fails the run.
-     - ``quasp.spice.checked_netlist``; the drawn blocks' extracted netlists
-       reach the ``sense``, ``dsc`` and ``loop`` benches through their ``cell``
-       lists once they are listed with their layouts, which waits on the
-       drawn DSC at ss_1v71_105c and the benches' latch wait
-       (``signoff/pending``).
+     - ``quasp.spice.checked_netlist``; the drawn comparator's extracted
+       netlist reaches the ``sense``, ``dsc``, ``loop`` and ``spacing``
+       benches through their ``cell`` lists. The drawn DSC's waits on its
+       gain row at every corner (``signoff/pending``).
    * - L12
      - Figures could not be traced to a run, and the search-step test asserted
        only a count under 32.
@@ -300,7 +299,7 @@ Findings on the revised plan
      - ``signoff/quasp_comparator.toml`` and ``signoff/quasp_dsc.toml`` in
        CI, with DRC, LVS and extraction; the fault
        ``tests/faults/comparator_via.patch`` fails LVS. The drawn DSC's gain
-       row fails at ss_1v71_105c (``signoff/pending``).
+       row is not yet met at every corner (``signoff/pending``).
    * - M4
      - The CI budget of 320 CPU minutes was optimistic.
      - major

@@ -38,7 +38,7 @@ The analog macro `qsp_pll` and the logic `qsp_ctrl` meet at these signals. Buses
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 3f65b34, whose circuits, benches and configuration are those of this commit (`signoff run signoff/quasp.toml`, each bench at each corner). They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run. The benches have since been cut for time and the DSC's schematic has lost its estimated wire loads. The CI run of commit 71589c0 (`doc/ci-time.md`), with those changes and the drawn comparator's extracted netlist in the loop benches, met every row that this run met except two that the extracted comparator missed, and the comparator's schematic is back in those benches.
+All figures below come from one `.ci/run` on a clean clone of commit 2ec440c (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
 
 ### Oscillator, at -40 / 105 C (`vco`)
 
@@ -52,24 +52,24 @@ All figures below come from one `.ci/run` on a clean clone of commit 3f65b34, wh
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Reference over bandwidth (15 to 50) | 23.8 / 25.6 | 27.0 / 27.8 | 21.2 / 18.5 |
-| Peaking (at most 1.5 dB) | 0.85 / 1.05 dB | 0.92 / 1.18 dB | 0.75 / 0.65 dB |
+| Reference over bandwidth (15 to 50) | 23.7 / 25.8 | 26.8 / 27.9 | 21.0 / 19.0 |
+| Peaking (at most 1.5 dB) | 0.85 / 1.07 dB | 0.91 / 1.18 dB | 0.74 / 0.67 dB |
 | Lock time, band search included (at most 10 us) | 5.0 / 3.7 us | 5.0 / 3.5 us | 5.1 / 3.5 us |
 | Slips on the -40 to 105 C ramp (none) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Least headroom on the ramp (at least 0 mV) | 623 / 569 mV | 547 / 453 mV | 653 / 672 mV |
+| Least headroom on the ramp (at least 0 mV) | 624 / 569 mV | 547 / 454 mV | 654 / 672 mV |
 
 ### Loop on transistors, 100 MHz (`loop`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 2.1 ps | 1.1 ps | 3.2 ps |
-| Settling run: frequency error, last 32 cycles (at most 100 ppm) | 0.8 ppm | 0.6 ppm | -0.9 ppm |
-| Model against the settling run, first 64 cycles (at most 20%) | 16.6% | 11.9% | 18.7% |
-| In-lock run: 8 ph0 and 1 fb edge per reference edge, 19 cycles | right | right | right |
+| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 2.3 ps | 1.2 ps | 3.4 ps |
+| Settling run: frequency error, last 32 cycles (at most 100 ppm) | 0.7 ppm | 0.5 ppm | 0.4 ppm |
+| Model against the settling run, first 64 cycles (at most 20%) | 16.8% | 11.9% | 18.5% |
+| In-lock run: 8 ph0 and 1 fb edge per reference edge, 16 cycles | right | right | right |
 | In-lock run: 150 ps reference steps of each sign corrected | right | right | right |
-| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -16.4 ps said 0, +20.5 ps said 1 | -20.6 ps said 0, +20.9 ps said 1 | -12.9 ps said 0, +10.9 ps said 1 |
-| Power in lock, calibration running, loads on (at most 16 mW at typical) | 10.6 mW | 9.8 mW | 12.4 mW |
-| Reference spur from the control ripple (at most -35 dBc, estimate) | -49.5 dBc | -54.7 dBc | -49.1 dBc |
+| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -16.9 ps said 0, +20.4 ps said 1 | -20.8 ps said 0, +22.1 ps said 1 | -12.3 ps said 0, +11.2 ps said 1 |
+| Power in lock, calibration running, loads on (at most 16 mW at typical) | 10.8 mW | 10.0 mW | 12.7 mW |
+| Reference spur from the control ripple (at most -35 dBc, estimate) | -47.5 dBc | -52.1 dBc | -51.2 dBc |
 
 The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (4, 7 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`.
 
@@ -77,24 +77,24 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Right sign at +5 and -5 ps with mismatch (every sample) | 10 of 10; offsets -3.8 to +1.7 ps | 10 of 10; offsets -3.9 to +3.6 ps | 10 of 10; offsets -3.0 to +0.8 ps |
+| Right sign at +5 and -5 ps with mismatch, extracted comparator (every sample) | 10 of 10; offsets -3.7 to +1.9 ps | 10 of 10; offsets -3.7 to +3.8 ps | 10 of 10; offsets -2.9 to +0.9 ps |
 | Sign without mismatch (right) | right | right | right |
-| DSC gain (at least 6 mV/ps) | 9.42 mV/ps | 7.15 mV/ps | 12.46 mV/ps |
+| DSC gain (at least 6 mV/ps) | 9.53 mV/ps | 7.20 mV/ps | 12.60 mV/ps |
 | Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
-| Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.251 / 0.251 ps | 0.235 / 0.235 ps | 0.277 / 0.277 ps |
+| Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.250 / 0.250 ps | 0.236 / 0.236 ps | 0.278 / 0.278 ps |
 | Tap edge move, selected against idle (at most 0.3 ps) | 0.046 ps | 0.051 ps | 0.058 ps |
 
 ### Blocks (`frontend`, `trimstep`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| PFD reset pulse (150 to 250 ps) | 201 ps | 223 ps; 219 ps at -40 C | 167 ps |
+| PFD reset pulse (150 to 250 ps) | 200 ps | 223 ps; 219 ps at -40 C | 167 ps |
 | PFD widths follow the phase within 10% | yes | yes | yes |
 | Integral pump mismatch over its window (at most 5%) | 1.2% | 0.9% | 1.4% |
 | Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns |
 | Trim step (2 to 3 ps) | 2.73 ps | 3.62 ps, not met | 1.95 ps, not met |
 | Trim DNL (at most 1 LSB) | 0.45 LSB | 0.43 LSB | 0.46 LSB |
-| Edge move with 300 ps bit skew (at most 2.7 ps) | 1.05 ps | 1.90 ps | 0.70 ps |
+| Edge move with 300 ps bit skew (at most 2.7 ps) | 1.06 ps | 1.89 ps | 0.70 ps |
 
 ### Logic (`logic`)
 
@@ -102,34 +102,36 @@ The cocotb bench around the model ran its eleven cases with no failed check, and
 
 ### Drawn comparator and DSC (`signoff/quasp_comparator.toml`, `signoff/quasp_dsc.toml`)
 
-The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The figures below are from `signoff run` of each configuration and from `signoff sim` of its bench at the other corners (extracted layout).
+The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The figures below are from that CI run, on the extracted netlists. signoff runs the comparator's samples at typical only, so its ss and ff figures come from `signoff sim signoff/quasp_comparator.toml comparator` at those corners.
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
 | Comparator offset with mismatch, worst of ten samples (at most 5 mV) | 4.39 mV | 4.73 mV | 4.11 mV |
-| Drawn DSC gain with the right sign in both orders (at least 2.5 mV/ps) | 11.97 mV/ps | fails: the run flop never takes the run | 10.67 mV/ps |
+| Drawn DSC gain with the right sign in both orders (at least 2.5 mV/ps) | 11.26 mV/ps | -0.12 mV/ps, not met: the run flop never takes the run | 10.36 mV/ps |
 
 - Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 230 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC carries 3.05 pF of wiring.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The drawn DSC's retiming flops fail at ss_1v71_105c, where their minimum clock inverters and pass gates drive the drawn wire, and the drawn generator adds 1 to 3 ps of offset (`doc/notes/layout-dsc.md`).
-- The loop benches still simulate both blocks' schematics. With the comparator's extracted netlist in them, the `loop` bench held every row at tt_1v80_27c and ff_1v89_m40c, but the drawn comparator took about 1.9 ns to turn `cmp` from 1 to 0 at ss_1v71_105c, past the `sense` bench's read 1.25 ns after the latch clock, so one sample of ten read the wrong sign, and the `dsc` bench at ff_1v89_m40c read `cmp` halfway. The product takes `cmp` a whole cal_clk period (20 ns) after the latch clock, so the benches' shortened latch wait has to grow before the extracted comparator goes back in (`doc/notes/layout-comparator-timing.md`).
+- The drawn DSC's retiming flops fail at ss_1v71_105c, where their minimum clock inverters and pass gates drive the drawn wire, and the drawn generator adds a few ps of offset. Four later layouts with compact flops, wider pulse buffers and a blanked pulse pair around each control change held tt_1v80_27c and ss_1v71_105c but read the wrong sign at ff_1v89_m40c, where the retimed swap reaches the selects during the next pair (`doc/notes/layout-dsc.md`).
+- The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 
 `doc/plots/layout_qsp_comparator.png` and `doc/plots/layout_qsp_dsc.png` show the two layouts (`make layout-plots`).
 
-### Spacing (`make spacing`)
+### Spacing (`spacing`)
 
-The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simulates the ring with its bias and its eight loaded buffers at every trim code, then the multiplexer paths, two DSC decisions and the offset DAC, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic, then the model). A sample takes about 13 CPU minutes against the 4 that CI can give it, so the bench runs outside CI until it is cut.
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simulates the ring with its bias and its eight loaded buffers near 800 MHz at six trim codes, fits each buffer's table to the trim's current law, runs the multiplexer paths, two short DSC decisions and the offset DAC, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes (`doc/notes/spacing-bench-runtime.md`).
 
 | Figure (limit) | Ten samples |
 |---|---|
-| Worst adjacent spacing error before trim | 36.9 to 161.7 ps |
-| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 13.4 to 134.4 ps, not met |
+| Worst adjacent spacing error before trim | 36.8 to 161.5 ps |
+| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 13.3 to 134.2 ps, not met |
+| The same with +3 or -3 ps of shared offset injected (at most 12 ps, no trim at an end stop) | 13.3 to 134.2 ps, trims at an end stop, not met |
 | Least distance of a trim from its end stops | 0 in every sample |
-| Worst triple's sensing path error | 2.9 to 5.3 ps |
-| Offset DAC step | 0.225 to 0.263 ps |
+| Worst triple's offset, multiplexer paths and DSC together | 2.8 to 5.2 ps |
+| Offset DAC step over the bench's four-cycle window | 0.198 to 0.241 ps |
+| Self-test's worst disagreement with the map, +12 and -12 ps neighbours alone (at most one step) | 4.0 to 9.5 steps, and test_fail set |
 
-The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). The self-test's limit register, which counts steps of the largest measured step, fails parts above 7.4 to 8.7 ps at these samples' steps (`doc/notes/spacing-self-test-limit.md`).
+The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). The bench reads the DSC's step over a four-cycle window, which puts it about 15% below a whole decision's. The self-test's limit register, which counts steps of the largest measured step, fails parts above 6.6 to 7.9 ps at these samples' steps, and the per-triple path errors move its reading by several steps (`doc/notes/spacing-self-test-limit.md`).
 
 The jitter and flow rows have no bench yet. They and the rows not met are listed in `signoff/pending`, which CI prints.
 
@@ -151,4 +153,4 @@ Run the tests, which are the unit tests and `signoff run` of every configuration
 make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `frontend`, `trimstep`, `taps`, `logic`). `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists, and `make spacing` the ten spacing samples, outside CI. `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
