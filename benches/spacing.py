@@ -11,6 +11,7 @@ from quasp import measure, sensing, spice  # noqa: E402
 from quasp import spacing as phases  # noqa: E402
 from quasp.model import PhaseMap, Sensor, calibrate, limit_steps, self_test  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
+from sense import CONTROL_LAG, FIRST_EDGE, LATCH_CYCLES, READ_WAIT, SKEW  # noqa: E402
 
 LEAVES = ["qsp_delay", "qsp_bias", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux", "qsp_dsc", "qsp_comparator"]
 
@@ -49,14 +50,16 @@ SHORT_STOP = 2.4e-9
 SHORT_FROM = 0.3e-9
 RING_START = {"r0p": 1, "r0n": 0, "r1p": 1, "r1n": 0, "r2p": 0, "r2n": 1, "r3p": 0, "r3n": 1}
 
-# Codes 0, 1, 2, 4, 8 and 15 fix each buffer's table, bit by bit (see phases.complete_table).
-MEASURED_CODES = (8, 0, 1, 2, 4, 15)
+# Every code is measured, code 8 first, as the operating points follow one another from it.
+# The six codes 0, 1, 2, 4, 8 and 15 alone fix a table within 0.14 ps through the trim's current
+# law (phases.complete_table), which the bench prints as a check on the measured table.
+MEASURED_CODES = (8,) + tuple(code for code in range(16) if code != 8)
+FIT_CODES = (0, 1, 2, 4, 8, 15)
 
 # SENSING PATH
 # Bench drivers with the kit's mismatch switched off (mult) give the mux eight ideal phases, so the
 # paths' own errors and the DSC and comparator's offset are what the runs measure.
 DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
-FIRST_EDGE = 0.5e-9
 PHASE_EDGE = 60e-12
 ROUTE_LOAD = 20e-15
 SAVED = ["v(va)", "v(vb)", "v(cmp)"]
@@ -78,15 +81,10 @@ PATH_STEP = 5e-12
 # window reads the step about 15% below a whole decision (0.208 against 0.246 ps on one sample).
 # The reset ends a cycle before the run, and each reading is taken from the A-B held then: the
 # level that the reset leaves depends on the operating point that ngspice finds (0.07 or -1.3 mV
-# on one sample), which a short window would weigh eight times as much as a decision does.
-CONTROL_LAG = 0.45e-9
+# on one sample), which a short window would weigh eight times as much as a decision does. The
+# control lag, latch wait, read and skew are the sense bench's.
 RESET_CYCLES = 0
 DECISION_CYCLES = 4
-LATCH_CYCLES = 1
-# The sequencer takes cmp 20 ns after the latch clock; 4 ns is twice the drawn comparator's slowest
-# change of state.
-READ_WAIT = 4e-9
-SKEW = 2.5e-12
 DECISION_STEP = 5e-12
 DAC_STEP = 50e-12
 FULL_SCALE = 127
@@ -452,7 +450,9 @@ def main():
 
         # RING AND BUFFERS
         control, frequency, position, period, measured, searches = ring_point(header, netlist, directory, vdd)
-        tables = phases.trim_tables(phases.complete_table(measured))
+        table = np.array([measured[code] for code in range(16)])
+        fitted = phases.complete_table({code: measured[code] for code in FIT_CODES})
+        tables = phases.trim_tables(table)
         ring_cpu = cpu_seconds()
 
         # SENSING PATH
@@ -498,8 +498,8 @@ def main():
     print("spacing: position ps " + " ".join(f"{value:+.2f}" for value in phase_map.position_ps), file=log)
     print("spacing: spacing error ps " + " ".join(f"{value:+.2f}" for value in phase_map.spacings([8] * 8)), file=log)
     print("spacing: lsb ps " + " ".join(f"{value:.3f}" for value in lsb), file=log)
-    print(f"spacing: trim tables from codes {', '.join(map(str, sorted(measured)))}, the others from each "
-          "buffer's bit model", file=log)
+    print("spacing: trim tables measured at every code; the six-code bit model misses them by "
+          f"{1e12 * np.max(np.abs(fitted - table)):.3f} ps at most", file=log)
     for k in range(8):
         print(f"spacing: buffer {k} delay ps by code " + " ".join(f"{value:.2f}" for value in phase_map.trim_ps[k]),
               file=log)

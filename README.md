@@ -119,7 +119,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 ### Spacing (`spacing`)
 
-The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simulates the ring with its bias and its eight loaded buffers near 800 MHz at six trim codes, fits each buffer's table to the trim's current law, runs the multiplexer paths, two short DSC decisions and the offset DAC, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes (`doc/notes/spacing-bench-runtime.md`).
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simulates the ring with its bias and its eight loaded buffers near 800 MHz at every trim code, runs the multiplexer paths, two short DSC decisions and the offset DAC, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes with six measured codes in the CI run of 2ec440c, whose figures the table gives; every code is measured since then, at 340 to 348 CPU s a sample (`doc/notes/spacing-bench-runtime.md`).
 
 | Figure (limit) | Ten samples |
 |---|---|

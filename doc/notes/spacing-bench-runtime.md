@@ -47,3 +47,13 @@ Over a 32-cycle decision the A-B that ±5 ps adds per cycle falls from 3.78 to 2
 - The step at a 4-cycle window is about 15% below a whole decision's. The product's step needs 32 cycles, which the budget does not hold at the 5 ps step ceiling.
 - The DSC's reset level depends on the operating point found, which points to a node that the reset does not set.
 - The positions drift by up to 0.5 ps a cycle at the end of the 11 ns run, as the buffers' code filters settle on their own kickback, so sub-picosecond positions would need a longer run.
+
+## Trim tables measured again at every code
+
+### What we saw
+
+The cut above filled ten of each buffer's sixteen trim codes from the six-code model. The spacing row asks for trim tables measured on the sample, so a table that is partly a fit, however close, assumes what the bench is there to measure, and a buffer whose groups interact would be missed.
+
+### Fix
+
+The ring session again runs a 2.4 ns transient at every code, code 8 first, and the model reads the measured table. The six-code model is kept only as a check: the log prints how far it misses the measured table. This adds ten short runs. Samples 1 and 2 at tt_1v80_27c then took 348 and 340 s of ngspice CPU (`signoff sim signoff/quasp.toml spacing --samples 2`), 223 and 225 s of it in the ring runs, so the ten take about 57 CPU minutes against the 40 minute budget (listed in `signoff/pending`). The measured tables moved sample 1's error after trim from 28.22 to 28.24 ps, and the six-code model missed them by 0.11 and 0.09 ps.
