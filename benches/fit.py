@@ -113,6 +113,7 @@ class Point:
     vctrl: float = None
     vbn: float = None
     vbp: float = None
+    vtrim: float = None
     guess: float = 800e6
     margin: float = SEARCH_MARGIN
     fast: float = FAST_MARGIN
@@ -187,7 +188,9 @@ class Bench:
             f"rtrimlow 0 trimlow {CODE_OHMS:g}",
         ]
         if point.held:
-            lines += [f"vvbn vbn 0 {point.vbn:.6f} ac 1", f"vvbp vbp 0 {point.vbp:.6f} ac 1"]
+            # The buffers' trim reference comes from the bias generator, which a held run leaves out.
+            lines += [f"vvbn vbn 0 {point.vbn:.6f} ac 1", f"vvbp vbp 0 {point.vbp:.6f} ac 1",
+                      f"vvtrim vtrim 0 {point.vtrim:.6f}"]
         else:
             lines += [f"vcontrol control 0 {point.vctrl:.6f}", f"rcontrol control vctrl {CONTROL_OHMS:g}",
                       self.instance("bias", "qsp_bias", vss="0")]
@@ -366,7 +369,7 @@ class Bench:
             ".control",
             "set filetype=binary",
             "op",
-            "write bias_op.raw v(vbn) v(vbp) v(vcp)",
+            "write bias_op.raw v(vbn) v(vbp) v(vcp) v(vtrim)",
             f"dc vcontrol {vctrl - TRACK_STEP:.6f} {vctrl + TRACK_STEP:.6f} {TRACK_STEP:.6f}",
             "write bias_track.raw v(vctrl) v(vbn) v(vbp)",
             f"dc iinject {-INJECT:g} {INJECT:g} {INJECT:g}",
@@ -381,7 +384,7 @@ class Bench:
         track = read_raw(self.directory / "bias_track.raw")[0]
         inject = read_raw(self.directory / "bias_inject.raw")[0]
         control = np.real(vector(track, "v(vctrl)"))
-        result = {name: float(np.real(vector(op, f"v({name})")[0])) for name in ("vbn", "vbp", "vcp")}
+        result = {name: float(np.real(vector(op, f"v({name})")[0])) for name in ("vbn", "vbp", "vcp", "vtrim")}
         result["dvbn_dvctrl"] = fitting.slope(control, np.real(vector(track, "v(vbn)")))
         result["dvbp_dvctrl"] = fitting.slope(control, np.real(vector(track, "v(vbp)")))
         result["r_ohm"] = fitting.slope(np.array([-INJECT, 0, INJECT]), np.real(vector(inject, "v(vbp)")))
@@ -457,15 +460,15 @@ class Bench:
         stop = SWEEP_SETTLE + abs(end - start) / SWEEP_SLEW
         return f"0 {start:.6f} {SWEEP_SETTLE:.6e} {start:.6f} {stop:.6e} {end:.6f}"
 
-    def held_gains(self, band, vbn, vbp):
+    def held_gains(self, band, vbn, vbp, vtrim):
         """df/dvbn with vbp held and df/dvbp with vbn held, by central differences, and the ring's
         gate load on vbn and on vbp from its admittance at the held operating point."""
-        points = [Point(band, self.temp, vbn=vbn + sign * GAIN_STEP, vbp=vbp,
+        points = [Point(band, self.temp, vbn=vbn + sign * GAIN_STEP, vbp=vbp, vtrim=vtrim,
                         guess=self.target * (1 + sign * RELATIVE_KN_GUESS * GAIN_STEP), margin=SEARCH_MARGIN)
                   for sign in (-1, 1)]
-        points += [Point(band, self.temp, vbn=vbn, vbp=vbp + sign * GAIN_STEP, guess=self.target, margin=NEAR_MARGIN)
+        points += [Point(band, self.temp, vbn=vbn, vbp=vbp + sign * GAIN_STEP, vtrim=vtrim, guess=self.target, margin=NEAR_MARGIN)
                    for sign in (-1, 1)]
-        lines = self.head("ring gate load", self.temp) + self.ring(Point(band, self.temp, vbn=vbn, vbp=vbp)) + [
+        lines = self.head("ring gate load", self.temp) + self.ring(Point(band, self.temp, vbn=vbn, vbp=vbp, vtrim=vtrim)) + [
             ".control", "set filetype=binary", "op",
             "alter vvbp acmag=0", f"ac lin 1 {GATE_HZ:g} {GATE_HZ:g}", "write gate_vbn.raw i(vvbn)",
             "alter vvbn acmag=0", "alter vvbp acmag=1", f"ac lin 1 {GATE_HZ:g} {GATE_HZ:g}",
@@ -625,6 +628,20 @@ class Bench:
         return delay
 
 
+class LockPoint:
+    """Band and vctrl where the ring runs at the target, found by the loop fit's own search."""
+
+    def __init__(self, directory, header, netlist, corner, vdd, temp, fref):
+        bench = Bench(Path(directory), Path(header), Path(netlist), corner, vdd, temp, fref)
+        preset, _, _ = bench.preset_and_filter()
+        self.band, table = bench.search(temp, preset)
+        known = [Point(self.band, temp, vctrl=preset, frequency=table[self.band])] if self.band in table else []
+        guess = table[6] * BAND_RATIO if self.band == 7 else None
+        self.vctrl, _ = bench.lock(self.band, temp, known, "lock", preset, guess)
+        bias = bench.bias(self.vctrl, self.band)
+        self.vbn, self.vbp, self.vcp, self.vtrim = bias["vbn"], bias["vbp"], bias["vcp"], bias["vtrim"]
+
+
 def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
     """Every parameter of the loop model at the corner; ramp adds the tables at -40 and 105 C.
 
@@ -647,7 +664,7 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
 
     bias = bench.bias(vctrl, band)
     static, window = bench.pumps(vctrl, bias["vbp"], band)
-    kn, kp, loads = bench.held_gains(band, bias["vbn"], bias["vbp"])
+    kn, kp, loads = bench.held_gains(band, bias["vbn"], bias["vbp"], bias["vtrim"])
     reset, currents = bench.detector(vctrl, band, loads["vbp"])
     bench.note(f"{corner}: pump currents held at the lock point " + ", ".join(
         f"{name} {value * 1e6:.2f} uA" for name, value in static.items()) + "; from the charge per cycle " + ", ".join(

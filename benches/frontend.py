@@ -60,20 +60,6 @@ class BenchError(RuntimeError):
     pass
 
 
-class LockPoint:
-    """Band and vctrl where the ring runs at the target, found by the loop fit's own search."""
-
-    def __init__(self, directory, header, netlist, corner, vdd, temp):
-        bench = fit.Bench(Path(directory), Path(header), Path(netlist), corner, vdd, temp, 1 / REF_PERIOD)
-        preset, _, _ = bench.preset_and_filter()
-        self.band, table = bench.search(temp, preset)
-        known = [fit.Point(self.band, temp, vctrl=preset, frequency=table[self.band])] if self.band in table else []
-        guess = table[6] * fit.BAND_RATIO if self.band == 7 else None
-        self.vctrl, _ = bench.lock(self.band, temp, known, "lock", preset, guess)
-        bias = bench.bias(self.vctrl, self.band)
-        self.vbn, self.vbp, self.vcp = bias["vbn"], bias["vbp"], bias["vcp"]
-
-
 def bias_lines(vdd, band, vctrl, vbn, copy="", stages=True):
     """The bias generator on vctrl, with the gates of four idle ring stages as its load when stages is
     set; copy suffixes its nodes."""
@@ -82,7 +68,7 @@ def bias_lines(vdd, band, vctrl, vbn, copy="", stages=True):
         lines += [f"vband{copy}{bit} bandsource{copy}{bit} 0 {(band >> bit & 1) * vdd}",
                   f"rband{copy}{bit} bandsource{copy}{bit} band{copy}{bit} 1k"]
     bands = " ".join(f"band{copy}{bit}" for bit in range(3))
-    lines.append(f"xbias{copy} {vctrl} vbp{copy} vbn{copy} vcp{copy} {bands} vdd 0 qsp_bias")
+    lines.append(f"xbias{copy} {vctrl} vbp{copy} vbn{copy} vcp{copy} vtrim{copy} {bands} vdd 0 qsp_bias")
     for stage in range(4 if stages else 0):
         lines.append(f"xstage{copy}{stage} vdd {vctrl} stage{copy}{stage}p stage{copy}{stage}n vbn{copy} vbp{copy} "
                      f"{bands} vdd 0 qsp_delay")
@@ -492,7 +478,7 @@ def main():
     header, netlist = spice.includes(directory, leaves=LEAVES)
     print(f"corner {name}, {vdd} V, {temp} C", file=sys.stderr)
 
-    point = LockPoint(directory, header, netlist, name, vdd, temp)
+    point = fit.LockPoint(directory, header, netlist, name, vdd, temp, 1 / REF_PERIOD)
     print(f"lock point: band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V, vbp {point.vbp:.4f} V, "
           f"vcp {point.vcp:.4f} V", file=sys.stderr)
     figures = {"lock_band": point.band, "lock_vctrl_v": point.vctrl, "lock_vcp_v": point.vcp}

@@ -130,11 +130,11 @@ def ring_deck(header, netlist, vdd, runs):
         level = vdd if (BAND >> bit) & 1 else 0
         lines += [f"vband{bit} bandsource{bit} 0 {level}", f"rband{bit} bandsource{bit} band{bit} {LOGIC_OHMS:g}"]
     for bit, level in enumerate(code_bits(runs[0][2])):
-        lines += [f"vtrim{bit} trimsource{bit} 0 {level * vdd}", f"rtrim{bit} trimsource{bit} trim{bit} {LOGIC_OHMS:g}"]
+        lines += [f"vcode{bit} trimsource{bit} 0 {level * vdd}", f"rtrim{bit} trimsource{bit} trim{bit} {LOGIC_OHMS:g}"]
     lines += [
         "",
         "* RING",
-        "xring vctrl vbp vbn vcp band0 band1 band2 " + " ".join(RING_NODES) + " vdd vss qsp_ring",
+        "xring vctrl vbp vbn vcp vtrim band0 band1 band2 " + " ".join(RING_NODES) + " vdd vss qsp_ring",
         "",
         "* PHASE BUFFERS, PHY AND DIVIDER INPUTS",
         "* ph0 drives the divider's TSPC stage and ph1 to ph7 an equal dummy each.",
@@ -143,7 +143,7 @@ def ring_deck(header, netlist, vdd, runs):
         stage = k % 4
         inputs = f"r{stage}p r{stage}n" if k < 4 else f"r{stage}n r{stage}p"
         lines += [
-            f"xbuffer{k} {inputs} ph{k} trim0 trim1 trim2 trim3 vbn vdd vss qsp_phase_buffer",
+            f"xbuffer{k} {inputs} ph{k} trim0 trim1 trim2 trim3 vbn vtrim vdd vss qsp_phase_buffer",
             f"cphy{k} ph{k} vss {PHY_LOAD:g}",
             f"xdivider{k} ph{k} divided{k} vdd vss qsp_tspc_div2",
         ]
@@ -169,7 +169,7 @@ def ring_deck(header, netlist, vdd, runs):
     ]
     for raw, control, code, stop, saved in runs:
         lines.append(f"alter vcontrol dc={control:.6f}")
-        lines += [f"alter vtrim{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
+        lines += [f"alter vcode{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
         lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", f"write {raw} {' '.join(saved)}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -116,10 +116,10 @@ def deck(header, netlist, vdd):
     for k, bit in enumerate(trim):
         lines += [f"vtrim{k} trimsource{k} 0 {bit * vdd:g}", f"rtrim{k} trimsource{k} trim{k} {LOGIC_OHMS:g}"]
     lines += [
-        "xbias vctrl vbp vbn vcp band0 band1 band2 vdd vss qsp_bias",
+        "xbias vctrl vbp vbn vcp vtrim band0 band1 band2 vdd vss qsp_bias",
         "",
         "* BUFFER AND ITS LOAD",
-        f"xbuffer inp inn ph{PHASE} trim0 trim1 trim2 trim3 vbn vdd vss qsp_phase_buffer",
+        f"xbuffer inp inn ph{PHASE} trim0 trim1 trim2 trim3 vbn vtrim vdd vss qsp_phase_buffer",
         f"cphy ph{PHASE} vss {PHY_LOAD:g}",
         f"xdivider ph{PHASE} divider_q vdd vss qsp_tspc_div2",
         "",

@@ -100,7 +100,7 @@ def deck(title, header, netlist, vdd, bit_sources, control):
     for k, level in enumerate(bands):
         lines += [f"vband{k} bandsource{k} 0 {level:g}", f"rband{k} bandsource{k} band{k} {LOGIC_OHMS:g}"]
     lines += [
-        "xbias vctrl vbp vbn vcp band0 band1 band2 vdd vss qsp_bias",
+        "xbias vctrl vbp vbn vcp vtrim band0 band1 band2 vdd vss qsp_bias",
         "",
         "* TRIM BITS",
     ]
@@ -109,7 +109,7 @@ def deck(title, header, netlist, vdd, bit_sources, control):
     lines += [
         "",
         "* BUFFER AND LOAD",
-        "xbuffer inp inn out trim0 trim1 trim2 trim3 vbn vdd vss qsp_phase_buffer",
+        "xbuffer inp inn out trim0 trim1 trim2 trim3 vbn vtrim vdd vss qsp_phase_buffer",
         f"cload out vss {LOAD:g}",
         "",
         ".control",

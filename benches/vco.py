@@ -101,14 +101,14 @@ def deck(header, netlist, band, runs, vdd):
     lines += [
         "",
         "* RING",
-        "xring vctrl vbp vbn vcp band0 band1 band2 r0p r0n r1p r1n r2p r2n r3p r3n vdd vss qsp_ring",
+        "xring vctrl vbp vbn vcp vtrim band0 band1 band2 r0p r0n r1p r1n r2p r2n r3p r3n vdd vss qsp_ring",
         "",
         "* PHASE BUFFERS AND LOADS",
     ]
     for k in range(8):
         stage = k % 4
         inputs = f"r{stage}p r{stage}n" if k < 4 else f"r{stage}n r{stage}p"
-        lines.append(f"xbuffer{k} {inputs} ph{k} {' '.join(trims)} vbn vdd vss qsp_phase_buffer")
+        lines.append(f"xbuffer{k} {inputs} ph{k} {' '.join(trims)} vbn vtrim vdd vss qsp_phase_buffer")
         lines.append(f"cload{k} ph{k} vss {PHY_LOAD + TAP_LOAD:g}")
     lines += [
         "",

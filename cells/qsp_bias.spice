@@ -1,4 +1,4 @@
-.subckt qsp_bias vctrl vbp vbn vcp band0 band1 band2 vdd vss
+.subckt qsp_bias vctrl vbp vbn vcp vtrim band0 band1 band2 vdd vss
 
 * BAND COMPLEMENTS
 xbandp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
@@ -127,6 +127,17 @@ xvtail2_b vtail2_2 vbn vtail2_1 vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.3 ad=1.972
 xvtail2_c vtail2_3 vbn vtail2_2 vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.3 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ 4 tail units
 xvtail2_d vcommon vbn vtail2_3 vss sky130_fd_pr__nfet_01v8 w=6.8 l=0.3 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ 4 tail units
 xswitchtv2 tv2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter current
+
+* TRIM REFERENCE
+* A quarter of a stage's tail with its band segments, so the phase buffers' trim current follows the ring current.
+xtrimtail vtrim vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.3 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ a quarter of the base tail
+xtrimtail0 vtrim vbn ttrim0 vss sky130_fd_pr__nfet_01v8 w=0.425 l=0.3 ad=0.1233 as=0.1233 pd=1.43 ps=1.43 $ a quarter of the band0 segment
+xtrimswitch0 ttrim0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quarter switch
+xtrimtail1 vtrim vbn ttrim1 vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.3 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ a quarter of the band1 segment
+xtrimswitch1 ttrim1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ quarter switch
+xtrimtail2 vtrim vbn ttrim2 vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.3 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ a quarter of the band2 segment
+xtrimswitch2 ttrim2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter switch
+xtrimdiode vtrim vtrim vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ about 32 uA in band 4, the buffers' unit current as before
 
 * PUMP BIAS
 * One bias half of the vbp replica feeds the diode with about 1/11 of a stage's tail current. An nfet_01v8

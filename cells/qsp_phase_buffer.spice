@@ -1,4 +1,4 @@
-.subckt qsp_phase_buffer inp inn out trim0 trim1 trim2 trim3 vbn vdd vss
+.subckt qsp_phase_buffer inp inn out trim0 trim1 trim2 trim3 vbn vtrim vdd vss
 
 * INPUT PAIR
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ring tail length, about 30 uA at the tt lock point
@@ -33,17 +33,13 @@ xd2p out db vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 
 xd2n out db vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 70 ps edges into 80 fF
 croute out vss 20f
 
-* DAC REFERENCE
-xref pref vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ large area against mismatch, 8 uA
-xrefp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, sets a unit near 0.35 uA
-
 * DAC
-xbase ub pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ code 0 current, built of units so the ratio holds at every corner
+xbase ub vtrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ code 0 current, built of units so the ratio holds at every corner
 xwb ub vss nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ always on, matches the unit switches
-xu0 u0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ one lsb
-xu1 u1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ two lsb
-xu2 u2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ four lsb
-xu3 u3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ eight lsb
+xu0 u0 vtrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ one lsb
+xu1 u1 vtrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ two lsb
+xu2 u2 vtrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ four lsb
+xu3 u3 vtrim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ eight lsb
 xw0 u0 trimb0 nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ steers the unit to the diode
 xv0 u0 trim0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ steers the unit away, holds its drain near nd
 xw1 u1 trimb1 nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ steers the unit to the diode

@@ -13,17 +13,17 @@ xpfd ref fb preset vcp up upb dn dnb vdd vss qsp_pfd
 xcp dn dnb up upb vcp vctrl vbp vdd vss qsp_cp
 xfilter vctrl vbp vdd vss qsp_loop_filter
 xpreset preset vctrl vdd vss qsp_preset
-xring vctrl vbp vbn vcp band0 band1 band2 r0p r0n r1p r1n r2p r2n r3p r3n vdd vss qsp_ring
+xring vctrl vbp vbn vcp vtrim band0 band1 band2 r0p r0n r1p r1n r2p r2n r3p r3n vdd vss qsp_ring
 
 * PHASE BUFFERS
-xbuf0 r0p r0n ph0 trim0_0 trim0_1 trim0_2 trim0_3 vbn vdd vss qsp_phase_buffer
-xbuf1 r1p r1n ph1 trim1_0 trim1_1 trim1_2 trim1_3 vbn vdd vss qsp_phase_buffer
-xbuf2 r2p r2n ph2 trim2_0 trim2_1 trim2_2 trim2_3 vbn vdd vss qsp_phase_buffer
-xbuf3 r3p r3n ph3 trim3_0 trim3_1 trim3_2 trim3_3 vbn vdd vss qsp_phase_buffer
-xbuf4 r0n r0p ph4 trim4_0 trim4_1 trim4_2 trim4_3 vbn vdd vss qsp_phase_buffer
-xbuf5 r1n r1p ph5 trim5_0 trim5_1 trim5_2 trim5_3 vbn vdd vss qsp_phase_buffer
-xbuf6 r2n r2p ph6 trim6_0 trim6_1 trim6_2 trim6_3 vbn vdd vss qsp_phase_buffer
-xbuf7 r3n r3p ph7 trim7_0 trim7_1 trim7_2 trim7_3 vbn vdd vss qsp_phase_buffer
+xbuf0 r0p r0n ph0 trim0_0 trim0_1 trim0_2 trim0_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf1 r1p r1n ph1 trim1_0 trim1_1 trim1_2 trim1_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf2 r2p r2n ph2 trim2_0 trim2_1 trim2_2 trim2_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf3 r3p r3n ph3 trim3_0 trim3_1 trim3_2 trim3_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf4 r0n r0p ph4 trim4_0 trim4_1 trim4_2 trim4_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf5 r1n r1p ph5 trim5_0 trim5_1 trim5_2 trim5_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf6 r2n r2p ph6 trim6_0 trim6_1 trim6_2 trim6_3 vbn vtrim vdd vss qsp_phase_buffer
+xbuf7 r3n r3p ph7 trim7_0 trim7_1 trim7_2 trim7_3 vbn vtrim vdd vss qsp_phase_buffer
 
 * DIVIDER AND ITS DUMMIES
 * ph1 to ph7 each drive an idle divider input so every phase sees the same load.

@@ -1,6 +1,6 @@
-.subckt qsp_ring vctrl vbp vbn vcp band0 band1 band2 r0p r0n r1p r1n r2p r2n r3p r3n vdd vss
+.subckt qsp_ring vctrl vbp vbn vcp vtrim band0 band1 band2 r0p r0n r1p r1n r2p r2n r3p r3n vdd vss
 
-xbias vctrl vbp vbn vcp band0 band1 band2 vdd vss qsp_bias
+xbias vctrl vbp vbn vcp vtrim band0 band1 band2 vdd vss qsp_bias
 
 * STAGES
 * Stage 0 takes stage 3 crossed, the one inversion of the loop.
