@@ -156,3 +156,48 @@ def run(deck, directory, name, raws=()):
 def parents(*names):
     """.include lines for parent cells, which signoff does not hand over."""
     return "\n".join(f".include {CELLS / (name + '.spice')}" for name in names)
+
+
+# COMMITTED DECKS
+
+CORNER_INCLUDE = "../build/header.spice"
+CELLS_INCLUDE = "../build/cells.spice"
+SETTING = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def bench_deck(path, header, netlist, parameters):
+    """A committed deck's text with its parameters set, to run in another folder.
+
+    The deck includes the corner's models and the leaf cells as ../build/header.spice and
+    ../build/cells.spice, which become header and netlist, and every other relative include is
+    taken from the deck's own folder. Each parameter must be set on exactly one .param line.
+    """
+    path = Path(path)
+    found = {name: 0 for name in parameters}
+
+    def setting(match):
+        if match[1] not in parameters:
+            return match[0]
+        found[match[1]] += 1
+        return f"{match[1]}={parameters[match[1]]}"
+
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include":
+            target = line.split(None, 1)[1].strip().strip('"')
+            if target == CORNER_INCLUDE:
+                target = Path(header).resolve()
+            elif target == CELLS_INCLUDE:
+                target = Path(netlist).resolve()
+            elif not Path(target).is_absolute():
+                target = (path.parent / target).resolve()
+            line = f".include {target}"
+        elif keyword == ".param":
+            line = SETTING.sub(setting, line)
+        lines.append(line)
+    wrong = [name for name, count in found.items() if count != 1]
+    if wrong:
+        raise SimulationError(f"{path.name} sets {wrong[0]} on {found[wrong[0]]} .param lines, needs one")
+    return "\n".join(lines) + "\n"
