@@ -5,52 +5,59 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import fit  # noqa: E402
 from quasp import measure, spice  # noqa: E402
+from quasp.model.calibration import CODES, TRIM_RESET  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
+from quasp.spacing import delays_after  # noqa: E402
 
-# RING-LIKE SOURCE
-PERIOD = 1.25e-9
-SWING = 0.8
-EDGE = 125e-12
-FIRST_EDGE = 0.5e-9
-SOURCE_OHMS = 1000
-
-# BIAS
-# vctrl near the centre of the control window, scaled with vdd.
-CONTROL_AT_1V8 = 0.75
-CONTROL_OHMS = 10e3
-BAND = 3
-LOGIC_OHMS = 1000
-BIT_EDGE = 50e-12
-
-# LOAD
-# 50 fF of PHY input plus 10 fF for three mux taps and a divider input.
-LOAD = 60e-15
+DECK = Path(__file__).resolve().parent / "trimstep.spice"
+LEAVES = [
+    "qsp_bias", "qsp_delay", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux", "qsp_preset", "qsp_loop_filter",
+]
+REFERENCE_HZ = 100e6
+PERIOD = 1 / (fit.DIVIDE * REFERENCE_HZ)
+BUFFERS = 8
+CEILING = 5e-12
 
 # STATIC CODES
-CODES = range(16)
-STATIC_STOP = 12e-9
-STATIC_FROM = 6e-9
+# The eight buffers are alike and see the same ring, so two runs hold the sixteen codes, buffer k at
+# code k and at code 8+k. A buffer's delay settles within a few cycles of the start and then drifts
+# by under 0.5 ps over 10 ns as the bias settles, alike at every code, and alternates by about 0.2 ps
+# between cycles with its TSPC stage's state, so each code is the mean of an even count of edges.
+STATIC_FROM = 4e-9
+STATIC_EDGES = 4
+STATIC_STOP = STATIC_FROM + (STATIC_EDGES + 1) * PERIOD
 
 # CODE STEPS
-# One run steps the code between 8 and 7 twenty times: each direction in each skew order at five
-# start offsets a fifth of a period apart, so one of the 300 ps skew windows holds any output edge.
-# A segment is a whole number of periods, so every change keeps its offset. At ss_1v71_105c a step
-# to code 8 is still about a quarter lsb from its static delay 24 ns after it, so a segment stays 40 ns.
+# One step a buffer, in buffer order, the deck's CODE STEPS: buffers 0 to 3 step from the reset code
+# to the code below and back, each with the rising bits first and with the falling bits first, and
+# buffers 4 to 7 repeat them half a period later against their own edges. The first step waits until
+# the bias has nearly settled, so a buffer's own edges before its step give its old position. The
+# steps come a period apart: at tt_1v80_27c the buffers that held their codes moved by under 0.03 ps
+# while the others stepped. Each step is watched for WATCH periods, and a move past the old or new
+# position that is still growing at the watch's end fails the run.
 SKEW = 300e-12
-OFFSETS = 5
-FIRST_CHANGE = 12e-9
-SEGMENT = 40e-9
-SETTLED = 32e-9
-# A steady position more than a quarter lsb from the static table means the run has not
-# settled, and the bench fails rather than measure against it.
-SETTLE_TOLERANCE = 0.25
+FIRST_STEP = 12.5e-9
+SPACING = PERIOD
+WATCH = 10
+STEPS = [(TRIM_RESET, TRIM_RESET - 1, True), (TRIM_RESET, TRIM_RESET - 1, False),
+         (TRIM_RESET - 1, TRIM_RESET, True), (TRIM_RESET - 1, TRIM_RESET, False)] * 2
+STEP_STOP = FIRST_STEP + (len(STEPS) - 1) * SPACING + (WATCH + 1) * PERIOD
+# Moves under this share of an lsb are within the cycle-to-cycle alternation and need not have turned.
+TURN_FLOOR = 0.1
 
-# The static codes keep 5 ps, where a 10 ps ceiling moved single code steps by up to 0.1 ps at
-# ff_1v89_m40c. The code steps run at 10 ps, which moved their worst excess by 0.013 ps at most.
-STATIC_STEP = 5e-12
-STEP = 10e-12
+# Each buffer's delay before its step must agree with the static table's at its code, which comes from
+# another buffer, within this share of an lsb.
+AGREEMENT = 0.1
+
+# The deck loads the phases with the TSPC stages and mux taps that the fit's oscillator runs leave out,
+# so the ring runs a little off the fit's frequency.
+FREQUENCY_TOLERANCE = 0.01
+
+RAWS = {"low": "trimstep_low.raw", "high": "trimstep_high.raw", "steps": "trimstep_steps.raw"}
 
 
 def fail(message):
@@ -58,202 +65,168 @@ def fail(message):
     sys.exit(1)
 
 
-def bits(code):
-    return [(code >> k) & 1 for k in range(4)]
+# EDGES
 
-
-def pwl(events, vdd):
-    """Logic levels as (time, bit) pairs, first at time zero, into PWL points with real edges."""
-    level = events[0][1]
-    points = [f"0 {level * vdd:g}"]
-    for time, new in events[1:]:
-        points.append(f"{time:.6e} {level * vdd:g}")
-        points.append(f"{time + BIT_EDGE:.6e} {new * vdd:g}")
-        level = new
-    return "pwl(" + " ".join(points) + ")"
-
-
-
-def deck(title, header, netlist, vdd, bit_sources, control):
-    low = vdd - SWING
-    pulse = f"{EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g}"
-    bands = [vdd if (BAND >> k) & 1 else 0.0 for k in range(3)]
-    lines = [
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* SUPPLY",
-        f"vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "",
-        "* RING-LIKE SOURCE",
-        f"vsourcep sourcep 0 pulse({low:g} {vdd:g} {FIRST_EDGE:g} {pulse})",
-        f"vsourcen sourcen 0 pulse({vdd:g} {low:g} {FIRST_EDGE:g} {pulse})",
-        f"rsourcep sourcep inp {SOURCE_OHMS:g}",
-        f"rsourcen sourcen inn {SOURCE_OHMS:g}",
-        "",
-        "* BIAS",
-        f"vcontrol control 0 {CONTROL_AT_1V8 * vdd / 1.8:.6f}",
-        f"rcontrol control vctrl {CONTROL_OHMS:g}",
-    ]
-    for k, level in enumerate(bands):
-        lines += [f"vband{k} bandsource{k} 0 {level:g}", f"rband{k} bandsource{k} band{k} {LOGIC_OHMS:g}"]
-    lines += [
-        "xbias vctrl vbp vbn vcp vtrim band0 band1 band2 vdd vss qsp_bias",
-        "",
-        "* TRIM BITS",
-    ]
-    for k, source in enumerate(bit_sources):
-        lines += [f"vbit{k} bitsource{k} 0 {source}", f"rbit{k} bitsource{k} trim{k} {LOGIC_OHMS:g}"]
-    lines += [
-        "",
-        "* BUFFER AND LOAD",
-        "xbuffer inp inn out trim0 trim1 trim2 trim3 vbn vtrim vdd vss qsp_phase_buffer",
-        f"cload out vss {LOAD:g}",
-        "",
-        ".control",
-        "set filetype=binary",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def static_deck(header, netlist, vdd):
-    control = []
-    for code in CODES:
-        control += [f"alter vbit{k} dc={bit * vdd:g}" for k, bit in enumerate(bits(code))]
-        control += [
-            f"tran {STATIC_STEP / 2:g} {STATIC_STOP:g} 0 {STATIC_STEP:g}",
-            f"write static{code}.raw v(sourcep) v(sourcen) v(out)",
-            "destroy all",
-        ]
-    return deck("trimstep static codes", header, netlist, vdd, ["dc 0"] * 4, control)
-
-
-def changes():
-    """(time, new code, bit 3 leads) of every code step, 8 to 7 and back for each order and offset."""
-    events = []
-    for offset in range(OFFSETS):
-        for bit3_leads in (True, False):
-            for code in (7, 8):
-                time = FIRST_CHANGE + len(events) * SEGMENT + offset * PERIOD / OFFSETS
-                events.append((time, code, bit3_leads))
-    return events
-
-
-def step_stop():
-    return changes()[-1][0] + SEGMENT + PERIOD
-
-
-def bit_events():
-    """(time, level) events of each trim bit: bit 3 and the lower three bits move SKEW apart."""
-    events = [[(0, bit)] for bit in bits(8)]
-    for time, code, bit3_leads in changes():
-        early, late = (0, SKEW) if bit3_leads else (SKEW, 0)
-        for k, level in enumerate(bits(code)):
-            events[k].append((time + (early if k == 3 else late), level))
-    return events
-
-
-def step_deck(header, netlist, vdd):
-    control = [
-        f"tran {STEP / 2:g} {step_stop():.6e} 0 {STEP:g}",
-        "write step.raw v(sourcep) v(sourcen) v(out)",
-    ]
-    sources = [pwl(events, vdd) for events in bit_events()]
-    return deck("trimstep code steps", header, netlist, vdd, sources, control)
-
-
-def delays(path, vdd):
-    """Source rising edges and the delay of the output rising edge that follows each."""
-    plot = read_tran(path)
+def buffer_edges(plot, buffer, vdd):
+    """Ring crossings at a buffer's input and the buffer's rising output edges."""
     time = vector(plot, "time")
-    source = vector(plot, "v(sourcep)") - vector(plot, "v(sourcen)")
-    starts = measure.crossings(time, source, 0.0, "rise")
-    outs = measure.crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
-    if starts.size < 4 or outs.size < 4:
-        raise ValueError(f"{path.name}: too few edges ({starts.size} source, {outs.size} output)")
-    index = np.searchsorted(outs, starts)
-    paired = index < outs.size
-    starts, index = starts[paired], index[paired]
-    return starts, outs[index] - starts
+    stage = buffer % 4
+    inputs = vector(plot, f"v(r{stage}p)") - vector(plot, f"v(r{stage}n)")
+    if buffer >= 4:
+        inputs = -inputs
+    outputs = measure.crossings(time, vector(plot, f"v(ph{buffer})"), vdd / 2, "rise")
+    return measure.crossings(time, inputs, 0.0, "rise"), outputs
 
 
-def mean_in(starts, values, start, stop, name):
-    inside = (starts >= start) & (starts <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise ValueError(f"fewer than 3 edges for {name}")
-    return float(np.mean(values[inside]))
+def delays(crossings, outputs, stop):
+    """Ring crossings up to a period before stop and the delay of the output edge after each."""
+    crossings = crossings[crossings < stop - PERIOD]
+    return crossings, delays_after(crossings, outputs, PERIOD)
 
 
-def excess(starts, values, start, stop, ends):
-    """Worst distance of an edge outside the interval between two steady positions."""
+def mean_of_edges(crossings, values, start, count, name):
+    """Mean delay after the first count ring crossings at or after start."""
+    chosen = values[crossings >= start][:count]
+    if chosen.size < count:
+        raise ValueError(f"{name}: {chosen.size} edges after {start:g} s, need {count}")
+    return float(np.mean(chosen))
+
+
+# STATIC CODES
+
+def code_table(low, high):
+    """Delays by code from the two static runs: low holds codes 0 to 7 on buffers 0 to 7, high 8 to 15."""
+    if len(low) != BUFFERS or len(high) != BUFFERS:
+        raise ValueError(f"{len(low)} and {len(high)} buffers, need {BUFFERS} in each run")
+    table = np.concatenate([np.asarray(low, dtype=float), np.asarray(high, dtype=float)])
+    if not np.all(np.isfinite(table)):
+        raise ValueError("a static delay is not finite")
+    return table
+
+
+def step_figures(table):
+    """Mean step over the code range, and the worst distance of one step from it in lsb."""
+    table = np.asarray(table, dtype=float)
+    if table.size != CODES:
+        raise ValueError(f"{table.size} codes, need {CODES}")
+    steps = table[:-1] - table[1:]
+    lsb = float(np.mean(steps))
+    if lsb <= 0:
+        raise ValueError(f"delay does not fall with code (mean step {lsb * 1e12:.3f} ps)")
+    return lsb, float(np.max(np.abs(steps - lsb)) / lsb)
+
+
+def reach(table, reset):
+    """How far the delay moves from the reset code: later at code 0, earlier at the top code."""
+    table = np.asarray(table, dtype=float)
+    late, early = float(table[0] - table[reset]), float(table[reset] - table[-1])
+    if late < 0 or early < 0:
+        raise ValueError(f"code {reset} does not lie between the ends of the table")
+    return late, early
+
+
+# CODE STEPS
+
+def excess(values, ends):
+    """Worst distance of a value outside the interval between two positions, and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no edge across a code step")
     low, high = min(ends), max(ends)
-    inside = (starts >= start) & (starts <= stop)
-    if not np.any(inside):
-        raise ValueError("no edge across a code change")
-    chosen = values[inside]
-    return float(np.max(np.maximum(0.0, np.maximum(chosen - high, low - chosen))))
+    outside = np.maximum(0.0, np.maximum(values - high, low - values))
+    index = int(np.argmax(outside))
+    return float(outside[index]), index
+
+
+def step_move(crossings, values, change, shift, floor, name):
+    """A step's worst move past its old and new positions, and the two positions.
+
+    The old position is the mean of the buffer's last two edges that end before change, the new one
+    lies shift from it. Fails when the worst move comes in the watch's last third and is over floor.
+    """
+    times = crossings + values
+    before = values[times < change][-2:]
+    if before.size < 2:
+        raise ValueError(f"{name}: {before.size} edges before the step, need 2")
+    old = float(np.mean(before))
+    new = old + shift
+    watched = values[(times >= change) & (times < change + WATCH * PERIOD)]
+    if watched.size < WATCH - 1:
+        raise ValueError(f"{name}: {watched.size} edges in the watch, need {WATCH - 1}")
+    moved, index = excess(watched, (old, new))
+    if moved > floor and index >= 2 * watched.size // 3:
+        raise ValueError(f"{name}: the worst move comes at edge {index + 1} of {watched.size}, "
+                         "so it may grow after the watch")
+    return moved, old, new
+
+
+# MAIN
+
+def deck_parameters(vdd, band, vctrl):
+    return {
+        "vdd": f"{vdd:g}", "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "skew": f"{SKEW:g}",
+        "first": f"{FIRST_STEP:.6e}", "spacing": f"{SPACING:.6e}", "ceiling": f"{CEILING:g}",
+        "static_stop": f"{STATIC_STOP:.6e}", "step_stop": f"{STEP_STOP:.6e}",
+    }
 
 
 def main():
-    _, vdd, _ = spice.corner()
+    name, vdd, temp = spice.corner()
     directory = spice.workdir("trimstep")
-    try:
-        header, netlist = spice.includes(directory, ["qsp_bias", "qsp_phase_buffer"])
+    header, netlist = spice.includes(directory, LEAVES)
+    point = fit.LockPoint(directory, header, netlist, name, vdd, temp, REFERENCE_HZ)
+    print(f"trimstep: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V, "
+          f"vtrim {point.vtrim:.4f} V", file=sys.stderr)
 
-        # STATIC CODES
-        raws = [f"static{code}.raw" for code in CODES]
-        spice.run(static_deck(header, netlist, vdd), directory, "trimstep_static", raws)
-        table = []
-        for code in CODES:
-            starts, values = delays(directory / f"static{code}.raw", vdd)
-            table.append(mean_in(starts, values, STATIC_FROM, STATIC_STOP, f"code {code}"))
-        table = np.array(table)
-        steps = table[:-1] - table[1:]
-        lsb = float(np.mean(steps))
-        if lsb <= 0:
-            raise ValueError(f"delay does not fall with code (mean step {lsb * 1e12:.3f} ps)")
-        dnl = float(np.max(np.abs(steps - lsb)) / lsb)
-        print("delay ps by code: " + " ".join(f"{value * 1e12:.2f}" for value in table), file=sys.stderr)
+    deck = spice.bench_deck(DECK, header, netlist, deck_parameters(vdd, point.band, point.vctrl))
+    spice.run(deck, directory, "trimstep", list(RAWS.values()))
 
-        # CODE STEPS
-        spice.run(step_deck(header, netlist, vdd), directory, "trimstep_steps", ["step.raw"])
-        starts, values = delays(directory / "step.raw", vdd)
-        # Steady stretches: before the first change, then from SETTLED after each change to the next
-        times = [time for time, _, _ in changes()]
-        begins = [STATIC_FROM - PERIOD] + [time + SETTLED for time in times]
-        ends = [time - PERIOD for time in times] + [step_stop() - PERIOD]
-        positions = [mean_in(starts, values, begin, end, f"segment {index}")
-                     for index, (begin, end) in enumerate(zip(begins, ends))]
-        # The coarser ceiling moves the delays of codes 7 and 8 alike, by up to 0.8 ps, so the settling
-        # check places the static table on the first segment, which starts settled at code 8.
-        shift = positions[0] - table[8]
-        codes = [8] + [code for _, code, _ in changes()]
-        for index, (position, code) in enumerate(zip(positions, codes)):
-            if abs(position - shift - table[code]) > SETTLE_TOLERANCE * lsb:
-                raise ValueError(
-                    f"segment {index}: code {code} at {(position - shift) * 1e12:.2f} ps, "
-                    f"static {table[code] * 1e12:.2f} ps"
-                )
-        worst = 0.0
-        for index, (time, code, bit3_leads) in enumerate(changes()):
-            moved = excess(starts, values, time - PERIOD, time + SETTLED, positions[index:index + 2])
-            order = "bit 3 leading" if bit3_leads else "bit 3 lagging"
-            print(f"trimstep: {8 if code == 7 else 7} to {code}, {order}, at {time * 1e9:.2f} ns: "
-                  f"{moved * 1e12:.3f} ps", file=sys.stderr)
-            worst = max(worst, moved)
-    except (spice.SimulationError, ValueError) as error:
-        fail(str(error))
+    # STATIC CODES
+    columns = {}
+    for run in ("low", "high"):
+        plot = read_tran(directory / RAWS[run])
+        columns[run] = []
+        for buffer in range(BUFFERS):
+            crossings, values = delays(*buffer_edges(plot, buffer, vdd), STATIC_STOP)
+            columns[run].append(mean_of_edges(crossings, values, STATIC_FROM, STATIC_EDGES, f"{run} buffer {buffer}"))
+            if run == "low" and buffer == 0:
+                frequency = measure.mean_frequency(crossings[crossings >= STATIC_FROM])
+    if abs(frequency * PERIOD - 1) > FREQUENCY_TOLERANCE:
+        raise ValueError(f"the ring runs at {frequency / 1e6:.2f} MHz at the lock point")
+    table = code_table(columns["low"], columns["high"])
+    lsb, dnl = step_figures(table)
+    late, early = reach(table, TRIM_RESET)
+    print(f"trimstep: ring at {frequency / 1e6:.2f} MHz", file=sys.stderr)
+    print("trimstep: delay ps by code: " + " ".join(f"{value * 1e12:.2f}" for value in table), file=sys.stderr)
+    print(f"trimstep: from code {TRIM_RESET}, {late * 1e12:.2f} ps later at code 0 and "
+          f"{early * 1e12:.2f} ps earlier at code {CODES - 1}", file=sys.stderr)
 
-    print(f"lsb_ps = {lsb * 1e12:.3f}")
-    print(f"dnl_lsb = {dnl:.3f}")
-    print(f"excess_ps = {worst * 1e12:.3f}")
+    # CODE STEPS
+    plot = read_tran(directory / RAWS["steps"])
+    worst = 0.0
+    for buffer, (old, new, rising_first) in enumerate(STEPS):
+        label = f"buffer {buffer}, {old} to {new}, {'rising' if rising_first else 'falling'} bits first"
+        crossings, values = delays(*buffer_edges(plot, buffer, vdd), STEP_STOP)
+        held = mean_of_edges(crossings, values, STATIC_FROM, STATIC_EDGES, label)
+        if abs(held - table[old]) > AGREEMENT * lsb:
+            raise ValueError(f"{label}: {held * 1e12:.2f} ps at code {old} before its step, "
+                             f"{table[old] * 1e12:.2f} ps in the static table")
+        change = FIRST_STEP + buffer * SPACING
+        moved, start, end = step_move(crossings, values, change, table[new] - table[old], TURN_FLOOR * lsb, label)
+        print(f"trimstep: {label}, at {change * 1e9:.2f} ns: {start * 1e12:.2f} to {end * 1e12:.2f} ps, "
+              f"{moved * 1e12:.3f} ps past them", file=sys.stderr)
+        worst = max(worst, moved)
+
+    print(f"trimstep: {fit.cpu_seconds() / 60:.2f} CPU minutes in the simulators", file=sys.stderr)
+    figures = {"lsb_ps": lsb * 1e12, "dnl_lsb": dnl, "excess_ps": worst * 1e12, "reach_late_ps": late * 1e12,
+               "reach_early_ps": early * 1e12, "reset_code": TRIM_RESET, "lock_band": point.band,
+               "lock_vctrl_v": point.vctrl, "ring_mhz": frequency / 1e6}
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, fit.FitError, ValueError, OSError) as error:
+        fail(str(error))
