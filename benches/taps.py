@@ -5,46 +5,48 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import fit  # noqa: E402
 from quasp import measure, spice  # noqa: E402
+from quasp.model.calibration import TRIM_RESET  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
+from quasp.spacing import delays_after, positions  # noqa: E402
 
-LEAVES = ["qsp_bias", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux", "qsp_dsc"]
-DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
-
-# RING-LIKE SOURCE
-PERIOD = 1.25e-9
+DECK = Path(__file__).resolve().parent / "taps.spice"
+LEAVES = [
+    "qsp_bias", "qsp_delay", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux", "qsp_dsc", "qsp_preset",
+    "qsp_loop_filter",
+]
+REFERENCE_HZ = 100e6
+PERIOD = 1 / (fit.DIVIDE * REFERENCE_HZ)
 SPACING = PERIOD / 8
-SWING = 0.8
-EDGE = 125e-12
-FIRST_EDGE = 0.5e-9
-SOURCE_OHMS = 1000
+CEILING = 5e-12
 
-# BIAS AND CODE
-# vctrl near the centre of the control window, scaled with vdd.
-CONTROL_AT_1V8 = 0.75
-CONTROL_OHMS = 10e3
-BAND = 3
-TRIM = 8
-LOGIC_OHMS = 1000
-LOGIC_EDGE = 100e-12
-
-# PHASES
-# The buffered phase is ph2. The other seven mux inputs come from bench drivers placed 45 degrees
-# apart around where ph2 lands at tt_1v80_27c, so that the taps around it switch as in the macro.
+# PHASE AND SELECTIONS
+# The deck selects ph2 with lines 3, 2 and 1 in turn, onto pa, pb and pc. The phases that none of
+# these lines selects are the reference for the ring's drift.
 PHASE = 2
-BUFFER_DELAY = 485e-12
-PHY_LOAD = 50e-15
+SELECTIONS = [("pa", (PHASE + 1) % 8), ("pb", PHASE), ("pc", (PHASE - 1) % 8)]
+SELECTED = {(line + offset) % 8 for _, line in SELECTIONS for offset in (-1, 0, 1)}
+REFERENCES = [phase for phase in range(8) if phase not in SELECTED]
 
 # SCHEDULE
-# Idle, then each of the three lines that pick ph2 (onto pa, pb and pc), with idle between.
-# The first cycle after a select change is not measured.
-START_CYCLES = 4
-SEGMENT_CYCLES = 2
-SKIP_CYCLES = 1
-SELECTIONS = [("pa", (PHASE + 1) % 8), ("pb", PHASE), ("pc", (PHASE - 1) % 8)]
+# Seven segments, idle between the selections, from FIRST on. Each segment reads the first two edges
+# of each kind from SETTLE after its select edge, so the TSPC stage's alternate long and short cycles
+# cancel in every segment, and the select line's edge, which starts at the segment's end, comes after
+# them. The ring's start-up drift moved the delays of the phases that no line selects by up to
+# 0.09 ps against their idle neighbours at tt_1v80_27c, alike in every phase, so each segment's
+# delay is taken against the mean of those phases.
+FIRST = 7.5e-9
+SEGMENT = 3e-9
+SETTLE = 0.4e-9
+EDGES = 2
+STOP = FIRST + (2 * len(SELECTIONS) + 1) * SEGMENT + 1.5 * PERIOD
 
-STEP = 5e-12
+# The deck loads the phases with the TSPC stages, mux and DSC that the fit's oscillator runs leave out,
+# so the ring runs a little off the fit's frequency.
+FREQUENCY_TOLERANCE = 0.01
 
 
 def segments():
@@ -52,149 +54,31 @@ def segments():
     order = [None]
     for output, _ in SELECTIONS:
         order += [output, None]
-    first = FIRST_EDGE + START_CYCLES * PERIOD - PERIOD / 2
-    return [
-        (first + index * SEGMENT_CYCLES * PERIOD, first + (index + 1) * SEGMENT_CYCLES * PERIOD, output)
-        for index, output in enumerate(order)
-    ]
-
-
-def stop_time():
-    """One period past the last segment, so its last edges are complete."""
-    return segments()[-1][1] + PERIOD
-
-
-def pwl(events, vdd):
-    """Logic levels as (time, bit) pairs, first at time zero, into PWL points with real edges."""
-    level = events[0][1]
-    points = [f"0 {level * vdd:g}"]
-    for time, new in events[1:]:
-        points.append(f"{time:.6e} {level * vdd:g}")
-        points.append(f"{time + LOGIC_EDGE:.6e} {new * vdd:g}")
-        level = new
-    return "pwl(" + " ".join(points) + ")"
-
-
-def select_events():
-    """Events of each select line: high over the segment of its output, else low."""
-    events = {line: [(0, 0)] for line in range(8)}
-    lines = dict((output, line) for output, line in SELECTIONS)
-    for start, stop, output in segments():
-        if output is not None:
-            events[lines[output]] += [(start, 1), (stop, 0)]
-    return events
-
-
-def deck(header, netlist, vdd):
-    low = vdd - SWING
-    pulse = f"{EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g}"
-    band = [(BAND >> k) & 1 for k in range(3)]
-    trim = [(TRIM >> k) & 1 for k in range(4)]
-    lines = [
-        "taps: one phase buffer on its product load, with the mux selecting it and idle",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {DRIVERS}",
-        "",
-        "* SUPPLIES",
-        f"vsupply vdd 0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        "vground vss 0 0",
-        "",
-        "* RING-LIKE SOURCE",
-        f"vsourcep sourcep 0 pulse({low:g} {vdd:g} {FIRST_EDGE:g} {pulse})",
-        f"vsourcen sourcen 0 pulse({vdd:g} {low:g} {FIRST_EDGE:g} {pulse})",
-        f"rsourcep sourcep inp {SOURCE_OHMS:g}",
-        f"rsourcen sourcen inn {SOURCE_OHMS:g}",
-        "",
-        "* BIAS AND CODE",
-        f"vcontrol control 0 {CONTROL_AT_1V8 * vdd / 1.8:.6f}",
-        f"rcontrol control vctrl {CONTROL_OHMS:g}",
-    ]
-    for k, bit in enumerate(band):
-        lines += [f"vband{k} bandsource{k} 0 {bit * vdd:g}", f"rband{k} bandsource{k} band{k} {LOGIC_OHMS:g}"]
-    for k, bit in enumerate(trim):
-        lines += [f"vtrim{k} trimsource{k} 0 {bit * vdd:g}", f"rtrim{k} trimsource{k} trim{k} {LOGIC_OHMS:g}"]
-    lines += [
-        "xbias vctrl vbp vbn vcp vtrim band0 band1 band2 vdd vss qsp_bias",
-        "",
-        "* BUFFER AND ITS LOAD",
-        f"xbuffer inp inn ph{PHASE} trim0 trim1 trim2 trim3 vbn vtrim vdd vss qsp_phase_buffer",
-        f"cphy ph{PHASE} vss {PHY_LOAD:g}",
-        f"xdivider ph{PHASE} divider_q vdd vss qsp_tspc_div2",
-        "",
-        "* OTHER PHASES",
-    ]
-    width = PERIOD / 2 - LOGIC_EDGE
-    centre = FIRST_EDGE + BUFFER_DELAY
-    for phase in range(8):
-        if phase == PHASE:
-            continue
-        delay = (centre + (phase - PHASE) * SPACING) % PERIOD
-        lines += [
-            f"vphase{phase} phasesource{phase} 0 pulse(0 {vdd:g} {delay:.6e} {LOGIC_EDGE:g} {LOGIC_EDGE:g} "
-            f"{width:.6e} {PERIOD:g})",
-            f"xphase{phase} phasesource{phase} ph{phase} vbench vss bench_driver",
-        ]
-    lines += ["", "* SELECT LINES"]
-    for line, events in select_events().items():
-        lines += [f"vsel{line} selsource{line} 0 {pwl(events, vdd)}", f"xsel{line} selsource{line} sel{line} vbench vss bench_driver"]
-    phases = " ".join(f"ph{phase}" for phase in range(8))
-    selects = " ".join(f"sel{line}" for line in range(8))
-    offsets = " ".join(f"offset{bit}" for bit in range(8))
-    lines += [
-        "",
-        "* MUX AND DSC",
-        "* The DSC is held in reset, as between decisions, and loads pa, pb and pc as it does in one.",
-        f"xmux {phases} {selects} pa pb pc vdd vss qsp_mux",
-        f"xdsc pa pb pc dsc_reset dsc_run dsc_swap {offsets} va vb vdd vss qsp_dsc",
-        f"rreset vdd dsc_reset {LOGIC_OHMS:g}",
-        f"rrun vss dsc_run {LOGIC_OHMS:g}",
-        f"rswap vss dsc_swap {LOGIC_OHMS:g}",
-        *[f"roffset{bit} vss offset{bit} {LOGIC_OHMS:g}" for bit in range(8)],
-        "",
-        ".options method=trap",
-        ".control",
-        "set filetype=binary",
-        f"tran {STEP:g} {stop_time():.6e} 0 {STEP:g}",
-        "write taps.raw v(sourcep) v(sourcen) " + " ".join(f"v(ph{phase})" for phase in range(8)) + " v(pa) v(pb) v(pc)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return [(FIRST + index * SEGMENT, FIRST + (index + 1) * SEGMENT, output) for index, output in enumerate(order)]
 
 
 # MEASUREMENT
 
-def delays_after(references, edges, period):
-    """Delay from each reference to the first edge after it, which must come within a period."""
-    references = np.asarray(references, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if references.size == 0:
-        raise ValueError("no reference edge")
-    if edges.size == 0:
-        raise ValueError("no output edge")
-    index = np.searchsorted(edges, references, side="right")
-    if np.any(index >= edges.size):
-        raise ValueError(f"reference at {references[index >= edges.size][0]:g} has no output edge after it")
-    delays = edges[index] - references
-    late = delays >= period
-    if np.any(late):
-        raise ValueError(f"reference at {references[late][0]:g} has no output edge within a period")
-    return delays
+def segment_edges(times, start, stop, count):
+    """Indices of the first count edges at or after start, which must all come before stop."""
+    times = np.asarray(times, dtype=float)
+    chosen = np.flatnonzero(times >= start)[:count]
+    if chosen.size < count or times[chosen[-1]] >= stop:
+        inside = np.count_nonzero((times >= start) & (times < stop))
+        raise ValueError(f"{inside} edges in [{start:g}, {stop:g}), need {count}")
+    return chosen
 
 
-def segment_mean(references, delays, start, stop, minimum):
-    """Mean delay of the references inside [start, stop); fails with fewer than minimum."""
-    references = np.asarray(references, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if references.size != delays.size:
-        raise ValueError(f"{references.size} references against {delays.size} delays")
-    inside = (references >= start) & (references < stop)
-    if np.count_nonzero(inside) < minimum:
-        raise ValueError(f"{np.count_nonzero(inside)} edges in [{start:g}, {stop:g}), need {minimum}")
-    return float(np.mean(delays[inside]))
+def matched_mean(times, values, at):
+    """Mean of the values of the first edges at or after each time in at, each within a period."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size != values.size:
+        raise ValueError(f"{times.size} edges against {values.size} values")
+    index = np.searchsorted(times, at)
+    if np.any(index >= times.size) or np.any(times[np.minimum(index, times.size - 1)] - at >= PERIOD):
+        raise ValueError("a reference phase has no edge within a period of a measured one")
+    return float(np.mean(values[index]))
 
 
 def selection_moves(means, outputs):
@@ -236,23 +120,23 @@ def check_selection(plot, vdd):
     """Outputs must switch while a line is high and hold while all are low, and a selected line must put
     phases k-1, k and k+1 on pa, pb and pc, or the moves mean nothing."""
     time = vector(plot, "time")
-    skip = SKIP_CYCLES * PERIOD
     lines = dict(SELECTIONS)
     for start, stop, selected in segments():
         for output, _ in SELECTIONS:
-            count = toggles(time, vector(plot, f"v({output})"), vdd / 2, start + skip, stop)
-            expected = 0 if selected is None else 2 * (SEGMENT_CYCLES - SKIP_CYCLES)
-            if count != expected:
+            count = toggles(time, vector(plot, f"v({output})"), vdd / 2, start + SETTLE, stop)
+            if (selected is None and count) or (selected is not None and count < 2 * EDGES):
+                expected = "none" if selected is None else f"at least {2 * EDGES}"
                 raise ValueError(f"{output} crossed mid-supply {count} times in [{start:g}, {stop:g}), expected {expected}")
         if selected is None:
             continue
 
         # Identical paths delay their own phases alike, so a wrong phase on one output shows as a spacing.
+        # Each path is timed on the first edge after SETTLE, whose output comes well before the line falls.
         delays = {}
         for offset, (output, _) in zip((-1, 0, 1), SELECTIONS):
             phase = (lines[selected] + offset) % 8
             references = measure.crossings(time, vector(plot, f"v(ph{phase})"), vdd / 2, "rise")
-            references = references[(references >= start + skip) & (references < stop)]
+            references = references[references >= start + SETTLE][:1]
             outputs = measure.crossings(time, vector(plot, f"v({output})"), vdd / 2, "rise")
             delays[output] = float(np.mean(delays_after(references, outputs, PERIOD)))
         if path_spread(delays) > SPACING / 2:
@@ -260,26 +144,41 @@ def check_selection(plot, vdd):
             raise ValueError(f"line {lines[selected]} delays its three phases unequally: {spread}")
 
 
-def edge_moves(plot, vdd):
+def phase_delays(plot, vdd, phase, edge):
+    """A phase's output edge times and their delays from its buffer's ring crossings."""
     time = vector(plot, "time")
-    source = vector(plot, "v(sourcep)") - vector(plot, "v(sourcen)")
-    phase = vector(plot, f"v(ph{PHASE})")
+    stage = phase % 4
+    inputs = vector(plot, f"v(r{stage}p)") - vector(plot, f"v(r{stage}n)")
+    references = measure.crossings(time, inputs if phase < 4 else -inputs, 0.0, edge)
+    references = references[references < time[-1] - PERIOD]
+    values = delays_after(references, measure.crossings(time, vector(plot, f"v(ph{phase})"), vdd / 2, edge), PERIOD)
+    return references + values, values
+
+
+def edge_moves(plot, vdd):
+    """Moves of the phase's rising and falling edges on each output, and its mean delay while idle.
+
+    Each segment's delay is taken against the unselected phases' edges that follow the measured
+    ones, which keeps their offsets the same in every segment."""
     spans = segments()
     outputs = [output for _, _, output in spans]
-    minimum = SEGMENT_CYCLES - SKIP_CYCLES
-    moves = {}
+    moves, idle = {}, {}
     for edge in ("rise", "fall"):
-        references = measure.crossings(time, source, 0.0, edge)
-        references = references[references < time[-1] - PERIOD]
-        delays = delays_after(references, measure.crossings(time, phase, vdd / 2, edge), PERIOD)
-        means = [
-            segment_mean(references, delays, start + SKIP_CYCLES * PERIOD, stop, minimum)
-            for start, stop, _ in spans
-        ]
-        print(f"taps: {edge} delay by segment (ps): " + " ".join(f"{mean * 1e12:.4f}" for mean in means), file=sys.stderr)
-        for output, move in selection_moves(means, outputs).items():
+        times, values = phase_delays(plot, vdd, PHASE, edge)
+        others = [phase_delays(plot, vdd, phase, edge) for phase in REFERENCES]
+        means, drift = [], []
+        for start, stop, _ in spans:
+            chosen = segment_edges(times, start + SETTLE, stop, EDGES)
+            means.append(float(np.mean(values[chosen])))
+            drift.append(float(np.mean([matched_mean(*other, times[chosen]) for other in others])))
+        means, drift = np.array(means), np.array(drift)
+        print(f"taps: {edge} delay by segment (ps): " + " ".join(f"{mean * 1e12:.4f}" for mean in means)
+              + "; against the unselected phases: " + " ".join(f"{value * 1e12:.4f}" for value in means - drift),
+              file=sys.stderr)
+        for output, move in selection_moves(means - drift, outputs).items():
             moves[f"{edge} on {output}"] = move
-    return moves
+        idle[edge] = float(np.mean(means[[output is None for output in outputs]]))
+    return moves, idle
 
 
 def worst_moves(moves):
@@ -293,26 +192,55 @@ def worst_moves(moves):
     return worst
 
 
+# MAIN
+
+def deck_parameters(vdd, band, vctrl):
+    return {
+        "vdd": f"{vdd:g}", "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "first": f"{FIRST:.6e}",
+        "segment": f"{SEGMENT:.6e}", "ceiling": f"{CEILING:g}", "stop": f"{STOP:.6e}",
+    }
+
+
 def main():
-    _, vdd, _ = spice.corner()
+    name, vdd, temp = spice.corner()
     directory = spice.workdir("taps")
     header, netlist = spice.includes(directory, LEAVES)
-    spice.run(deck(header, netlist, vdd), directory, "taps", ["taps.raw"])
+    point = fit.LockPoint(directory, header, netlist, name, vdd, temp, REFERENCE_HZ)
+    print(f"taps: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V", file=sys.stderr)
 
+    spice.run(spice.bench_deck(DECK, header, netlist, deck_parameters(vdd, point.band, point.vctrl)), directory,
+              "taps", ["taps.raw"])
     plot = read_tran(directory / "taps.raw")
+
+    # WHERE THE PHASES LAND
+    time = vector(plot, "time")
+    edges = [measure.crossings(time, vector(plot, f"v(ph{k})"), vdd / 2, "rise") for k in range(8)]
+    position, period = positions(edges, FIRST, STOP - PERIOD)
+    if abs(period / PERIOD - 1) > FREQUENCY_TOLERANCE:
+        raise ValueError(f"the ring runs at {1 / period / 1e6:.2f} MHz at the lock point")
+    print(f"taps: ring at {1 / period / 1e6:.2f} MHz; phases against k T/8 from ph0 (ps): "
+          + " ".join(f"{value * 1e12:.2f}" for value in position), file=sys.stderr)
+
+    # MOVES
     check_selection(plot, vdd)
-    moves = edge_moves(plot, vdd)
-    for name, move in moves.items():
-        print(f"taps: {name} {move * 1e12:+.4f} ps", file=sys.stderr)
+    moves, idle = edge_moves(plot, vdd)
+    print(f"taps: ph{PHASE} idle, {idle['rise'] * 1e12:.2f} ps rising and {idle['fall'] * 1e12:.2f} ps falling "
+          "from its ring crossing", file=sys.stderr)
+    for label, move in moves.items():
+        print(f"taps: {label} {move * 1e12:+.4f} ps", file=sys.stderr)
     worst = worst_moves(moves)
-    print(f"move_rise_ps = {worst['rise'] * 1e12:.4f}")
-    print(f"move_fall_ps = {worst['fall'] * 1e12:.4f}")
-    print(f"move_ps = {max(worst.values()) * 1e12:.4f}")
+    print(f"taps: {fit.cpu_seconds() / 60:.2f} CPU minutes in the simulators", file=sys.stderr)
+    figures = {"move_rise_ps": worst["rise"] * 1e12, "move_fall_ps": worst["fall"] * 1e12,
+               "move_ps": max(worst.values()) * 1e12, "delay_rise_ps": idle["rise"] * 1e12,
+               "delay_fall_ps": idle["fall"] * 1e12, "lock_band": point.band, "lock_vctrl_v": point.vctrl,
+               "ring_mhz": 1 / period / 1e6}
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, OSError) as error:
+    except (spice.SimulationError, fit.FitError, ValueError, OSError) as error:
         print(f"taps: {error}", file=sys.stderr)
         sys.exit(1)
