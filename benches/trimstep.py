@@ -32,20 +32,21 @@ STATIC_EDGES = 4
 STATIC_STOP = STATIC_FROM + (STATIC_EDGES + 1) * PERIOD
 
 # CODE STEPS
-# One step a buffer, in buffer order, the deck's CODE STEPS: buffers 0 to 3 step from the reset code
-# to the code below and back, each with the rising bits first and with the falling bits first, and
-# buffers 4 to 7 repeat them half a period later against their own edges. The first step waits until
-# the bias has nearly settled, so a buffer's own edges before its step give its old position. The
-# steps come a period apart: at tt_1v80_27c the buffers that held their codes moved by under 0.03 ps
-# while the others stepped. Each step is watched for WATCH periods, and a move past the old or new
-# position that is still growing at the watch's end fails the run.
+# One step a buffer, the deck's CODE STEPS: buffers 0 to 3 step from the reset code to the code below
+# and back, each with the rising bits first and with the falling bits first, and buffers 4 to 7 repeat
+# them half a period later against their own edges and in the other cycle of their TSPC stage, whose
+# state moves an edge by about 0.2 ps. The first step waits until the bias has nearly settled, so a
+# buffer's own last two edges before its step give its old position in each cycle. The steps come a
+# period apart: at tt_1v80_27c the buffers that held their codes moved by under 0.03 ps while the
+# others stepped. Each step is watched for WATCH periods, and a move past the old or new position that
+# is still growing at the watch's end fails the run.
 SKEW = 300e-12
 FIRST_STEP = 12.5e-9
 SPACING = PERIOD
 WATCH = 10
 STEPS = [(TRIM_RESET, TRIM_RESET - 1, True), (TRIM_RESET, TRIM_RESET - 1, False),
          (TRIM_RESET - 1, TRIM_RESET, True), (TRIM_RESET - 1, TRIM_RESET, False)] * 2
-STEP_STOP = FIRST_STEP + (len(STEPS) - 1) * SPACING + (WATCH + 1) * PERIOD
+STEP_STOP = FIRST_STEP + len(STEPS) * SPACING + (WATCH + 1) * PERIOD
 # Moves under this share of an lsb are within the cycle-to-cycle alternation and need not have turned.
 TURN_FLOOR = 0.1
 
@@ -127,37 +128,44 @@ def reach(table, reset):
 
 # CODE STEPS
 
-def excess(values, ends):
-    """Worst distance of a value outside the interval between two positions, and its index."""
+def excess(values, old, new):
+    """Worst distance of a value outside the interval between its old and new positions, and its index.
+
+    old and new hold one position, or one for each value."""
     values = np.asarray(values, dtype=float)
     if values.size == 0:
         raise ValueError("no edge across a code step")
-    low, high = min(ends), max(ends)
-    outside = np.maximum(0.0, np.maximum(values - high, low - values))
+    old, new = np.broadcast_to(old, values.shape), np.broadcast_to(new, values.shape)
+    outside = np.maximum(0.0, np.maximum(values - np.maximum(old, new), np.minimum(old, new) - values))
     index = int(np.argmax(outside))
     return float(outside[index]), index
 
 
-def step_move(crossings, values, change, shift, floor, name):
-    """A step's worst move past its old and new positions, and the two positions.
+def step_time(buffer):
+    """When a buffer's first bits move; the second four steps leave one period out."""
+    return FIRST_STEP + (buffer + buffer // 4) * SPACING
 
-    The old position is the mean of the buffer's last two edges that end before change, the new one
-    lies shift from it. Fails when the worst move comes in the watch's last third and is over floor.
+
+def step_move(crossings, values, change, shift, floor, name):
+    """A step's worst move past its old and new positions, and the mean old and new positions.
+
+    The buffer's edges alternate between two positions, so each edge after change is held against
+    the last edge before change in the same cycle, and the new position lies shift from that. Fails
+    when the worst move comes in the watch's last third and is over floor.
     """
     times = crossings + values
     before = values[times < change][-2:]
     if before.size < 2:
         raise ValueError(f"{name}: {before.size} edges before the step, need 2")
-    old = float(np.mean(before))
-    new = old + shift
     watched = values[(times >= change) & (times < change + WATCH * PERIOD)]
     if watched.size < WATCH - 1:
         raise ValueError(f"{name}: {watched.size} edges in the watch, need {WATCH - 1}")
-    moved, index = excess(watched, (old, new))
+    old = before[np.arange(watched.size) % 2]
+    moved, index = excess(watched, old, old + shift)
     if moved > floor and index >= 2 * watched.size // 3:
         raise ValueError(f"{name}: the worst move comes at edge {index + 1} of {watched.size}, "
                          "so it may grow after the watch")
-    return moved, old, new
+    return moved, float(np.mean(before)), float(np.mean(before)) + shift
 
 
 # MAIN
@@ -211,7 +219,7 @@ def main():
         if abs(held - table[old]) > AGREEMENT * lsb:
             raise ValueError(f"{label}: {held * 1e12:.2f} ps at code {old} before its step, "
                              f"{table[old] * 1e12:.2f} ps in the static table")
-        change = FIRST_STEP + buffer * SPACING
+        change = step_time(buffer)
         moved, start, end = step_move(crossings, values, change, table[new] - table[old], TURN_FLOOR * lsb, label)
         print(f"trimstep: {label}, at {change * 1e9:.2f} ns: {start * 1e12:.2f} to {end * 1e12:.2f} ps, "
               f"{moved * 1e12:.3f} ps past them", file=sys.stderr)

@@ -12,10 +12,11 @@
 * hold buffer k at code k and at code 8+k. In the third, buffers 0 to 3 each make one step between
 * the reset code and the code below it, each direction with the rising bits first and with the
 * falling bits first, skew apart, from first on at spacing apart; buffers 4 to 7 repeat the four
-* steps, so each step also lands half a period later against its buffer's own edges.
+* steps one spacing later, so each step also lands half a period later against its buffer's own
+* edges and in the other cycle of its TSPC stage.
 .param vdd=1.8 band=4 vctrl=0.836 reset=8
 .param stepped=0 base=0 skew=300p first=12.5n spacing=1.25n
-.param ceiling=5p static_stop=10.25n step_stop=35n
+.param ceiling=5p static_stop=10.25n step_stop=36.25n
 .csparam ceiling={ceiling}
 .csparam static_stop={static_stop}
 .csparam step_stop={step_stop}
@@ -76,13 +77,13 @@ xcode2 trim2_0 trim2_1 trim2_2 trim2_3 trim_source from={stepped ? reset-1 : bas
 xcode3 trim3_0 trim3_1 trim3_2 trim3_3 trim_source from={stepped ? reset-1 : base+3} to={stepped ? reset : base+3}
 + at={first+3*spacing} lead=0
 xcode4 trim4_0 trim4_1 trim4_2 trim4_3 trim_source from={stepped ? reset : base+4} to={stepped ? reset-1 : base+4}
-+ at={first+4*spacing} lead=1
++ at={first+5*spacing} lead=1
 xcode5 trim5_0 trim5_1 trim5_2 trim5_3 trim_source from={stepped ? reset : base+5} to={stepped ? reset-1 : base+5}
-+ at={first+5*spacing} lead=0
++ at={first+6*spacing} lead=0
 xcode6 trim6_0 trim6_1 trim6_2 trim6_3 trim_source from={stepped ? reset-1 : base+6} to={stepped ? reset : base+6}
-+ at={first+6*spacing} lead=1
++ at={first+7*spacing} lead=1
 xcode7 trim7_0 trim7_1 trim7_2 trim7_3 trim_source from={stepped ? reset-1 : base+7} to={stepped ? reset : base+7}
-+ at={first+7*spacing} lead=0
++ at={first+8*spacing} lead=0
 
 * PHY, DIVIDER INPUTS AND MUX TAPS
 * Each phase drives the PHY's 50 fF, a TSPC stage (the divider's on ph0, an equal dummy on the

@@ -66,8 +66,8 @@ def test_segment_with_too_few_edges_fails():
 def test_matched_mean_takes_the_edges_that_follow():
     times = np.array([0.3, 1.3, 2.3, 3.3]) * NS
     values = np.array([500, 501, 502, 503]) * PS
-    assert taps.matched_mean(times, values, np.array([1.0, 2.0]) * NS) == pytest.approx(501.5 * PS)
-    assert taps.matched_mean(times, values, np.array([1.3, 2.3]) * NS) == pytest.approx(501.5 * PS)
+    assert taps.matched_mean(times, values, np.array([1.0, 2.0]) * NS) == pytest.approx(501.5 * PS, abs=1e-18)
+    assert taps.matched_mean(times, values, np.array([1.3, 2.3]) * NS) == pytest.approx(501.5 * PS, abs=1e-18)
 
 
 def test_matched_mean_without_a_following_edge_fails():

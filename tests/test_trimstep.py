@@ -42,13 +42,21 @@ def test_the_deck_steps_as_the_bench_reads():
     for buffer, old, new, multiple, lead in found:
         buffer = int(buffer)
         assert (code[old], code[new], lead == "1") == trimstep.STEPS[buffer]
-        assert int(multiple or (1 if buffer == 1 else 0)) == buffer
+        spacings = int(multiple or (1 if buffer == 1 else 0))
+        assert trimstep.FIRST_STEP + spacings * trimstep.SPACING == pytest.approx(trimstep.step_time(buffer), abs=1e-18)
 
 
 def test_steps_come_after_the_static_window_and_end_in_the_run():
-    assert trimstep.FIRST_STEP >= trimstep.STATIC_STOP
-    last = trimstep.FIRST_STEP + (len(trimstep.STEPS) - 1) * trimstep.SPACING
-    assert trimstep.STEP_STOP >= last + (trimstep.WATCH + 1) * PERIOD
+    times = [trimstep.step_time(buffer) for buffer in range(trimstep.BUFFERS)]
+    assert times[0] >= trimstep.STATIC_STOP
+    assert np.all(np.diff(times) >= trimstep.SPACING * 0.999)
+    assert trimstep.STEP_STOP >= times[-1] + (trimstep.WATCH + 1) * PERIOD
+
+
+def test_each_step_comes_in_both_cycles_of_the_tspc_stage():
+    for buffer in range(4):
+        cycles = [round((trimstep.step_time(index) - trimstep.FIRST_STEP) / PERIOD) for index in (buffer, buffer + 4)]
+        assert cycles[0] % 2 != cycles[1] % 2
 
 
 # EDGES
@@ -84,7 +92,7 @@ def test_an_output_edge_missing_fails():
 def test_mean_takes_the_first_edges_from_start():
     crossings = np.arange(6) * NS
     values = np.array([1, 2, 3, 4, 5, 6]) * PS
-    assert trimstep.mean_of_edges(crossings, values, 1.5 * NS, 2, "case") == pytest.approx(3.5 * PS)
+    assert trimstep.mean_of_edges(crossings, values, 1.5 * NS, 2, "case") == pytest.approx(3.5 * PS, abs=1e-18)
     with pytest.raises(ValueError, match="need 4"):
         trimstep.mean_of_edges(crossings, values, 2.5 * NS, 4, "case")
 
@@ -106,7 +114,7 @@ def test_table_takes_low_codes_then_high():
 
 def test_linear_table_gives_its_lsb_and_no_dnl():
     lsb, dnl = trimstep.step_figures(linear_table(3 * PS))
-    assert lsb == pytest.approx(3 * PS)
+    assert lsb == pytest.approx(3 * PS, abs=1e-18)
     assert dnl == pytest.approx(0.0, abs=1e-9)
 
 
@@ -114,8 +122,8 @@ def test_one_wide_step_gives_its_dnl():
     table = linear_table(2 * PS)
     table[6:] -= 1.5 * PS
     lsb, dnl = trimstep.step_figures(table)
-    assert lsb == pytest.approx(2.1 * PS)
-    assert dnl == pytest.approx((3.5 - 2.1) / 2.1)
+    assert lsb == pytest.approx(2.1 * PS, abs=1e-18)
+    assert dnl == pytest.approx((3.5 - 2.1) / 2.1, rel=1e-9)
 
 
 def test_a_rising_table_fails():
@@ -132,8 +140,8 @@ def test_reach_on_each_side_of_the_reset_code():
     table = linear_table(3 * PS)
     table[:4] += np.array([6, 4, 2, 1]) * PS
     late, early = trimstep.reach(table, 8)
-    assert late == pytest.approx(30 * PS)
-    assert early == pytest.approx(21 * PS)
+    assert late == pytest.approx(30 * PS, abs=1e-18)
+    assert early == pytest.approx(21 * PS, abs=1e-18)
     with pytest.raises(ValueError, match="between the ends"):
         trimstep.reach(linear_table()[::-1], 8)
 
@@ -143,17 +151,23 @@ def test_reach_on_each_side_of_the_reset_code():
 def test_excess_past_either_end_in_both_orders():
     values = np.array([470, 470, 473, 471, 470.5, 470, 470, 469.2, 470, 470]) * PS
     for ends in ((470 * PS, 471 * PS), (471 * PS, 470 * PS)):
-        assert trimstep.excess(values, ends) == (pytest.approx(2 * PS), 2)
-        assert trimstep.excess(values[5:], ends) == (pytest.approx(0.8 * PS), 2)
+        assert trimstep.excess(values, *ends) == (pytest.approx(2 * PS, abs=1e-18), 2)
+        assert trimstep.excess(values[5:], *ends) == (pytest.approx(0.8 * PS, abs=1e-18), 2)
+
+
+def test_excess_against_a_position_for_each_value():
+    values = np.array([470.1, 470.9, 470.1, 471.3]) * PS
+    old = np.array([470.0, 470.2, 470.0, 470.2]) * PS
+    assert trimstep.excess(values, old, old + 1 * PS) == (pytest.approx(0.1 * PS, abs=1e-18), 3)
 
 
 def test_excess_inside_the_ends_is_zero():
-    assert trimstep.excess(np.array([470, 470.5, 471, 471]) * PS, (470 * PS, 471 * PS))[0] == 0
+    assert trimstep.excess(np.array([470, 470.5, 471, 471]) * PS, 470 * PS, 471 * PS)[0] == 0
 
 
 def test_excess_without_an_edge_fails():
     with pytest.raises(ValueError, match="no edge"):
-        trimstep.excess([], (0, 1 * PS))
+        trimstep.excess([], 0, 1 * PS)
 
 
 def step_trace(old, new, bump, at=3):
@@ -173,21 +187,40 @@ def test_step_move_past_the_old_position_in_either_direction(old, new):
     # a step away from old by bump, then back past new, reads the bump against old's side
     values[6] = old + bump
     moved, start, end = trimstep.step_move(crossings, values, change, new - old, 0.3 * PS, "case")
-    assert moved == pytest.approx(1.4 * PS)
-    assert (start, end) == (pytest.approx(old), pytest.approx(new))
+    assert moved == pytest.approx(1.4 * PS, abs=1e-18)
+    assert (start, end) == (pytest.approx(old, abs=1e-18), pytest.approx(new, abs=1e-18))
 
 
 def test_step_move_past_the_new_position():
     crossings, values, change = step_trace(553 * PS, 550 * PS, -0.6 * PS)
     moved, _, _ = trimstep.step_move(crossings, values, change, -3 * PS, 0.3 * PS, "case")
-    assert moved == pytest.approx(0.6 * PS)
+    assert moved == pytest.approx(0.6 * PS, abs=1e-18)
 
 
 def test_step_move_takes_new_from_the_shift_not_the_trace():
     crossings, values, change = step_trace(553 * PS, 550 * PS, 0.0)
     moved, _, end = trimstep.step_move(crossings, values, change, -2 * PS, 0.3 * PS, "case")
-    assert end == pytest.approx(551 * PS)
-    assert moved == pytest.approx(1 * PS)
+    assert end == pytest.approx(551 * PS, abs=1e-18)
+    assert moved == pytest.approx(1 * PS, abs=1e-18)
+
+
+def test_a_buffer_that_alternates_without_a_step_does_not_move():
+    crossings, values, change = step_trace(553 * PS, 553 * PS, 0.0)
+    values = values + np.where(np.arange(values.size) % 2, 0.1 * PS, -0.1 * PS)
+    moved, start, end = trimstep.step_move(crossings, values, change, 0.0, 0.3 * PS, "case")
+    assert moved == pytest.approx(0.0, abs=1e-18)
+    assert start == end == pytest.approx(553 * PS, abs=1e-18)
+
+
+def test_an_alternating_step_is_held_against_each_cycle():
+    crossings, values, change = step_trace(553 * PS, 550 * PS, 0.0)
+    values = values + np.where(np.arange(values.size) % 2, 0.1 * PS, -0.1 * PS)
+    values[7] += 0.5 * PS
+    moved, _, _ = trimstep.step_move(crossings, values, change, -3 * PS, 0.3 * PS, "case")
+    assert moved == pytest.approx(0.0, abs=1e-18)
+    values[6] = 553.4 * PS
+    moved, _, _ = trimstep.step_move(crossings, values, change, -3 * PS, 0.3 * PS, "case")
+    assert moved == pytest.approx(0.5 * PS, abs=1e-18)
 
 
 def test_a_move_still_growing_at_the_watch_end_fails():
