@@ -129,7 +129,8 @@ def check_selection(plot, vdd):
             count = toggles(time, vector(plot, f"v({output})"), vdd / 2, start + SETTLE, stop)
             if (selected is None and count) or (selected is not None and count < 2):
                 expected = "none" if selected is None else "at least 2"
-                raise ValueError(f"{output} crossed mid-supply {count} times in [{start:g}, {stop:g}), expected {expected}")
+                raise ValueError(f"{output} crossed mid-supply {count} times in [{start:g}, {stop:g}), "
+                                 f"expected {expected}")
         if selected is None:
             continue
 
@@ -209,6 +210,7 @@ def main():
     directory = spice.workdir("taps")
     header, netlist = spice.includes(directory, LEAVES)
     point = fit.LockPoint(directory, header, netlist, name, vdd, temp, REFERENCE_HZ)
+    searched = fit.cpu_seconds()
     print(f"taps: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V", file=sys.stderr)
 
     spice.run(spice.bench_deck(DECK, header, netlist, deck_parameters(vdd, point.band, point.vctrl)), directory,
@@ -232,7 +234,8 @@ def main():
     for label, move in moves.items():
         print(f"taps: {label} {move * 1e12:+.4f} ps", file=sys.stderr)
     worst = worst_moves(moves)
-    print(f"taps: {fit.cpu_seconds() / 60:.2f} CPU minutes in the simulators", file=sys.stderr)
+    minutes = (searched / 60, (fit.cpu_seconds() - searched) / 60)
+    print("taps: %.2f CPU minutes in the lock search and %.2f in the deck" % minutes, file=sys.stderr)
     figures = {"move_rise_ps": worst["rise"] * 1e12, "move_fall_ps": worst["fall"] * 1e12,
                "move_ps": max(worst.values()) * 1e12, "delay_rise_ps": idle["rise"] * 1e12,
                "delay_fall_ps": idle["fall"] * 1e12, "lock_band": point.band, "lock_vctrl_v": point.vctrl,

@@ -183,6 +183,7 @@ def main():
     directory = spice.workdir("trimstep")
     header, netlist = spice.includes(directory, LEAVES)
     point = fit.LockPoint(directory, header, netlist, name, vdd, temp, REFERENCE_HZ)
+    searched = fit.cpu_seconds()
     print(f"trimstep: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V, "
           f"vtrim {point.vtrim:.4f} V", file=sys.stderr)
 
@@ -225,7 +226,8 @@ def main():
               f"{moved * 1e12:.3f} ps past them", file=sys.stderr)
         worst = max(worst, moved)
 
-    print(f"trimstep: {fit.cpu_seconds() / 60:.2f} CPU minutes in the simulators", file=sys.stderr)
+    minutes = (searched / 60, (fit.cpu_seconds() - searched) / 60)
+    print("trimstep: %.2f CPU minutes in the lock search and %.2f in the deck" % minutes, file=sys.stderr)
     figures = {"lsb_ps": lsb * 1e12, "dnl_lsb": dnl, "excess_ps": worst * 1e12, "reach_late_ps": late * 1e12,
                "reach_early_ps": early * 1e12, "reset_code": TRIM_RESET, "lock_band": point.band,
                "lock_vctrl_v": point.vctrl, "ring_mhz": frequency / 1e6}
