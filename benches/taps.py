@@ -32,15 +32,16 @@ SELECTED = {(line + offset) % 8 for _, line in SELECTIONS for offset in (-1, 0, 
 REFERENCES = [phase for phase in range(8) if phase not in SELECTED]
 
 # SCHEDULE
-# Seven segments, idle between the selections, from FIRST on. Each segment reads the first two edges
-# of each kind from SETTLE after its select edge, so the TSPC stage's alternate long and short cycles
-# cancel in every segment, and the select line's edge, which starts at the segment's end, comes after
-# them. The ring's start-up drift moved the delays of the phases that no line selects by up to
-# 0.09 ps against their idle neighbours at tt_1v80_27c, alike in every phase, so each segment's
+# Seven segments, idle between the selections, from FIRST on. A select line's pass gates take the
+# output's level about 0.5 ns after the line's source edge at tt_1v80_27c and 0.67 ns at ss_1v71_105c
+# (the outputs' first crossings), so each segment reads the first two edges of each kind from SETTLE
+# after its select edge, before the line's next edge. Two edges take one of each TSPC cycle, whose
+# state moves an edge by about 0.2 ps. The ring's start-up drift moved the delays of the phases that
+# no line selects by up to 0.06 ps against their idle neighbours at tt_1v80_27c, so each segment's
 # delay is taken against the mean of those phases.
 FIRST = 7.5e-9
-SEGMENT = 3e-9
-SETTLE = 0.4e-9
+SEGMENT = 3 * PERIOD
+SETTLE = 1e-9
 EDGES = 2
 STOP = FIRST + (2 * len(SELECTIONS) + 1) * SEGMENT + 1.5 * PERIOD
 
@@ -118,10 +119,7 @@ def path_spread(delays):
 
 def check_selection(plot, vdd):
     """Outputs must switch while a line is high and hold while all are low, and a selected line must put
-    phases k-1, k and k+1 on pa, pb and pc, or the moves mean nothing.
-
-    A path takes about 0.4 ns at tt_1v80_27c, and an output holds its level until the first phase edge
-    that changes it, so a selected output need cross only twice in a segment."""
+    phases k-1, k and k+1 on pa, pb and pc, or the moves mean nothing."""
     time = vector(plot, "time")
     lines = dict(SELECTIONS)
     for start, stop, selected in segments():
@@ -135,13 +133,16 @@ def check_selection(plot, vdd):
             continue
 
         # Identical paths delay their own phases alike, so a wrong phase on one output shows as a spacing.
-        # Each path is timed on the first edge after SETTLE, whose output comes well before the line falls.
+        # An output holds its level until a phase edge changes it, so each path is timed on the phase's
+        # first rising edge after the output's first crossing in the segment.
         delays = {}
         for offset, (output, _) in zip((-1, 0, 1), SELECTIONS):
             phase = (lines[selected] + offset) % 8
+            wave = vector(plot, f"v({output})")
+            following = measure.crossings(time, wave, vdd / 2, "both")
             references = measure.crossings(time, vector(plot, f"v(ph{phase})"), vdd / 2, "rise")
-            references = references[references >= start + SETTLE][:1]
-            outputs = measure.crossings(time, vector(plot, f"v({output})"), vdd / 2, "rise")
+            references = references[references > following[following >= start][0]][:1]
+            outputs = measure.crossings(time, wave, vdd / 2, "rise")
             delays[output] = float(np.mean(delays_after(references, outputs, PERIOD)))
         if path_spread(delays) > SPACING / 2:
             spread = ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in delays.items())
