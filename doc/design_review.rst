@@ -125,8 +125,9 @@ Cases from the second reading
        change over about 30 ns, so skew between the bits moves an edge by a
        fraction of an LSB. Latching the bits would need a clock between the
        buffer's edges and four flops in every buffer.
-     - ``trim_glitch`` row of the ``trimstep`` bench: 8 to 7 and 7 to 8 with
-       bit 3 leading and lagging by 300 ps, at every corner.
+     - ``trim_glitch`` row of the ``trimstep`` bench: from the reset code to
+       the one below and back, the rising bits leading and lagging by 300 ps,
+       with the buffers driven by the ring at each corner's lock point.
    * - S3
      - With a loop gain of about 2.8 MHz, ring noise of -88 dBc/Hz at 1 MHz
        integrates to about 8.2 ps, and at a 75 MHz reference the total reaches
@@ -208,7 +209,8 @@ Findings on the first transistor cut
      - major
      - One always-switching tap inverter per phase feeds its three
        transmission-gate taps, with one-hot select lines.
-     - ``tap_move`` row of the ``taps`` bench at every corner.
+     - ``tap_move`` row of the ``taps`` bench at every corner, with the
+       phases from the ring at the corner's lock point.
    * - L8
      - DSC gain of 3.4 mV/ps, a smaller offset range than stated and a step of
        about 1.1 ps between offset codes 0x00 and 0x80.
@@ -310,5 +312,6 @@ Findings on the revised plan
      - At a 1.5 ps LSB the trim runs short on the fast side of code 8.
      - minor
      - An LSB of 2 to 3 ps at every corner.
-     - ``trim_lsb`` row of the ``trimstep`` bench; the ``spacing`` bench
-       prints each trim's least distance from its end stops.
+     - ``trim_lsb`` row of the ``trimstep`` bench at each corner's lock point,
+       which also prints the reach on each side of the reset code; the
+       ``spacing`` bench prints each trim's least distance from its end stops.

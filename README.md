@@ -82,7 +82,9 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 | DSC gain (at least 6 mV/ps) | 9.53 mV/ps | 7.20 mV/ps | 12.60 mV/ps |
 | Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
 | Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.250 / 0.250 ps | 0.236 / 0.236 ps | 0.278 / 0.278 ps |
-| Tap edge move, selected against idle (at most 0.3 ps) | 0.046 ps | 0.051 ps | 0.058 ps |
+| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.059 ps | 0.069 ps | 0.056 ps |
+
+The tap row comes from `signoff sim signoff/quasp.toml taps --corner CORNER` on commit 0140c7f, not from the CI run. The bench runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's rising edge 0.03 to 0.07 ps earlier and its falling edge by under 0.015 ps (`doc/notes/ring-driven-buffer-benches.md`).
 
 ### Blocks (`frontend`, `trimstep`)
 
@@ -92,9 +94,11 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 | PFD widths follow the phase within 10% | yes | yes | yes |
 | Integral pump mismatch over its window (at most 5%) | 1.2% | 0.9% | 1.4% |
 | Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns |
-| Trim step (2 to 3 ps) | 2.73 ps | 3.62 ps, not met | 1.95 ps, not met |
-| Trim DNL (at most 1 LSB) | 0.45 LSB | 0.43 LSB | 0.46 LSB |
-| Edge move with 300 ps bit skew (at most 2.7 ps) | 1.06 ps | 1.89 ps | 0.70 ps |
+| Trim step at the lock point (2 to 3 ps) | 3.42 ps, not met | 3.28 ps, not met | 2.65 ps |
+| Trim DNL at the lock point (at most 0.5 LSB) | 0.43 LSB | 0.44 LSB | 0.43 LSB |
+| Edge move with 300 ps bit skew, reset code to the one below and back (at most 2.7 ps) | 1.31 ps | 1.71 ps | 0.91 ps |
+
+The three trim rows come from `signoff sim signoff/quasp.toml trimstep --corner CORNER` on commit eb26206, not from the CI run. The bench drives the eight buffers from the ring with its bias generator at the corner's own lock point (band 4, 7 and 1), each buffer on its product load. From the reset code 8 a buffer reaches 32.2, 31.1 and 25.0 ps later at code 0 and 19.1, 18.1 and 14.7 ps earlier at code 15 (`doc/notes/trimstep-lock-point.md`).
 
 ### Logic (`logic`)
 
