@@ -3,17 +3,19 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/quasp.toml
 CORNER ?= tt_1v80_27c
 
-# The drawn blocks' own configurations are short and take a core or three, so they run beside the main one.
+# The drawn blocks' own configurations are short and take a core or three, so they run beside the
+# main one at a lower priority, and the main run's ordered rows keep their cores.
 DRAWN := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := nice -n 10
 
 # Each drawn configuration's output is printed after the main run's, from its log.
 SIGNOFF_ALL = verdict=0; drawn=""; \
-	for config in $(DRAWN); do signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & drawn="$$drawn $$!"; done; \
+	for config in $(DRAWN); do $(BESIDE) signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & drawn="$$drawn $$!"; done; \
 	signoff run $(CONFIG) || verdict=1; \
 	for job in $$drawn; do wait $$job || verdict=1; done; \
 	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done
 
-.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc frontend trimstep taps logic spacing comparator dsc-drawn plots layout-plots clean
+.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn plots layout-plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,10 +25,11 @@ layout:
 	mkdir -p build/gds
 	for script in layout/qsp_*.py; do $(LAYOUT_PYTHON) $$script || exit 1; done
 
-# The unit tests hold one long transistor run, so they go alongside the sign-off runs.
+# The unit tests hold one long transistor run, so they go alongside the sign-off runs, at the
+# drawn blocks' priority.
 test: layout
 	mkdir -p build
-	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(BESIDE) $(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
 	$(SIGNOFF_ALL); \
 	wait $$unit; tests=$$?; \
 	echo "Unit tests:"; cat build/unit.log; \
@@ -38,7 +41,7 @@ unit:
 signoff: layout
 	$(SIGNOFF_ALL); test $$verdict -eq 0
 
-loop vco sense model dsc frontend trimstep taps logic spacing:
+loop vco sense model dsc dsc_sign frontend trimstep taps logic spacing:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The drawn blocks' benches on their extracted netlists.

@@ -23,12 +23,13 @@ CODES = {"zero": 0, "negative_zero": 0x80, "top": FULL_SCALE, "bottom": 0x80 | F
 STEP_CODES = ("zero", "top", "bottom")
 
 
-def decisions(directory, header, netlist, vdd):
-    """The sign pair: +5 ps at 0x00 and -5 ps at 0x80, each through the whole sequence."""
+def gain_pair(directory, header, netlist, vdd):
+    """A-B at +5 ps with code 0x00 and at -5 ps with 0x80. The decisions belong to the dsc_sign
+    bench, so these runs end at the latch clock."""
     runs = [("dsc_pos.raw", sense.SKEW, 0, sense.STEP), ("dsc_neg.raw", -sense.SKEW, 0x80, sense.STEP)]
-    text, times = sense.deck(header, netlist, vdd, runs, title="dsc sign")
-    spice.run(text, directory, "dsc_sign", [raw for raw, *_ in runs])
-    return {name: sense.read(directory / f"dsc_{name}.raw", times, vdd) for name in ("pos", "neg")}
+    text, times = sense.deck(header, netlist, vdd, runs, title="dsc gain", until="latch")
+    spice.run(text, directory, "dsc_gain", [raw for raw, *_ in runs])
+    return {name: sense.read_difference(directory / f"dsc_{name}.raw", times) for name in ("pos", "neg")}
 
 
 def dac_readings(directory, header, netlist, vdd, period, tag, names):
@@ -137,8 +138,8 @@ def main():
     header, netlist = spice.includes(directory, sense.LEAVES)
     _, vdd, _ = spice.corner()
 
-    readings = decisions(directory, header, netlist, vdd)
-    (ab_pos, bit_pos), (ab_neg, bit_neg) = readings["pos"], readings["neg"]
+    readings = gain_pair(directory, header, netlist, vdd)
+    ab_pos, ab_neg = readings["pos"], readings["neg"]
     gain = sensing.gain(ab_pos, ab_neg, sense.DIFFERENCE)
 
     steps = {}
@@ -151,7 +152,7 @@ def main():
     spice.run(currents_deck(header, netlist, vdd), directory, "dac_currents", ["dac_currents.raw"])
     _, levels, superposition = dac_linearity(read_currents(directory / "dac_currents.raw", vdd))
 
-    print(f"right_sign = {sensing.right_sign(bit_pos, bit_neg)}")
+    print(f"dsc: {spice.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
     print(f"ab_pos_mv = {ab_pos * 1e3:.3f}")
     print(f"ab_neg_mv = {ab_neg * 1e3:.3f}")
     print(f"gain_mv_per_ps = {gain * 1e-9:.3f}")

@@ -1,6 +1,5 @@
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,6 +12,7 @@ from quasp import fitting, measure, spice  # noqa: E402
 from quasp.model import Fit, band_search  # noqa: E402
 from quasp.model.fit import COLD_C, HOT_C  # noqa: E402
 from quasp.raw import read_raw, read_tran, vector  # noqa: E402
+from quasp.spice import cpu_seconds  # noqa: E402,F401
 
 BENCHES = Path(__file__).resolve().parent
 DRIVERS = BENCHES / "lib" / "drivers.spice"
@@ -85,12 +85,6 @@ DIVIDER_CYCLES = 24
 
 class FitError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    """CPU time of the simulators this process has run."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def subcircuit_ports(netlist):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from quasp import inlock, measure, spice  # noqa: E402
 from quasp.model import Fit  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
+from quasp.spice import cpu_seconds  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 DRIVERS = BENCHES / "lib" / "drivers.spice"
@@ -62,11 +62,6 @@ HELD = {
 
 class InLockError(ValueError):
     pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def bits(value, width):

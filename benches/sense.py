@@ -70,21 +70,10 @@ def static(name, level, vdd):
     return [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} {STATIC_RESISTANCE}"]
 
 
-# The phase drivers are the bench driver's devices with mult set, which switches off the kit's
-# mismatch and nothing else: their own spread would change the spacings the bench sets, and the
-# phases' mismatch belongs to the ring and the buffers.
-PHASE_DRIVER = """.subckt phase_driver in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1000000
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1000000
-.ends phase_driver"""
-
-
 def phase_lines(vdd, period, held=()):
     """ph0 to ph2 run at 45 degrees, ph1 moved by the parameter skew; the other phases and any
     phase in held sit at vdd or 0 as given."""
-    lines = [PHASE_DRIVER, f".param skew={SKEW}"]
+    lines = [f".param skew={SKEW}"]
     width = period / 2 - EDGE
     spacing = period / 8
     for phase in range(8):
@@ -94,7 +83,7 @@ def phase_lines(vdd, period, held=()):
             if phase == 1:
                 delay = f"{{{delay}+skew}}"
             lines.append(f"v{node} {node}_src 0 pulse(0 {vdd} {delay} {EDGE} {EDGE} {width:.6e} {period:.6e})")
-            lines.append(f"x{node} {node}_src {node} vdd 0 phase_driver")
+            lines.append(f"x{node} {node}_src {node} vdd 0 bench_phase_driver")
         else:
             lines += static(node, dict(held).get(phase, 0), vdd)
         lines.append(f"c{node} {node} 0 {ROUTE_LOAD}")
@@ -187,6 +176,7 @@ def main():
     ab_neg, bit_neg = read(directory / "sense_neg.raw", times, vdd)
     gain = sensing.gain(ab_pos, ab_neg, DIFFERENCE)
 
+    print(f"sense: {spice.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
     print(f"right_sign = {sensing.right_sign(bit_pos, bit_neg)}")
     print(f"ab_pos_mv = {ab_pos * 1e3:.3f}")
     print(f"ab_neg_mv = {ab_neg * 1e3:.3f}")

@@ -167,3 +167,12 @@ def difference(time, va, vb, sample):
 def reading(time, va, vb, cmp, sample, read, vdd):
     """A-B just before the latch and the decision read afterwards."""
     return difference(time, va, vb, sample), measure.decision(time, cmp, read, vdd)
+
+
+def latched_reading(time, va, vb, cmp, clock, vdd, lead, wait):
+    """A-B lead before the one rising edge of the latch clock, and the decision wait after it."""
+    edges = measure.crossings(time, clock, _finite(vdd, "vdd") / 2, "rise")
+    if edges.size != 1:
+        raise ValueError(f"{edges.size} rising edges of the latch clock, not one")
+    latch = float(edges[0])
+    return reading(time, va, vb, cmp, latch - _finite(lead, "lead"), latch + _finite(wait, "wait"), vdd)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -130,15 +131,26 @@ def workdir(default_name):
 
 def run(deck, directory, name, raws=()):
     """Run one deck in batch mode; fail on any error line or a missing raw file."""
-    directory = Path(directory)
-    (directory / ".spiceinit").write_text(SPICEINIT)
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
+    deck_path = Path(directory) / f"{name}.sp"
     deck_path.write_text(deck)
+    return run_deck(deck_path, directory, name, raws)
+
+
+def run_deck(deck_path, directory, name, raws=()):
+    """Run a deck file where it lies, in the folder directory, which receives its log and raw files.
+
+    The deck's own relative includes are found beside it, and other files in directory.
+    """
+    directory = Path(directory)
+    deck_path = Path(deck_path).resolve()
+    if not deck_path.is_file():
+        raise SimulationError(f"missing deck {deck_path}")
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    log_path = directory / f"{name}.log"
     for raw in raws:
         (directory / raw).unlink(missing_ok=True)
     result = subprocess.run(
-        ["ngspice", "-b", deck_path.name],
+        ["ngspice", "-b", str(deck_path)],
         cwd=directory, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     log_path.write_text(result.stdout)
@@ -156,3 +168,9 @@ def run(deck, directory, name, raws=()):
 def parents(*names):
     """.include lines for parent cells, which signoff does not hand over."""
     return "\n".join(f".include {CELLS / (name + '.spice')}" for name in names)
+
+
+def cpu_seconds():
+    """CPU time of the simulators this process has run."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

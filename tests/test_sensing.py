@@ -9,6 +9,7 @@ from quasp.raw import read_raw
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dsc  # noqa: E402
+import dsc_sign  # noqa: E402
 import sense  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -183,6 +184,62 @@ def test_the_dac_runs_end_at_the_latch_and_the_sign_runs_after_the_read():
     dac, _ = sense.deck("h", "n", 1.8, [("a.raw", 0, 0, 5 * PS)], until="latch")
     assert f"tran {5 * PS} {times['end']:.6e}" in sign
     assert f"tran {5 * PS} {times['latch']:.6e}" in dac
+
+
+# READING WHERE THE SEQUENCER READS
+
+def latched(cmp_rise, clock_rises=(40,), stop=52):
+    """A record at 0.1 ns steps: A-B ramps to +30 mV by 35 ns, the latch clock rises at each of
+    clock_rises and cmp rises at cmp_rise (all in ns)."""
+    time = np.arange(0, stop + 0.05, 0.1) * NS
+    va = 1.0 + 0.015 * np.clip(time / (35 * NS), 0, 1)
+    vb = 2.0 - va
+    clock = np.zeros_like(time)
+    for rise in clock_rises:
+        clock = np.where(time >= rise * NS, 1.8, clock)
+    cmp = np.where(time >= cmp_rise * NS, 1.8, 0.0)
+    return time, va, vb, cmp, clock
+
+
+def test_the_latched_reading_takes_the_decision_at_the_wait():
+    difference, bit = sensing.latched_reading(*latched(cmp_rise=48), 1.8, 0.1 * NS, 10 * NS)
+    assert difference == pytest.approx(0.030, abs=1e-9)
+    assert bit == 1
+
+
+def test_a_decision_that_arrives_after_the_wait_reads_as_the_old_level():
+    _, bit = sensing.latched_reading(*latched(cmp_rise=50.5), 1.8, 0.1 * NS, 10 * NS)
+    assert bit == 0
+
+
+def test_the_latched_reading_follows_the_sign_of_a_minus_b():
+    time, va, vb, cmp, clock = latched(cmp_rise=60)
+    difference, bit = sensing.latched_reading(time, vb, va, cmp, clock, 1.8, 0.1 * NS, 10 * NS)
+    assert difference == pytest.approx(-0.030, abs=1e-9)
+    assert bit == 0
+
+
+@pytest.mark.parametrize("clock_rises, stop", [((), 52), ((20, 40), 52), ((40,), 49)])
+def test_the_latched_reading_refuses_a_missing_or_doubled_clock_or_a_short_record(clock_rises, stop):
+    time, va, vb, cmp, clock = latched(cmp_rise=45, clock_rises=clock_rises, stop=stop)
+    if clock_rises == (20, 40):
+        clock = np.where((time >= 25 * NS) & (time < 40 * NS), 0.0, clock)
+    with pytest.raises(ValueError):
+        sensing.latched_reading(time, va, vb, cmp, clock, 1.8, 0.1 * NS, 10 * NS)
+
+
+def test_the_sign_bench_reads_where_the_sequencer_does():
+    deck = dsc_sign.DECK.read_text()
+    assert ".param latch={stop+8*period}" in deck
+    assert ".param read={latch+8*period}" in deck
+    assert ".tran 5p {read+0.2n}" in deck
+    assert dsc_sign.LATCH_WAIT == pytest.approx(8 * sense.PERIOD)
+
+
+def test_the_sign_pair_has_each_sign_of_the_offset_bus():
+    (pos_skew, pos_code), (neg_skew, neg_code) = dsc_sign.DECISIONS["pos"], dsc_sign.DECISIONS["neg"]
+    assert pos_skew == -neg_skew > 0
+    assert (pos_code, neg_code) == (0x00, 0x80)
 
 
 # DAC CURRENTS FILE
