@@ -14,13 +14,13 @@
 
 * TIMING
 * cal_clk follows a ph0 edge by the divider and the sequencer's flop (lag), and the controls follow
-* cal_clk. Reset is cut to two output periods, since reset holds both caps at one level from the
+* cal_clk. Reset is cut to one output period, since reset holds both caps at one level from the
 * operating point on. The 16 + 16 periods of integration are the sequencer's, and so are the latch
 * clock, on the falling cal_clk edge half a cal_clk period after the run ends, and the read of cmp
 * on the next rising edge.
 .param period=1.25n first=0.5n lag=0.45n edge=60p rise=100p
 .param start={first+lag}
-.param run={start+2*period}
+.param run={start+period}
 .param swap={run+16*period}
 .param stop={run+32*period}
 .param latch={stop+8*period}
