@@ -132,6 +132,7 @@ class Bench:
     log: list = field(default_factory=list)
     runs: int = 0
     points: int = 0
+    sessions: dict = field(default_factory=dict)
 
     def __post_init__(self):
         # Decks run in the run folder, so every path they include must be absolute.
@@ -209,26 +210,55 @@ class Bench:
         step = 1 / (STEPS_PER_CYCLE * point.fast * point.guess)
         return START_TIME + cycles * point.margin / point.guess, step
 
+    def oscillator_deck(self, point, title):
+        # KLU gives the same time points and frequencies as the default solver here, in two thirds of the time.
+        # reltol=2e-3 takes 30% off a count, with no step rejected, and moves its frequency by under 0.1%.
+        return self.head(title, point.temp) + self.ring(point) + [
+            f".options method=trap klu reltol={OSCILLATOR_RELTOL:g}"]
+
+    def session(self, point):
+        """The tracking ring at the point's temperature, parsed once and kept for every later tracking point there.
+
+        Parsing and expanding the ring's 766 devices takes about 5 s of a 17 s point.
+        """
+        if point.temp not in self.sessions:
+            lines = self.oscillator_deck(point, f"tracking oscillator at {point.temp:g} C") + [".end"]
+            self.sessions[point.temp] = spice.Session("\n".join(lines) + "\n", self.directory,
+                                                      f"tracking{point.temp:g}")
+        return self.sessions[point.temp]
+
+    def close(self):
+        """End the tracking sessions, so their simulators' CPU time counts."""
+        for session in self.sessions.values():
+            session.close()
+        self.sessions.clear()
+
     def oscillate(self, points, name):
-        """Run points (all tracking, or all held at one band) in one simulator, with retries on a poor guess."""
+        """Run points (all tracking, or all held at one band) in one simulator, with retries on a poor guess.
+
+        Tracking points run in the session of their temperature, each with its band and vctrl set.
+        """
         pending = list(points)
         for attempt in range(ATTEMPTS):
-            lines = self.head(f"oscillator {name}", pending[0].temp) + self.ring(pending[0])
-            # KLU gives the same time points and frequencies as the default solver here, in two thirds of the time.
-            # reltol=2e-3 takes 30% off a count, with no step rejected, and moves its frequency by under 0.1%.
-            lines += [f".options method=trap klu reltol={OSCILLATOR_RELTOL:g}", ".control", "set filetype=binary"]
-            raws = []
+            commands, raws = ["set filetype=binary"], []
             for index, point in enumerate(pending):
                 stop, step = self.timing(point)
                 if point.held:
-                    lines += [f"alter vvbn dc={point.vbn:.6f}", f"alter vvbp dc={point.vbp:.6f}"]
+                    commands += [f"alter vvbn dc={point.vbn:.6f}", f"alter vvbp dc={point.vbp:.6f}"]
                 else:
-                    lines.append(f"alter vcontrol dc={point.vctrl:.6f}")
+                    commands += [f"alter vband{bit} dc={level * self.vdd}"
+                                 for bit, level in enumerate(bits(point.band, 3))]
+                    commands.append(f"alter vcontrol dc={point.vctrl:.6f}")
                 raws.append(f"{name}_{attempt}_{index}.raw")
-                lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"write {raws[-1]} v(ph0) v(vbn) v(vbp)",
-                          "destroy all"]
-            lines += [".endc", ".end"]
-            self.simulate(lines, f"{name}_{attempt}", raws)
+                commands += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"write {raws[-1]} v(ph0) v(vbn) v(vbp)",
+                             "destroy all"]
+            if pending[0].held:
+                lines = self.oscillator_deck(pending[0], f"oscillator {name}")
+                lines += [".control", *commands, ".endc", ".end"]
+                self.simulate(lines, f"{name}_{attempt}", raws)
+            else:
+                self.runs += 1
+                self.session(pending[0]).run(commands, raws)
             retry = []
             for raw, point in zip(raws, pending):
                 self.points += 1
@@ -627,11 +657,14 @@ class LockPoint:
 
     def __init__(self, directory, header, netlist, corner, vdd, temp, fref):
         bench = Bench(Path(directory), Path(header), Path(netlist), corner, vdd, temp, fref)
-        preset, _, _ = bench.preset_and_filter()
-        self.band, table = bench.search(temp, preset)
-        known = [Point(self.band, temp, vctrl=preset, frequency=table[self.band])] if self.band in table else []
-        guess = table[6] * BAND_RATIO if self.band == 7 else None
-        self.vctrl, _ = bench.lock(self.band, temp, known, "lock", preset, guess)
+        try:
+            preset, _, _ = bench.preset_and_filter()
+            self.band, table = bench.search(temp, preset)
+            known = [Point(self.band, temp, vctrl=preset, frequency=table[self.band])] if self.band in table else []
+            guess = table[6] * BAND_RATIO if self.band == 7 else None
+            self.vctrl, _ = bench.lock(self.band, temp, known, "lock", preset, guess)
+        finally:
+            bench.close()
         bias = bench.bias(self.vctrl, self.band)
         self.vbn, self.vbp, self.vcp, self.vtrim = bias["vbn"], bias["vbp"], bias["vcp"], bias["vtrim"]
 
@@ -644,82 +677,86 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
     run needs (the ring's gate loads).
     """
     bench = Bench(Path(directory), Path(header), Path(netlist), corner, vdd, temp, fref)
-    preset, c1, c2 = bench.preset_and_filter()
-    bench.note(f"{corner}: preset {preset:.4f} V, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    try:
+        preset, c1, c2 = bench.preset_and_filter()
+        bench.note(f"{corner}: preset {preset:.4f} V, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
 
-    # LOCK AT THE CORNER
-    band, table = bench.search(temp, preset)
-    search = {(known, temp): hz for known, hz in table.items()}
-    known = []
-    if band in table:
-        known = [Point(band, temp, vctrl=preset, frequency=table[band])]
-    vctrl, points = bench.lock(band, temp, known, f"lock{temp:g}", preset, table[6] * BAND_RATIO if band == 7 else None)
-    curves = {(band, temp): points}
+        # LOCK AT THE CORNER
+        band, table = bench.search(temp, preset)
+        search = {(known, temp): hz for known, hz in table.items()}
+        known = []
+        if band in table:
+            known = [Point(band, temp, vctrl=preset, frequency=table[band])]
+        vctrl, points = bench.lock(band, temp, known, f"lock{temp:g}", preset, table[6] * BAND_RATIO if band == 7 else None)
+        curves = {(band, temp): points}
+        bench.close()
 
-    bias = bench.bias(vctrl, band)
-    static, window = bench.pumps(vctrl, bias["vbp"], band)
-    kn, kp, loads = bench.held_gains(band, bias["vbn"], bias["vbp"], bias["vtrim"])
-    reset, currents = bench.detector(vctrl, band, loads["vbp"])
-    bench.note(f"{corner}: pump currents held at the lock point " + ", ".join(
-        f"{name} {value * 1e6:.2f} uA" for name, value in static.items()) + "; from the charge per cycle " + ", ".join(
-        f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
-    delay = bench.divider_delay()
-    tracked = kn * bias["dvbn_dvctrl"] + kp * bias["dvbp_dvctrl"]
-    bench.note(f"{corner}: lock band {band} at {vctrl:.4f} V, vbn {bias['vbn']:.4f} V, vbp {bias['vbp']:.4f} V, "
-               f"kn {kn / 1e6:.1f} MHz/V, kp {kp / 1e6:.1f} MHz/V, tracked {tracked / 1e6:.1f} MHz/V, "
-               f"r {bias['r_ohm'] / 1e3:.2f} kohm, window {window[0]:.3f} to {window[1]:.3f} V")
+        bias = bench.bias(vctrl, band)
+        static, window = bench.pumps(vctrl, bias["vbp"], band)
+        kn, kp, loads = bench.held_gains(band, bias["vbn"], bias["vbp"], bias["vtrim"])
+        reset, currents = bench.detector(vctrl, band, loads["vbp"])
+        bench.note(f"{corner}: pump currents held at the lock point " + ", ".join(
+            f"{name} {value * 1e6:.2f} uA" for name, value in static.items()) + "; from the charge per cycle " + ", ".join(
+            f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
+        delay = bench.divider_delay()
+        tracked = kn * bias["dvbn_dvctrl"] + kp * bias["dvbp_dvctrl"]
+        bench.note(f"{corner}: lock band {band} at {vctrl:.4f} V, vbn {bias['vbn']:.4f} V, vbp {bias['vbp']:.4f} V, "
+                   f"kn {kn / 1e6:.1f} MHz/V, kp {kp / 1e6:.1f} MHz/V, tracked {tracked / 1e6:.1f} MHz/V, "
+                   f"r {bias['r_ohm'] / 1e3:.2f} kohm, window {window[0]:.3f} to {window[1]:.3f} V")
 
-    # TEMPERATURE ENDS
-    # The ramp locks at -40 C in the band the search keeps there, so that band gets a curve at
-    # each end. The model interpolates between the two curves at one vctrl, so the cold curve
-    # must reach the hot lock point too.
-    if ramp:
-        cold_band = band
-        if temp != COLD_C:
-            cold_guess = table[FIRST_BAND] * (1 - DRIFT_PER_C * (temp - COLD_C))
-            cold_band, cold_table = bench.search(COLD_C, preset, cold_guess)
-            search.update({(known, COLD_C): hz for known, hz in cold_table.items()})
-            cold_known = [Point(cold_band, COLD_C, vctrl=preset, frequency=cold_table[cold_band])] \
-                if cold_band in cold_table else []
-            _, curves[(cold_band, COLD_C)] = bench.lock(cold_band, COLD_C, cold_known, "lockcold", preset,
-                                                        cold_table[6] * BAND_RATIO if cold_band == 7 else None)
-        if (cold_band, HOT_C) in curves:
-            hot_vctrl = vctrl
-        else:
-            start = max(point.vctrl for point in curves[(cold_band, COLD_C)])
-            # Heating moves the ring by 1.3 to 1.8 times here over the corners, so this run has a
-            # wide margin below its guess.
-            hot_known = [bench.tracking(cold_band, HOT_C, start, bench.target * HOT_GUESS, HOT_MARGIN, "hotstart")]
-            hot_vctrl, curves[(cold_band, HOT_C)] = bench.lock(cold_band, HOT_C, hot_known, "lockhot")
-        reach = hot_vctrl - max(point.vctrl for point in curves[(cold_band, COLD_C)])
-        if reach > 0:
-            # From the cold curve's top to the hot lock point the ring keeps 0.59 to 0.78 of its
-            # frequency when cold and 0.75 to 0.87 when hot, over the corners, so the hot curve's
-            # share sizes this run from above and its margin covers the rest.
-            top = max(curves[(cold_band, COLD_C)], key=lambda point: point.vctrl)
-            hot = sorted((point.vctrl, point.frequency) for point in curves[(cold_band, HOT_C)])
-            guess = top.frequency * bench.target / float(np.interp(top.vctrl, *zip(*hot)))
-            curves[(cold_band, COLD_C)].append(
-                bench.tracking(cold_band, COLD_C, hot_vctrl, guess, REACH_MARGIN, "coldreach"))
+        # TEMPERATURE ENDS
+        # The ramp locks at -40 C in the band the search keeps there, so that band gets a curve at
+        # each end. The model interpolates between the two curves at one vctrl, so the cold curve
+        # must reach the hot lock point too.
+        if ramp:
+            cold_band = band
+            if temp != COLD_C:
+                cold_guess = table[FIRST_BAND] * (1 - DRIFT_PER_C * (temp - COLD_C))
+                cold_band, cold_table = bench.search(COLD_C, preset, cold_guess)
+                search.update({(known, COLD_C): hz for known, hz in cold_table.items()})
+                cold_known = [Point(cold_band, COLD_C, vctrl=preset, frequency=cold_table[cold_band])] \
+                    if cold_band in cold_table else []
+                _, curves[(cold_band, COLD_C)] = bench.lock(cold_band, COLD_C, cold_known, "lockcold", preset,
+                                                            cold_table[6] * BAND_RATIO if cold_band == 7 else None)
+            if (cold_band, HOT_C) in curves:
+                hot_vctrl = vctrl
+            else:
+                start = max(point.vctrl for point in curves[(cold_band, COLD_C)])
+                # Heating moves the ring by 1.3 to 1.8 times here over the corners, so this run has a
+                # wide margin below its guess.
+                hot_known = [bench.tracking(cold_band, HOT_C, start, bench.target * HOT_GUESS, HOT_MARGIN, "hotstart")]
+                hot_vctrl, curves[(cold_band, HOT_C)] = bench.lock(cold_band, HOT_C, hot_known, "lockhot")
+            reach = hot_vctrl - max(point.vctrl for point in curves[(cold_band, COLD_C)])
+            if reach > 0:
+                # From the cold curve's top to the hot lock point the ring keeps 0.59 to 0.78 of its
+                # frequency when cold and 0.75 to 0.87 when hot, over the corners, so the hot curve's
+                # share sizes this run from above and its margin covers the rest.
+                top = max(curves[(cold_band, COLD_C)], key=lambda point: point.vctrl)
+                hot = sorted((point.vctrl, point.frequency) for point in curves[(cold_band, HOT_C)])
+                guess = top.frequency * bench.target / float(np.interp(top.vctrl, *zip(*hot)))
+                curves[(cold_band, COLD_C)].append(
+                    bench.tracking(cold_band, COLD_C, hot_vctrl, guess, REACH_MARGIN, "coldreach"))
 
-    lock_curves = {}
-    for key, known_points in curves.items():
-        pairs = sorted({round(float(point.vctrl), 6): float(point.frequency) for point in known_points}.items())
-        lock_curves[key] = tuple(pairs)
+        lock_curves = {}
+        for key, known_points in curves.items():
+            pairs = sorted({round(float(point.vctrl), 6): float(point.frequency) for point in known_points}.items())
+            lock_curves[key] = tuple(pairs)
 
-    search = {key: float(hz) for key, hz in search.items()}
-    fit = Fit(
-        corner=corner, temp_c=float(temp), fref_hz=float(fref), divide=DIVIDE, lock_band=band,
-        vctrl_lock_v=vctrl, vbn_lock_v=bias["vbn"], vbp_lock_v=bias["vbp"], f_lock_hz=bench.target,
-        kn_hz_per_v=float(kn), kp_hz_per_v=float(kp), dvbn_dvctrl=bias["dvbn_dvctrl"], dvbp_dvctrl=bias["dvbp_dvctrl"],
-        r_ohm=bias["r_ohm"], preset_v=preset, window_v=window,
-        i_int_up_a=currents["int_up"], i_int_dn_a=currents["int_dn"],
-        i_prop_up_a=currents["prop_up"], i_prop_dn_a=currents["prop_dn"],
-        c1_f=c1, c2_f=c2 + loads["vbp"] + bias["c_vbp_f"], pfd_reset_s=reset, divider_delay_s=delay,
-        search_table_hz=search, lock_curves=lock_curves,
-    )
-    extras = {"c_vbn_f": loads["vbn"], "c_vbp_f": loads["vbp"], "c2_filter_f": c2, "c_bias_vbp_f": bias["c_vbp_f"],
-              "runs": bench.runs, "points": bench.points}
-    bench.note(f"{corner}: {bench.runs} simulator runs, {bench.points} oscillator points, "
-               f"gate loads {loads['vbn'] * 1e15:.1f} fF on vbn and {loads['vbp'] * 1e15:.1f} fF on vbp")
-    return fit, extras
+        search = {key: float(hz) for key, hz in search.items()}
+        fit = Fit(
+            corner=corner, temp_c=float(temp), fref_hz=float(fref), divide=DIVIDE, lock_band=band,
+            vctrl_lock_v=vctrl, vbn_lock_v=bias["vbn"], vbp_lock_v=bias["vbp"], f_lock_hz=bench.target,
+            kn_hz_per_v=float(kn), kp_hz_per_v=float(kp), dvbn_dvctrl=bias["dvbn_dvctrl"], dvbp_dvctrl=bias["dvbp_dvctrl"],
+            r_ohm=bias["r_ohm"], preset_v=preset, window_v=window,
+            i_int_up_a=currents["int_up"], i_int_dn_a=currents["int_dn"],
+            i_prop_up_a=currents["prop_up"], i_prop_dn_a=currents["prop_dn"],
+            c1_f=c1, c2_f=c2 + loads["vbp"] + bias["c_vbp_f"], pfd_reset_s=reset, divider_delay_s=delay,
+            search_table_hz=search, lock_curves=lock_curves,
+        )
+        extras = {"c_vbn_f": loads["vbn"], "c_vbp_f": loads["vbp"], "c2_filter_f": c2, "c_bias_vbp_f": bias["c_vbp_f"],
+                  "runs": bench.runs, "points": bench.points}
+        bench.note(f"{corner}: {bench.runs} simulator runs, {bench.points} oscillator points, "
+                   f"gate loads {loads['vbn'] * 1e15:.1f} fF on vbn and {loads['vbp'] * 1e15:.1f} fF on vbp")
+        return fit, extras
+    finally:
+        bench.close()

@@ -165,6 +165,67 @@ def run_deck(deck_path, directory, name, raws=()):
     return result.stdout
 
 
+class Session:
+    """One ngspice in pipe mode holding one deck, for runs that need Python between them.
+
+    The deck is parsed once. Each batch of commands ends on an echoed marker, and everything
+    ngspice prints goes to NAME.log in the folder, after the commands that caused it.
+    """
+
+    PROMPT = re.compile(r"^ngspice \d+ -> ")
+    UNKNOWN = re.compile(r"no such command", re.IGNORECASE)
+
+    def __init__(self, deck, directory, name):
+        self.directory = Path(directory)
+        self.name = name
+        (self.directory / ".spiceinit").write_text(SPICEINIT)
+        self.deck_path = self.directory / f"{name}.sp"
+        self.deck_path.write_text(deck)
+        self.log = open(self.directory / f"{name}.log", "w")
+        self.batches = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=self.directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+        )
+        try:
+            self.run([f"source {self.deck_path.name}"])
+        except SimulationError:
+            self.close()
+            raise
+
+    def run(self, commands, raws=()):
+        """Run commands; fail on any error line, an unknown command, an early end or a missing raw file."""
+        for raw in raws:
+            (self.directory / raw).unlink(missing_ok=True)
+        self.batches += 1
+        marker = f"@@{self.name} {self.batches}"
+        self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice ended during {self.deck_path}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(self.PROMPT.sub("", line))
+        for line in lines:
+            if self.UNKNOWN.search(line) or any(pattern.search(line) for pattern in ERROR_PATTERNS):
+                raise SimulationError(f"{self.deck_path}: {line.strip()}")
+        for raw in raws:
+            if not (self.directory / raw).is_file():
+                raise SimulationError(f"{self.deck_path} wrote no {raw}")
+        return "".join(lines)
+
+    def close(self):
+        """End ngspice and wait for it, so its CPU time counts in cpu_seconds."""
+        if self.process.poll() is None:
+            self.process.communicate("quit\n")
+        self.log.close()
+
+
 def parents(*names):
     """.include lines for parent cells, which signoff does not hand over."""
     return "\n".join(f".include {CELLS / (name + '.spice')}" for name in names)

@@ -109,3 +109,26 @@ The reference over bandwidth moved by -1.4% to +1.0% and the peaking by 0.020 dB
 ## Left
 
 A run now takes 3.7 to 4.8 CPU minutes in the four cases measured, against the aim of 3. What is left to cut is the parsing and operating point of the fourteen oscillator decks, which the search cannot share as long as each deck is a separate ngspice run: the next band depends on the count just made. One ngspice session per temperature, fed each point by the search as it goes, would save about 4 s a deck.
+
+## Third look
+
+A run parsed and expanded the ring's 766 devices once for every oscillator deck. ngspice's own statistics (`rusage all`) split the lock-point deck of a tt_1v80_27c, 100 MHz run into 5.2 s of loading, subcircuit expansion and parsing, about 3 s of operating point and 10.2 s of transient, 17.4 s in all.
+
+### What was cut
+
+The tracking points at one temperature now run in one ngspice session in pipe mode (`quasp.spice.Session`). The session parses the tracking deck once, and each point sets its band code and vctrl with `alter`, runs its transient and writes its raw file, so a search and a lock point at that temperature no longer parse the ring again. The session at the corner's temperature ends once its lock point is found, and the others at the end of the fit. Held points keep their own deck, one a run. A run of `model` now starts 10 simulators in place of 19 to 23, and the `loop` bench and every bench that finds its lock point through the fit take the same sessions.
+
+### What moved
+
+Nothing. Each pair below ran side by side on the machine, the commit before the cut (df43713) against the cut, with `SIGNOFF_CORNER=CORNER SIGNOFF_FREF_MHZ=REF python3 benches/model.py` (model fitted from schematic block benches). Every frequency, bias and current that the fit prints came out the same to its last digit, and so did every figure.
+
+| Run | CPU minutes before | after | Reference over bandwidth | Peaking | Lock | Ramp slips | Ramp headroom |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c, 75 MHz | 5.4 | 5.0 | 23.73 | 0.852 dB | 4.993 us | 0 | 622.5 mV |
+| ss_1v71_105c, 75 MHz | 6.5 | 5.7 | 27.13 | 0.924 dB | 5.060 us | 0 | 552.1 mV |
+
+The load average was 4 to 7 on the 8 cores. The six runs of the faulted copy in the CI time record (`doc/ci-time.md`), which have the same decks as the clean bench, took 4.3 to 5.4 CPU minutes each before the cut, 28.3 in all, against the plan's 26; at the cut's 7 to 12% the six runs come to about 25 to 26.
+
+### Left
+
+Each tracking point still pays its operating point (about 3 s), and the held-gain deck and the detector deck are a third of a run. The band searches visit the bands that the model's search asks for, so the number of points follows the design.
