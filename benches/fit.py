@@ -217,11 +217,13 @@ class Bench:
             f".options method=trap klu reltol={OSCILLATOR_RELTOL:g}"]
 
     def session(self, point):
-        """The tracking ring at the point's temperature, parsed once and kept for every later tracking point there.
+        """The tracking ring at the point's temperature, parsed once and kept for the tracking points there
+        until a point at another temperature comes, so that one simulator at most is alive.
 
         Parsing and expanding the ring's 766 devices takes about 5 s of a 17 s point.
         """
         if point.temp not in self.sessions:
+            self.close()
             lines = self.oscillator_deck(point, f"tracking oscillator at {point.temp:g} C") + [".end"]
             self.sessions[point.temp] = spice.Session("\n".join(lines) + "\n", self.directory,
                                                       f"tracking{point.temp:g}")
