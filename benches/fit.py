@@ -220,13 +220,14 @@ class Bench:
         """The tracking ring at the point's temperature, parsed once and kept for the tracking points there
         until a point at another temperature comes, so that one simulator at most is alive.
 
-        Parsing and expanding the ring's 766 devices takes about 5 s of a 17 s point.
+        Starting ngspice on the ring's 766 devices takes about 3 s of a 20 s point.
         """
         if point.temp not in self.sessions:
             self.close()
             lines = self.oscillator_deck(point, f"tracking oscillator at {point.temp:g} C") + [".end"]
+            self.runs += 1
             self.sessions[point.temp] = spice.Session("\n".join(lines) + "\n", self.directory,
-                                                      f"tracking{point.temp:g}")
+                                                      f"tracking{point.temp:g}_{self.runs}")
         return self.sessions[point.temp]
 
     def close(self):
@@ -259,7 +260,6 @@ class Bench:
                 lines += [".control", *commands, ".endc", ".end"]
                 self.simulate(lines, f"{name}_{attempt}", raws)
             else:
-                self.runs += 1
                 self.session(pending[0]).run(commands, raws)
             retry = []
             for raw, point in zip(raws, pending):

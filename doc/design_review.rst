@@ -31,7 +31,7 @@ Findings of the first review
      - ``sense`` bench (A-B at +5 and -5 ps, chopped offset, ``sense_sign``
        at every corner with mismatch) and the planted fault
        ``tests/faults/dsc_swap_generator.patch``, which must fail the
-       ``dsc`` bench's nominal sign row ``dsc_sign``.
+       ``dsc_sign`` bench's nominal sign row ``dsc_sign``.
    * - R2
      - The DSC, comparator and multiplexer offset is shared by all seven
        decisions. Calibration then bends the spacings into a ramp of about
@@ -154,8 +154,8 @@ Findings on the first transistor cut
        samples and the search-step test ran beside signoff.
      - blocker
      - The two-run lock check (L5), the ``vco`` bench at the window ends with
-       one simulator a run, the DSC fault on the short ``dsc`` bench, a CPU
-       budget per bench.
+       one simulator a run, the DSC fault on the short ``dsc_sign`` bench and
+       the proportional-mirror fault on one model run, a CPU budget per bench.
      - ``doc/ci-time.md`` records each bench's CPU minutes and the wall time of
        ``.ci/run``. The search-step test still takes more than its 5 CPU
        minutes (``signoff/pending``).

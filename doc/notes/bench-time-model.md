@@ -112,11 +112,11 @@ A run now takes 3.7 to 4.8 CPU minutes in the four cases measured, against the a
 
 ## Third look
 
-A run parsed and expanded the ring's 766 devices once for every oscillator deck. ngspice's own statistics (`rusage all`) split the lock-point deck of a tt_1v80_27c, 100 MHz run into 5.2 s of loading, subcircuit expansion and parsing, about 3 s of operating point and 10.2 s of transient, 17.4 s in all.
+A run parsed and expanded the ring's 766 devices once for every oscillator deck. ngspice's own statistics (`rusage all`) split the lock-point deck of a tt_1v80_27c, 100 MHz run into 5.2 s of loading, subcircuit expansion and parsing, about 3 s of operating point and 10.2 s of transient, 17.4 s of wall time in all. Run back to back, the first search deck of a tt_1v80_27c, 75 MHz run took 20.6 CPU seconds with its one point and 38.3 s with the same point twice, so a deck's start costs about 2.9 s beyond its points.
 
 ### What was cut
 
-The tracking points at one temperature now run in one ngspice session in pipe mode (`quasp.spice.Session`). The session parses the tracking deck once, and each point sets its band code and vctrl with `alter`, runs its transient and writes its raw file, so a search and a lock point at that temperature no longer parse the ring again. The session at the corner's temperature ends once its lock point is found, and the others at the end of the fit. Held points keep their own deck, one a run. A run of `model` now starts 10 simulators in place of 19 to 23, and the `loop` bench and every bench that finds its lock point through the fit take the same sessions.
+The tracking points at one temperature now run in one ngspice session in pipe mode (`quasp.spice.Session`). The session parses the tracking deck once, and each point sets its band code and vctrl with `alter`, runs its transient and writes its raw file, so a search and a lock point at that temperature no longer parse the ring again. The session at the corner's temperature ends once its lock point is found, and a session ends when a point at another temperature comes, so a bench has one simulator alive at a time. Held points keep their own deck, one a run. A run of `model` now starts about 10 simulators in place of 19 to 23, and the `loop` bench and every bench that finds its lock point through the fit take the same sessions.
 
 ### What moved
 
@@ -124,10 +124,13 @@ Nothing. Each pair below ran side by side on the machine, the commit before the 
 
 | Run | CPU minutes before | after | Reference over bandwidth | Peaking | Lock | Ramp slips | Ramp headroom |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c, 75 MHz | 5.4 | 5.0 | 23.73 | 0.852 dB | 4.993 us | 0 | 622.5 mV |
-| ss_1v71_105c, 75 MHz | 6.5 | 5.7 | 27.13 | 0.924 dB | 5.060 us | 0 | 552.1 mV |
+| tt_1v80_27c, 75 MHz (fcd57b2) | 5.4 | 5.0 | 23.73 | 0.852 dB | 4.993 us | 0 | 622.5 mV |
+| ss_1v71_105c, 75 MHz (fcd57b2) | 6.5 | 5.7 | 27.13 | 0.924 dB | 5.060 us | 0 | 552.1 mV |
+| tt_1v80_27c, 75 MHz (799a7bd) | 4.4 | 4.3 | 23.73 | 0.852 dB | 4.993 us | 0 | 622.5 mV |
 
-The load average was 4 to 7 on the 8 cores. The six runs of the faulted copy in the CI time record (`doc/ci-time.md`), which have the same decks as the clean bench, took 4.3 to 5.4 CPU minutes each before the cut, 28.3 in all, against the plan's 26; at the cut's 7 to 12% the six runs come to about 25 to 26.
+The load average was 4 to 7 on the 8 cores, and it moved the pairs more than the cut: by the 2.9 s a start costs, the nine starts saved take about 10% off a run. Commit 799a7bd keeps one session alive at a time, so the cold session starts again for the cold curve's last point; that run started 11 simulators in place of 19.
+
+The six runs of the copy with the proportional-mirror fault (the peaking table of the CI time record, `doc/ci-time.md`), which have the same decks as the clean bench, took 4.3 to 5.4 CPU minutes each before the cut, 28.3 in all, against the plan's 26. At 10% less the six runs come to about 25.
 
 ### Left
 
