@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -130,15 +131,26 @@ def workdir(default_name):
 
 def run(deck, directory, name, raws=()):
     """Run one deck in batch mode; fail on any error line or a missing raw file."""
-    directory = Path(directory)
-    (directory / ".spiceinit").write_text(SPICEINIT)
-    deck_path = directory / f"{name}.sp"
-    log_path = directory / f"{name}.log"
+    deck_path = Path(directory) / f"{name}.sp"
     deck_path.write_text(deck)
+    return run_deck(deck_path, directory, name, raws)
+
+
+def run_deck(deck_path, directory, name, raws=()):
+    """Run a deck file where it lies, in the folder directory, which receives its log and raw files.
+
+    The deck's own relative includes are found beside it, and other files in directory.
+    """
+    directory = Path(directory)
+    deck_path = Path(deck_path).resolve()
+    if not deck_path.is_file():
+        raise SimulationError(f"missing deck {deck_path}")
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    log_path = directory / f"{name}.log"
     for raw in raws:
         (directory / raw).unlink(missing_ok=True)
     result = subprocess.run(
-        ["ngspice", "-b", deck_path.name],
+        ["ngspice", "-b", str(deck_path)],
         cwd=directory, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     log_path.write_text(result.stdout)
@@ -153,9 +165,76 @@ def run(deck, directory, name, raws=()):
     return result.stdout
 
 
+class Session:
+    """One ngspice in pipe mode holding one deck, for runs that need Python between them.
+
+    The deck is parsed once. Each batch of commands ends on an echoed marker, and everything
+    ngspice prints goes to NAME.log in the folder, after the commands that caused it.
+    """
+
+    PROMPT = re.compile(r"^ngspice \d+ -> ")
+    UNKNOWN = re.compile(r"no such command", re.IGNORECASE)
+
+    def __init__(self, deck, directory, name):
+        self.directory = Path(directory)
+        self.name = name
+        (self.directory / ".spiceinit").write_text(SPICEINIT)
+        self.deck_path = self.directory / f"{name}.sp"
+        self.deck_path.write_text(deck)
+        self.log = open(self.directory / f"{name}.log", "w")
+        self.batches = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=self.directory, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+        )
+        try:
+            self.run([f"source {self.deck_path.name}"])
+        except SimulationError:
+            self.close()
+            raise
+
+    def run(self, commands, raws=()):
+        """Run commands; fail on any error line, an unknown command, an early end or a missing raw file."""
+        for raw in raws:
+            (self.directory / raw).unlink(missing_ok=True)
+        self.batches += 1
+        marker = f"@@{self.name} {self.batches}"
+        self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice ended during {self.deck_path}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(self.PROMPT.sub("", line))
+        for line in lines:
+            if self.UNKNOWN.search(line) or any(pattern.search(line) for pattern in ERROR_PATTERNS):
+                raise SimulationError(f"{self.deck_path}: {line.strip()}")
+        for raw in raws:
+            if not (self.directory / raw).is_file():
+                raise SimulationError(f"{self.deck_path} wrote no {raw}")
+        return "".join(lines)
+
+    def close(self):
+        """End ngspice and wait for it, so its CPU time counts in cpu_seconds."""
+        if self.process.poll() is None:
+            self.process.communicate("quit\n")
+        self.log.close()
+
+
 def parents(*names):
     """.include lines for parent cells, which signoff does not hand over."""
     return "\n".join(f".include {CELLS / (name + '.spice')}" for name in names)
+
+
+def cpu_seconds():
+    """CPU time of the simulators this process has run."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # COMMITTED DECKS
