@@ -39,7 +39,7 @@ In that run one chain set the time. The loop runs started after the 30 sense sam
 ## Changes since that run
 
 - The locked rows start with the whole-loop rows (commit 92985be), so the loop at ff_1v89_m40c starts at once instead of 26 minutes in.
-- The swap fault reruns the `dsc_sign` bench, two decisions a corner, in place of the whole `dsc` bench with its seven offset DAC runs and its current deck.
+- The swap fault reruns the `dsc_sign` bench at the typical corner alone (row `dsc_sign_typical`), two decisions, in place of the whole `dsc` bench with its seven offset DAC runs and its current deck.
 - The proportional-mirror fault reruns one model run, at ss_1v71_105c with a 100 MHz reference (the project row `loop_peaking_slow`), in place of six.
 - The drawn blocks' configurations and the unit tests run at a lower priority beside the main run.
 - The `sense`, `dsc` and `dsc_sign` benches hold reset for one output period in place of two, and the `dsc` bench's gain pair ends at the latch clock, since its decisions now belong to `dsc_sign` (`doc/notes/bench-time-sign.md`).
