@@ -315,3 +315,153 @@ Findings on the revised plan
      - ``trim_lsb`` row of the ``trimstep`` bench at each corner's lock point,
        which also prints the reach on each side of the reset code; the
        ``spacing`` bench prints each trim's least distance from its end stops.
+
+Findings on the sensing, model and drawn landings
+-------------------------------------------------
+
+The landings that brought the model, the logic, the spacing bench and the drawn
+comparator and DSC were reviewed in four parts: the phase buffer and spacing
+path, the DSC and comparator with their layouts, the verification and CI time,
+and the loop's circuits, model and logic. The reviewers ran short single-thread
+decks beside reading the files, and one deck traced the failure found at a
+crossing (N17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Inside the ring the first-cut buffers spread by 27 to 44 ps sigma over
+       three seeds, because their converter decides on a race between two
+       slowly changing mirror currents.
+     - blocker (spacing)
+     - A DC-coupled differential receiver that makes a full-swing edge from the
+       ring's differential crossing in one stage.
+     - ``buffer`` bench (ring at the corner's lock point, eight loaded
+       buffers, ten seeds) and its ``buffer_sigma`` row; then the
+       ``spacing`` rows.
+   * - N2
+     - The stages after the converter spread by 7.5 ps on their own, from
+       minimum devices on slow nodes.
+     - major
+     - A large inverter reads the starved ramp, and every other reader is
+       sized with its own load on the node counted.
+     - ``buffer_sigma``; the note on the buffer's spread by device group.
+   * - N3
+     - ``trimstep`` and ``taps`` biased the buffer at band 3 and 0.75 V, away
+       from every corner's lock point, and the trim step followed the starve
+       bias, not the ring's current.
+     - major
+     - Both benches take band and vctrl from the corner's lock search and
+       drive the buffer from the ring; the trim DAC takes its reference from a
+       band-switched copy of the ring tail in ``qsp_bias``.
+     - ``trim_lsb``, ``trim_dnl``, ``trim_glitch`` and ``tap_move`` at each
+       corner's lock point.
+   * - N4
+     - A 1/(32 + code) law gave the fast side of code 8 about 0.6 of the slow
+       side's reach, and the DNL row allowed 1 LSB.
+     - minor
+     - The reset code at the delay midpoint, or a law close to linear; the DNL
+       row at 0.5 LSB.
+     - ``trim_dnl`` at 0.5 LSB; ``trimstep`` prints the reach on each side of
+       the reset code and the ``spacing`` bench each trim's reach and least
+       distance from its end stops.
+   * - N5
+     - The drawn DSC's retimed swap lands inside the next pulse pair at
+       ff_1v89_m40c and never flips at ss_1v71_105c.
+     - major
+     - The swap changes only while run is low, and one compact flop on the
+       generator's pc retimes the run.
+     - Not covered yet: ``quasp_dsc:spec:dsc_gain`` and ``drawn_dsc_in_loop``
+       stand in ``signoff/pending``.
+   * - N6
+     - The benches read the DSC earlier than the product does, and only one
+       control phase was ever simulated.
+     - medium
+     - Benches take their control timing from the sequencer's cycle counts.
+     - ``dsc_sign`` reads ``cmp`` where the sequencer takes it. The sweep of
+       control edges across one period is not built yet (``signoff/pending``).
+   * - N7
+     - ``dsc_reset`` does not clear the retiming flops, so the reset level of
+       A-B depends on the operating point.
+     - medium
+     - Reset clears the run flop.
+     - Not covered yet: ``dsc_reset_level`` in ``signoff/pending``.
+   * - N8
+     - The DSC layout script is a placer and channel router.
+     - medium
+     - The fast groups drawn by hand in the script, the DAC as a
+       common-centroid array.
+     - Not covered yet: ``quasp_dsc:spec:dsc_gain`` in ``signoff/pending``.
+   * - N9
+     - The ramp headroom is taken against the pump's window, where the ring was
+       never measured above 0.55 vdd.
+     - major
+     - One control window for every row, measured for pumps, replica and ring
+       at both temperature ends.
+     - Not covered yet: ``control_window`` in ``signoff/pending``.
+   * - N10
+     - An aborted self-test reads as a pass, and ``test_busy`` appears late.
+     - major
+     - A sticky ``test_aborted`` bit, no copy of the errors on an abort, and
+       busy from the start write.
+     - Not covered yet: ``self_test_abort`` in ``signoff/pending``.
+   * - N11
+     - The lock-time row leaves out the cold start, and the model holds the
+       pumps at their lock-point current.
+     - moderate
+     - The row takes the worst of the power-ups at the corner's temperature,
+       -40 °C and 105 °C, and the pump current follows the ring current.
+     - Not covered yet: ``lock_time_cold`` in ``signoff/pending``.
+   * - N12
+     - The pump bias hangs on vbp, which the proportional pump kicks.
+     - moderate
+     - The pump leg takes a quiet copy of vbp.
+     - Not covered yet: ``pump_bias`` in ``signoff/pending``.
+   * - N13
+     - The faults reran long benches after everything else, and the longest
+       loop run started late.
+     - major (CI)
+     - Each fault aims at a short project row at the one point where it shows,
+       the lock rows start first, and the side configurations and unit tests
+       run at a lower priority.
+     - ``dsc_sign_typical`` (swap fault) and ``loop_peaking_slow``
+       (proportional-mirror fault), each confirmed on a copy
+       (``doc/ci-time.md``); the CI time recorded there.
+   * - N14
+     - The ring's flicker noise likely puts its jitter share near 11 ps at a
+       75 MHz reference.
+     - major (by arithmetic)
+     - The jitter bench first, then tail and bias lengths and vbn filtering
+       set from its noise by source.
+     - Not covered yet: ``quasp:spec:jitter`` and ``jitter_bench`` in
+       ``signoff/pending``.
+   * - N15
+     - The logic has no constraints for the flow.
+     - moderate
+     - Clocks, the generated ``cmp_clk``, and bounds or false paths on every
+       crossing.
+     - Not covered yet: the flow rows and ``logic_flow`` in
+       ``signoff/pending``.
+   * - N16
+     - The comparator's offset row held by 0.27 mV at ss and ran at typical
+       alone; the open list quoted wall minutes and cited a deck that is not
+       in the project.
+     - minor
+     - The comparator's ten samples at every corner; the open list gives CPU
+       minutes from the benches' own counts and names each figure's run.
+     - ``quasp_comparator`` in CI; ``signoff/pending``.
+   * - N17
+     - At slow process, 1.71 V and -40 °C the generator races the
+       multiplexer's slow rising edge and ``sense_sign`` fails in both
+       mismatch samples.
+     - major
+     - The generator arms on edges, or the taps' rising edge gets the margin;
+       the swap gates are sized for the cold case.
+     - Not covered yet: ``crossings`` and ``generator_arming`` in
+       ``signoff/pending``.
