@@ -1,6 +1,6 @@
 // Quasp control logic: start-up, lock detection, registers, calibration and self-test.
 module qsp_ctrl #(
-    parameter logic [7:0] LIMIT_RESET = 8'd33   // 12 ps over a largest offset step of 0.36 ps
+    parameter logic [7:0] LIMIT_RESET = 8'd33   // 12 ps over the largest offset step, 0.3623 ps
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -1,14 +1,17 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from quasp.model import (Calibration, PhaseMap, Sensor, calibrate, decide, limit_steps, offset_bits, offset_value,
-                         search_offset, self_test)
+from quasp.model import (LIMIT_RESET, Calibration, PhaseMap, SelfTest, Sensor, calibrate, decide, largest_step,
+                         limit_steps, offset_bits, offset_value, search_offset, self_test)
 
 LSB = 2.5
 LARGEST_STEP = 0.36
 LIMIT = limit_steps(LARGEST_STEP)
+RTL = Path(__file__).resolve().parent.parent / "rtl"
 TRIMS = PhaseMap.linear([0.0] * 8, LSB).trim_ps
 RESET = [8] * 8
 
@@ -135,6 +138,32 @@ def test_limit_register_counts_steps():
         limit_steps(0.0)
 
 
+def test_largest_step_over_the_corners():
+    assert largest_step() == 0.3623
+    assert LIMIT_RESET == 33
+    assert largest_step(800e6) == 0.2776
+    assert limit_steps(largest_step(800e6)) == 43
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_step_of_unequal_corners_in_both_orders(order):
+    steps = dict(list({("slow", 800e6): 0.24, ("fast", 800e6): 0.28, ("fast", 600e6): 0.37}.items())[::order])
+    assert largest_step(800e6, steps) == 0.28
+    assert largest_step(None, steps) == 0.37
+
+
+@pytest.mark.parametrize("frequency, steps", [(700e6, None), (800e6, {}), (None, {})])
+def test_largest_step_of_an_unmeasured_frequency_fails(frequency, steps):
+    with pytest.raises(ValueError):
+        largest_step(frequency, steps)
+
+
+@pytest.mark.parametrize("source", ["qsp_ctrl.sv", "qsp_regs.sv"])
+def test_the_logic_resets_the_limit_to_the_models_value(source):
+    found = re.findall(r"LIMIT_RESET\s*=\s*8'd(\d+)", (RTL / source).read_text())
+    assert found == [str(LIMIT_RESET)]
+
+
 @pytest.mark.parametrize("difference, code", [(5.0, -14), (-5.0, 13)])
 def test_search_finds_the_crossing(difference, code):
     positions = [0.0] * 8
@@ -177,6 +206,30 @@ def test_dithering_calibrated_part_passes():
     calibrated = calibrate(MISMATCH, sensor)
     for decision in calibrated.decisions[-8:]:
         assert not self_test(MISMATCH, sensor, decision.trims, LIMIT).test_fail
+
+
+def reading(errors_64ths):
+    return SelfTest((0,) * 8, (False,) * 8, tuple(errors_64ths), (0,) * 8, LIMIT, False)
+
+
+@pytest.mark.parametrize("worst", [1, 6])
+def test_disagreement_takes_the_worst_spacing_in_steps(worst):
+    # The read errors are 2 steps high on one spacing and 1.5 low on another, at a 0.25 ps step.
+    errors = [0] * 8
+    true = np.zeros(8)
+    other = 7 - worst
+    errors[worst], true[worst] = 3 * 64, 0.25
+    errors[other], true[other] = -64, 0.125
+    assert reading(errors).disagreement(true, 0.25) == pytest.approx(2.0)
+    errors[other] = -3 * 64
+    assert reading(errors).disagreement(true, 0.25) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("true, step", [(np.zeros(7), 0.25), (np.full(8, np.nan), 0.25), (np.zeros(8), 0.0),
+                                        (None, 0.25)])
+def test_disagreement_with_a_garbled_map_fails(true, step):
+    with pytest.raises((ValueError, TypeError)):
+        reading([0] * 8).disagreement(true, step)
 
 
 def test_saturating_search_fails():

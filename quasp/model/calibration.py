@@ -15,6 +15,16 @@ OFFSET_DELAY = 1
 SEARCH_BITS = 8
 LIMIT_PS = 12.0
 
+# OFFSET STEPS
+# The dsc bench's offset steps in ps, the larger of up and down, by corner and frequency
+# (signoff sim signoff/quasp.toml dsc --corner CORNER, schematic DSC with the drawn comparator's
+# extraction, commit df43713).
+DSC_STEPS_PS = {
+    ("tt_1v80_27c", 800e6): 0.2504, ("tt_1v80_27c", 600e6): 0.3311,
+    ("ss_1v71_105c", 800e6): 0.2359, ("ss_1v71_105c", 600e6): 0.3118,
+    ("ff_1v89_m40c", 800e6): 0.2776, ("ff_1v89_m40c", 600e6): 0.3623,
+}
+
 
 # PHASES AND SENSOR
 
@@ -280,10 +290,24 @@ def calibrate(phase_map, sensor, servo=True, trims=None, offset=0, seed=1, max_r
 # SELF-TEST
 
 def limit_steps(step_max_ps, limit_ps=LIMIT_PS):
-    """Reset value of the limit register: limit_ps over the largest offset step, rounded down."""
+    """Limit register value: limit_ps over the largest offset step, rounded down."""
     if not math.isfinite(step_max_ps) or step_max_ps <= 0:
         raise ValueError("the largest step must be positive")
     return int(math.floor(limit_ps / step_max_ps + 1e-9))
+
+
+def largest_step(frequency_hz=None, steps_ps=None):
+    """Largest offset step in ps over the corners, at one frequency or, with None, at any."""
+    steps = DSC_STEPS_PS if steps_ps is None else steps_ps
+    chosen = [step for (_, frequency), step in steps.items() if frequency_hz is None or frequency == frequency_hz]
+    if not chosen:
+        raise ValueError("no offset step measured" + ("" if frequency_hz is None else f" at {frequency_hz:g} Hz"))
+    return max(chosen)
+
+
+# The register's reset value holds for every corner and for 600 to 800 MHz.
+LARGEST_STEP_PS = largest_step()
+LIMIT_RESET = limit_steps(LARGEST_STEP_PS)
 
 
 def search_offset(phase_map, sensor, trims, k):
@@ -327,6 +351,15 @@ class SelfTest:
 
     def errors_ps(self, step_ps):
         return np.array(self.errors_64ths) * step_ps / 64
+
+    def disagreement(self, true_ps, step_ps):
+        """Worst difference of the errors from the true spacings, in offset steps of step_ps."""
+        if not math.isfinite(step_ps) or step_ps <= 0:
+            raise ValueError("the step must be positive")
+        true = np.asarray(true_ps, dtype=float)
+        if true.shape != (PHASES,) or not np.all(np.isfinite(true)):
+            raise ValueError("eight finite true spacings")
+        return float(np.max(np.abs(np.array(self.errors_64ths) / 64 - true / step_ps)))
 
 
 def self_test(phase_map, sensor, trims, limit):

@@ -3,7 +3,7 @@ from math import cos, pi
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from quasp.model.calibration import PHASES, PhaseMap, Sensor, calibrate, limit_steps, self_test
+from quasp.model.calibration import LIMIT_RESET, PHASES, PhaseMap, Sensor, calibrate, self_test
 from quasp.model.startup import band_search
 
 from environment import (
@@ -25,7 +25,6 @@ LOCK_TIMEOUT_CYCLES = 1200
 ROUND_CAL_CYCLES = 4 * PHASES
 LOSS_CYCLES = 40
 CONTROL_RESET = AUTO_RELOCK | CAL_ENABLE
-LIMIT_RESET = limit_steps(STEP_PS)
 
 # PHASE MAPS
 MISMATCH_PS = [0.0, 4.0, -5.5, 6.0, -3.0, 7.5, -6.5, 2.0]

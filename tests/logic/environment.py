@@ -9,7 +9,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from quasp.model.calibration import (
-    PHASES, SEARCH_BITS, Calibration, PhaseMap, Sensor, decide, offset_value, search_offset,
+    LARGEST_STEP_PS, PHASES, SEARCH_BITS, Calibration, PhaseMap, Sensor, decide, offset_value, search_offset,
 )
 from quasp.model.fit import Fit
 from quasp.model.oscillator import ConstantOscillator, LinearOscillator
@@ -50,8 +50,8 @@ IRQ_CAL_FAIL = 1 << 1
 IRQ_TEST_DONE = 1 << 2
 
 # SENSING
-# The offset DAC step is the largest the plan allows for, and the trim LSB sits inside the plan's range.
-STEP_PS = 0.36
+# The offset DAC step is the largest the dsc bench measured, and the trim LSB sits inside the plan's range.
+STEP_PS = LARGEST_STEP_PS
 LSB_PS = 2.5
 COMPARATOR_DELAY_FS = 2_000_000
 COMPARATOR_RESET_FS = 1_000_000
