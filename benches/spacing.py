@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import resource
 import sys
 from pathlib import Path
@@ -9,40 +10,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from quasp import measure, sensing, spice  # noqa: E402
 from quasp import spacing as phases  # noqa: E402
-from quasp.model import PhaseMap, Sensor, calibrate, limit_steps, self_test  # noqa: E402
+from quasp.model import (TRIM_RESET, ModelError, PhaseMap, Sensor, band_search, calibrate, largest_step,  # noqa: E402
+                         limit_steps, self_test)
 from quasp.raw import read_tran, vector  # noqa: E402
-from sense import CONTROL_LAG, FIRST_EDGE, LATCH_CYCLES, READ_WAIT, SKEW  # noqa: E402
+import fit  # noqa: E402
+import sense  # noqa: E402
 
-LEAVES = ["qsp_delay", "qsp_bias", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux", "qsp_dsc", "qsp_comparator"]
+LEAVES = ["qsp_delay", "qsp_bias", "qsp_preset", "qsp_loop_filter", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_mux",
+          "qsp_dsc", "qsp_comparator"]
 
 # LOCK POINT
-# Band 4 is the band that the model's search keeps at tt_1v80_27c, where its fit puts the lock
-# at about 0.835 V and -2226 MHz/V. A short run at the guess gives the frequency that the long run
-# will settle to, and the slope corrects the guess before the long run.
-PERIOD = 1.25e-9
+# The model's band search keeps a band from this deck's runs at the preset vctrl, as the start-up
+# sequencer does on the part. From the kept band's run, search runs step vctrl by the fit's typical
+# relative gain and then along the line through the two runs nearest the target, until one predicts
+# the target within half the tolerance. The long run at that vctrl must land within the tolerance
+# before any code run starts.
+PERIOD = sense.PERIOD
 TARGET = 1 / PERIOD
-BAND = 4
-CONTROL_AT_1V8 = 0.835
-SLOPE_GUESS = -2226e6
+DIVIDE = 8
 TOLERANCE = 0.002
-SEARCH_RUNS = 3
+SEARCH_RUNS = 4
+LONG_RUNS = 2
 CONTROL_OHMS = 1e3
 LOGIC_OHMS = 1e3
 PHY_LOAD = 50e-15
 
-# The ring runs about 0.35% slower over its first cycles than in the long run's window, as its
-# bias settles: 0.9960 to 0.9975 of the long run's frequency over 2 to 4.5 ns, in the 23 long
-# runs of ten samples.
+# The ring runs about 0.25% slower over its first cycles than in the long run's window, as its
+# bias settles: 0.9969 and 0.9982 of the long run's frequency over 2 to 4.5 ns on samples 1 and 2
+# at tt_1v80_27c, with the buffer whose trim current comes from the band-switched tail copy.
 SEARCH_STOP = 4.5e-9
 SEARCH_FROM = 2.0e-9
-START_RATIO = 0.9965
+START_RATIO = 0.9975
 
 # RING RUNS
 # The ring starts mid-cycle from an initial condition, and its bias and the buffers' code filters
 # settle over many cycles, so the positions come from a long run. The trim tables come from short
 # runs and the first ring crossing of each buffer, the same in every run, where the start-up is
-# common to every code. The long run at code 8 starts the same way, so its first cycles give
-# code 8's delays.
+# common to every code.
 RING_STEP = 10e-12
 LONG_STOP = 11e-9
 LONG_FROM = 7.4e-9
@@ -50,19 +54,27 @@ SHORT_STOP = 2.4e-9
 SHORT_FROM = 0.3e-9
 RING_START = {"r0p": 1, "r0n": 0, "r1p": 1, "r1n": 0, "r2p": 0, "r2n": 1, "r3p": 0, "r3n": 1}
 
-# Every code is measured, code 8 first, as the operating points follow one another from it.
-# The six codes 0, 1, 2, 4, 8 and 15 alone fix a table within 0.14 ps through the trim's current
-# law (phases.complete_table), which the bench prints as a check on the measured table.
-MEASURED_CODES = (8,) + tuple(code for code in range(16) if code != 8)
+# Every code is measured, the reset code first, from the long run's operating point as a nodeset.
+# Without it each run's operating point took about 550 Newton iterations of gmin stepping, a
+# third of a code run, and left the TSPC stages' held nodes and the switched-off band segments'
+# floating nodes at values that moved some buffers' first delays by 3 to 4 ps. With one nodeset
+# every code starts from the same state. The six codes 0, 1, 2, 4, 8 and 15 alone fix a table
+# within 0.14 ps through the trim's current law (phases.complete_table), which the bench prints
+# as a check on the measured table.
+MEASURED_CODES = (TRIM_RESET,) + tuple(code for code in range(16) if code != TRIM_RESET)
 FIT_CODES = (0, 1, 2, 4, 8, 15)
 
 # SENSING PATH
 # Bench drivers with the kit's mismatch switched off (mult) give the mux eight ideal phases, so the
 # paths' own errors and the DSC and comparator's offset are what the runs measure.
 DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
-PHASE_EDGE = 60e-12
-ROUTE_LOAD = 20e-15
+PHASE_EDGE = sense.EDGE
+ROUTE_LOAD = sense.ROUTE_LOAD
 SAVED = ["v(va)", "v(vb)", "v(cmp)"]
+
+# A held phase's first edge is put a second out, past every run, so that its source sets no
+# breakpoints and the held runs take only the steps that their running phases need.
+HELD_DELAY = 1.0
 
 # One run steps the select lines from 0 to 7 with the DSC held in reset. Line k passes its
 # triple's rising edges in cycle PATH_CYCLE + PATH_SPACING k, and the next line is selected once
@@ -74,31 +86,22 @@ PATH_SPACING = 2
 PATH_SWITCH = 0.45e-9
 PATH_STEP = 5e-12
 
-# The decisions and DAC runs follow the sequencer's controls with a short window: the controls
-# lag a ph0 edge as cal_clk's do, the integration is cut to DECISION_CYCLES with the swap at its
-# middle, and cmp_clk rises a cycle after the stop. Gain and step are read at this window. Over a
-# whole decision the pulses' A-B per cycle falls by about a quarter and the DAC's by 5%, so this
-# window reads the step about 15% below a whole decision (0.208 against 0.246 ps on one sample).
-# The reset ends a cycle before the run, and each reading is taken from the A-B held then: the
-# level that the reset leaves depends on the operating point that ngspice finds (0.07 or -1.3 mV
-# on one sample), which a short window would weigh eight times as much as a decision does. The
-# control lag, latch wait, read and skew are the sense bench's.
-RESET_CYCLES = 0
-DECISION_CYCLES = 4
-DECISION_STEP = 5e-12
+# The decisions and the DAC runs are whole decisions with the sense bench's controls: select and
+# reset at e0, 16 + 16 cycles of integration with the swap between, and the latch a cycle after the
+# stop. The DAC runs hold the phases that pc does not need and end at the latch, since their
+# decisions are not read. The offset step is the mean of both signs, from the codes at full scale.
 DAC_STEP = 50e-12
 FULL_SCALE = 127
-DECISION_LINE = 1
+DECISION_LINE = sense.SELECT
 
 # MODEL
-# The limit register's reset value is 12 ps over 0.36 ps, the largest step that the logic's
-# LIMIT_RESET was set from.
-LARGEST_STEP = 0.36e-12
 SHARED_INJECTED = 3e-12
 NEIGHBOURS = (3, 4)
 NEIGHBOUR_ERROR = 12e-12
 
 RING_NODES = [f"r{stage}{side}" for stage in range(4) for side in "pn"]
+PHASE_VECTORS = [f"v(ph{k})" for k in range(8)]
+RING_VECTORS = PHASE_VECTORS + [f"v({node})" for node in RING_NODES]
 
 
 def fail(message):
@@ -110,10 +113,25 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # RING DECK
 
-def ring_deck(header, netlist, vdd, runs):
-    """One session of ring runs; runs holds (raw, vctrl, code, stop, saved)."""
+def ring_start(vdd, control):
+    """Initial levels: the ring mid-cycle and each TSPC stage in one state."""
+    start = {node: vdd if level else control for node, level in RING_START.items()}
+    start.update({f"xdivider{k}.n3": vdd for k in range(8)})
+    return start
+
+
+def ring_deck(header, netlist, vdd, band, runs, nodesets=None, state=None):
+    """One session of ring runs in one band; runs holds (raw, vctrl, code, stop, saved).
+
+    nodesets gives other nodes' starting levels; state names a raw file that takes every vector
+    of the first run."""
     lines = [
         "spacing: ring, phase buffers and their loads at the lock point",
         f".include {header}",
@@ -127,7 +145,7 @@ def ring_deck(header, netlist, vdd, runs):
         f"rcontrol control vctrl {CONTROL_OHMS:g}",
     ]
     for bit in range(3):
-        level = vdd if (BAND >> bit) & 1 else 0
+        level = vdd if (band >> bit) & 1 else 0
         lines += [f"vband{bit} bandsource{bit} 0 {level}", f"rband{bit} bandsource{bit} band{bit} {LOGIC_OHMS:g}"]
     for bit, level in enumerate(code_bits(runs[0][2])):
         lines += [f"vcode{bit} trimsource{bit} 0 {level * vdd}", f"rtrim{bit} trimsource{bit} trim{bit} {LOGIC_OHMS:g}"]
@@ -149,8 +167,7 @@ def ring_deck(header, netlist, vdd, runs):
         ]
     phase_nodes = " ".join(f"ph{k}" for k in range(8))
     selects = " ".join(f"sel{line}" for line in range(8))
-    start = {node: vdd if level else runs[0][1] for node, level in RING_START.items()}
-    start.update({f"xdivider{k}.n3": vdd for k in range(8)})
+    start = ring_start(vdd, runs[0][1])
     lines += [
         "",
         "* MUX TAPS",
@@ -162,21 +179,25 @@ def ring_deck(header, netlist, vdd, runs):
         "* The ring starts mid-cycle with stage 2 switching, and each TSPC stage from one state, as the",
         "* in-lock deck does, so the operating point does not settle on the ring's balanced point.",
         ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start.items()),
+    ]
+    if nodesets:
+        lines += ["* Every other node starts from an earlier run's operating point."]
+        lines += spice.nodeset_lines(nodesets)
+    lines += [
         "",
         ".options method=trap klu gshunt=1e-12",
         ".control",
         "set filetype=binary",
     ]
-    for raw, control, code, stop, saved in runs:
+    for index, (raw, control, code, stop, saved) in enumerate(runs):
         lines.append(f"alter vcontrol dc={control:.6f}")
         lines += [f"alter vcode{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
-        lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", f"write {raw} {' '.join(saved)}", "destroy all"]
+        lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", f"write {raw} {' '.join(saved)}"]
+        if state and index == 0:
+            lines.append(f"write {state} all")
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-PHASE_VECTORS = [f"v(ph{k})" for k in range(8)]
-RING_VECTORS = PHASE_VECTORS + [f"v({node})" for node in RING_NODES]
 
 
 def rising(plot, name, vdd):
@@ -184,20 +205,87 @@ def rising(plot, name, vdd):
     return measure.crossings(time, vector(plot, name), vdd / 2, "rise")
 
 
-def search_run(header, netlist, directory, vdd, control, attempt):
-    """Frequency that a long run at this vctrl settles to, from a short run's mean period."""
-    raw = f"search{attempt}.raw"
-    deck = ring_deck(header, netlist, vdd, [(raw, control, 8, SEARCH_STOP, PHASE_VECTORS)])
-    spice.run(deck, directory, f"spacing_search{attempt}", [raw])
-    plot = read_tran(directory / raw)
-    periods = []
-    for k in range(8):
-        edges = measure.window(rising(plot, f"v(ph{k})", vdd), SEARCH_FROM, SEARCH_STOP)
-        if edges.size < 2:
-            raise ValueError(f"ph{k} has {edges.size} edges after {SEARCH_FROM:g} s in the search run")
-        periods.append(np.mean(np.diff(edges)))
-    return 1 / np.mean(periods) / START_RATIO
+def ring_session(header, netlist, directory, vdd, band, runs, name, start=None):
+    """One ngspice session of ring runs, from the levels in start as nodesets, else from their own
+    operating point. Returns the runs' plots and the first run's initial levels."""
+    state = f"{name}_state.raw"
+    deck = ring_deck(header, netlist, vdd, band, runs, start, state)
+    spice.run(deck, directory, f"spacing_{name}", [run[0] for run in runs] + [state])
+    # Every node of a run is some tens of MB, so the bench keeps only its first point.
+    levels = spice.initial_levels(read_tran(directory / state), skip=ring_start(vdd, runs[0][1]))
+    (directory / state).unlink()
+    return [read_tran(directory / run[0]) for run in runs], levels
 
+
+# LOCK POINT
+
+def search_run(header, netlist, directory, vdd, band, control, name, start):
+    """Frequency that a long run at this band and vctrl settles to, from a short run's mean period,
+    and the run's initial levels."""
+    raw = f"{name}.raw"
+    (plot,), levels = ring_session(header, netlist, directory, vdd, band,
+                                   [(raw, control, TRIM_RESET, SEARCH_STOP, PHASE_VECTORS)], name, start)
+    period = phases.pooled_period([rising(plot, f"v(ph{k})", vdd) for k in range(8)], SEARCH_FROM, SEARCH_STOP)
+    frequency = 1 / period / START_RATIO
+    print(f"spacing: {name}: band {band}, vctrl {control:.5f} V, {frequency / 1e6:.2f} MHz expected", file=sys.stderr)
+    return frequency, levels
+
+
+def search_band(header, netlist, directory, vdd, temp):
+    """The model's band search on this deck's runs at the preset vctrl.
+
+    Returns the preset, the band kept, the frequency of each band that was run there and the
+    kept band's initial levels. Each band finds its own operating point, since another band's
+    levels left gmin stepping to do all the same."""
+    preset, _, _ = fit.Bench(directory, header, netlist, spice.corner()[0], vdd, temp,
+                             TARGET / DIVIDE).preset_and_filter()
+    table = {}
+    states = {}
+
+    def frequency_of_band(band):
+        if band not in table:
+            table[band], states[band] = search_run(header, netlist, directory, vdd, band, preset, f"band{band}", None)
+        return table[band]
+
+    kept = band_search(frequency_of_band, TARGET / DIVIDE, DIVIDE).band
+    frequency_of_band(kept)
+    print(f"spacing: preset {preset:.5f} V, band {kept} kept from " + ", ".join(
+        f"band {band} {hz / 1e6:.1f} MHz" for band, hz in table.items()), file=sys.stderr)
+    return preset, kept, table, states[kept]
+
+
+def search_control(header, netlist, directory, vdd, band, points, start):
+    """Search runs from points until one predicts the target within half the tolerance."""
+    for attempt in range(SEARCH_RUNS):
+        control = phases.next_control(points, TARGET, fit.RELATIVE_GAIN_GUESS)
+        frequency, start = search_run(header, netlist, directory, vdd, band, control, f"search{attempt}", start)
+        points.append((control, frequency))
+        if abs(frequency / TARGET - 1) <= TOLERANCE / 2:
+            return control
+    raise ValueError(f"no search run within {TOLERANCE / 2:.2%} of {TARGET / 1e6:.0f} MHz in {SEARCH_RUNS} runs")
+
+
+def long_run(header, netlist, directory, vdd, band, points):
+    """The long run at the searched vctrl, again along the search's line while it misses.
+
+    It starts from its own operating point, as the positions always have. Returns vctrl,
+    frequency, positions, period and the run's initial levels."""
+    control = points[-1][0]
+    for attempt in range(LONG_RUNS):
+        raw = f"long{attempt}.raw"
+        (plot,), levels = ring_session(header, netlist, directory, vdd, band,
+                                       [(raw, control, TRIM_RESET, LONG_STOP, RING_VECTORS)], f"long{attempt}")
+        edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
+        position, period = phases.positions(edges, LONG_FROM, LONG_STOP)
+        print(f"spacing: long run {attempt}: vctrl {control:.5f} V, {1 / period / 1e6:.2f} MHz", file=sys.stderr)
+        if abs(1 / (period * TARGET) - 1) <= TOLERANCE:
+            return control, 1 / period, position, period, levels
+        # The search runs give the slope, and the long run where the line lies.
+        control += (TARGET - 1 / period) / phases.secant_slope(points, TARGET)
+    raise ValueError(f"no long run within {TOLERANCE:.1%} of {TARGET / 1e6:.0f} MHz in {LONG_RUNS} runs")
+
+
+# TRIM TABLES
 
 def buffer_delays(plot, vdd, chosen=None):
     """Each buffer's delay from its ring crossing, at the crossings chosen in the session's first run."""
@@ -214,73 +302,42 @@ def buffer_delays(plot, vdd, chosen=None):
     return delays, chosen
 
 
-def ring_session(header, netlist, directory, vdd, control, attempt):
-    """The long run at code 8, then a short run at each other measured code, in one session.
-
-    Returns the frequency, positions and period of the long run and each measured code's delays."""
-    runs = [(f"long{attempt}.raw", control, 8, LONG_STOP, RING_VECTORS)]
-    runs += [(f"code{code}.raw", control, code, SHORT_STOP, RING_VECTORS) for code in MEASURED_CODES[1:]]
-    spice.run(ring_deck(header, netlist, vdd, runs), directory, f"spacing_ring{attempt}", [run[0] for run in runs])
-
-    plot = read_tran(directory / runs[0][0])
-    edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
-    position, period = phases.positions(edges, LONG_FROM, LONG_STOP)
-    delays, chosen = buffer_delays(plot, vdd)
-    measured = {8: delays}
-    for raw, _, code, *_ in runs[1:]:
-        measured[code] = buffer_delays(read_tran(directory / raw), vdd, chosen)[0]
-    return 1 / period, position, period, measured
-
-
-def ring_point(header, netlist, directory, vdd):
-    """The lock point, positions at code 8 and measured delays; the long run must land within TOLERANCE."""
-    control = CONTROL_AT_1V8 * vdd / 1.8
-    predicted = search_run(header, netlist, directory, vdd, control, 0)
-    print(f"spacing: search: vctrl {control:.5f} V, {predicted / 1e6:.2f} MHz expected", file=sys.stderr)
-    points = [(control, predicted)]
-    control += (TARGET - predicted) / SLOPE_GUESS
-    for attempt in range(SEARCH_RUNS):
-        frequency, position, period, measured = ring_session(header, netlist, directory, vdd, control, attempt)
-        print(f"spacing: long run {attempt}: vctrl {control:.5f} V, {frequency / 1e6:.2f} MHz", file=sys.stderr)
-        if abs(frequency / TARGET - 1) <= TOLERANCE:
-            return control, frequency, position, period, measured, attempt + 1
-        (v0, f0), (v1, f1) = points[-1], (control, frequency)
-        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else SLOPE_GUESS
-        if slope >= 0:
-            raise ValueError(f"the ring does not slow as vctrl rises ({slope / 1e6:.0f} MHz/V)")
-        points.append((control, frequency))
-        control += (TARGET - frequency) / slope
-    raise ValueError(f"no vctrl within {TOLERANCE:.1%} of 800 MHz in {SEARCH_RUNS} long runs")
+def code_runs(header, netlist, directory, vdd, band, control, start):
+    """A short run at every code from the long run's initial levels; delays by code."""
+    runs = [(f"code{code}.raw", control, code, SHORT_STOP, RING_VECTORS) for code in MEASURED_CODES]
+    plots, _ = ring_session(header, netlist, directory, vdd, band, runs, "codes", start)
+    chosen = None
+    measured = {}
+    for plot, (_, _, code, *_) in zip(plots, runs):
+        measured[code], chosen = buffer_delays(plot, vdd, chosen)
+    return measured
 
 
 # SENSING DECK
 
-# The bench driver's devices with mult set, which switches off the kit's mismatch and nothing else.
-PHASE_DRIVER = """.subckt phase_driver in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1000000
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1000000
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1000000
-.ends phase_driver"""
-
-
 def decision_schedule():
-    """Control edges of one short decision and the times it is read at."""
-    release = FIRST_EDGE + CONTROL_LAG + RESET_CYCLES * PERIOD
-    run = release + PERIOD
-    stop = run + DECISION_CYCLES * PERIOD
-    latch = stop + LATCH_CYCLES * PERIOD
-    return {"release": release, "held": run - 0.1e-9, "run": run, "swap": run + DECISION_CYCLES // 2 * PERIOD,
-            "stop": stop, "latch": latch, "sample": latch - 0.1e-9, "read": latch + READ_WAIT,
-            "end": latch + READ_WAIT + 0.1e-9}
+    """The sense bench's control edges of one decision and the times it is read at."""
+    return sense.schedule(PERIOD)
 
 
 def path_schedule():
     """Each select line's first phase edge, the time it is selected and the run's end."""
-    reference = [FIRST_EDGE + (PATH_CYCLE + line * PATH_SPACING) * PERIOD + (line - 1) * PERIOD / 8
+    reference = [sense.FIRST_EDGE + (PATH_CYCLE + line * PATH_SPACING) * PERIOD + (line - 1) * PERIOD / 8
                  for line in range(8)]
     selected = [0.0] + [edge + PERIOD / 4 + PATH_SWITCH for edge in reference[:-1]]
     return reference, selected, reference[-1] + PERIOD / 4 + PATH_SWITCH
+
+
+def select_points(line):
+    """(time, level expression) of one select line: stepped with paths=1, else high from e0 to the
+    latch on the decisions' line."""
+    times = decision_schedule()
+    _, selected, _ = path_schedule()
+    stepped = (selected[line], selected[line + 1] if line < 7 else math.inf)
+    held = (times["reset"], times["latch"]) if line == DECISION_LINE else (math.inf, math.inf)
+    edges = sorted({0.0, *[time for time in stepped + held if 0 < time < math.inf]})
+    return [(time, f"paths*{int(stepped[0] <= time < stepped[1])}+(1-paths)*{int(held[0] <= time < held[1])}")
+            for time in edges]
 
 
 def driven(name, points, vdd):
@@ -303,7 +360,6 @@ def sensing_deck(header, netlist, vdd, runs):
     pump gate opens), others (0 holds ph3 to ph7 low) and the offset code. ph2 always runs, as
     pc clocks the DSC's retiming."""
     times = decision_schedule()
-    _, selected, _ = path_schedule()
     width = PERIOD / 2 - PHASE_EDGE
     offsets = " ".join(f"offset{bit}" for bit in range(8))
     lines = [
@@ -311,18 +367,20 @@ def sensing_deck(header, netlist, vdd, runs):
         f".include {header}",
         f".include {netlist}",
         f".include {DRIVERS}",
-        PHASE_DRIVER,
+        sense.PHASE_DRIVER,
         f"vsupply vdd 0 {vdd}",
         "",
         "* PHASES",
-        f".param paths=0 skew=0 swing=1 others=1 select={DECISION_LINE}",
+        ".param paths=0 skew=0 swing=1 others=1",
         ".param " + " ".join(f"code{bit}=0" for bit in range(8)),
     ]
     for k in range(8):
-        delay = f"{FIRST_EDGE + k * PERIOD / 8:.6e}"
-        level = {0: f"{{swing*{vdd}}}", 1: f"{{swing*{vdd}}}", 2: f"{vdd}"}.get(k, f"{{others*{vdd}}}")
-        if k == 1:
-            delay = f"{{{delay}+skew}}"
+        delay = f"{sense.FIRST_EDGE + k * PERIOD / 8:.6e}"
+        held = {0: "swing", 1: "swing", 2: None}.get(k, "others")
+        level = f"{vdd}"
+        if held:
+            level = f"{{{held}*{vdd}}}"
+            delay = f"{{{delay}+(1-{held})*{HELD_DELAY:g}{'+skew' if k == 1 else ''}}}"
         lines += [
             f"vph{k} ph{k}_src 0 pulse(0 {level} {delay} {PHASE_EDGE:g} {PHASE_EDGE:g} {width:.6e} {PERIOD:.6e})",
             f"xph{k} ph{k}_src ph{k} vdd 0 phase_driver",
@@ -330,7 +388,7 @@ def sensing_deck(header, netlist, vdd, runs):
         ]
     lines += ["", "* CONTROLS", "* With paths=1 the DSC stays in reset and the select lines step from 0 to 7."]
     decide = "(1-paths)"
-    lines += driven("dsc_reset", [(0, 1), (times["release"], "paths")], vdd)
+    lines += driven("dsc_reset", [(0, 1), (times["run"], "paths")], vdd)
     lines += driven("dsc_run", [(0, 0), (times["run"], decide), (times["stop"], 0)], vdd)
     lines += driven("dsc_swap", [(0, 0), (times["swap"], decide)], vdd)
     lines += driven("cmp_clk", [(0, 0), (times["latch"], decide)], vdd)
@@ -342,6 +400,9 @@ def sensing_deck(header, netlist, vdd, runs):
         "xmux " + " ".join(f"ph{k}" for k in range(8)) + " " + " ".join(f"sel{line}" for line in range(8))
         + " pa pb pc vdd 0 qsp_mux",
         f"xdsc pa pb pc dsc_reset dsc_run dsc_swap {offsets} va vb vdd 0 qsp_dsc",
+        # The retiming flops hold either state at DC. With run held high the offset current flowed
+        # against the reset from the start and left up to 3 mV in A-B, so they start at reset's state.
+        f".nodeset v(xdsc.run_m)=0 v(xdsc.run_s)={vdd} v(xdsc.swap_m)=0 v(xdsc.swap_s)={vdd}",
         # The drawn comparator's series loads leave the operating point singular without it.
         f".nodeset v(xcomparator.pre_p)={vdd - 0.4:.3f} v(xcomparator.pre_n)={vdd - 0.4:.3f}",
         "xcomparator va vb cmp_clk cmp vdd 0 qsp_comparator",
@@ -353,13 +414,7 @@ def sensing_deck(header, netlist, vdd, runs):
         "* static select lines in the sense bench.",
     ]
     for line in range(8):
-        held = f"(select=={line})*(1-paths)"
-        points = [(0, f"{held}+paths*{int(line == 0)}")]
-        if line > 0:
-            points.append((selected[line], f"{held}+paths"))
-        if line < 7:
-            points.append((selected[line + 1], held))
-        lines += driven(f"sel{line}", points, vdd)
+        lines += driven(f"sel{line}", select_points(line), vdd)
     lines += [
         "",
         f".options {SENSING_OPTIONS}",
@@ -367,9 +422,8 @@ def sensing_deck(header, netlist, vdd, runs):
         "set filetype=binary",
     ]
     for raw, parameters, stop, step, saved in runs:
-        values = {"paths": parameters.get("paths", 0), "select": DECISION_LINE,
-                  "skew": parameters.get("skew", 0), "swing": parameters.get("swing", 1),
-                  "others": parameters.get("others", 1)}
+        values = {"paths": parameters.get("paths", 0), "skew": parameters.get("skew", 0),
+                  "swing": parameters.get("swing", 1), "others": parameters.get("others", 1)}
         values.update({f"code{bit}": level for bit, level in enumerate(sensing.code_bits(parameters.get("code", 0)))})
         lines += [f"alterparam {name}={value}" for name, value in values.items()]
         lines += ["reset", f"tran {step:g} {stop:.6e} 0 {step:g}", f"write {raw} {' '.join(saved)}", "destroy all"]
@@ -380,27 +434,21 @@ def sensing_deck(header, netlist, vdd, runs):
 SENSING_OPTIONS = "method=trap klu"
 
 
-def read_decision(directory, raw, times, vdd):
-    """A-B that the run integrated, from the level held after the reset, and the decision."""
-    plot = read_tran(directory / raw)
-    return phases.integrated_reading(vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)"),
-                                     vector(plot, "v(cmp)"), times["held"], times["sample"], times["read"], vdd)
-
-
 def sensing_path(header, netlist, directory, vdd):
-    """Each select line's path error, the gain, the offset of the decisions on DECISION_LINE and the
-    DAC's steps, in seconds, all from one session, so the runs share one draw of mismatch."""
+    """Each select line's path error, the gain, the offset of the decisions on DECISION_LINE, the
+    DAC's mean step, in seconds, the decisions' sign and the A-B that the reset held, all from one
+    session, so the runs share one draw of mismatch."""
     times = decision_schedule()
     reference, _, path_stop = path_schedule()
     path_vectors = PHASE_VECTORS + ["v(pa)", "v(pb)", "v(pc)"]
     runs = [("paths.raw", {"paths": 1}, path_stop, PATH_STEP, path_vectors)]
     # The decisions and the DAC runs hold the phases that line 1 does not select, which
     # only cost time there.
-    runs += [("decide_pos.raw", {"skew": SKEW, "others": 0}, times["end"], DECISION_STEP, SAVED),
-             ("decide_neg.raw", {"skew": -SKEW, "others": 0}, times["end"], DECISION_STEP, SAVED)]
-    codes = {0: 0, FULL_SCALE: FULL_SCALE, -FULL_SCALE: 0x80 | FULL_SCALE}
-    runs += [(f"dac{index}.raw", {"swing": 0, "others": 0, "code": code}, times["end"], DAC_STEP, SAVED)
-             for index, code in enumerate(codes.values())]
+    runs += [("decide_pos.raw", {"skew": sense.SKEW, "others": 0}, times["end"], sense.STEP, SAVED),
+             ("decide_neg.raw", {"skew": -sense.SKEW, "others": 0}, times["end"], sense.STEP, SAVED)]
+    codes = {"top": FULL_SCALE, "bottom": 0x80 | FULL_SCALE}
+    runs += [(f"dac_{name}.raw", {"swing": 0, "others": 0, "code": code}, times["latch"], DAC_STEP, SAVED)
+             for name, code in codes.items()]
     spice.run(sensing_deck(header, netlist, vdd, runs), directory, "spacing_sensing", [run[0] for run in runs])
 
     plot = read_tran(directory / "paths.raw")
@@ -411,62 +459,72 @@ def sensing_path(header, netlist, directory, vdd):
         triple = [phase_edges[(line + offset) % 8] for offset in (-1, 0, 1)]
         errors.append(phases.path_error(triple, outputs, PERIOD, edge - PERIOD / 8, edge + 3 * PERIOD / 8))
 
-    ab_pos, bit_pos = read_decision(directory, "decide_pos.raw", times, vdd)
-    ab_neg, bit_neg = read_decision(directory, "decide_neg.raw", times, vdd)
-    gain = sensing.gain(ab_pos, ab_neg, 2 * SKEW)
+    held = {}
+    readings = {}
+    for name in ("decide_pos", "decide_neg", "dac_top", "dac_bottom"):
+        plot = read_tran(directory / f"{name}.raw")
+        time, va, vb = vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)")
+        held[name] = sensing.difference(time, va, vb, times["run"] - 0.1e-9)
+        if name.startswith("decide"):
+            readings[name] = sensing.reading(time, va, vb, vector(plot, "v(cmp)"), times["sample"], times["read"], vdd)
+        else:
+            readings[name] = sensing.difference(time, va, vb, times["sample"])
+    (ab_pos, bit_pos), (ab_neg, bit_neg) = readings["decide_pos"], readings["decide_neg"]
+    gain = sensing.gain(ab_pos, ab_neg, sense.DIFFERENCE)
     offset = sensing.offset(ab_pos, ab_neg, gain)
-    readings = {steps: read_decision(directory, f"dac{index}.raw", times, vdd)[0]
-                for index, steps in enumerate(codes)}
-    up, down = sensing.dac_steps(readings, gain)
-    if up <= 0 or down <= 0:
-        raise ValueError(f"the offset DAC moves the reading the wrong way ({up * 1e12:.3f}, {down * 1e12:.3f} ps)")
-    return errors, gain, offset - errors[DECISION_LINE], up, down, sensing.right_sign(bit_pos, bit_neg)
+    step = phases.mean_step(readings["dac_top"], readings["dac_bottom"], FULL_SCALE, gain)
+    return errors, gain, offset - errors[DECISION_LINE], step, sensing.right_sign(bit_pos, bit_neg), held
 
 
 # MODEL
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def least_stop(result):
     return min(result.end_stop_distance)
 
 
 def self_test_reading(phase_map, sensor, trims, limit, step):
-    """Worst disagreement of the self-test's errors with the map, in steps, and its result."""
+    """The self-test on the map at these trims, and its worst disagreement with the map in steps."""
     result = self_test(phase_map, sensor, trims, limit)
-    truth = phase_map.spacings(trims) / step
-    read = np.array(result.errors_64ths) / 64
-    return float(np.max(np.abs(read - truth))), result
+    return result.disagreement(phase_map.spacings(trims), step), result
 
 
 def main():
-    name, vdd, _ = spice.corner()
+    name, vdd, temp = spice.corner()
     directory = spice.workdir("spacing")
+    cpu = {}
     try:
         header, netlist = spice.includes(directory, LEAVES)
 
-        # RING AND BUFFERS
-        control, frequency, position, period, measured, searches = ring_point(header, netlist, directory, vdd)
+        # LOCK POINT
+        preset, band, bands, start = search_band(header, netlist, directory, vdd, temp)
+        cpu["band search"] = cpu_seconds()
+        points = [(preset, bands[band])]
+        search_control(header, netlist, directory, vdd, band, points, start)
+        cpu["search runs"] = cpu_seconds()
+        control, frequency, position, period, state = long_run(header, netlist, directory, vdd, band, points)
+        cpu["long runs"] = cpu_seconds()
+
+        # TRIM TABLES
+        measured = code_runs(header, netlist, directory, vdd, band, control, state)
         table = np.array([measured[code] for code in range(16)])
         fitted = phases.complete_table({code: measured[code] for code in FIT_CODES})
         tables = phases.trim_tables(table)
-        ring_cpu = cpu_seconds()
+        cpu["code runs"] = cpu_seconds()
 
         # SENSING PATH
-        path_errors, gain, own, step_up, step_down, right = sensing_path(header, netlist, directory, vdd)
-    except (spice.SimulationError, ValueError, OSError) as error:
+        path_errors, gain, own, dac_step, right, held = sensing_path(header, netlist, directory, vdd)
+        cpu["sensing"] = cpu_seconds()
+    except (spice.SimulationError, fit.FitError, ModelError, ValueError, OSError) as error:
         fail(error)
-    total_cpu = cpu_seconds()
 
     # PHASE MAP AND OFFSETS IN PS
-    step = (step_up + step_down) / 2 * 1e12
+    step = dac_step * 1e12
     offsets = phases.triple_offsets(np.array(path_errors) * 1e12, own * 1e12)
     phase_map = PhaseMap(tuple(position * 1e12), tuple(tuple(row * 1e12) for row in tables))
     sensor = Sensor(0.0, step, triple_ps=tuple(offsets))
     lsb = (tables[:, 0] - tables[:, -1]) / 15 * 1e12
+    late, early = phases.trim_reach(phase_map.trim_ps, TRIM_RESET)
+    reset = [TRIM_RESET] * 8
 
     # CALIBRATION
     calibrated = calibrate(phase_map, sensor)
@@ -475,36 +533,40 @@ def main():
               for sign in (1, -1)}
 
     # SELF-TEST
-    limit = limit_steps(LARGEST_STEP * 1e12)
+    # The register is written for 800 MHz: 12 ps over the largest step that the dsc bench measured
+    # there over the corners.
+    limit = limit_steps(largest_step(TARGET))
     trims = list(calibrated.trims)
-    test_sensor = Sensor(0.0, step, triple_ps=tuple(offsets))
-    disagreement, reading = self_test_reading(phase_map, test_sensor, trims, limit, step)
+    disagreement, reading = self_test_reading(phase_map, sensor, trims, limit, step)
     moved = np.array(phase_map.position_ps)
     moved[NEIGHBOURS[1]] += NEIGHBOUR_ERROR * 1e12
     shifted = PhaseMap(tuple(moved), phase_map.trim_ps)
-    shifted_disagreement, shifted_reading = self_test_reading(shifted, test_sensor, trims, limit, step)
+    shifted_disagreement, shifted_reading = self_test_reading(shifted, sensor, trims, limit, step)
 
     # The same neighbours on a map with no other error, read through this sample's sensing path,
     # since the first-cut buffers leave errors above 12 ps of their own after trim.
     alone = np.zeros(8)
     alone[NEIGHBOURS[1]] = NEIGHBOUR_ERROR * 1e12
     alone_map = PhaseMap(tuple(alone), phase_map.trim_ps)
-    alone_disagreement, alone_reading = self_test_reading(alone_map, test_sensor, [8] * 8, limit, step)
+    alone_disagreement, alone_reading = self_test_reading(alone_map, sensor, reset, limit, step)
 
     # LOG
     log = sys.stderr
-    print(f"spacing: {name}, vctrl {control:.5f} V after a search run and {searches} long run(s), "
-          f"{frequency / 1e6:.2f} MHz", file=log)
+    print(f"spacing: {name}, band {band}, vctrl {control:.5f} V, {frequency / 1e6:.2f} MHz", file=log)
     print("spacing: position ps " + " ".join(f"{value:+.2f}" for value in phase_map.position_ps), file=log)
-    print("spacing: spacing error ps " + " ".join(f"{value:+.2f}" for value in phase_map.spacings([8] * 8)), file=log)
+    print("spacing: spacing error ps " + " ".join(f"{value:+.2f}" for value in phase_map.spacings(reset)), file=log)
     print("spacing: lsb ps " + " ".join(f"{value:.3f}" for value in lsb), file=log)
     print("spacing: trim tables measured at every code; the six-code bit model misses them by "
           f"{1e12 * np.max(np.abs(fitted - table)):.3f} ps at most", file=log)
     for k in range(8):
         print(f"spacing: buffer {k} delay ps by code " + " ".join(f"{value:.2f}" for value in phase_map.trim_ps[k]),
               file=log)
+    print(f"spacing: reach from code {TRIM_RESET} ps, late at code 0 " + " ".join(f"{value:.2f}" for value in late)
+          + ", early at code 15 " + " ".join(f"{value:.2f}" for value in early), file=log)
     print("spacing: path error ps " + " ".join(f"{value * 1e12:+.3f}" for value in path_errors), file=log)
     print("spacing: triple offset ps " + " ".join(f"{value:+.3f}" for value in offsets), file=log)
+    print("spacing: A-B held by the reset mV " + ", ".join(f"{run} {value * 1e3:+.3f}" for run, value in held.items()),
+          file=log)
     print(f"spacing: trims {calibrated.trims}, dsc_offset {calibrated.offset_range}, "
           f"cal_fail {int(calibrated.cal_fail)}, settled in {calibrated.settle_rounds} rounds, "
           f"watched {calibrated.watched_rounds}", file=log)
@@ -514,14 +576,19 @@ def main():
     for sign, result in shared.items():
         print(f"spacing: shared {sign * SHARED_INJECTED * 1e12:+.0f} ps: trims {result.trims}, "
               f"end-stop distance {result.end_stop_distance}, worst {result.worst_ps:.2f} ps", file=log)
-    print(f"spacing: self-test codes {reading.codes}, errors {reading.errors}, limit {limit}", file=log)
+    print(f"spacing: self-test at a {step:.4f} ps step: codes {reading.codes}, errors {reading.errors}, "
+          f"true {np.round(phase_map.spacings(trims) / step, 1).tolist()} steps, limit {limit}", file=log)
     print(f"spacing: self-test with +12 and -12 ps: errors {shifted_reading.errors}, "
           f"true {np.round(shifted.spacings(trims) / step, 1).tolist()} steps", file=log)
     print(f"spacing: self-test with +12 and -12 ps alone: errors {alone_reading.errors}, "
-          f"true {np.round(alone_map.spacings([8] * 8) / step, 1).tolist()} steps", file=log)
-    print(f"spacing: ngspice CPU {total_cpu:.1f} s, {ring_cpu:.1f} s of it in the ring runs", file=log)
+          f"true {np.round(alone_map.spacings(reset) / step, 1).tolist()} steps", file=log)
+    parts = dict(zip(cpu, np.diff([0.0, *cpu.values()])))
+    print(f"spacing: ngspice CPU {cpu['sensing']:.1f} s: " + ", ".join(f"{part} {value:.1f} s"
+                                                                      for part, value in parts.items()), file=log)
 
     # FIGURES
+    print(f"band = {band}")
+    print(f"vctrl_v = {control:.5f}")
     print(f"frequency_mhz = {frequency / 1e6:.3f}")
     print(f"frequency_error_pct = {(frequency / TARGET - 1) * 100:.3f}")
     print(f"untrimmed_ps = {calibrated.untrimmed_ps:.3f}")
@@ -529,11 +596,11 @@ def main():
     print(f"end_stop = {least_stop(calibrated)}")
     print(f"cal_fail = {int(calibrated.cal_fail)}")
     print(f"lsb_min_ps = {lsb.min():.3f}")
-    print(f"window_cycles = {DECISION_CYCLES}")
-    print(f"window_gain_mv_per_ps = {gain * 1e-9:.3f}")
+    print(f"reach_late_min_ps = {late[1:].min():.3f}")
+    print(f"reach_early_min_ps = {early[1:].min():.3f}")
+    print(f"gain_mv_per_ps = {gain * 1e-9:.3f}")
     print(f"sense_right_sign = {right}")
-    print(f"window_dac_step_up_ps = {step_up * 1e12:.4f}")
-    print(f"window_dac_step_down_ps = {step_down * 1e12:.4f}")
+    print(f"dac_step_ps = {step:.4f}")
     print(f"offset_own_ps = {own * 1e12:.3f}")
     print(f"offset_path_worst_ps = {np.max(np.abs(path_errors)) * 1e12:.3f}")
     print(f"offset_shared_ps = {np.mean(offsets):.3f}")
@@ -543,7 +610,8 @@ def main():
           f"{max(np.max(np.abs(offsets - np.mean(offsets) + value)) for value in residual):.3f}")
     print(f"error_shared_pos_ps = {shared[1].worst_ps:.3f}")
     print(f"error_shared_neg_ps = {shared[-1].worst_ps:.3f}")
-    print(f"end_stop_shared = {min(least_stop(result) for result in shared.values())}")
+    print(f"end_stop_shared_pos = {least_stop(shared[1])}")
+    print(f"end_stop_shared_neg = {least_stop(shared[-1])}")
     print(f"selftest_disagree_steps = {disagreement:.3f}")
     print(f"selftest_saturated = {sum(reading.saturated)}")
     print(f"selftest_fail = {int(reading.test_fail)}")

@@ -133,6 +133,82 @@ def complete_table(measured):
     return table
 
 
+def trim_reach(trim_ps, reset):
+    """Each buffer's reach from its reset code: how far code 0 moves its phase late and code 15
+    moves it early, both positive for a table that falls with the code."""
+    table = np.asarray(trim_ps, dtype=float)
+    if table.shape != (PHASES, CODES):
+        raise ValueError(f"trim tables need {PHASES} buffers of {CODES} codes, not {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("a trim table holds a value that is not finite")
+    if int(reset) != reset or not 0 < reset < CODES - 1:
+        raise ValueError(f"the reset code must lie inside 1 to {CODES - 2}")
+    return table[:, 0] - table[:, reset], table[:, reset] - table[:, -1]
+
+
+# LOCK POINT
+
+def pooled_period(edges, start, stop):
+    """One period for every phase's rising edges inside [start, stop), by least squares.
+
+    Each phase with two or more edges in the window adds its edges against their cycle numbers
+    around its own mean, so a slow ring, where some phases show one edge, still gives a period.
+    """
+    if edges is None or len(edges) == 0:
+        raise ValueError("a period needs the edges of at least one phase")
+    numerator = denominator = 0.0
+    for k, phase in enumerate(edges):
+        phase = measure._edges(phase, f"edges of phase {k}")
+        inside = phase[(phase >= start) & (phase < stop)]
+        if inside.size >= 2:
+            cycles = np.arange(inside.size) - (inside.size - 1) / 2
+            numerator += float(np.sum(cycles * (inside - inside.mean())))
+            denominator += float(np.sum(cycles ** 2))
+    if denominator == 0:
+        raise ValueError(f"no phase has two edges in [{start:g}, {stop:g})")
+    return numerator / denominator
+
+
+def _points(points, target):
+    if not points:
+        raise ValueError("a first run is needed")
+    target = measure._number(target, "target", positive=True)
+    pairs = [(measure._number(v, "vctrl"), measure._number(f, "frequency", positive=True)) for v, f in points]
+    return sorted(pairs, key=lambda pair: abs(pair[1] - target)), target
+
+
+def secant_slope(points, target):
+    """df/dvctrl of the line through the two runs nearest the target frequency; it must fall."""
+    pairs, _ = _points(points, target)
+    if len(pairs) < 2:
+        raise ValueError("two runs are needed for a slope")
+    (v0, f0), (v1, f1) = pairs[:2]
+    if v1 == v0:
+        raise ValueError(f"the two runs nearest the target share vctrl {v0:.4f} V")
+    slope = (f1 - f0) / (v1 - v0)
+    if slope >= 0:
+        raise ValueError(f"the ring does not slow as vctrl rises ({v0:.4f} V {f0 / 1e6:.1f} MHz, "
+                         f"{v1:.4f} V {f1 / 1e6:.1f} MHz)")
+    return slope
+
+
+def next_control(points, target, relative_gain):
+    """vctrl for the next run toward the target frequency.
+
+    points holds (vctrl, frequency) of earlier runs in one band. From one run the step follows the
+    relative gain (df/dvctrl over f, per volt), from more the line through the two nearest the
+    target.
+    """
+    pairs, target = _points(points, target)
+    control, frequency = pairs[0]
+    if len(pairs) > 1:
+        return control + (target - frequency) / secant_slope(pairs, target)
+    gain = measure._number(relative_gain, "relative gain")
+    if gain >= 0:
+        raise ValueError("the relative gain must be negative")
+    return control + (target / frequency - 1) / gain
+
+
 # SENSING PATH
 
 def path_error(phase_edges, output_edges, period, start, stop):
@@ -160,19 +236,23 @@ def path_error(phase_edges, output_edges, period, start, stop):
     return float(np.mean(2 * middle - first - last))
 
 
-def integrated_reading(time, va, vb, cmp, held, sample, read, vdd):
-    """A-B that a decision integrated, from the level held at held to the one at sample, and the
-    decision read at read."""
-    difference = np.asarray(va, dtype=float) - np.asarray(vb, dtype=float)
-    if measure._number(held, "held time") >= measure._number(sample, "sample time"):
-        raise ValueError("the held level must come before the sample")
-    return (measure.value_at(time, difference, sample) - measure.value_at(time, difference, held),
-            measure.decision(time, cmp, read, vdd))
-
-
 def triple_offsets(path_errors, shared_ps):
     """Each triple's input-referred offset: its paths' error plus the DSC and comparator's own."""
     errors = measure._array(path_errors, "path errors", PHASES)
     if errors.size != PHASES:
         raise ValueError("eight path errors, one a select line")
     return errors + measure._number(shared_ps, "shared offset")
+
+
+def mean_step(top, bottom, steps, gain):
+    """Mean offset DAC step in seconds of T1-T2, from A-B at +steps and -steps over the gain."""
+    top = measure._number(top, f"A-B at +{steps} steps")
+    bottom = measure._number(bottom, f"A-B at -{steps} steps")
+    steps = measure._number(steps, "steps", positive=True)
+    gain = measure._number(gain, "gain")
+    if gain == 0:
+        raise ValueError("gain is zero")
+    step = (top - bottom) / (2 * steps * gain)
+    if step <= 0:
+        raise ValueError(f"the offset DAC moves the reading the wrong way ({step * 1e12:.3f} ps a step)")
+    return step

@@ -156,3 +156,23 @@ def run(deck, directory, name, raws=()):
 def parents(*names):
     """.include lines for parent cells, which signoff does not hand over."""
     return "\n".join(f".include {CELLS / (name + '.spice')}" for name in names)
+
+
+def initial_levels(plot, skip=()):
+    """Every node's level at a transient's first point, by name, without the nodes in skip and the
+    devices' own internal nodes."""
+    if not plot or "time" not in plot:
+        raise SimulationError("initial levels need a transient plot")
+    levels = {}
+    for name, values in plot.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name and name[2:-1] not in skip:
+            levels[name[2:-1]] = float(values[0])
+    if not levels:
+        raise SimulationError("the plot holds no node levels")
+    return levels
+
+
+def nodeset_lines(levels, per_line=8):
+    """.nodeset lines for levels, a few nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(levels.items())]
+    return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]

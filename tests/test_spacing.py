@@ -1,10 +1,15 @@
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from quasp import spacing
+from quasp import spacing, spice
 from quasp.model import PhaseMap
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spacing as bench  # noqa: E402
 
 PERIOD = 1.25e-9
 CYCLES = 6
@@ -228,34 +233,157 @@ def test_garbled_measured_delays_fail():
         spacing.complete_table(measured)
 
 
-# DECISION READING
+# TRIM REACH
 
-def decision_case(held_level=1.3e-3, slope=2e-3 / 1e-9, bit=1):
-    time = np.linspace(0, 10e-9, 1001)
-    difference = held_level + slope * np.clip(time - 3e-9, 0, 4e-9)
-    va = 0.9 + difference / 2
-    vb = 0.9 - difference / 2
-    cmp = np.where(time > 8.5e-9, 1.8 * bit, 0.0)
-    return time, va, vb, cmp
-
-
-def test_reading_takes_the_integrated_ab_from_the_held_level():
-    ab, bit = spacing.integrated_reading(*decision_case(), 2.9e-9, 8.3e-9, 9.5e-9, 1.8)
-    assert ab == pytest.approx(8e-3)
-    assert bit == 1
-    ab, bit = spacing.integrated_reading(*decision_case(-2e-3, -1e-3 / 1e-9, 0), 2.9e-9, 8.3e-9, 9.5e-9, 1.8)
-    assert ab == pytest.approx(-4e-3)
-    assert bit == 0
+def test_reach_gives_both_sides_of_the_reset_code():
+    table = spacing.trim_tables(falling_delays()) * 1e12
+    late, early = spacing.trim_reach(table, 8)
+    assert late == pytest.approx([8 * 2.7] * 8)
+    assert early == pytest.approx([7 * 2.7] * 8)
+    late, early = spacing.trim_reach(table, 7)
+    assert late == pytest.approx([7 * 2.7] * 8) and early == pytest.approx([8 * 2.7] * 8)
 
 
-def test_reading_with_its_times_swapped_or_outside_the_run_fails():
+def test_reach_of_a_lopsided_law():
+    codes = np.arange(16)
+    row = 1000 / (32 + codes)
+    late, early = spacing.trim_reach(np.tile(row, (8, 1)), 8)
+    assert late[4] == pytest.approx(1000 / 32 - 1000 / 40)
+    assert early[4] == pytest.approx(1000 / 40 - 1000 / 47)
+    assert early[4] < 0.7 * late[4]
+
+
+@pytest.mark.parametrize("table, reset", [(np.zeros((8, 15)), 8), (np.zeros((7, 16)), 8), (None, 8),
+                                          (np.zeros((8, 16)), 0), (np.zeros((8, 16)), 15), (np.zeros((8, 16)), 7.5)])
+def test_reach_with_a_bad_table_or_reset_fails(table, reset):
+    with pytest.raises((ValueError, TypeError)):
+        spacing.trim_reach(table, reset)
+
+
+def test_reach_with_a_hole_fails():
+    table = np.zeros((8, 16))
+    table[3, 0] = np.nan
     with pytest.raises(ValueError):
-        spacing.integrated_reading(*decision_case(), 8.3e-9, 2.9e-9, 9.5e-9, 1.8)
+        spacing.trim_reach(table, 8)
+
+
+# LOCK POINT
+
+def test_pooled_period_of_phases_with_their_own_offsets():
+    edges = phase_edges(cycles=4)
+    assert spacing.pooled_period(edges, 0.0, 10e-9) == pytest.approx(PERIOD, rel=1e-12)
+
+
+def test_pooled_period_uses_phases_with_one_edge_in_the_window():
+    slow = 1.6e-9
+    edges = phase_edges(period=slow, cycles=3)
+    # A 2.5 ns window from 2 ns holds two edges of some phases and one of the others.
+    counts = [np.count_nonzero((phase >= 2e-9) & (phase < 4.5e-9)) for phase in edges]
+    assert min(counts) == 1 and max(counts) == 2
+    assert spacing.pooled_period(edges, 2e-9, 4.5e-9) == pytest.approx(slow, rel=1e-12)
+
+
+def test_pooled_period_without_two_edges_fails():
+    edges = phase_edges(period=3e-9, cycles=2)
+    with pytest.raises(ValueError, match="two edges"):
+        spacing.pooled_period(edges, 2e-9, 4.5e-9)
     with pytest.raises(ValueError):
-        spacing.integrated_reading(*decision_case(), 2.9e-9, 8.3e-9, 12e-9, 1.8)
+        spacing.pooled_period(None, 0.0, 1e-9)
+    garbled = phase_edges()
+    garbled[2] = garbled[2].copy()
+    garbled[2][1] = np.nan
+    with pytest.raises(ValueError):
+        spacing.pooled_period(garbled, 0.0, 10e-9)
 
 
-def test_undecided_comparator_fails():
-    time, va, vb, cmp = decision_case()
-    with pytest.raises(ValueError, match="undecided"):
-        spacing.integrated_reading(time, va, vb, np.full_like(time, 0.9), 2.9e-9, 8.3e-9, 9.5e-9, 1.8)
+def test_first_step_follows_the_relative_gain():
+    # 880 MHz at 0.80 V and -2.5 per volt: 800 / 880 - 1 = -0.0909, so 36.4 mV up.
+    assert spacing.next_control([(0.80, 880e6)], 800e6, -2.5) == pytest.approx(0.80 + 0.0909091 / 2.5)
+    with pytest.raises(ValueError):
+        spacing.next_control([(0.80, 880e6)], 800e6, 2.5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_later_steps_follow_the_two_runs_nearest_the_target(order):
+    points = [(0.78, 900e6), (0.83, 810e6), (0.85, 780e6)]
+    points = points if order == 0 else points[::-1]
+    # Through 810 MHz at 0.83 V and 780 MHz at 0.85 V: -1.5 GHz/V, 800 MHz at 0.83667 V.
+    assert spacing.secant_slope(points, 800e6) == pytest.approx(-1.5e9)
+    assert spacing.next_control(points, 800e6, -2.5) == pytest.approx(0.83 + 10 / 1500)
+
+
+def test_a_ring_that_speeds_up_with_vctrl_fails():
+    with pytest.raises(ValueError, match="slow"):
+        spacing.next_control([(0.80, 790e6), (0.82, 805e6)], 800e6, -2.5)
+
+
+@pytest.mark.parametrize("points", [[], None, [(0.8, float("nan"))], [(0.8, 810e6), (0.8, 790e6)],
+                                    [(0.8, 810e6), (None, 790e6)]])
+def test_missing_or_garbled_runs_fail(points):
+    with pytest.raises(ValueError):
+        spacing.next_control(points, 800e6, -2.5)
+
+
+def test_a_slope_needs_two_runs():
+    with pytest.raises(ValueError, match="two runs"):
+        spacing.secant_slope([(0.8, 810e6)], 800e6)
+
+
+# OFFSET STEP
+
+def test_mean_step_over_both_signs():
+    # 127 steps of 0.25 ps at 9.5 mV/ps give +-301.6 mV about a 2 mV level.
+    gain = 9.5e-3 / 1e-12
+    top, bottom = 2e-3 + 127 * 0.25e-12 * gain, 2e-3 - 127 * 0.25e-12 * gain
+    assert spacing.mean_step(top, bottom, 127, gain) == pytest.approx(0.25e-12)
+    assert spacing.mean_step(-top, -bottom, 127, -gain) == pytest.approx(0.25e-12)
+
+
+def test_a_dac_that_moves_the_wrong_way_fails():
+    with pytest.raises(ValueError, match="wrong way"):
+        spacing.mean_step(-0.3, 0.3, 127, 9.5e9)
+
+
+@pytest.mark.parametrize("top, bottom, steps, gain", [(None, -0.3, 127, 9.5e9), (0.3, float("nan"), 127, 9.5e9),
+                                                      (0.3, -0.3, 0, 9.5e9), (0.3, -0.3, 127, 0.0)])
+def test_mean_step_with_a_missing_input_fails(top, bottom, steps, gain):
+    with pytest.raises(ValueError):
+        spacing.mean_step(top, bottom, steps, gain)
+
+
+# NODESETS
+
+def test_initial_levels_take_every_node_at_the_first_point():
+    plot = {"time": np.array([0.0, 1e-11]), "v(vbn)": np.array([0.78, 0.79]),
+            "v(xring.xbias.mirror)": np.array([0.7, 0.1]), "v(r0p)": np.array([1.8, 1.7]),
+            "v(m.xbuffer0.xbase.msky130_fd_pr__pfet_01v8#body)": np.array([1.8, 1.8]),
+            "i(vsupply)": np.array([1e-3, 1e-3])}
+    levels = spice.initial_levels(plot, skip={"r0p"})
+    assert levels == {"vbn": 0.78, "xring.xbias.mirror": 0.7}
+    assert spice.nodeset_lines(levels, per_line=1) == [".nodeset v(vbn)=0.78", ".nodeset v(xring.xbias.mirror)=0.7"]
+    assert spice.nodeset_lines(levels) == [".nodeset v(vbn)=0.78 v(xring.xbias.mirror)=0.7"]
+
+
+@pytest.mark.parametrize("plot", [None, {}, {"v(vbn)": np.array([0.78])}, {"time": np.array([0.0])}])
+def test_initial_levels_without_a_transient_fail(plot):
+    with pytest.raises(spice.SimulationError):
+        spice.initial_levels(plot)
+
+
+# SENSING SCHEDULE
+
+def test_decisions_follow_the_sense_bench():
+    import sense
+    times = bench.decision_schedule()
+    assert times == sense.schedule(sense.PERIOD)
+    assert times["stop"] - times["run"] == pytest.approx(32 * sense.PERIOD)
+    assert times["swap"] - times["run"] == pytest.approx(16 * sense.PERIOD)
+
+
+def test_only_the_decisions_line_is_held_between_e0_and_the_latch():
+    times = bench.decision_schedule()
+    held = bench.select_points(bench.DECISION_LINE)
+    decided = [(time, level.endswith("(1-paths)*1")) for time, level in held]
+    assert (times["reset"], True) in decided and (times["latch"], False) in decided
+    assert all(not level.endswith("(1-paths)*1") for line in range(8) if line != bench.DECISION_LINE
+               for _, level in bench.select_points(line))

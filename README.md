@@ -119,7 +119,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 ### Spacing (`spacing`)
 
-The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simulates the ring with its bias and its eight loaded buffers near 800 MHz at every trim code, runs the multiplexer paths, two short DSC decisions and the offset DAC, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes with six measured codes in the CI run of 2ec440c, whose figures the table gives; every code is measured since then, at 340 to 348 CPU s a sample (`doc/notes/spacing-bench-runtime.md`).
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and the offset DAC over whole decisions, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes with six measured codes and four-cycle decisions in the CI run of 2ec440c, whose figures the table gives. With every code measured, the band search and whole decisions, samples 1 and 2 took 716 and 776 CPU s on a loaded machine (`doc/notes/spacing-bench-runtime.md`).
 
 | Figure (limit) | Ten samples |
 |---|---|
@@ -131,7 +131,7 @@ The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample simula
 | Offset DAC step over the bench's four-cycle window | 0.198 to 0.241 ps |
 | Self-test's worst disagreement with the map, +12 and -12 ps neighbours alone (at most one step) | 4.0 to 9.5 steps, and test_fail set |
 
-The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). The bench reads the DSC's step over a four-cycle window, which puts it about 15% below a whole decision's. The self-test's limit register, which counts steps of the largest measured step, fails parts above 6.6 to 7.9 ps at these samples' steps, and the per-triple path errors move its reading by several steps (`doc/notes/spacing-self-test-limit.md`).
+The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). In that run the bench read the DSC's step over a four-cycle window, about 15% below a whole decision's, and now reads it over a whole decision. The self-test's limit register counts steps of the largest step that the `dsc` bench measured (33 for 600 to 800 MHz, 43 written for 800 MHz), so it fails a part at 12 ps whose own step is smaller, and the per-triple path errors move its reading by several steps (`doc/notes/spacing-self-test-limit.md`).
 
 The jitter and flow rows have no bench yet. They and the rows not met are listed in `signoff/pending`, which CI prints.
 

@@ -57,3 +57,50 @@ The cut above filled ten of each buffer's sixteen trim codes from the six-code m
 ### Fix
 
 The ring session again runs a 2.4 ns transient at every code, code 8 first, and the model reads the measured table. The six-code model is kept only as a check: the log prints how far it misses the measured table. This adds ten short runs. Samples 1 and 2 at tt_1v80_27c then took 348 and 340 s of ngspice CPU (`signoff sim signoff/quasp.toml spacing --samples 2`), 223 and 225 s of it in the ring runs, so the ten take about 57 CPU minutes against the 40 minute budget (listed in `signoff/pending`). The measured tables moved sample 1's error after trim from 28.22 to 28.24 ps, and the six-code model missed them by 0.11 and 0.09 ps.
+
+## Whole decisions, the lock search and one starting state
+
+### What changed
+
+- **Decisions.** The two decisions and the two DAC runs now take the sense bench's schedule (`sense.schedule`): select and reset at e0, the run two cycles later, 16 + 16 cycles with the swap between, and the latch a cycle after the stop. The select line falls at the latch, as the sequencer's does. The step is the mean of both signs, from the DAC runs at +127 and -127 alone. The run at code zero only split the step into its up and down halves, and the mean of the halves is the same figure. The DAC runs end at the latch, as the `dsc` bench's do.
+- **Held phases.** A phase that a run holds low now has its first edge a second out, so its source sets no breakpoints.
+- **Lock point.** The model's band search picks the band from this deck's 4.5 ns runs at the preset vctrl (the preset from the fit's own deck), and search runs step vctrl from the kept band's run until one predicts 800 MHz within 0.1%. The long run then runs alone, and the fifteen code runs start only once it has landed within 0.2%.
+- **Code runs.** Every code, the reset code included, runs in one session from the long run's operating point as nodesets (note on the code runs' starting state). The search runs start from the previous run's levels in the same band.
+
+### Cost
+
+Samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2 -j 1`, schematic with the extracted comparator, buffer of commit df43713) took 776 and 716 s of ngspice CPU by the bench's `rusage` count. The bench before these changes took 371 and 416 s on the same samples in the same hour. The machine carried five to seven other simulators throughout.
+
+| Part | Sample 1 (s) | Sample 2 (s) |
+|---|---|---|
+| Preset and band search (three 4.5 ns runs) | 86.5 | 76.1 |
+| Search runs (two of 4.5 ns) | 45.8 | 39.9 |
+| Long run | 51.6 | 45.1 |
+| Sixteen code runs | 161.1 | 151.8 |
+| Sensing session | 430.9 | 403.4 |
+| Sample | 775.8 | 716.3 |
+
+By its files' times the sensing session of sample 2 spent 68 s on the path run, 136 and 139 s on the two decisions and 34 and 33 s on the DAC runs. A decision is 48.9 ns at the 5 ps step ceiling. ngspice's `rusage` gave 11,255 time points and 38,000 Newton iterations for one, and three quarters of its time in loading the devices. A tighter truncation error (`trtol=1`) with a 20 or 50 ps ceiling took the same number of time points and moved A-B by 0.8 to 1.0 mV, so the ceiling is not what sets the step. A whole decision costs about five times the four-cycle window that it replaces (23 to 31 s under the same load).
+
+The fit's `LockPoint` on sample 1's netlist took 104.8 CPU s (band 4, 0.8432 V, the same band). Its vctrl lies about 0.2% in frequency from the spacing deck's lock point, so a search run in this deck would still be needed before the long run, and the two together cost about what the bench's own band search and search runs cost (132 s on that sample). The bench keeps its own search, which measures the bands on its own loads.
+
+### What moved
+
+| Figure | Sample 1 before | Sample 1 after | Sample 2 before | Sample 2 after |
+|---|---|---|---|---|
+| Offset step (ps) | 0.1977 up, 0.2015 down (4 cycles) | 0.2276 | 0.2277 up, 0.2099 down (4 cycles) | 0.2523 |
+| Gain (mV/ps) | 1.341 (4 cycles) | 9.165 | 1.414 (4 cycles) | 9.646 |
+| Own offset of the decisions (ps) | -1.088 | -0.936 | -1.272 | -1.162 |
+| Long run (MHz) | 799.93 | 799.36 | 799.11 | 798.42 |
+| Untrimmed (ps) | 39.17 | 39.50 | 68.60 | 68.68 |
+| After trim (ps) | 10.71 | 11.00 | 21.13 | 21.18 |
+
+The long runs landed at another vctrl than before (0.84383 against 0.84356 V, 0.84665 against 0.84634 V), which moves the positions by up to 0.4 ps. The nodesets moved the code runs' first delays of buffers 3, 4 and 5 by about 3 ps at every code, and their tables by 0.2 ps at most. The decisions read the right sign on both samples.
+
+Taking the held phases' breakpoints out took the time points of one decision from 12,414 to 11,255 and moved its A-B from 14.24 to 13.47 mV (sample 2, +2.5 ps, about 0.08 ps at its gain). That is the size of the reading's dependence on the time grid at the 5 ps ceiling.
+
+With the sense bench's reset, held from e0 until the run, A-B read under 1 µV just before the run in seven of the eight runs. In the eighth (sample 2, code +127) the operating point had found the DSC's run flop high, so the offset current flowed against the reset from the start: A-B began at 10.96 mV, was still 2.28 mV when the run started and read 307.48 mV at the latch against -310.75 mV at code -127. The flop holds either state at DC. The deck now sets its master and slave nodes to the reset's state (run and swap low) as nodesets, and the same run then held 0 in reset and read 310.50 mV, which moves that sample's step by 0.5%. This is the reset level that the four-cycle window took out by reading from the held level, which the bench no longer does.
+
+### Open
+
+A sample costs about 12 CPU minutes on this machine, twice the plan's 6. The two whole decisions alone cost more than half of that. The search runs land the long run within the tolerance at the first try on both samples, but the ratio of the first cycles' frequency to the long run's, which the search uses, moved from 0.9965 to about 0.9975 with the buffer of df43713 and will move again with the rebuilt buffer.

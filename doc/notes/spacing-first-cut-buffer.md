@@ -27,6 +27,10 @@ The phase positions at code 8 spread by tens of picoseconds against buffer 0, an
 
 The sensing path adds its own share. Each select line's three paths put a T1-T2 error on its triple, from 1.4 to 5.6 ps on the worst line of each sample. The closure triple nulls only their mean, so with every trim in range the spacings would still settle at s_(k-1) - s_k = -(o_k - mean o), a bend of a few picoseconds around the ring. The DSC's own offset, referred from A-B, was -2.9 to +0.1 ps. The comparator's latch offset does not show in A-B and is not in these figures. It is shared by every triple, so the closure servo takes it out with the rest of the mean.
 
+## Trim reach
+
+The bench now prints each trim's reach from the reset code. On samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2`, buffer of commit df43713) code 0 moved buffers 1 to 7 by 26.8 to 41.9 ps late and code 15 by 16.0 to 24.0 ps early, from code 8. The early side reaches 0.57 to 0.63 of the late side, as the trim's inverse current law puts more of the range below the reset code. Every sample still ran trims into their end stops, with and without the ±3 ps of shared offset.
+
 ## Fix
 
 None in this bench. The spacing rows wait for the rebuilt phase buffer, whose duty-cycle loop reached 0.7 to 3.8 ps of delay sigma in sampled decks, and for multiplexer paths matched to about 0.5 ps. The bench then runs unchanged.
