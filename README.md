@@ -119,7 +119,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 ### Spacing (`spacing`)
 
-The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and the offset DAC over whole decisions, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes with six measured codes and four-cycle decisions in the CI run of 2ec440c, whose figures the table gives. With every code measured, the band search and whole decisions, samples 1 and 2 took 716 and 776 CPU s on a loaded machine (`doc/notes/spacing-bench-runtime.md`).
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and two whole offset DAC runs, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes with six measured codes and four-cycle decisions in the CI run of 2ec440c, whose figures the table gives. With every code measured, the band search and whole decisions, samples 1 and 2 took 598 and 623 CPU s at commit c81803e (`doc/notes/spacing-bench-runtime.md`).
 
 | Figure (limit) | Ten samples |
 |---|---|

@@ -76,7 +76,7 @@ For each triple (k-1, k, k+1) the self-test runs an 8-step binary search of the 
 
 The errors are copied when `test_busy` falls and hold until the next self-test ends. A loss of lock during the searches ends the test early and leaves the previous errors and `test_fail`. Reset clears them.
 
-The reset value of LIMIT is 12 ps over the largest offset step measured at any corner and at 600 to 800 MHz, rounded down, which holds over the whole range. The `dsc` bench measured these steps (schematic DSC with the drawn comparator's extraction, `signoff sim signoff/quasp.toml dsc --corner CORNER` at commit df43713):
+The reset value of LIMIT is 12 ps over the largest offset step measured at any corner and at 600 to 800 MHz, rounded down, so that it holds over the whole range. The `dsc` bench measured these steps (schematic DSC with the drawn comparator's extraction, `signoff sim signoff/quasp.toml dsc --corner CORNER` at commit df43713):
 
 | Corner | Step at 800 MHz (ps) | Step at 600 MHz (ps) |
 |---|---|---|
@@ -84,7 +84,7 @@ The reset value of LIMIT is 12 ps over the largest offset step measured at any c
 | ss_1v71_105c | 0.2359 | 0.3118 |
 | ff_1v89_m40c | 0.2776 | 0.3623 |
 
-The largest, 0.3623 ps, gives 33 steps, which the parameter `LIMIT_RESET` of `qsp_ctrl` holds. A part that runs at 800 MHz only can write 43, which is 12 ps over the largest step at 800 MHz (0.2776 ps). At a smaller real step the same count is a tighter limit in picoseconds, so a part out of limit never passes, but a part at 0.2359 ps reads 12 ps as 51 steps and fails at 33 or 43.
+The largest, 0.3623 ps, gives 33 steps, which the parameter `LIMIT_RESET` of `qsp_ctrl` holds. A part that runs at 800 MHz only can write 43, which is 12 ps over the largest step at 800 MHz (0.2776 ps). At a smaller real step the same count is a tighter limit in picoseconds, so a part out of limit never passes, but a part at 0.2359 ps reads 12 ps as 51 steps and fails with either value.
 
 ## Decision timing
 

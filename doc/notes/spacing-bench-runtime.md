@@ -69,38 +69,38 @@ The ring session again runs a 2.4 ns transient at every code, code 8 first, and 
 
 ### Cost
 
-Samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2 -j 1`, schematic with the extracted comparator, buffer of commit df43713) took 776 and 716 s of ngspice CPU by the bench's `rusage` count. The bench before these changes took 371 and 416 s on the same samples in the same hour. The machine carried five to seven other simulators throughout.
+Samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2 -j 1`, schematic with the extracted comparator, commit c81803e, whose buffer is that of df43713) took 598 and 623 s of ngspice CPU by the bench's `rusage` count. The bench before these changes took 371 and 416 s on the same samples on the same machine (commit df43713). The machine carried three to seven other simulators throughout.
 
 | Part | Sample 1 (s) | Sample 2 (s) |
 |---|---|---|
-| Preset and band search (three 4.5 ns runs) | 86.5 | 76.1 |
-| Search runs (two of 4.5 ns) | 45.8 | 39.9 |
-| Long run | 51.6 | 45.1 |
-| Sixteen code runs | 161.1 | 151.8 |
-| Sensing session | 430.9 | 403.4 |
-| Sample | 775.8 | 716.3 |
+| Preset and band search (three 4.5 ns runs) | 61.1 | 72.2 |
+| Search runs (two of 4.5 ns) | 28.6 | 38.1 |
+| Long run | 38.3 | 37.9 |
+| Sixteen code runs | 130.8 | 137.9 |
+| Sensing session | 339.1 | 337.2 |
+| Sample | 597.9 | 623.3 |
 
-By its files' times the sensing session of sample 2 spent 68 s on the path run, 136 and 139 s on the two decisions and 34 and 33 s on the DAC runs. A decision is 48.9 ns at the 5 ps step ceiling. ngspice's `rusage` gave 11,255 time points and 38,000 Newton iterations for one, and three quarters of its time in loading the devices. A tighter truncation error (`trtol=1`) with a 20 or 50 ps ceiling took the same number of time points and moved A-B by 0.8 to 1.0 mV, so the ceiling is not what sets the step. A whole decision costs about five times the four-cycle window that it replaces (23 to 31 s under the same load).
+By its files' times the sensing session spent 57 and 49 s on the path run, 225 and 230 s on the two decisions together and 58 and 59 s on the two DAC runs (samples 1 and 2). A decision is 48.9 ns at the 5 ps step ceiling. ngspice's `rusage` gave 11,255 time points and 38,000 Newton iterations for one, and three quarters of its time in loading the devices. A tighter truncation error (`trtol=1`) with a 20 or 50 ps ceiling took the same number of time points and moved A-B by 0.8 to 1.0 mV, so the ceiling is not what sets the step. A whole decision costs about five times the four-cycle window that it replaces (23 to 31 s under the same load).
 
-The fit's `LockPoint` on sample 1's netlist took 104.8 CPU s (band 4, 0.8432 V, the same band). Its vctrl lies about 0.2% in frequency from the spacing deck's lock point, so a search run in this deck would still be needed before the long run, and the two together cost about what the bench's own band search and search runs cost (132 s on that sample). The bench keeps its own search, which measures the bands on its own loads.
+The fit's `LockPoint` on sample 1's netlist took 104.8 CPU s (band 4, 0.8432 V, the same band). Its vctrl lies about 0.2% in frequency from the spacing deck's lock point, so a search run in this deck would still be needed before the long run, and the two together cost about what the bench's own band search and search runs cost (90 to 132 s on that sample in two runs). The bench keeps its own search, which measures the bands on its own loads.
 
 ### What moved
 
 | Figure | Sample 1 before | Sample 1 after | Sample 2 before | Sample 2 after |
 |---|---|---|---|---|
-| Offset step (ps) | 0.1977 up, 0.2015 down (4 cycles) | 0.2276 | 0.2277 up, 0.2099 down (4 cycles) | 0.2523 |
+| Offset step (ps) | 0.1977 up, 0.2015 down (4 cycles) | 0.2276 | 0.2277 up, 0.2099 down (4 cycles) | 0.2535 |
 | Gain (mV/ps) | 1.341 (4 cycles) | 9.165 | 1.414 (4 cycles) | 9.646 |
 | Own offset of the decisions (ps) | -1.088 | -0.936 | -1.272 | -1.162 |
-| Long run (MHz) | 799.93 | 799.36 | 799.11 | 798.42 |
-| Untrimmed (ps) | 39.17 | 39.50 | 68.60 | 68.68 |
-| After trim (ps) | 10.71 | 11.00 | 21.13 | 21.18 |
+| Long run (MHz) | 799.93 | 800.19 | 799.11 | 799.26 |
+| Untrimmed (ps) | 39.17 | 39.37 | 68.60 | 68.55 |
+| After trim (ps) | 10.71 | 10.93 | 21.13 | 21.11 |
 
-The long runs landed at another vctrl than before (0.84383 against 0.84356 V, 0.84665 against 0.84634 V), which moves the positions by up to 0.4 ps. The nodesets moved the code runs' first delays of buffers 3, 4 and 5 by about 3 ps at every code, and their tables by 0.2 ps at most. The decisions read the right sign on both samples.
+The long runs landed at another vctrl than before (0.84345 against 0.84356 V, 0.84626 against 0.84634 V), which moves the positions by up to 0.3 ps. The nodesets moved the code runs' first delays of buffers 3, 4 and 5 by about 3 ps at every code, and their tables by 0.1 ps at most. The decisions read the right sign on both samples.
 
-Taking the held phases' breakpoints out took the time points of one decision from 12,414 to 11,255 and moved its A-B from 14.24 to 13.47 mV (sample 2, +2.5 ps, about 0.08 ps at its gain). That is the size of the reading's dependence on the time grid at the 5 ps ceiling.
+Taking the held phases' breakpoints out took the time points of one decision from 12,414 to 11,255 and moved its A-B from 14.24 to 13.47 mV (sample 2's sensing deck run by hand with its +2.5 ps decision alone, about 0.08 ps at its gain). That is the size of the reading's dependence on the time grid at the 5 ps ceiling.
 
 With the sense bench's reset, held from e0 until the run, A-B read under 1 µV just before the run in seven of the eight runs. In the eighth (sample 2, code +127) the operating point had found the DSC's run flop high, so the offset current flowed against the reset from the start: A-B began at 10.96 mV, was still 2.28 mV when the run started and read 307.48 mV at the latch against -310.75 mV at code -127. The flop holds either state at DC. The deck now sets its master and slave nodes to the reset's state (run and swap low) as nodesets, and the same run then held 0 in reset and read 310.50 mV, which moves that sample's step by 0.5%. This is the reset level that the four-cycle window took out by reading from the held level, which the bench no longer does.
 
 ### Open
 
-A sample costs about 12 CPU minutes on this machine, twice the plan's 6. The two whole decisions alone cost more than half of that. The search runs land the long run within the tolerance at the first try on both samples, but the ratio of the first cycles' frequency to the long run's, which the search uses, moved from 0.9965 to about 0.9975 with the buffer of df43713 and will move again with the rebuilt buffer.
+A sample costs about 10 CPU minutes on this machine, against the plan's 6, so ten samples take about 100 minutes. The two whole decisions cost close to 4 minutes of it, the sixteen code runs a little over 2 and the lock search about 1.5. The search runs land the long run within the tolerance at the first try on both samples, but the ratio of the first cycles' frequency to the long run's, which the search uses, moved from 0.9965 to about 0.9975 with the buffer of df43713, and the bench now takes 0.9975. It will move again with the rebuilt buffer.

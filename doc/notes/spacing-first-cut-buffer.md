@@ -29,7 +29,7 @@ The sensing path adds its own share. Each select line's three paths put a T1-T2 
 
 ## Trim reach
 
-The bench now prints each trim's reach from the reset code. On samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2`, buffer of commit df43713) code 0 moved buffers 1 to 7 by 26.8 to 41.9 ps late and code 15 by 16.0 to 24.0 ps early, from code 8. The early side reaches 0.57 to 0.63 of the late side, as the trim's inverse current law puts more of the range below the reset code. Every sample still ran trims into their end stops, with and without the ±3 ps of shared offset.
+The bench now prints each trim's reach from the reset code. On samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2`, commit c81803e, buffer of df43713) code 0 moved buffers 1 to 7 by 26.8 to 41.9 ps late and code 15 by 15.9 to 24.0 ps early, from code 8. The early side reaches 0.57 to 0.63 of the late side, as the trim's inverse current law puts more of the range below the reset code. Every sample still ran trims into their end stops, with and without the ±3 ps of shared offset.
 
 ## Fix
 

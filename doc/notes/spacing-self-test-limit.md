@@ -16,11 +16,11 @@ The register counts steps, and its reset value comes from the largest step measu
 
 The register's reset value now comes from the steps that the `dsc` bench measured at every corner and at 600 and 800 MHz (schematic DSC with the drawn comparator's extraction, `signoff sim signoff/quasp.toml dsc --corner CORNER` at commit df43713). The largest is 0.3623 ps at ff_1v89_m40c and 600 MHz, which gives 33 steps, the value the logic already held. The model carries the six steps and the reset value, the logic bench takes its step from them, and a unit test checks `LIMIT_RESET` in the RTL against the model.
 
-At 800 MHz alone the largest step is 0.2776 ps (ff_1v89_m40c), so the `spacing` bench writes 43. It now reads the step over a whole decision, and on samples 1 and 2 at tt_1v80_27c (same command, `--samples 2`) it gave:
+At 800 MHz alone the largest step is 0.2776 ps (ff_1v89_m40c), so the `spacing` bench writes 43. It now reads the step over a whole decision, and on samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2`, commit c81803e) it gave:
 
 | Sample | Step (ps) | 43 steps in ps | +12/-12 ps read (steps) | `test_fail` | Worst disagreement (steps) |
 |---|---|---|---|---|---|
 | 1 | 0.2276 | 9.79 | 46, -53 | 1 | 7.3 |
-| 2 | 0.2523 | 10.85 | 52, -51 | 1 | 5.5 |
+| 2 | 0.2535 | 10.90 | 52, -51 | 1 | 5.6 |
 
 The case is the one above: +12 and -12 ps on spacings 3 and 4 of a map with no other error, read through the sample's own sensing path. The part at 12 ps still fails on both samples, since their steps are 9 to 18% below the largest at 800 MHz and the path errors add several steps. So the gap narrows but stays. A self-test that measured the part's own step (two searches on one triple with the offset DAC at both signs) and scaled the register would close it. The path errors need tighter multiplexer paths or a stored per-triple correction.
