@@ -280,3 +280,23 @@ def bench_deck(path, header, netlist, parameters):
     if wrong:
         raise SimulationError(f"{path.name} sets {wrong[0]} on {found[wrong[0]]} .param lines, needs one")
     return "\n".join(lines) + "\n"
+
+
+def initial_levels(plot, skip=()):
+    """Every node's level at a transient's first point, by name, without the nodes in skip and the
+    devices' own internal nodes."""
+    if not plot or "time" not in plot:
+        raise SimulationError("initial levels need a transient plot")
+    levels = {}
+    for name, values in plot.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name and name[2:-1] not in skip:
+            levels[name[2:-1]] = float(values[0])
+    if not levels:
+        raise SimulationError("the plot holds no node levels")
+    return levels
+
+
+def nodeset_lines(levels, per_line=8):
+    """.nodeset lines for levels, a few nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(levels.items())]
+    return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
