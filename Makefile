@@ -15,7 +15,7 @@ SIGNOFF_ALL = verdict=0; drawn=""; \
 	for job in $$drawn; do wait $$job || verdict=1; done; \
 	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done
 
-.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn plots layout-plots clean
+.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn decks plots layout-plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -50,6 +50,11 @@ comparator:
 
 dsc-drawn:
 	signoff sim signoff/quasp_dsc.toml dsc --corner $(CORNER)
+
+# The corner's models and the leaf cells where the committed decks include them, so that a deck
+# runs by hand in benches/ (cd benches && ngspice taps.spice).
+decks:
+	$(PYTHON) -c 'from quasp import spice; spice.hand_includes("$(CORNER)")'
 
 # The whole loop on transistors from preset, about an hour of one core, outside CI.
 loop-full:

@@ -24,11 +24,8 @@ LATCH_WAIT = 10e-9
 SAMPLE_LEAD = 0.1e-9
 
 
-def corner_file(directory, header, netlist, values):
-    """The deck's corner.spice: models, cells and this decision's parameters."""
-    lines = [f".include {header}", f".include {netlist}"]
-    lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items()))
-    (Path(directory) / "corner.spice").write_text("\n".join(lines) + "\n")
+def deck_parameters(skew, code):
+    return {"skew": f"{skew:g}", "code": code}
 
 
 def read_decision(path, vdd):
@@ -45,8 +42,8 @@ def main():
 
     readings = {}
     for name, (skew, code) in DECISIONS.items():
-        corner_file(directory, header, netlist, {"supply": vdd, "skew": skew, "code": code})
-        spice.run_deck(DECK, directory, f"dsc_sign_{name}", [RAW])
+        deck = spice.bench_deck(DECK, header, netlist, deck_parameters(skew, code))
+        spice.run(deck, directory, f"dsc_sign_{name}", [RAW])
         raw = (directory / RAW).replace(directory / f"dsc_sign_{name}.raw")
         readings[name] = read_decision(raw, vdd)
     (ab_pos, bit_pos), (ab_neg, bit_neg) = readings["pos"], readings["neg"]

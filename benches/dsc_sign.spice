@@ -1,16 +1,16 @@
 * dsc sign bench
 
-* PARAMETERS
-* The bench sets the corner's supply, the skew of ph1 (T1-T2 is twice the skew) and the offset
-* code (bit 7 the sign) for each decision.
-.param supply=1.8 skew=2.5p code=0
-
-* MODELS AND CELLS
-* corner.spice sits in the folder that ngspice runs in. It includes the corner's models and
-* temperature and the mux, DSC and comparator, and may set the parameters above again. The bench
-* writes one for each decision.
-.include corner.spice
+* CORNER AND CELLS
+* Write the corner's model header and the leaf cells to build/header.spice and build/cells.spice
+* first (make decks). The header sets vdd.
+.include ../build/header.spice
+.include ../build/cells.spice
 .include lib/drivers.spice
+
+* PARAMETERS
+* benches/dsc_sign.py sets the skew of ph1 (T1-T2 is twice the skew) and the offset code (bit 7
+* the sign) for each decision.
+.param skew=2.5p code=0
 
 * TIMING
 * cal_clk follows a ph0 edge by the divider and the sequencer's flop (lag), and the controls follow
@@ -26,15 +26,15 @@
 .param latch={stop+8*period}
 .param read={latch+8*period}
 
-vsupply vdd 0 {supply}
+vsupply vdd 0 {vdd}
 
 * PHASES
 * ph0 to ph2 run 45 degrees apart with ph1 moved by skew; the other five phases are held low.
-vph0 ph0_src 0 pulse(0 {supply} {first} {edge} {edge} {period/2-edge} {period})
+vph0 ph0_src 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-edge} {period})
 xph0 ph0_src ph0 vdd 0 bench_phase_driver
-vph1 ph1_src 0 pulse(0 {supply} {first+period/8+skew} {edge} {edge} {period/2-edge} {period})
+vph1 ph1_src 0 pulse(0 {vdd} {first+period/8+skew} {edge} {edge} {period/2-edge} {period})
 xph1 ph1_src ph1 vdd 0 bench_phase_driver
-vph2 ph2_src 0 pulse(0 {supply} {first+2*period/8} {edge} {edge} {period/2-edge} {period})
+vph2 ph2_src 0 pulse(0 {vdd} {first+2*period/8} {edge} {edge} {period/2-edge} {period})
 xph2 ph2_src ph2 vdd 0 bench_phase_driver
 rph3 0 ph3 1k
 rph4 0 ph4 1k
@@ -54,15 +54,15 @@ cph7 ph7 0 20f
 * CONTROLS
 * The sequencer's lines come through a logic gate's edge; sel1 picks triple (0, 1, 2) from start
 * to the latch clock, and the other selects are held low through a logic output's resistance.
-vdsc_reset dsc_reset_src 0 pwl(0 {supply} {run} {supply} {run+rise} 0)
+vdsc_reset dsc_reset_src 0 pwl(0 {vdd} {run} {vdd} {run+rise} 0)
 xdsc_reset dsc_reset_src dsc_reset vdd 0 bench_driver
-vdsc_run dsc_run_src 0 pwl(0 0 {run} 0 {run+rise} {supply} {stop} {supply} {stop+rise} 0)
+vdsc_run dsc_run_src 0 pwl(0 0 {run} 0 {run+rise} {vdd} {stop} {vdd} {stop+rise} 0)
 xdsc_run dsc_run_src dsc_run vdd 0 bench_driver
-vdsc_swap dsc_swap_src 0 pwl(0 0 {swap} 0 {swap+rise} {supply})
+vdsc_swap dsc_swap_src 0 pwl(0 0 {swap} 0 {swap+rise} {vdd})
 xdsc_swap dsc_swap_src dsc_swap vdd 0 bench_driver
-vcmp_clk cmp_clk_src 0 pwl(0 0 {latch} 0 {latch+rise} {supply})
+vcmp_clk cmp_clk_src 0 pwl(0 0 {latch} 0 {latch+rise} {vdd})
 xcmp_clk cmp_clk_src cmp_clk vdd 0 bench_driver
-vsel1 sel1_src 0 pwl(0 0 {start} 0 {start+rise} {supply} {latch} {supply} {latch+rise} 0)
+vsel1 sel1_src 0 pwl(0 0 {start} 0 {start+rise} {vdd} {latch} {vdd} {latch+rise} 0)
 xsel1 sel1_src sel1 vdd 0 bench_driver
 rsel0 0 sel0 1k
 rsel2 0 sel2 1k
@@ -73,14 +73,14 @@ rsel6 0 sel6 1k
 rsel7 0 sel7 1k
 
 * OFFSET CODE
-voffset0 offset0_src 0 {supply*(floor(code/1)-2*floor(code/2))}
-voffset1 offset1_src 0 {supply*(floor(code/2)-2*floor(code/4))}
-voffset2 offset2_src 0 {supply*(floor(code/4)-2*floor(code/8))}
-voffset3 offset3_src 0 {supply*(floor(code/8)-2*floor(code/16))}
-voffset4 offset4_src 0 {supply*(floor(code/16)-2*floor(code/32))}
-voffset5 offset5_src 0 {supply*(floor(code/32)-2*floor(code/64))}
-voffset6 offset6_src 0 {supply*(floor(code/64)-2*floor(code/128))}
-voffset7 offset7_src 0 {supply*(floor(code/128)-2*floor(code/256))}
+voffset0 offset0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+voffset1 offset1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+voffset2 offset2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+voffset3 offset3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+voffset4 offset4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+voffset5 offset5_src 0 {vdd*(floor(code/32)-2*floor(code/64))}
+voffset6 offset6_src 0 {vdd*(floor(code/64)-2*floor(code/128))}
+voffset7 offset7_src 0 {vdd*(floor(code/128)-2*floor(code/256))}
 roffset0 offset0_src offset0 1k
 roffset1 offset1_src offset1 1k
 roffset2 offset2_src offset2 1k
@@ -93,7 +93,7 @@ roffset7 offset7_src offset7 1k
 * SENSING PATH
 * The drawn comparator's loads are resistors in series, whose inner nodes leave the operating point
 * singular at its first step; a nodeset at the loads' level avoids it.
-.nodeset v(xcomparator.pre_p)={supply-0.4} v(xcomparator.pre_n)={supply-0.4}
+.nodeset v(xcomparator.pre_p)={vdd-0.4} v(xcomparator.pre_n)={vdd-0.4}
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pa pb pc vdd 0 qsp_mux
 xdsc pa pb pc dsc_reset dsc_run dsc_swap offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 va vb vdd 0 qsp_dsc
 xcomparator va vb cmp_clk cmp vdd 0 qsp_comparator

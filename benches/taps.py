@@ -199,9 +199,9 @@ def worst_moves(moves):
 
 # MAIN
 
-def deck_parameters(vdd, band, vctrl):
+def deck_parameters(band, vctrl):
     return {
-        "vdd": f"{vdd:g}", "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "first": f"{FIRST:.6e}",
+        "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "first": f"{FIRST:.6e}",
         "segment": f"{SEGMENT:.6e}", "ceiling": f"{CEILING:g}", "stop": f"{STOP:.6e}",
     }
 
@@ -214,7 +214,7 @@ def main():
     searched = fit.cpu_seconds()
     print(f"taps: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V", file=sys.stderr)
 
-    spice.run(spice.bench_deck(DECK, header, netlist, deck_parameters(vdd, point.band, point.vctrl)), directory,
+    spice.run(spice.bench_deck(DECK, header, netlist, deck_parameters(point.band, point.vctrl)), directory,
               "taps", ["taps.raw"])
     plot = read_tran(directory / "taps.raw")
 

@@ -2,7 +2,7 @@
 
 * CORNER AND CELLS
 * Write the corner's model header and the leaf cells to build/header.spice and build/cells.spice
-* first (quasp/spice.py's own_header and own_netlist); benches/taps.py sets the parameters.
+* first (make decks). The header sets vdd, and benches/taps.py sets the parameters below.
 .include ../build/header.spice
 .include ../build/cells.spice
 .include ../cells/qsp_ring.spice
@@ -12,7 +12,7 @@
 * band and vctrl are the corner's lock point, found by the loop fit's search, and every buffer holds
 * the reset code. From first on the run is seven segments of length segment: idle, line 3 high
 * (ph2 on pa), idle, line 2 (ph2 on pb), idle, line 1 (ph2 on pc), idle.
-.param vdd=1.8 band=4 vctrl=0.836 reset=8
+.param band=4 vctrl=0.836 reset=8
 .param first=7.5n segment=3.75n ceiling=5p stop=35.625n
 .csparam ceiling={ceiling}
 .csparam stop={stop}

@@ -170,9 +170,9 @@ def step_move(crossings, values, change, shift, floor, name):
 
 # MAIN
 
-def deck_parameters(vdd, band, vctrl):
+def deck_parameters(band, vctrl):
     return {
-        "vdd": f"{vdd:g}", "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "skew": f"{SKEW:g}",
+        "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "skew": f"{SKEW:g}",
         "first": f"{FIRST_STEP:.6e}", "spacing": f"{SPACING:.6e}", "ceiling": f"{CEILING:g}",
         "static_stop": f"{STATIC_STOP:.6e}", "step_stop": f"{STEP_STOP:.6e}",
     }
@@ -187,7 +187,7 @@ def main():
     print(f"trimstep: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V, "
           f"vtrim {point.vtrim:.4f} V", file=sys.stderr)
 
-    deck = spice.bench_deck(DECK, header, netlist, deck_parameters(vdd, point.band, point.vctrl))
+    deck = spice.bench_deck(DECK, header, netlist, deck_parameters(point.band, point.vctrl))
     spice.run(deck, directory, "trimstep", list(RAWS.values()))
 
     # STATIC CODES

@@ -2,7 +2,7 @@
 
 * CORNER AND CELLS
 * Write the corner's model header and the leaf cells to build/header.spice and build/cells.spice
-* first (quasp/spice.py's own_header and own_netlist); benches/trimstep.py sets the parameters.
+* first (make decks). The header sets vdd, and benches/trimstep.py sets the parameters below.
 .include ../build/header.spice
 .include ../build/cells.spice
 .include ../cells/qsp_ring.spice
@@ -14,7 +14,7 @@
 * falling bits first, skew apart, from first on at spacing apart; buffers 4 to 7 repeat the four
 * steps one spacing later, so each step also lands half a period later against its buffer's own
 * edges and in the other cycle of its TSPC stage.
-.param vdd=1.8 band=4 vctrl=0.836 reset=8
+.param band=4 vctrl=0.836 reset=8
 .param stepped=0 base=0 skew=300p first=12.5n spacing=1.25n
 .param ceiling=5p static_stop=10.25n step_stop=36.25n
 .csparam ceiling={ceiling}

@@ -131,26 +131,15 @@ def workdir(default_name):
 
 def run(deck, directory, name, raws=()):
     """Run one deck in batch mode; fail on any error line or a missing raw file."""
-    deck_path = Path(directory) / f"{name}.sp"
-    deck_path.write_text(deck)
-    return run_deck(deck_path, directory, name, raws)
-
-
-def run_deck(deck_path, directory, name, raws=()):
-    """Run a deck file where it lies, in the folder directory, which receives its log and raw files.
-
-    The deck's own relative includes are found beside it, and other files in directory.
-    """
     directory = Path(directory)
-    deck_path = Path(deck_path).resolve()
-    if not deck_path.is_file():
-        raise SimulationError(f"missing deck {deck_path}")
     (directory / ".spiceinit").write_text(SPICEINIT)
+    deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
+    deck_path.write_text(deck)
     for raw in raws:
         (directory / raw).unlink(missing_ok=True)
     result = subprocess.run(
-        ["ngspice", "-b", str(deck_path)],
+        ["ngspice", "-b", deck_path.name],
         cwd=directory, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     log_path.write_text(result.stdout)
@@ -239,9 +228,21 @@ def cpu_seconds():
 
 # COMMITTED DECKS
 
+DECKS = ROOT / "benches"
 CORNER_INCLUDE = "../build/header.spice"
 CELLS_INCLUDE = "../build/cells.spice"
 SETTING = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def hand_includes(name):
+    """The corner's models and the leaf cells where the committed decks include them, and the
+    benches' start-up file beside the decks, so that a deck runs by hand in benches/."""
+    header = (DECKS / CORNER_INCLUDE).resolve()
+    header.parent.mkdir(parents=True, exist_ok=True)
+    own_header(name, header.parent).replace(header)
+    own_netlist((DECKS / CELLS_INCLUDE).resolve().parent)
+    (DECKS / ".spiceinit").write_text(SPICEINIT)
+    return header
 
 
 def bench_deck(path, header, netlist, parameters):

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import dsc_sign  # noqa: E402
 import taps  # noqa: E402
 import trimstep  # noqa: E402
 from quasp import spice  # noqa: E402
@@ -44,7 +46,37 @@ def test_a_parameter_set_twice_fails(tmp_path):
 
 @pytest.mark.parametrize("bench", [trimstep, taps])
 def test_each_bench_sets_only_its_decks_parameters(bench):
-    parameters = bench.deck_parameters(1.71, 7, 0.742)
+    parameters = bench.deck_parameters(7, 0.742)
     text = spice.bench_deck(bench.DECK, "h", "c", parameters)
-    assert ".param vdd=1.71 band=7 vctrl=0.742000 reset=" in text
+    assert ".param band=7 vctrl=0.742000 reset=" in text
     assert f"ceiling={parameters['ceiling']}" in text
+
+
+def test_the_sign_bench_sets_skew_and_code():
+    text = spice.bench_deck(dsc_sign.DECK, "h", "c", dsc_sign.deck_parameters(-2.5e-12, 0x80))
+    assert ".param skew=-2.5e-12 code=128" in text
+
+
+# A deck run by hand at another corner must take that corner's supply from the header.
+@pytest.mark.parametrize("bench", [trimstep, taps, dsc_sign])
+def test_committed_decks_take_vdd_from_the_header(bench):
+    text = bench.DECK.read_text()
+    assert not [line for line in lines(text, ".param") if re.search(r"\bvdd\s*=", line)]
+    assert lines(text, ".include")[:2] == [f".include {spice.CORNER_INCLUDE}", f".include {spice.CELLS_INCLUDE}"]
+
+
+def test_hand_includes_go_where_the_decks_look(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "DECKS", tmp_path / "benches")
+    (tmp_path / "benches").mkdir()
+    spice.hand_includes("ss_1v71_105c")
+    header = (tmp_path / "build" / "header.spice").read_text()
+    assert header.startswith("* ss_1v71_105c") and ".param vdd=1.71" in header and ".temp 105" in header
+    cells = (tmp_path / "build" / "cells.spice").read_text()
+    assert all(f".subckt {leaf} " in cells for leaf in spice.LEAVES)
+    assert "set num_threads=1" in (tmp_path / "benches" / ".spiceinit").read_text()
+
+
+def test_hand_includes_fail_on_an_unknown_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "DECKS", tmp_path / "benches")
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        spice.hand_includes("nokit_1v80_27c")

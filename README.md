@@ -157,4 +157,6 @@ Run the tests, which are the unit tests and `signoff run` of every configuration
 make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+
+The committed decks in `benches/` (`trimstep.spice`, `taps.spice`, `dsc_sign.spice`) are plain ngspice decks. Each includes the corner's models and the leaf cells as `../build/header.spice` and `../build/cells.spice`, which `make decks CORNER=ss_1v71_105c` writes together with the benches' start-up file, so that `cd benches && ngspice taps.spice` runs a deck by hand. The header sets vdd, and the deck's own parameters start at typical values (the lock point at tt_1v80_27c for the ring decks). Its bench script sets them for the corner through `quasp/spice.py`'s `bench_deck` and runs the deck in the run folder.
