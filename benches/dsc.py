@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
+import dsc_sign  # noqa: E402
 import sense  # noqa: E402
 from quasp import measure, sensing, spice  # noqa: E402
 from quasp.raw import read_tran, vector  # noqa: E402
@@ -21,15 +22,6 @@ DAC_HELD = ((0, 0), (1, 0))
 CODES = {"zero": 0, "negative_zero": 0x80, "top": FULL_SCALE, "bottom": 0x80 | FULL_SCALE}
 # The step at zero is a row at 800 MHz only.
 STEP_CODES = ("zero", "top", "bottom")
-
-
-def gain_pair(directory, header, netlist, vdd):
-    """A-B at +5 ps with code 0x00 and at -5 ps with 0x80. The decisions belong to the dsc_sign
-    bench, so these runs end at the latch clock."""
-    runs = [("dsc_pos.raw", sense.SKEW, 0, sense.STEP), ("dsc_neg.raw", -sense.SKEW, 0x80, sense.STEP)]
-    text, times = sense.deck(header, netlist, vdd, runs, title="dsc gain", until="latch")
-    spice.run(text, directory, "dsc_gain", [raw for raw, *_ in runs])
-    return {name: sense.read_difference(directory / f"dsc_{name}.raw", times) for name in ("pos", "neg")}
 
 
 def dac_readings(directory, header, netlist, vdd, period, tag, names):
@@ -138,9 +130,8 @@ def main():
     header, netlist = spice.includes(directory, sense.LEAVES)
     _, vdd, _ = spice.corner()
 
-    readings = gain_pair(directory, header, netlist, vdd)
-    ab_pos, ab_neg = readings["pos"], readings["neg"]
-    gain = sensing.gain(ab_pos, ab_neg, sense.DIFFERENCE)
+    # The sign bench's two decisions give the sign and the gain that refers the DAC's steps to T1-T2.
+    signs, gain = dsc_sign.sign_figures(dsc_sign.decide(directory, header, netlist, vdd))
 
     steps = {}
     for tag, period, names in (("800", sense.PERIOD, CODES), ("600", SLOW_PERIOD, STEP_CODES)):
@@ -153,10 +144,8 @@ def main():
     _, levels, superposition = dac_linearity(read_currents(directory / "dac_currents.raw", vdd))
 
     print(f"dsc: {spice.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
-    print(f"ab_pos_mv = {ab_pos * 1e3:.3f}")
-    print(f"ab_neg_mv = {ab_neg * 1e3:.3f}")
-    print(f"gain_mv_per_ps = {gain * 1e-9:.3f}")
-    print(f"offset_ps = {sensing.offset(ab_pos, ab_neg, gain) * 1e12:.3f}")
+    for name, value in signs.items():
+        print(f"{name} = {value}")
     for tag, (upper, lower) in steps.items():
         print(f"dac_step_up_{tag}_ps = {upper * 1e12:.4f}")
         print(f"dac_step_down_{tag}_ps = {lower * 1e12:.4f}")

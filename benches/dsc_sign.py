@@ -35,23 +35,40 @@ def read_decision(path, vdd):
                                    vector(plot, "v(cmp)"), vector(plot, "v(cmp_clk)"), vdd, SAMPLE_LEAD, LATCH_WAIT)
 
 
-def main():
-    directory = spice.workdir("dsc_sign")
-    header, netlist = spice.includes(directory, LEAVES)
-    _, vdd, _ = spice.corner()
-
+def decide(directory, header, netlist, vdd):
+    """A-B and cmp of each decision of DECISIONS, by name."""
     readings = {}
     for name, (skew, code) in DECISIONS.items():
         deck = spice.bench_deck(DECK, header, netlist, deck_parameters(skew, code))
         spice.run(deck, directory, f"dsc_sign_{name}", [RAW])
         raw = (directory / RAW).replace(directory / f"dsc_sign_{name}.raw")
         readings[name] = read_decision(raw, vdd)
+    return readings
+
+
+def sign_figures(readings):
+    """The printed figures of the two decisions, and the gain in V/s."""
     (ab_pos, bit_pos), (ab_neg, bit_neg) = readings["pos"], readings["neg"]
+    gain = sensing.gain(ab_pos, ab_neg, 2 * SKEW)
+    figures = {
+        "right_sign": f"{sensing.right_sign(bit_pos, bit_neg)}",
+        "ab_pos_mv": f"{ab_pos * 1e3:.3f}",
+        "ab_neg_mv": f"{ab_neg * 1e3:.3f}",
+        "gain_mv_per_ps": f"{gain * 1e-9:.3f}",
+        "offset_ps": f"{sensing.offset(ab_pos, ab_neg, gain) * 1e12:.3f}",
+    }
+    return figures, gain
+
+
+def main():
+    directory = spice.workdir("dsc_sign")
+    header, netlist = spice.includes(directory, LEAVES)
+    _, vdd, _ = spice.corner()
+    figures, _ = sign_figures(decide(directory, header, netlist, vdd))
 
     print(f"dsc_sign: {spice.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
-    print(f"right_sign = {sensing.right_sign(bit_pos, bit_neg)}")
-    print(f"ab_pos_mv = {ab_pos * 1e3:.3f}")
-    print(f"ab_neg_mv = {ab_neg * 1e3:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
