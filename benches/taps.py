@@ -38,8 +38,9 @@ REFERENCES = [phase for phase in range(8) if phase not in SELECTED]
 # after its select edge, before the line's next edge. Two edges take one of each TSPC cycle, whose
 # state moves an edge by about 0.2 ps. The ring's start-up drift moved the delays of the phases that
 # no line selects by up to 0.06 ps against their idle neighbours at tt_1v80_27c, so each segment's
-# delay is taken against the mean of those phases.
-FIRST = 7.5e-9
+# delay is taken against the mean of those phases. With that reference the segments need not wait
+# for the drift to end, and they start three periods in.
+FIRST = 3 * PERIOD
 SEGMENT = 3 * PERIOD
 SETTLE = 1e-9
 EDGES = 2

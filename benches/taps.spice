@@ -13,7 +13,7 @@
 * the reset code. From first on the run is seven segments of length segment: idle, line 3 high
 * (ph2 on pa), idle, line 2 (ph2 on pb), idle, line 1 (ph2 on pc), idle.
 .param band=4 vctrl=0.836 reset=8
-.param first=7.5n segment=3.75n ceiling=5p stop=35.625n
+.param first=3.75n segment=3.75n ceiling=5p stop=31.875n
 .csparam ceiling={ceiling}
 .csparam stop={stop}
 
