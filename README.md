@@ -82,9 +82,9 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 | DSC gain (at least 6 mV/ps) | 9.53 mV/ps | 7.20 mV/ps | 12.60 mV/ps |
 | Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
 | Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.250 / 0.250 ps | 0.236 / 0.236 ps | 0.278 / 0.278 ps |
-| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.059 ps | 0.069 ps | 0.056 ps |
+| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.065 ps | 0.074 ps | 0.056 ps |
 
-The tap row comes from `signoff sim signoff/quasp.toml taps --corner CORNER` on commit 0140c7f, not from the CI run. The bench runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's rising edge 0.03 to 0.07 ps earlier and its falling edge by under 0.015 ps (`doc/notes/ring-driven-buffer-benches.md`).
+The tap row comes from `signoff sim signoff/quasp.toml taps --corner CORNER` on commit c1e0d1c, not from the CI run. The bench runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's rising edge 0.04 to 0.07 ps earlier and its falling edge by under 0.02 ps, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
 
 ### Blocks (`frontend`, `trimstep`)
 

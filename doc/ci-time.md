@@ -42,11 +42,13 @@ In that run one chain set the time. The loop runs started after the 30 sense sam
 - The swap fault reruns the `dsc_sign` bench at the typical corner alone (row `dsc_sign_typical`), two decisions, in place of the whole `dsc` bench with its seven offset DAC runs and its current deck.
 - The proportional-mirror fault reruns one model run, at ss_1v71_105c with a 100 MHz reference (the project row `loop_peaking_slow`), in place of six.
 - The drawn blocks' configurations and the unit tests run at a lower priority beside the main run.
-- The `sense`, `dsc` and `dsc_sign` benches hold reset for one output period in place of two, and the `dsc` bench's gain pair ends at the latch clock, since its decisions now belong to `dsc_sign` (`doc/notes/bench-time-sign.md`).
+- The `sense`, `dsc` and `dsc_sign` benches hold reset for one output period in place of two (`doc/notes/bench-time-sign.md`).
+- The `dsc` bench takes the sign bench's two decisions for its sign, gain and offset, and refers its DAC steps to that gain, so each corner runs the +5 / -5 ps pair once. The `dsc_sign` bench runs at the typical corner only, for the swap fault's row. The two benches take about 29 CPU minutes in place of 33 (`doc/notes/bench-time-sign.md`).
+- The `taps` bench starts its first segment three periods into the run in place of six, 10.5% fewer time points in its deck (`doc/notes/bench-time-taps.md`).
 - The fit runs its tracking oscillator points in one ngspice session per temperature, which takes 7 to 12% off a `model` run with every figure the same (`doc/notes/bench-time-model.md`). The `loop` bench and the benches that find their lock point through the fit share it.
 - The comparator's offset row runs its ten samples at every corner, three times its cost in that run.
 
-The faults' reruns now hold the `dsc_sign` bench's three runs, 6.5, 6.5 and 8.1 CPU minutes by its own count in `signoff sim` of commit d593a15 at load averages of 5 to 8, one `model` run of 5.2 CPU minutes at ss_1v71_105c and 100 MHz (same commit and load), and the logic bench. On its two cores the swap fault takes two rounds of its three runs. The `dsc_sign` bench is over its plan of about 4 CPU minutes, because its decisions run to the sequencer's read of `cmp` at the 5 ps ceiling that the DSC needs (`doc/notes/bench-time-sign.md`).
+The faults' reruns now hold one `dsc_sign` run at tt_1v80_27c, 4.2 to 5.3 CPU minutes by its own count in two `signoff sim` runs of the same decks, the second on commit f385462, at load averages of 5 to 7, one `model` run of 5.2 CPU minutes at ss_1v71_105c and 100 MHz (`signoff sim` of commit d593a15 at load averages of 5 to 8), and the logic bench. The `dsc_sign` run is over the plan's 4 CPU minutes, because its decisions run to the sequencer's read of `cmp` at the 5 ps ceiling that the DSC needs (`doc/notes/bench-time-sign.md`). With the swap fault applied to a copy of commit f385462, the run at tt_1v80_27c read the wrong sign, A-B -5.704 mV at +5 ps and +9.847 mV at -5 ps, as before.
 
 ## Notes
 
@@ -56,7 +58,7 @@ Each fault was applied with `patch -p1` to a copy of the project (`rsync` of the
 
 | Fault, row | Command and corner | Commit | Clean copy | With the fault |
 |---|---|---|---|---|
-| `dsc_swap_generator`, `dsc_sign` | `signoff sim signoff/quasp.toml dsc_sign --corner tt_1v80_27c` | d593a15 | right sign: A-B +39.323 and -56.004 mV | wrong sign: A-B -5.704 and +9.847 mV, so `right_sign` is 0 |
+| `dsc_swap_generator`, `dsc_sign_typical` | `signoff sim signoff/quasp.toml dsc_sign --corner tt_1v80_27c` | f385462 | right sign: A-B +39.323 and -56.004 mV | wrong sign: A-B -5.704 and +9.847 mV, so `right_sign` is 0 |
 | `cp_proportional_mirror`, `loop_peaking_slow` | `signoff sim signoff/quasp.toml model --corner ss_1v71_105c --at fref_mhz=100` | d593a15 | 1.163 dB, ζ 1.077 (model) | 4.204 dB, ζ 0.423 (model) |
 
 The point for the peaking row came from the model bench run on the copy with the fault at each corner and reference (`SIGNOFF_CORNER=CORNER SIGNOFF_FREF_MHZ=REF python3 benches/model.py`, model fitted from schematic block benches, the code of commit c9fdffe with the cells of df43713). The fault fails 1.5 dB at all six, and most at slow process and 105 C with 100 MHz, where the clean loop also peaks most (1.18 dB in the CI run of 2ec440c, 1.163 dB above).

@@ -6,7 +6,7 @@ Every run below is a schematic run with the drawn comparator's extracted netlist
 
 ## The sign bench
 
-`benches/dsc_sign.spice` is the `sense` deck without mismatch as a plain ngspice deck. Its parameters are the corner's supply, the skew of ph1 and the offset code, and `benches/dsc_sign.py` sets them for two decisions, +5 ps at code 0x00 and -5 ps at 0x80, runs the deck where it lies and reads the result. The deck's control timing is the sequencer's from the run edge on: 16 + 16 periods of integration, the latch clock on the falling cal_clk edge eight output periods after the run ends, and `cmp` taken on the next rising edge, eight periods later. Reset is cut to one period as in the `sense` bench.
+`benches/dsc_sign.spice` is the `sense` deck without mismatch as a plain ngspice deck. It takes vdd from the corner's header, its parameters are the skew of ph1 and the offset code, and `benches/dsc_sign.py` sets them for two decisions, +5 ps at code 0x00 and -5 ps at 0x80, through `quasp/spice.py`'s `bench_deck`, as the trim and tap benches set theirs, and reads the result. The deck's control timing is the sequencer's from the run edge on: 16 + 16 periods of integration, the latch clock on the falling cal_clk edge eight output periods after the run ends, and `cmp` taken on the next rising edge, eight periods later. Reset is cut to one period as in the `sense` bench.
 
 | Corner | A-B at +5 ps, 0x00 | A-B at -5 ps, 0x80 | Right sign | Time points a decision | CPU minutes |
 |---|---|---|---|---|---|
@@ -70,3 +70,39 @@ Every printed figure at tt_1v80_27c is the same before (commit df43713) and afte
 | Bench | 37,440 | 34,555 |
 
 That is 7.7% fewer time points. The two runs took 8.6 and 7.0 CPU minutes at load averages of 6 to 8. Scaled by time points, the 24.1 minutes of that CI run would be about 22, still over the plan's 20: the gain pair is now 58% of the bench, and it needs the 5 ps ceiling and the whole integration.
+
+## One pair for the sign, the gain and the DAC
+
+### What changed
+
+The `dsc` bench ran the same +5 / -5 ps pair as `dsc_sign` a second time, ending at the latch clock, for its gain, its offset and the ps of its offset DAC steps. The DAC steps are A-B steps divided by the gain, and a bench measures every figure it prints in its own run, so the gain has to come from the bench that runs the DAC. The `dsc` bench therefore now takes the sign bench's two decisions itself (`dsc_sign.decide`) and prints the sign, A-B, gain and offset of that pair before its DAC figures. The rows `dsc_sign` (every corner) and `dsc_gain` read `dsc.right_sign` and `dsc.gain_mv_per_ps`. The `dsc_sign` bench keeps the two decisions alone for the row `dsc_sign_typical`, which the swap fault reruns, so it runs at tt_1v80_27c only and the fault's rerun is unchanged.
+
+Moving the DAC runs into `dsc_sign` instead would run the pair once at each corner too, but the fault would then rerun the seven DAC runs with it, about 2.7 CPU minutes more after every other check.
+
+### What moved
+
+The gain and offset now come from A-B 0.1 ns before the sequencer's latch clock, eight periods after the run ends, in place of one period after it. Both runs are `signoff sim signoff/quasp.toml dsc --corner tt_1v80_27c` (schematic, extracted comparator, no mismatch, seed 1), before on commit fb54657 and after on commit f385462.
+
+| Figure | Before | After |
+|---|---|---|
+| right_sign | (not printed) | 1 |
+| ab_pos_mv | 39.330 | 39.323 |
+| ab_neg_mv | -55.988 | -56.004 |
+| gain_mv_per_ps | 9.532 | 9.533 |
+| offset_ps | -0.874 | -0.875 |
+| dac_step_up_800_ps, dac_step_down_800_ps | 0.2504, 0.2504 | 0.2504, 0.2504 |
+| dac_step_up_600_ps, dac_step_down_600_ps | 0.3311, 0.3310 | 0.3310, 0.3310 |
+| dac_zero_step_ps, dac_superposition_lsb, dac_dnl_lsb | 0.0000, 0.260, 0.161 | 0.0000, 0.260, 0.161 |
+
+The gain is the same within one count of its last printed digit. At ss_1v71_105c and ff_1v89_m40c the `dsc` bench of commit f385462 decided both signs right, with A-B of 33.788 and -38.240 mV and of 51.837 and -74.155 mV (the `dsc_sign` figures of commit d593a15), gains of 7.203 and 12.599 mV/ps, and DAC steps of 0.2359 / 0.2359 and 0.2776 / 0.2775 ps at 800 MHz, in 6.9 and 9.5 CPU minutes at a load average of about 5. The DAC's other figures at those corners were 0.3119 / 0.3119 and 0.3623 / 0.3622 ps at 600 MHz, superposition 0.282 and 0.268 lsb, monotonic, DNL 0.163 and 0.158 lsb, and a step at zero of 0.0000 ps. A-B falls by 7 uV at +5 ps and by 16 uV at -5 ps over the eight periods, which moves the gain from 9.5318 to 9.5327 mV/ps and the step up at 600 MHz by 0.0001 ps. The A-B figures are those of the `dsc_sign` bench on commit d593a15, as the decisions are the same deck.
+
+### Time
+
+| Runs at tt_1v80_27c | Time points before | after |
+|---|---|---|
+| `dsc`: pair | 2 x 9,964 | 2 x 14,303 |
+| `dsc`: DAC runs and currents | 14,627 | 14,627 |
+| `dsc`: bench | 34,555 | 43,233 |
+| `dsc_sign` | 28,606 | 28,606 |
+
+Over the three corners the two benches now run 158,305 time points in place of 189,483, 16% fewer, since `dsc_sign` runs at one corner. At tt_1v80_27c the `dsc` bench took 5.6 CPU minutes before (load average about 5) and 8.8 after (load average 6 to 7), and `dsc_sign` took 5.3 and 4.2 in two runs of the same decks, the second on commit f385462. By its files' times the pair to the latch clock was about 2.9 of the 5.6 minutes before, so with 5.3 for a `dsc_sign` run the three corners come to about 29 CPU minutes in place of 33, and the fault's rerun stays one `dsc_sign` run.

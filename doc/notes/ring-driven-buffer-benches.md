@@ -19,7 +19,7 @@ In the code steps, reading each edge against the mean of the buffer's two cycles
 
 - Both benches run at a 5 ps ceiling.
 - `trimstep` takes each code's delay as the mean of four edges after 4 ns. The eight buffers are alike, so two runs hold the sixteen codes, and each buffer's delay before its step must agree with the table's at its code within 0.1 lsb. The code steps start at 12.5 ns, each edge after a step is held against the buffer's own edge two cycles before the step, and each step runs once in each TSPC cycle.
-- `taps` reads the first two edges of each kind in a segment, one in each TSPC cycle, from 1 ns after the select edge, in segments of three periods from 7.5 ns on. Each segment's delay is taken against the mean of the three phases that no line selects, sampled at the same offsets in every segment, and each mux path is timed from the first phase edge after its output has followed one.
+- `taps` reads the first two edges of each kind in a segment, one in each TSPC cycle, from 1 ns after the select edge, in segments of three periods from 7.5 ns on, now from 3.75 ns on (`doc/notes/bench-time-taps.md`). Each segment's delay is taken against the mean of the three phases that no line selects, sampled at the same offsets in every segment, and each mux path is timed from the first phase edge after its output has followed one.
 
 ## Run time
 
