@@ -38,8 +38,9 @@ REFERENCES = [phase for phase in range(8) if phase not in SELECTED]
 # after its select edge, before the line's next edge. Two edges take one of each TSPC cycle, whose
 # state moves an edge by about 0.2 ps. The ring's start-up drift moved the delays of the phases that
 # no line selects by up to 0.06 ps against their idle neighbours at tt_1v80_27c, so each segment's
-# delay is taken against the mean of those phases.
-FIRST = 7.5e-9
+# delay is taken against the mean of those phases. With that reference the segments need not wait
+# for the drift to end, and they start three periods in.
+FIRST = 3 * PERIOD
 SEGMENT = 3 * PERIOD
 SETTLE = 1e-9
 EDGES = 2
@@ -199,9 +200,9 @@ def worst_moves(moves):
 
 # MAIN
 
-def deck_parameters(vdd, band, vctrl):
+def deck_parameters(band, vctrl):
     return {
-        "vdd": f"{vdd:g}", "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "first": f"{FIRST:.6e}",
+        "band": band, "vctrl": f"{vctrl:.6f}", "reset": TRIM_RESET, "first": f"{FIRST:.6e}",
         "segment": f"{SEGMENT:.6e}", "ceiling": f"{CEILING:g}", "stop": f"{STOP:.6e}",
     }
 
@@ -214,7 +215,7 @@ def main():
     searched = fit.cpu_seconds()
     print(f"taps: lock point band {point.band}, vctrl {point.vctrl:.4f} V, vbn {point.vbn:.4f} V", file=sys.stderr)
 
-    spice.run(spice.bench_deck(DECK, header, netlist, deck_parameters(vdd, point.band, point.vctrl)), directory,
+    spice.run(spice.bench_deck(DECK, header, netlist, deck_parameters(point.band, point.vctrl)), directory,
               "taps", ["taps.raw"])
     plot = read_tran(directory / "taps.raw")
 
