@@ -367,7 +367,6 @@ def sensing_deck(header, netlist, vdd, runs):
         f".include {header}",
         f".include {netlist}",
         f".include {DRIVERS}",
-        sense.PHASE_DRIVER,
         f"vsupply vdd 0 {vdd}",
         "",
         "* PHASES",
@@ -383,7 +382,7 @@ def sensing_deck(header, netlist, vdd, runs):
             delay = f"{{{delay}+(1-{held})*{HELD_DELAY:g}{'+skew' if k == 1 else ''}}}"
         lines += [
             f"vph{k} ph{k}_src 0 pulse(0 {level} {delay} {PHASE_EDGE:g} {PHASE_EDGE:g} {width:.6e} {PERIOD:.6e})",
-            f"xph{k} ph{k}_src ph{k} vdd 0 phase_driver",
+            f"xph{k} ph{k}_src ph{k} vdd 0 bench_phase_driver",
             f"cph{k} ph{k} 0 {ROUTE_LOAD:g}",
         ]
     lines += ["", "* CONTROLS", "* With paths=1 the DSC stays in reset and the select lines step from 0 to 7."]

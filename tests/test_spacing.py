@@ -387,3 +387,12 @@ def test_only_the_decisions_line_is_held_between_e0_and_the_latch():
     assert (times["reset"], True) in decided and (times["latch"], False) in decided
     assert all(not level.endswith("(1-paths)*1") for line in range(8) if line != bench.DECISION_LINE
                for _, level in bench.select_points(line))
+
+
+def test_sensing_deck_defines_every_subcircuit_it_places():
+    import re
+    deck = bench.sensing_deck(Path("header.spice"), Path("cells.spice"), 1.8,
+                              [("paths.raw", {"paths": 1}, 22e-9, 5e-12, ["v(pa)"])])
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", bench.DRIVERS.read_text(), re.MULTILINE))
+    placed = {line.split()[-1] for line in deck.splitlines() if line.startswith("x") and "=" not in line}
+    assert placed - defined == {"qsp_mux", "qsp_dsc", "qsp_comparator"}
