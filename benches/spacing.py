@@ -23,13 +23,18 @@ LEAVES = ["qsp_delay", "qsp_bias", "qsp_preset", "qsp_loop_filter", "qsp_phase_b
 # The model's band search keeps a band from this deck's runs at the preset vctrl, as the start-up
 # sequencer does on the part. From the kept band's run, search runs step vctrl by the fit's typical
 # relative gain and then along the line through the two runs nearest the target, until one predicts
-# the target within half the tolerance. The long run at that vctrl must land within the tolerance
-# before any code run starts.
+# the target within half the tolerance, or within SEARCH_REACH. In the second case the long run
+# takes the next step along the line without a search run to confirm it. The long run must land
+# within the tolerance itself before any code run starts.
 PERIOD = sense.PERIOD
 TARGET = 1 / PERIOD
 DIVIDE = 8
 TOLERANCE = 0.002
 SEARCH_RUNS = 4
+# Over the last 1% the line through the kept band's run and a search run lands within 0.05% of
+# the target (samples 1 and 2 at tt_1v80_27c: the confirming search runs predicted 799.69 and
+# 799.81 MHz), well inside the long run's tolerance, so a search run to confirm it moved nothing.
+SEARCH_REACH = 0.01
 LONG_RUNS = 2
 CONTROL_OHMS = 1e3
 LOGIC_OHMS = 1e3
@@ -50,8 +55,13 @@ START_RATIO = 0.9975
 RING_STEP = 10e-12
 LONG_STOP = 11e-9
 LONG_FROM = 7.4e-9
-SHORT_STOP = 2.4e-9
 SHORT_FROM = 0.3e-9
+
+# A code run stops an eighth of a period after the last buffer edge that the long run puts after
+# the chosen crossings, which leaves room for the slowest code's delay. The long run starts from the
+# same initial condition, so its first crossings come within a few picoseconds of the code runs'.
+# A code whose edge falls past the stop has no delay and fails the bench.
+SHORT_MARGIN = PERIOD / 8
 RING_START = {"r0p": 1, "r0n": 0, "r1p": 1, "r1n": 0, "r2p": 0, "r2n": 1, "r3p": 0, "r3n": 1}
 
 # Every code is measured, the reset code first, from the long run's operating point as a nodeset.
@@ -70,27 +80,40 @@ FIT_CODES = (0, 1, 2, 4, 8, 15)
 DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
 PHASE_EDGE = sense.EDGE
 ROUTE_LOAD = sense.ROUTE_LOAD
-SAVED = ["v(va)", "v(vb)", "v(cmp)"]
+SAVED = ["v(va)", "v(vb)"]
 
 # A held phase's first edge is put a second out, past every run, so that its source sets no
 # breakpoints and the held runs take only the steps that their running phases need.
 HELD_DELAY = 1.0
 
-# One run steps the select lines from 0 to 7 with the DSC held in reset. Line k passes its
-# triple's rising edges in cycle PATH_CYCLE + PATH_SPACING k, and the next line is selected once
-# they are out. Each line is read in its second cycle: in the first, pa came out 1 ps late on
-# every line of one sample, and in the second it agreed with a run of that line alone within
-# 0.06 ps.
+# In the DAC runs pc only clocks the retiming of run, swap and stop, and the caps see the offset
+# current alone. There ph2 runs only the cycle before and the cycle after each of those edges, so
+# each flop takes its control on the same pc edge as with ph2 running every cycle, and no phase
+# edge sets a breakpoint between. The DAC reading must have stopped moving over the last half cycle
+# before the sample, or the stop was not taken.
+CLOCK_EDGE = sense.FIRST_EDGE + 2 * PERIOD / 8
+SETTLED = 1e-3
+
+# One run steps the select lines with the DSC held in reset, line 0 first. The next line is selected
+# once the read triple's edges are out, and it is read at its own triple's first edge that comes
+# at least a cycle later. Read in the order 0, 3, 6, ..., each line gets 0.96 ns to settle and
+# takes 11/8 of a cycle. A line read 0.64 ns after its select edge came out 1 ps late on every
+# line of one sample. After 0.96 ns, and after 1.9 ns in steps of one line, every path error
+# agreed within 0.006 ps (sample 1 at tt_1v80_27c), and within 0.06 ps of a run of that line alone.
 PATH_CYCLE = 2
-PATH_SPACING = 2
+PATH_SPACING = 1
+PATH_ORDER = tuple(3 * index % 8 for index in range(8))
 PATH_SWITCH = 0.45e-9
 PATH_STEP = 5e-12
 
 # The decisions and the DAC runs are whole decisions with the sense bench's controls: select and
 # reset at e0, 16 + 16 cycles of integration with the swap between, and the latch a cycle after the
-# stop. The DAC runs hold the phases that pc does not need and end at the latch, since their
-# decisions are not read. The offset step is the mean of both signs, from the codes at full scale.
-DAC_STEP = 50e-12
+# stop. Every run ends at the latch, since only A-B just before it is read; the sense bench's row
+# judges the comparator's decision. The offset step is the mean of both signs, from the codes at
+# full scale. With ph2 clocking only around the retimed edges, the DAC runs' steps follow the
+# ceiling, and 100 ps against 50 ps moved A-B at full scale by 0.05 mV of 265 (sample 1 at
+# tt_1v80_27c).
+DAC_STEP = 100e-12
 FULL_SCALE = 127
 DECISION_LINE = sense.SELECT
 
@@ -102,6 +125,10 @@ NEIGHBOUR_ERROR = 12e-12
 RING_NODES = [f"r{stage}{side}" for stage in range(4) for side in "pn"]
 PHASE_VECTORS = [f"v(ph{k})" for k in range(8)]
 RING_VECTORS = PHASE_VECTORS + [f"v({node})" for node in RING_NODES]
+
+
+# Time points of each session's transients, in the order run, from ngspice's own count.
+TIME_POINTS = []
 
 
 def fail(message):
@@ -192,7 +219,8 @@ def ring_deck(header, netlist, vdd, band, runs, nodesets=None, state=None):
     for index, (raw, control, code, stop, saved) in enumerate(runs):
         lines.append(f"alter vcontrol dc={control:.6f}")
         lines += [f"alter vcode{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
-        lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", f"write {raw} {' '.join(saved)}"]
+        lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", "rusage tranpoints traniter",
+                  f"write {raw} {' '.join(saved)}"]
         if state and index == 0:
             lines.append(f"write {state} all")
         lines.append("destroy all")
@@ -210,7 +238,9 @@ def ring_session(header, netlist, directory, vdd, band, runs, name, start=None):
     operating point. Returns the runs' plots and the first run's initial levels."""
     state = f"{name}_state.raw"
     deck = ring_deck(header, netlist, vdd, band, runs, start, state)
-    spice.run(deck, directory, f"spacing_{name}", [run[0] for run in runs] + [state])
+    log = spice.run(deck, directory, f"spacing_{name}", [run[0] for run in runs] + [state])
+    # Nothing resets the circuit between these runs, so ngspice's count goes on from run to run.
+    TIME_POINTS.append(spice.time_points(log)[-1])
     # Every node of a run is some tens of MB, so the bench keeps only its first point.
     levels = spice.initial_levels(read_tran(directory / state), skip=ring_start(vdd, runs[0][1]))
     (directory / state).unlink()
@@ -255,22 +285,23 @@ def search_band(header, netlist, directory, vdd, temp):
 
 
 def search_control(header, netlist, directory, vdd, band, points, start):
-    """Search runs from points until one predicts the target within half the tolerance."""
+    """Search runs from points until one predicts the target within half the tolerance, or within
+    SEARCH_REACH; returns the long run's vctrl."""
     for attempt in range(SEARCH_RUNS):
         control = phases.next_control(points, TARGET, fit.RELATIVE_GAIN_GUESS)
         frequency, start = search_run(header, netlist, directory, vdd, band, control, f"search{attempt}", start)
         points.append((control, frequency))
-        if abs(frequency / TARGET - 1) <= TOLERANCE / 2:
-            return control
-    raise ValueError(f"no search run within {TOLERANCE / 2:.2%} of {TARGET / 1e6:.0f} MHz in {SEARCH_RUNS} runs")
+        chosen = phases.long_run_control(points, TARGET, TOLERANCE / 2, SEARCH_REACH, fit.RELATIVE_GAIN_GUESS)
+        if chosen is not None:
+            return chosen
+    raise ValueError(f"no search run within {SEARCH_REACH:.0%} of {TARGET / 1e6:.0f} MHz in {SEARCH_RUNS} runs")
 
 
-def long_run(header, netlist, directory, vdd, band, points):
+def long_run(header, netlist, directory, vdd, band, points, control):
     """The long run at the searched vctrl, again along the search's line while it misses.
 
     It starts from its own operating point, as the positions always have. Returns vctrl,
-    frequency, positions, period and the run's initial levels."""
-    control = points[-1][0]
+    frequency, positions, period, the run's initial levels and the code runs' stop."""
     for attempt in range(LONG_RUNS):
         raw = f"long{attempt}.raw"
         (plot,), levels = ring_session(header, netlist, directory, vdd, band,
@@ -279,7 +310,9 @@ def long_run(header, netlist, directory, vdd, band, points):
         position, period = phases.positions(edges, LONG_FROM, LONG_STOP)
         print(f"spacing: long run {attempt}: vctrl {control:.5f} V, {1 / period / 1e6:.2f} MHz", file=sys.stderr)
         if abs(1 / (period * TARGET) - 1) <= TOLERANCE:
-            return control, 1 / period, position, period, levels
+            delays, chosen = buffer_delays(plot, vdd)
+            stop = max(np.array(chosen) + np.array(delays)) + SHORT_MARGIN
+            return control, 1 / period, position, period, levels, stop
         # The search runs give the slope, and the long run where the line lies.
         control += (TARGET - 1 / period) / phases.secant_slope(points, TARGET)
     raise ValueError(f"no long run within {TOLERANCE:.1%} of {TARGET / 1e6:.0f} MHz in {LONG_RUNS} runs")
@@ -302,9 +335,9 @@ def buffer_delays(plot, vdd, chosen=None):
     return delays, chosen
 
 
-def code_runs(header, netlist, directory, vdd, band, control, start):
+def code_runs(header, netlist, directory, vdd, band, control, start, stop):
     """A short run at every code from the long run's initial levels; delays by code."""
-    runs = [(f"code{code}.raw", control, code, SHORT_STOP, RING_VECTORS) for code in MEASURED_CODES]
+    runs = [(f"code{code}.raw", control, code, stop, RING_VECTORS) for code in MEASURED_CODES]
     plots, _ = ring_session(header, netlist, directory, vdd, band, runs, "codes", start)
     chosen = None
     measured = {}
@@ -321,19 +354,39 @@ def decision_schedule():
 
 
 def path_schedule():
-    """Each select line's first phase edge, the time it is selected and the run's end."""
-    reference = [sense.FIRST_EDGE + (PATH_CYCLE + line * PATH_SPACING) * PERIOD + (line - 1) * PERIOD / 8
-                 for line in range(8)]
-    selected = [0.0] + [edge + PERIOD / 4 + PATH_SWITCH for edge in reference[:-1]]
-    return reference, selected, reference[-1] + PERIOD / 4 + PATH_SWITCH
+    """Each select line's first phase edge in the cycle it is read, the times it is selected and
+    released, and the run's end, all by line. Lines are read in PATH_ORDER."""
+    reference = [0.0] * 8
+    windows = [(0.0, math.inf)] * 8
+    edge = sense.FIRST_EDGE + PATH_CYCLE * PERIOD + (PATH_ORDER[0] - 1) * PERIOD / 8
+    for index, line in enumerate(PATH_ORDER):
+        reference[line] = edge
+        if index + 1 < len(PATH_ORDER):
+            after = PATH_ORDER[index + 1]
+            switch = edge + PERIOD / 4 + PATH_SWITCH
+            windows[line] = (windows[line][0], switch)
+            windows[after] = (switch, math.inf)
+            edge += ((after - line) % 8) * PERIOD / 8 + PATH_SPACING * PERIOD
+    return reference, windows, edge + PERIOD / 4 + PATH_SWITCH
+
+
+def control_clock():
+    """ph2's first rising edge and period with clocked=0: its pulses then fall in the cycle before
+    run, swap and stop, and a second source adds the cycle after each."""
+    times = decision_schedule()
+    span = times["swap"] - times["run"]
+    if not math.isclose(times["stop"] - times["swap"], span):
+        raise ValueError("the swap must lie halfway between run and stop")
+    first = CLOCK_EDGE + math.floor((times["run"] - CLOCK_EDGE) / PERIOD) * PERIOD
+    return first, span
 
 
 def select_points(line):
     """(time, level expression) of one select line: stepped with paths=1, else high from e0 to the
     latch on the decisions' line."""
     times = decision_schedule()
-    _, selected, _ = path_schedule()
-    stepped = (selected[line], selected[line + 1] if line < 7 else math.inf)
+    _, windows, _ = path_schedule()
+    stepped = windows[line]
     held = (times["reset"], times["latch"]) if line == DECISION_LINE else (math.inf, math.inf)
     edges = sorted({0.0, *[time for time in stepped + held if 0 < time < math.inf]})
     return [(time, f"paths*{int(stepped[0] <= time < stepped[1])}+(1-paths)*{int(held[0] <= time < held[1])}")
@@ -357,9 +410,10 @@ def sensing_deck(header, netlist, vdd, runs):
 
     runs holds (raw, parameters, stop, step, saved); the parameters are paths (1 steps the select
     lines with the DSC held in reset), skew (ph1's move), swing (0 holds ph0 and ph1 low, so no
-    pump gate opens), others (0 holds ph3 to ph7 low) and the offset code. ph2 always runs, as
-    pc clocks the DSC's retiming."""
+    pump gate opens), others (0 holds ph3 to ph7 low), clocked (0 runs ph2 only in the cycles
+    around run, swap and stop, which pc retimes) and the offset code."""
     times = decision_schedule()
+    clock_first, clock_span = control_clock()
     width = PERIOD / 2 - PHASE_EDGE
     offsets = " ".join(f"offset{bit}" for bit in range(8))
     lines = [
@@ -370,7 +424,7 @@ def sensing_deck(header, netlist, vdd, runs):
         f"vsupply vdd 0 {vdd}",
         "",
         "* PHASES",
-        ".param paths=0 skew=0 swing=1 others=1",
+        ".param paths=0 skew=0 swing=1 others=1 clocked=1",
         ".param " + " ".join(f"code{bit}=0" for bit in range(8)),
     ]
     for k in range(8):
@@ -380,12 +434,20 @@ def sensing_deck(header, netlist, vdd, runs):
         if held:
             level = f"{{{held}*{vdd}}}"
             delay = f"{{{delay}+(1-{held})*{HELD_DELAY:g}{'+skew' if k == 1 else ''}}}"
-        lines += [
-            f"vph{k} ph{k}_src 0 pulse(0 {level} {delay} {PHASE_EDGE:g} {PHASE_EDGE:g} {width:.6e} {PERIOD:.6e})",
-            f"xph{k} ph{k}_src ph{k} vdd 0 bench_phase_driver",
-            f"cph{k} ph{k} 0 {ROUTE_LOAD:g}",
-        ]
-    lines += ["", "* CONTROLS", "* With paths=1 the DSC stays in reset and the select lines step from 0 to 7."]
+        period = f"{PERIOD:.6e}"
+        ground = "0"
+        if k == 2:
+            delay = f"{{{delay}+(1-clocked)*{clock_first - CLOCK_EDGE:.6e}}}"
+            period = f"{{{PERIOD:.6e}+(1-clocked)*{clock_span - PERIOD:.6e}}}"
+            ground = "ph2_after"
+        lines.append(f"vph{k} ph{k}_src {ground} pulse(0 {level} {delay} {PHASE_EDGE:g} {PHASE_EDGE:g} {width:.6e} "
+                     f"{period})")
+        if k == 2:
+            lines.append(f"vph2_after ph2_after 0 pulse(0 {{(1-clocked)*{vdd}}} "
+                         f"{{{clock_first + PERIOD:.6e}+clocked*{HELD_DELAY:g}}} {PHASE_EDGE:g} {PHASE_EDGE:g} "
+                         f"{width:.6e} {clock_span:.6e})")
+        lines += [f"xph{k} ph{k}_src ph{k} vdd 0 bench_phase_driver", f"cph{k} ph{k} 0 {ROUTE_LOAD:g}"]
+    lines += ["", "* CONTROLS", "* With paths=1 the DSC stays in reset and the select lines are raised one at a time."]
     decide = "(1-paths)"
     lines += driven("dsc_reset", [(0, 1), (times["run"], "paths")], vdd)
     lines += driven("dsc_run", [(0, 0), (times["run"], decide), (times["stop"], 0)], vdd)
@@ -422,10 +484,12 @@ def sensing_deck(header, netlist, vdd, runs):
     ]
     for raw, parameters, stop, step, saved in runs:
         values = {"paths": parameters.get("paths", 0), "skew": parameters.get("skew", 0),
-                  "swing": parameters.get("swing", 1), "others": parameters.get("others", 1)}
+                  "swing": parameters.get("swing", 1), "others": parameters.get("others", 1),
+                  "clocked": parameters.get("clocked", 1)}
         values.update({f"code{bit}": level for bit, level in enumerate(sensing.code_bits(parameters.get("code", 0)))})
         lines += [f"alterparam {name}={value}" for name, value in values.items()]
-        lines += ["reset", f"tran {step:g} {stop:.6e} 0 {step:g}", f"write {raw} {' '.join(saved)}", "destroy all"]
+        lines += ["reset", f"tran {step:g} {stop:.6e} 0 {step:g}", "rusage tranpoints traniter",
+                  f"write {raw} {' '.join(saved)}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -435,20 +499,22 @@ SENSING_OPTIONS = "method=trap klu"
 
 def sensing_path(header, netlist, directory, vdd):
     """Each select line's path error, the gain, the offset of the decisions on DECISION_LINE, the
-    DAC's mean step, in seconds, the decisions' sign and the A-B that the reset held, all from one
-    session, so the runs share one draw of mismatch."""
+    DAC's mean step, in seconds, and the A-B that the reset held, all from one session, so the runs
+    share one draw of mismatch."""
     times = decision_schedule()
     reference, _, path_stop = path_schedule()
     path_vectors = PHASE_VECTORS + ["v(pa)", "v(pb)", "v(pc)"]
     runs = [("paths.raw", {"paths": 1}, path_stop, PATH_STEP, path_vectors)]
     # The decisions and the DAC runs hold the phases that line 1 does not select, which
     # only cost time there.
-    runs += [("decide_pos.raw", {"skew": sense.SKEW, "others": 0}, times["end"], sense.STEP, SAVED),
-             ("decide_neg.raw", {"skew": -sense.SKEW, "others": 0}, times["end"], sense.STEP, SAVED)]
+    runs += [("decide_pos.raw", {"skew": sense.SKEW, "others": 0}, times["latch"], sense.STEP, SAVED),
+             ("decide_neg.raw", {"skew": -sense.SKEW, "others": 0}, times["latch"], sense.STEP, SAVED)]
     codes = {"top": FULL_SCALE, "bottom": 0x80 | FULL_SCALE}
-    runs += [(f"dac_{name}.raw", {"swing": 0, "others": 0, "code": code}, times["latch"], DAC_STEP, SAVED)
-             for name, code in codes.items()]
-    spice.run(sensing_deck(header, netlist, vdd, runs), directory, "spacing_sensing", [run[0] for run in runs])
+    runs += [(f"dac_{name}.raw", {"swing": 0, "others": 0, "clocked": 0, "code": code}, times["latch"], DAC_STEP,
+              SAVED) for name, code in codes.items()]
+    log = spice.run(sensing_deck(header, netlist, vdd, runs), directory, "spacing_sensing", [run[0] for run in runs])
+    # Each run here follows a reset, which starts ngspice's count again.
+    TIME_POINTS.append(sum(spice.time_points(log)))
 
     plot = read_tran(directory / "paths.raw")
     phase_edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
@@ -465,14 +531,13 @@ def sensing_path(header, netlist, directory, vdd):
         time, va, vb = vector(plot, "time"), vector(plot, "v(va)"), vector(plot, "v(vb)")
         held[name] = sensing.difference(time, va, vb, times["run"] - 0.1e-9)
         if name.startswith("decide"):
-            readings[name] = sensing.reading(time, va, vb, vector(plot, "v(cmp)"), times["sample"], times["read"], vdd)
-        else:
             readings[name] = sensing.difference(time, va, vb, times["sample"])
-    (ab_pos, bit_pos), (ab_neg, bit_neg) = readings["decide_pos"], readings["decide_neg"]
-    gain = sensing.gain(ab_pos, ab_neg, sense.DIFFERENCE)
-    offset = sensing.offset(ab_pos, ab_neg, gain)
+        else:
+            readings[name] = phases.settled_difference(time, va, vb, times["sample"], PERIOD / 2, SETTLED)
+    gain = sensing.gain(readings["decide_pos"], readings["decide_neg"], sense.DIFFERENCE)
+    offset = sensing.offset(readings["decide_pos"], readings["decide_neg"], gain)
     step = phases.mean_step(readings["dac_top"], readings["dac_bottom"], FULL_SCALE, gain)
-    return errors, gain, offset - errors[DECISION_LINE], step, sensing.right_sign(bit_pos, bit_neg), held
+    return errors, gain, offset - errors[DECISION_LINE], step, held
 
 
 # MODEL
@@ -491,28 +556,35 @@ def main():
     name, vdd, temp = spice.corner()
     directory = spice.workdir("spacing")
     cpu = {}
+    counted = {}
     try:
         header, netlist = spice.includes(directory, LEAVES)
 
         # LOCK POINT
         preset, band, bands, start = search_band(header, netlist, directory, vdd, temp)
         cpu["band search"] = cpu_seconds()
+        counted["band search"] = sum(TIME_POINTS)
         points = [(preset, bands[band])]
-        search_control(header, netlist, directory, vdd, band, points, start)
+        control = search_control(header, netlist, directory, vdd, band, points, start)
         cpu["search runs"] = cpu_seconds()
-        control, frequency, position, period, state = long_run(header, netlist, directory, vdd, band, points)
+        counted["search runs"] = sum(TIME_POINTS)
+        control, frequency, position, period, state, short_stop = long_run(header, netlist, directory, vdd, band,
+                                                                           points, control)
         cpu["long runs"] = cpu_seconds()
+        counted["long runs"] = sum(TIME_POINTS)
 
         # TRIM TABLES
-        measured = code_runs(header, netlist, directory, vdd, band, control, state)
+        measured = code_runs(header, netlist, directory, vdd, band, control, state, short_stop)
         table = np.array([measured[code] for code in range(16)])
         fitted = phases.complete_table({code: measured[code] for code in FIT_CODES})
         tables = phases.trim_tables(table)
         cpu["code runs"] = cpu_seconds()
+        counted["code runs"] = sum(TIME_POINTS)
 
         # SENSING PATH
-        path_errors, gain, own, dac_step, right, held = sensing_path(header, netlist, directory, vdd)
+        path_errors, gain, own, dac_step, held = sensing_path(header, netlist, directory, vdd)
         cpu["sensing"] = cpu_seconds()
+        counted["sensing"] = sum(TIME_POINTS)
     except (spice.SimulationError, fit.FitError, ModelError, ValueError, OSError) as error:
         fail(error)
 
@@ -582,8 +654,9 @@ def main():
     print(f"spacing: self-test with +12 and -12 ps alone: errors {alone_reading.errors}, "
           f"true {np.round(alone_map.spacings(reset) / step, 1).tolist()} steps", file=log)
     parts = dict(zip(cpu, np.diff([0.0, *cpu.values()])))
-    print(f"spacing: ngspice CPU {cpu['sensing']:.1f} s: " + ", ".join(f"{part} {value:.1f} s"
-                                                                      for part, value in parts.items()), file=log)
+    counts = dict(zip(counted, np.diff([0, *counted.values()])))
+    print(f"spacing: ngspice CPU {cpu['sensing']:.1f} s over {counted['sensing']} time points: "
+          + ", ".join(f"{part} {value:.1f} s ({counts[part]} points)" for part, value in parts.items()), file=log)
 
     # FIGURES
     print(f"band = {band}")
@@ -598,7 +671,6 @@ def main():
     print(f"reach_late_min_ps = {late[1:].min():.3f}")
     print(f"reach_early_min_ps = {early[1:].min():.3f}")
     print(f"gain_mv_per_ps = {gain * 1e-9:.3f}")
-    print(f"sense_right_sign = {right}")
     print(f"dac_step_ps = {step:.4f}")
     print(f"offset_own_ps = {own * 1e12:.3f}")
     print(f"offset_path_worst_ps = {np.max(np.abs(path_errors)) * 1e12:.3f}")

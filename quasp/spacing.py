@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.optimize import brentq
 
-from quasp import measure
+from quasp import measure, sensing
 
 PHASES = 8
 CODES = 16
@@ -209,6 +209,25 @@ def next_control(points, target, relative_gain):
     return control + (target / frequency - 1) / gain
 
 
+def long_run_control(points, target, tolerance, reach, relative_gain):
+    """vctrl for the long run after the last of points, or None while another search run is needed.
+
+    The last run's vctrl serves when it predicts the target within the tolerance. Within reach, the
+    next step along the line through the two runs nearest the target serves without a run of its
+    own. Further out, the search goes on.
+    """
+    pairs, target = _points(points, target)
+    control, frequency = measure._number(points[-1][0], "vctrl"), measure._number(points[-1][1], "frequency")
+    tolerance = measure._number(tolerance, "tolerance", positive=True)
+    reach = measure._number(reach, "reach", positive=True)
+    miss = abs(frequency / target - 1)
+    if miss <= tolerance:
+        return control
+    if miss <= reach:
+        return next_control(pairs, target, relative_gain)
+    return None
+
+
 # SENSING PATH
 
 def path_error(phase_edges, output_edges, period, start, stop):
@@ -242,6 +261,18 @@ def triple_offsets(path_errors, shared_ps):
     if errors.size != PHASES:
         raise ValueError("eight path errors, one a select line")
     return errors + measure._number(shared_ps, "shared offset")
+
+
+def settled_difference(time, va, vb, sample, lead, fraction):
+    """A-B at sample, which must have moved by no more than fraction of itself over the lead before it,
+    as a run whose integration has stopped does."""
+    lead = measure._number(lead, "lead", positive=True)
+    fraction = measure._number(fraction, "fraction", positive=True)
+    reading = sensing.difference(time, va, vb, sample)
+    moved = reading - sensing.difference(time, va, vb, sample - lead)
+    if abs(moved) > fraction * abs(reading):
+        raise ValueError(f"A-B still moved by {moved * 1e3:.3f} mV over the {lead * 1e9:.2f} ns before the sample")
+    return reading
 
 
 def mean_step(top, bottom, steps, gain):

@@ -226,6 +226,17 @@ class Session:
         self.log.close()
 
 
+TIME_POINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
+def time_points(log):
+    """Time points of each transient in an ngspice log whose deck runs 'rusage tranpoints' after it."""
+    found = [int(points) for points in TIME_POINTS.findall(log or "")]
+    if not found:
+        raise SimulationError("the log holds no transient's time points")
+    return found
+
+
 def parents(*names):
     """.include lines for parent cells, which signoff does not hand over."""
     return "\n".join(f".include {CELLS / (name + '.spice')}" for name in names)

@@ -40,3 +40,15 @@ def test_a_missing_raw_file_fails(session):
 def test_an_error_in_the_deck_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.Session(RC.replace("c1 out 0 1p", "x1 out 0 nosuchcell"), tmp_path, "broken")
+
+
+def test_time_points_of_each_transient_in_a_log():
+    log = ("Transient timepoints = 10970\nTransient iterations = 37443\n"
+           "binary raw file \"a.raw\"\n  Transient timepoints = 1152  \n")
+    assert spice.time_points(log) == [10970, 1152]
+
+
+@pytest.mark.parametrize("log", ["", None, "Transient timepoints = many\n", "Total iterations = 9\n"])
+def test_a_log_without_time_points_fails(log):
+    with pytest.raises(spice.SimulationError):
+        spice.time_points(log)

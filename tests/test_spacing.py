@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -329,6 +330,32 @@ def test_a_slope_needs_two_runs():
         spacing.secant_slope([(0.8, 810e6)], 800e6)
 
 
+def test_a_search_run_within_the_tolerance_is_the_long_runs_point():
+    points = [(0.79, 921e6), (0.8467, 800.5e6)]
+    assert spacing.long_run_control(points, 800e6, 0.001, 0.01, -1.6) == 0.8467
+
+
+def test_a_search_run_within_reach_hands_the_next_step_to_the_long_run():
+    # A ring falling 2000 MHz per volt reaches 800 MHz at 0.85 V.
+    points = [(0.79, 920e6), (0.847, 806e6)]
+    assert spacing.long_run_control(points, 800e6, 0.001, 0.01, -1.6) == pytest.approx(0.85)
+    points = [(0.79, 920e6), (0.853, 794e6)]
+    assert spacing.long_run_control(points, 800e6, 0.001, 0.01, -1.6) == pytest.approx(0.85)
+
+
+def test_a_search_run_beyond_reach_asks_for_another():
+    assert spacing.long_run_control([(0.79, 920e6), (0.83, 840e6)], 800e6, 0.001, 0.01, -1.6) is None
+    assert spacing.long_run_control([(0.79, 920e6)], 800e6, 0.001, 0.01, -1.6) is None
+
+
+@pytest.mark.parametrize("points, tolerance, reach", [([], 0.001, 0.01), ([(0.8, None)], 0.001, 0.01),
+                                                      ([(0.79, 920e6), (0.846, 808e6)], 0.0, 0.01),
+                                                      ([(0.79, 920e6), (0.846, 808e6)], 0.001, float("nan"))])
+def test_long_run_control_with_a_garbled_input_fails(points, tolerance, reach):
+    with pytest.raises(ValueError):
+        spacing.long_run_control(points, 800e6, tolerance, reach, -1.6)
+
+
 # OFFSET STEP
 
 def test_mean_step_over_both_signs():
@@ -349,6 +376,44 @@ def test_a_dac_that_moves_the_wrong_way_fails():
 def test_mean_step_with_a_missing_input_fails(top, bottom, steps, gain):
     with pytest.raises(ValueError):
         spacing.mean_step(top, bottom, steps, gain)
+
+
+def dac_ramp(stop=42.6e-9, level=0.265, start=2.6e-9):
+    """A-B of a DAC run: held at 0, a ramp from the run to the stop, then held, on a 50 ps grid."""
+    time = np.arange(0.0, 43.45e-9, 50e-12)
+    ramp = np.clip((time - start) / (stop - start), 0.0, 1.0) * level
+    return time, 0.9 + ramp / 2, 0.9 - ramp / 2
+
+
+def test_settled_difference_reads_the_held_level():
+    time, va, vb = dac_ramp()
+    assert spacing.settled_difference(time, va, vb, 43.35e-9, 0.625e-9, 1e-3) == pytest.approx(0.265)
+    time, va, vb = dac_ramp(level=-0.265)
+    assert spacing.settled_difference(time, va, vb, 43.35e-9, 0.625e-9, 1e-3) == pytest.approx(-0.265)
+
+
+def test_a_dac_run_whose_stop_was_not_taken_fails():
+    # The stop taken a cycle late leaves A-B ramping at 6.6 mV/ns at the sample.
+    time, va, vb = dac_ramp(stop=43.85e-9, level=0.275)
+    with pytest.raises(ValueError, match="still moved"):
+        spacing.settled_difference(time, va, vb, 43.35e-9, 0.625e-9, 1e-3)
+
+
+@pytest.mark.parametrize("lead, fraction", [(0.0, 1e-3), (0.625e-9, None), (float("nan"), 1e-3)])
+def test_settled_difference_with_a_bad_window_fails(lead, fraction):
+    time, va, vb = dac_ramp()
+    with pytest.raises(ValueError):
+        spacing.settled_difference(time, va, vb, 43.35e-9, lead, fraction)
+
+
+def test_settled_difference_outside_the_record_fails():
+    time, va, vb = dac_ramp()
+    with pytest.raises(ValueError):
+        spacing.settled_difference(time, va, vb, 44e-9, 0.625e-9, 1e-3)
+    va = va.copy()
+    va[-3] = np.nan
+    with pytest.raises(ValueError):
+        spacing.settled_difference(time, va, vb, 43.35e-9, 0.625e-9, 1e-3)
 
 
 # NODESETS
@@ -380,6 +445,18 @@ def test_decisions_follow_the_sense_bench():
     assert times["swap"] - times["run"] == pytest.approx(16 * sense.PERIOD)
 
 
+def test_path_lines_are_each_read_once_after_their_select_settles():
+    reference, windows, stop = bench.path_schedule()
+    assert sorted(bench.PATH_ORDER) == list(range(8))
+    order = sorted(range(8), key=lambda line: windows[line][0])
+    assert order == list(bench.PATH_ORDER) and windows[order[0]][0] == 0.0 and windows[order[-1]][1] == math.inf
+    for line, after in zip(order, order[1:]):
+        assert windows[line][1] == windows[after][0]
+        assert windows[line][1] >= reference[line] + bench.PERIOD / 4 + bench.PATH_SWITCH - 1e-15
+        assert reference[after] - windows[after][0] >= 0.9e-9
+    assert stop >= reference[order[-1]] + bench.PERIOD / 4
+
+
 def test_only_the_decisions_line_is_held_between_e0_and_the_latch():
     times = bench.decision_schedule()
     held = bench.select_points(bench.DECISION_LINE)
@@ -396,3 +473,25 @@ def test_sensing_deck_defines_every_subcircuit_it_places():
     defined = set(re.findall(r"^\.subckt\s+(\S+)", bench.DRIVERS.read_text(), re.MULTILINE))
     placed = {line.split()[-1] for line in deck.splitlines() if line.startswith("x") and "=" not in line}
     assert placed - defined == {"qsp_mux", "qsp_dsc", "qsp_comparator"}
+
+
+def test_gated_clock_runs_one_cycle_before_and_one_after_each_retimed_edge():
+    first, span = bench.control_clock()
+    times = bench.decision_schedule()
+    edges = [first + n * span + extra for n in range(3) for extra in (0.0, bench.PERIOD)]
+    for name in ("run", "swap", "stop"):
+        assert sum(times[name] - bench.PERIOD < edge <= times[name] for edge in edges) == 1
+        assert sum(times[name] < edge <= times[name] + bench.PERIOD for edge in edges) == 1
+    cycles = (np.array(edges) - bench.CLOCK_EDGE) / bench.PERIOD
+    assert cycles == pytest.approx(np.round(cycles), abs=1e-9)
+
+
+def test_gated_clock_pulses_are_those_of_the_free_running_clock_in_the_deck():
+    deck = bench.sensing_deck(Path("header.spice"), Path("cells.spice"), 1.8,
+                              [("dac.raw", {"clocked": 0}, 43.45e-9, 50e-12, ["v(va)"])])
+    first, span = bench.control_clock()
+    source = next(line for line in deck.splitlines() if line.startswith("vph2 "))
+    after = next(line for line in deck.splitlines() if line.startswith("vph2_after "))
+    assert f"{first - bench.CLOCK_EDGE:.6e}" in source and f"{span - bench.PERIOD:.6e}" in source
+    assert f"{first + bench.PERIOD:.6e}+clocked*1" in after and after.rstrip(")").endswith(f"{span:.6e}")
+    assert "alterparam clocked=0" in deck
