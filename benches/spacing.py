@@ -154,11 +154,26 @@ def ring_start(vdd, control):
     return start
 
 
-def ring_deck(header, netlist, vdd, band, runs, nodesets=None, state=None):
+def ring_commands(runs, vdd, state=None):
+    """Control commands of ring runs; runs holds (raw, vctrl, code, stop, saved), and state names a
+    raw file that takes every vector of the first run."""
+    lines = []
+    for index, (raw, control, code, stop, saved) in enumerate(runs):
+        lines.append(f"alter vcontrol dc={control:.6f}")
+        lines += [f"alter vcode{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
+        lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", "rusage tranpoints traniter",
+                  f"write {raw} {' '.join(saved)}"]
+        if state and index == 0:
+            lines.append(f"write {state} all")
+        lines.append("destroy all")
+    return lines
+
+
+def ring_deck(header, netlist, vdd, band, runs, nodesets=None, state=None, control=True):
     """One session of ring runs in one band; runs holds (raw, vctrl, code, stop, saved).
 
     nodesets gives other nodes' starting levels; state names a raw file that takes every vector
-    of the first run."""
+    of the first run. Without control the deck is for a session that sends its own runs."""
     lines = [
         "spacing: ring, phase buffers and their loads at the lock point",
         f".include {header}",
@@ -171,9 +186,10 @@ def ring_deck(header, netlist, vdd, band, runs, nodesets=None, state=None):
         f"vcontrol control 0 {runs[0][1]:.6f}",
         f"rcontrol control vctrl {CONTROL_OHMS:g}",
     ]
+    lines.append(".param " + " ".join(f"band{bit}={(band >> bit) & 1}" for bit in range(3)))
     for bit in range(3):
-        level = vdd if (band >> bit) & 1 else 0
-        lines += [f"vband{bit} bandsource{bit} 0 {level}", f"rband{bit} bandsource{bit} band{bit} {LOGIC_OHMS:g}"]
+        lines += [f"vband{bit} bandsource{bit} 0 {{band{bit}*{vdd}}}",
+                  f"rband{bit} bandsource{bit} band{bit} {LOGIC_OHMS:g}"]
     for bit, level in enumerate(code_bits(runs[0][2])):
         lines += [f"vcode{bit} trimsource{bit} 0 {level * vdd}", f"rtrim{bit} trimsource{bit} trim{bit} {LOGIC_OHMS:g}"]
     lines += [
@@ -210,21 +226,10 @@ def ring_deck(header, netlist, vdd, band, runs, nodesets=None, state=None):
     if nodesets:
         lines += ["* Every other node starts from an earlier run's operating point."]
         lines += spice.nodeset_lines(nodesets)
-    lines += [
-        "",
-        ".options method=trap klu gshunt=1e-12",
-        ".control",
-        "set filetype=binary",
-    ]
-    for index, (raw, control, code, stop, saved) in enumerate(runs):
-        lines.append(f"alter vcontrol dc={control:.6f}")
-        lines += [f"alter vcode{bit} dc={level * vdd}" for bit, level in enumerate(code_bits(code))]
-        lines += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", "rusage tranpoints traniter",
-                  f"write {raw} {' '.join(saved)}"]
-        if state and index == 0:
-            lines.append(f"write {state} all")
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
+    lines += ["", ".options method=trap klu gshunt=1e-12"]
+    if control:
+        lines += [".control", "set filetype=binary", *ring_commands(runs, vdd, state), ".endc"]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -249,16 +254,20 @@ def ring_session(header, netlist, directory, vdd, band, runs, name, start=None):
 
 # LOCK POINT
 
-def search_run(header, netlist, directory, vdd, band, control, name, start):
-    """Frequency that a long run at this band and vctrl settles to, from a short run's mean period,
-    and the run's initial levels."""
-    raw = f"{name}.raw"
-    (plot,), levels = ring_session(header, netlist, directory, vdd, band,
-                                   [(raw, control, TRIM_RESET, SEARCH_STOP, PHASE_VECTORS)], name, start)
+def expected_frequency(plot, vdd, name, band, control):
+    """Frequency that a long run at this band and vctrl settles to, from a short run's mean period."""
     period = phases.pooled_period([rising(plot, f"v(ph{k})", vdd) for k in range(8)], SEARCH_FROM, SEARCH_STOP)
     frequency = 1 / period / START_RATIO
     print(f"spacing: {name}: band {band}, vctrl {control:.5f} V, {frequency / 1e6:.2f} MHz expected", file=sys.stderr)
-    return frequency, levels
+    return frequency
+
+
+def search_run(header, netlist, directory, vdd, band, control, name, start):
+    """The frequency that a long run at this band and vctrl settles to, and the run's initial levels."""
+    raw = f"{name}.raw"
+    (plot,), levels = ring_session(header, netlist, directory, vdd, band,
+                                   [(raw, control, TRIM_RESET, SEARCH_STOP, PHASE_VECTORS)], name, start)
+    return expected_frequency(plot, vdd, name, band, control), levels
 
 
 def search_band(header, netlist, directory, vdd, temp):
@@ -266,19 +275,31 @@ def search_band(header, netlist, directory, vdd, temp):
 
     Returns the preset, the band kept, the frequency of each band that was run there and the
     kept band's initial levels. Each band finds its own operating point, since another band's
-    levels left gmin stepping to do all the same."""
+    levels left gmin stepping to do all the same. The band runs share one simulator, which reads
+    the models once, and a reset before each run starts it afresh."""
     preset, _, _ = fit.Bench(directory, header, netlist, spice.corner()[0], vdd, temp,
                              TARGET / DIVIDE).preset_and_filter()
     table = {}
     states = {}
+    template = [("band.raw", preset, TRIM_RESET, SEARCH_STOP, PHASE_VECTORS)]
+    session = spice.Session(ring_deck(header, netlist, vdd, 0, template, control=False), directory, "spacing_bands")
 
     def frequency_of_band(band):
         if band not in table:
-            table[band], states[band] = search_run(header, netlist, directory, vdd, band, preset, f"band{band}", None)
+            raw, state = f"band{band}.raw", f"band{band}_state.raw"
+            commands = ["set filetype=binary", *[f"alterparam band{bit}={(band >> bit) & 1}" for bit in range(3)],
+                        "reset", *ring_commands([(raw, *template[0][1:])], vdd, state)]
+            TIME_POINTS.append(sum(spice.time_points(session.run(commands, [raw, state]))))
+            states[band] = spice.initial_levels(read_tran(directory / state), skip=ring_start(vdd, preset))
+            (directory / state).unlink()
+            table[band] = expected_frequency(read_tran(directory / raw), vdd, f"band{band}", band, preset)
         return table[band]
 
-    kept = band_search(frequency_of_band, TARGET / DIVIDE, DIVIDE).band
-    frequency_of_band(kept)
+    try:
+        kept = band_search(frequency_of_band, TARGET / DIVIDE, DIVIDE).band
+        frequency_of_band(kept)
+    finally:
+        session.close()
     print(f"spacing: preset {preset:.5f} V, band {kept} kept from " + ", ".join(
         f"band {band} {hz / 1e6:.1f} MHz" for band, hz in table.items()), file=sys.stderr)
     return preset, kept, table, states[kept]
