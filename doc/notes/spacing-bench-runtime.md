@@ -2,15 +2,17 @@
 
 ## Bench
 
-The `spacing` bench runs once for each mismatch sample at typical. One script holds three ngspice sessions:
+The `spacing` bench runs once for each mismatch sample at typical. One script runs these ngspice sessions:
 
 | Session | Deck | What it gives |
 |---|---|---|
-| Search | ring, bias, eight buffers at code 8, each with 50 fF, its route, a TSPC input and the mux's tap inverter, 4.5 ns from an initial condition | the frequency that a long run at the guessed vctrl will settle to |
-| Ring | the same deck: an 11 ns run at code 8, then a 2.4 ns run at each of codes 0, 1, 2, 4 and 15 | vctrl for 800 MHz in band 4, every phase's position against buffer 0, each buffer's delay at the six codes |
-| Sensing path | mux, DSC and comparator fed by eight ideal phases | each select line's path error from one run that steps the lines, two 4-cycle decisions at ±5 ps for the gain and offset, three 4-cycle DAC runs for the step |
+| Band runs | ring, bias, eight buffers at the reset code, each with 50 fF, its route, a TSPC input and the mux's tap inverter; a 4.5 ns run at the preset vctrl for each band that the model's band search visits, all in one simulator | the band kept |
+| Search runs | the same deck, 4.5 ns from the previous run's levels | the frequency that a long run at that vctrl settles to |
+| Long run | the same deck, 11 ns from its own operating point | every phase's position against buffer 0 |
+| Code runs | the same deck, a short run at each of the sixteen codes from the long run's levels | each buffer's delay at every code |
+| Sensing | mux, DSC and comparator fed by eight phases from bench drivers | each select line's path error, the gain and own offset from two whole decisions at ±2.5 ps, the offset step from two DAC runs at full scale |
 
-The phase map, the per-triple offsets and the measured step then go through the model's calibration rounds, the case with ±3 ps of shared offset and the self-test.
+The first sections below describe the bench as it was cut over time, and the last one the present cost.
 
 ## What we saw
 
@@ -104,3 +106,86 @@ With the sense bench's reset, held from e0 until the run, A-B read under 1 µV j
 ### Open
 
 A sample costs about 10 CPU minutes on this machine, against the plan's 6, so ten samples take about 100 minutes. The two whole decisions cost close to 4 minutes of it, the sixteen code runs a little over 2 and the lock search about 1.5. The search runs land the long run within the tolerance at the first try on both samples, but the ratio of the first cycles' frequency to the long run's, which the search uses, moved from 0.9965 to about 0.9975 with the buffer of df43713, and the bench now takes 0.9975. It will move again with the rebuilt buffer.
+
+## Cuts by time points
+
+### What each run cost
+
+Before these cuts a sample took 628 and 641 s of ngspice CPU (samples 1 and 2 at tt_1v80_27c, `signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2 -j 1`, schematic with the extracted comparator, commit 7986b7c, with five to seven other simulators on the machine). Every ring run steps at its 10 ps ceiling, and every sensing run but the DAC runs at its 5 ps ceiling, so a run's time points follow from its length, plus a few after each corner of a source. A ring point took 25 to 35 ms (about 960 devices, 3.9 Newton iterations a point), a sensing point about 10 ms (about 460 devices, 3.4 iterations), and each session about 5 s to read the models (3.3 s of user and 1.6 s of system time for a ring deck that runs nothing).
+
+| Run | Length (ns) | Ceiling (ps) | Time points | Iterations | CPU (s) | What the bench reads from it |
+|---|---|---|---|---|---|---|
+| Three band runs | 4.5 each | 10 | 458 each | about 1,820 each | 69 and 70 with the preset | the band, a count with 3% steps, and the search's first point |
+| Two search runs | 4.5 each | 10 | 458 each | about 1,790 each | 35 | the long run's vctrl |
+| Long run | 11 | 10 | 1108 | about 4,450 | 36 to 46 | positions over 7.4 to 11 ns |
+| Sixteen code runs | 2.4 each | 10 | 248 each | | 127 to 144 | each buffer's delay at its first crossing, whose last edge comes at 2.11 ns |
+| Path run | 22.2 | 5 | 5301 | 17,699 | 52 | one cycle of each select line |
+| Two decisions | 47.65 each | 5 | 10,970 each | 37,443 | 109 and 112 | A-B 0.1 ns before the latch; the comparator's decision 4 ns after it went only to `sense_right_sign` |
+| Two DAC runs | 43.45 each | 50 | 2161 each | 9264 | 36 and 38 | A-B before the latch, which follows the DAC current over the window that pc's retiming of run, swap and stop sets |
+
+The sensing rows are the bench's sensing deck run by hand on sample 1's signoff header with `rusage` after each transient (commit 7986b7c), the ring rows the baseline run's raw files and CPU parts, with the iterations of the same runs logged by the bench at 26a5c6c. 1300 of a DAC run's time points came from ph2's edges, which clock the DSC's retiming every cycle though only three of its edges matter there.
+
+### Cuts
+
+The bench at b589897 failed to build its sensing deck, since the sense bench's phase driver had moved to the shared drivers file. Commit 7986b7c places the shared driver, with the same devices, and is the baseline here. Each cut was checked on sample 1 at tt_1v80_27c by hand against the run before it, with the bench's own decks at each step between 7986b7c and e0fb139 on sample 1's signoff header, and the whole bench then ran on both samples.
+
+- **Decisions end at the latch.** The model takes A-B 0.1 ns before the latch, and the `sense_sign` row judges the comparator's decision at ten samples and every corner, as the `dsc` bench's gain pair already leaves it to `dsc_sign`. Each decision fell from 10,970 to 10,004 time points and A-B did not move (42.514 mV at +2.5 ps). The bench no longer prints `sense_right_sign`.
+- **DAC runs clock only where they retime.** ph2 runs in the cycle before and the cycle after run, swap and stop, from a second source that the decisions push out of their run, so the flops take each control on the same pc edge as before. A run fell from 2161 to 1152 time points and from 9264 to 3583 iterations, and the step moved from 0.22763 to 0.22762 ps. With no phase edge in between, the ceiling now sets the steps, and 100 ps against 50 ps took a run to 767 time points and moved A-B at full scale by 0.055 and 0.046 mV of 265 (step 0.22759 ps). The bench checks that A-B has stopped moving over the half cycle before the sample, which fails a run whose stop was not taken.
+- **Path run in one cycle a line.** The lines are read in the order 0, 3, 6, 1, 4, 7, 2, 5, which gives each line 0.96 ns from its select edge to its read edges and takes 11/8 of a cycle a line, in place of 1.9 ns and 17/8. The run fell from 22.2 to 15.6 ns and from 5301 to 3747 time points. Every path error moved by 0.006 ps at most on sample 1 and 0.008 ps on sample 2.
+- **One search run.** Once a search run predicts the target within 1%, the long run takes the next step along the search's line without a second search run to confirm it, and must still land within 0.2% itself. On both samples that step is the vctrl that the second search run had confirmed (0.84345 and 0.84626 V), so the long runs and every figure that follows from them came out the same, and 458 time points went.
+- **Code runs stop after the last edge.** The long run's first crossings give each buffer's last edge at code 8, and the code runs stop an eighth of a period after the latest, at 2.23 ns on both samples, in place of 2.4 ns. A code run fell from 248 to 231 or 232 time points, and every table came out the same to 0.01 ps.
+- **Band runs in one simulator.** The band runs share one ngspice in pipe mode, with the band as a parameter and a reset before each run, so each still finds its own operating point. The band runs' edges came out identical, and the models are read once in place of three times.
+
+The decks now log ngspice's time points and iterations after each transient, and the bench prints each part's time points beside its CPU.
+
+### Cost
+
+Samples 1 and 2 at tt_1v80_27c (`signoff sim signoff/quasp.toml spacing --corner tt_1v80_27c --samples 2 -j 1`, schematic with the extracted comparator), before at commit 7986b7c and after at 26a5c6c, ngspice CPU by the bench's `rusage` count with three to seven other simulators on the machine:
+
+| Part | Time points before | Time points after | Sample 1 before (s) | Sample 1 after (s) | Sample 2 before (s) | Sample 2 after (s) |
+|---|---|---|---|---|---|---|
+| Preset and band runs | 1374 | 1374 | 68.6 | 47.7 | 70.2 | 45.7 |
+| Search runs | 916 | 458 | 35.3 | 20.8 | 35.4 | 14.3 |
+| Long run | 1108 | 1108 | 45.7 | 45.4 | 36.3 | 45.5 |
+| Code runs | 3968 | 3712 and 3696 | 144.2 | 128.0 | 127.3 | 100.1 |
+| Sensing | 31,562 | 25,291 and 25,299 | 334.1 | 227.6 | 371.3 | 228.7 |
+| Sample | 38,928 | 31,943 and 31,935 | 627.9 | 469.5 | 640.5 | 434.3 |
+
+The time points before are sample 1's, from the raw files and the hand run above. By time points the sample fell by 18%, by CPU by 25 to 32%, since the sensing points that went were the DAC runs' dear ones (17 ms each) and the band runs no longer read the models three times. An earlier run of the same decks at the working tree of e0fb139 took 471.8 and 475.9 s, with the band runs in three simulators.
+
+| Figure | Sample 1 before | Sample 1 after | Sample 2 before | Sample 2 after |
+|---|---|---|---|---|
+| Long run (MHz, vctrl V) | 800.19, 0.84345 | 800.19, 0.84345 | 799.26, 0.84626 | 799.26, 0.84626 |
+| Untrimmed (ps) | 39.370 | 39.370 | 68.551 | 68.551 |
+| After trim (ps) | 10.929 | 10.929 | 21.105 | 21.105 |
+| Gain (mV/ps) | 9.165 | 9.168 | 9.646 | 9.649 |
+| Offset step (ps) | 0.2276 | 0.2275 | 0.2536 | 0.2533 |
+| Own offset of the decisions (ps) | -0.934 | -0.933 | -1.161 | -1.158 |
+| Worst path error (ps) | 5.331 | 5.325 | 2.644 | 2.650 |
+| Self-test disagreement (steps) | 7.407 | 7.427 | 10.365 | 10.597 |
+| Self-test with +12 and -12 ps (steps) | 7.845 | 7.427 | 10.490 | 10.535 |
+
+Positions, trim tables, trims and the errors after trim came out the same. The gain moved by 0.03% and the step by 0.1%, from the decisions' and DAC runs' time grids, and the path errors by 0.008 ps at most. The self-test reads whole codes, and a step 0.1% smaller moved one reading by one code, which is the size of the moves in its disagreement.
+
+### Tried and not kept
+
+- **Static select lines in the decisions.** Holding the seven unselected select lines through 1 kΩ, as the `sense` bench does, would drop 28 driver devices from the decisions. On sample 1, with the +2.5 ps decision alone in the bench's sensing deck and both ways run side by side, it saved 1.5% of the decision (72.1 against 73.2 s) and moved A-B at +2.5 ps by +1.03 mV (42.51 to 43.54 mV, 0.11 ps at the gain). The same lines held by their drivers from static sources moved it by 0.7 µV, so the move comes from how the lines are held, not from the time grid. It was not kept, and the `sense` bench's static lines read the DSC about 1 mV from lines held by logic.
+- **Shorter band runs.** A band run needs two edges of one phase in its window, which a 1.5 ns window misses in band 3 at the preset (734 MHz on sample 1). Over sample 2's band and search runs at 7986b7c, a window of 1.5 to 3 ns read 0.9960 to 0.9986 of the frequency that 2 to 4.5 ns reads, and 2 to 3.5 ns read 0.9987 to 0.9994, which saves a third of the time points at most. The band runs keep 4.5 ns.
+- **Fewer whole decisions.** The gain needs two decisions that differ only in skew, and the step either the DAC runs or a third decision, so two decisions are the least. The 5 ps ceiling holds, and the decisions stay at about 10,000 time points each.
+
+### The offset step with the pulses running
+
+The DAC runs read the step with no pulses, as the `dsc` bench does. Two further decisions on sample 1 at +2.5 ps (the bench's sensing deck, commit e0fb139) read it with the pulses running:
+
+| DAC code | A-B (mV) | Step from code 0 (ps) |
+|---|---|---|
+| 0 | 42.508 | |
+| -20, where A-B is near its null as in calibration | 5.903 | 0.1997 |
+| +127 | 256.160 | 0.1836 |
+
+The DAC runs give 0.2272 ps up and 0.2279 ps down on the same sample. Near the null, where the calibration and the self-test use it, the step is 12% below the bench's figure, and further out smaller still. A bench that reads it there needs a third whole decision, about 100 CPU s a sample, so the bench keeps the DAC runs and this stays open.
+
+### Open
+
+- A sample still costs 7.2 to 7.8 CPU minutes against the plan's 6, so ten samples take about 75 CPU minutes. The two decisions are about 40% of it (20,010 of 31,940 time points at about 10 ms) and the code runs about a quarter. Left to try: the search run in the band runs' simulator from its own operating point (four fewer model reads for one more gmin stepping, about 5 to 10 s), and a long run started from the search run's last state.
+- The offset step with the pulses running, above.
