@@ -163,6 +163,10 @@ class Bench:
             lines.append(f".temp {temp:g}")
         return lines + [f".include {self.netlist}", f".include {DRIVERS}", f"vsupply vdd 0 {self.vdd}"]
 
+    def named(self, name, temp):
+        """A run's name, with the temperature when it is not the corner's."""
+        return name if temp == self.temp else f"{name}{temp:g}"
+
     def simulate(self, lines, name, raws):
         self.runs += 1
         spice.run("\n".join(lines) + "\n", self.directory, name, raws)
@@ -385,30 +389,32 @@ class Bench:
         c2 = abs(float(np.imag(vector(admittance, "i(vtwo)")[0]))) / omega
         return preset, c1, c2
 
-    def bias(self, vctrl, band):
+    def bias(self, vctrl, band, temp=None):
         """Bias generator outputs at vctrl, their tracking gains, and its output resistance and
-        capacitance at vbp."""
-        lines = self.head("bias generator") + self.codes(band) + [
+        capacitance at vbp, at temp (default the corner's)."""
+        temp = self.temp if temp is None else temp
+        deck = self.named("bias", temp)
+        lines = self.head("bias generator", temp) + self.codes(band) + [
             f"vcontrol vctrl 0 {vctrl:.6f}",
             "iinject 0 vbp 0 ac 1",
             self.instance("bias", "qsp_bias", vss="0"),
             ".control",
             "set filetype=binary",
             "op",
-            "write bias_op.raw v(vbn) v(vbp) v(vcp) v(vtrim)",
+            f"write {deck}_op.raw v(vbn) v(vbp) v(vcp) v(vtrim)",
             f"dc vcontrol {vctrl - TRACK_STEP:.6f} {vctrl + TRACK_STEP:.6f} {TRACK_STEP:.6f}",
-            "write bias_track.raw v(vctrl) v(vbn) v(vbp)",
+            f"write {deck}_track.raw v(vctrl) v(vbn) v(vbp)",
             f"dc iinject {-INJECT:g} {INJECT:g} {INJECT:g}",
-            "write bias_inject.raw v(vbp)",
+            f"write {deck}_inject.raw v(vbp)",
             f"ac lin 1 {GATE_HZ:g} {GATE_HZ:g}",
-            "write bias_ac.raw v(vbp)",
+            f"write {deck}_ac.raw v(vbp)",
             ".endc",
             ".end",
         ]
-        self.simulate(lines, "bias", ["bias_op.raw", "bias_track.raw", "bias_inject.raw", "bias_ac.raw"])
-        op = read_raw(self.directory / "bias_op.raw")[0]
-        track = read_raw(self.directory / "bias_track.raw")[0]
-        inject = read_raw(self.directory / "bias_inject.raw")[0]
+        self.simulate(lines, deck, [f"{deck}_{kind}.raw" for kind in ("op", "track", "inject", "ac")])
+        op = read_raw(self.directory / f"{deck}_op.raw")[0]
+        track = read_raw(self.directory / f"{deck}_track.raw")[0]
+        inject = read_raw(self.directory / f"{deck}_inject.raw")[0]
         control = np.real(vector(track, "v(vctrl)"))
         result = {name: float(np.real(vector(op, f"v({name})")[0])) for name in ("vbn", "vbp", "vcp", "vtrim")}
         result["dvbn_dvctrl"] = fitting.slope(control, np.real(vector(track, "v(vbn)")))
@@ -416,7 +422,7 @@ class Bench:
         result["r_ohm"] = fitting.slope(np.array([-INJECT, 0, INJECT]), np.real(vector(inject, "v(vbp)")))
         if result["r_ohm"] <= 0:
             raise FitError("vbp falls as current flows into it")
-        impedance = complex(vector(read_raw(self.directory / "bias_ac.raw")[0], "v(vbp)")[0])
+        impedance = complex(vector(read_raw(self.directory / f"{deck}_ac.raw")[0], "v(vbp)")[0])
         result["c_vbp_f"] = (1 / impedance).imag / (2 * math.pi * GATE_HZ)
         return result
 
@@ -486,39 +492,54 @@ class Bench:
         stop = SWEEP_SETTLE + abs(end - start) / SWEEP_SLEW
         return f"0 {start:.6f} {SWEEP_SETTLE:.6e} {start:.6f} {stop:.6e} {end:.6f}"
 
-    def held_gains(self, band, vbn, vbp, vtrim):
+    def held_gains(self, band, vbn, vbp, vtrim, temp=None):
         """df/dvbn with vbp held and df/dvbp with vbn held, by central differences, and the ring's
-        gate load on vbn and on vbp from its admittance at the held operating point."""
-        points = [Point(band, self.temp, vbn=vbn + sign * GAIN_STEP, vbp=vbp, vtrim=vtrim,
+        gate load on vbn and on vbp from its admittance at the held operating point, at temp
+        (default the corner's)."""
+        temp = self.temp if temp is None else temp
+        gate = self.named("gate", temp)
+        points = [Point(band, temp, vbn=vbn + sign * GAIN_STEP, vbp=vbp, vtrim=vtrim,
                         guess=self.target * (1 + sign * RELATIVE_KN_GUESS * GAIN_STEP), margin=SEARCH_MARGIN)
                   for sign in (-1, 1)]
-        points += [Point(band, self.temp, vbn=vbn, vbp=vbp + sign * GAIN_STEP, vtrim=vtrim, guess=self.target, margin=NEAR_MARGIN)
+        points += [Point(band, temp, vbn=vbn, vbp=vbp + sign * GAIN_STEP, vtrim=vtrim, guess=self.target, margin=NEAR_MARGIN)
                    for sign in (-1, 1)]
-        lines = self.head("ring gate load", self.temp) + self.ring(Point(band, self.temp, vbn=vbn, vbp=vbp, vtrim=vtrim)) + [
+        lines = self.head("ring gate load", temp) + self.ring(Point(band, temp, vbn=vbn, vbp=vbp, vtrim=vtrim)) + [
             ".control", "set filetype=binary", "op",
-            "alter vvbp acmag=0", f"ac lin 1 {GATE_HZ:g} {GATE_HZ:g}", "write gate_vbn.raw i(vvbn)",
+            "alter vvbp acmag=0", f"ac lin 1 {GATE_HZ:g} {GATE_HZ:g}", f"write {gate}_vbn.raw i(vvbn)",
             "alter vvbn acmag=0", "alter vvbp acmag=1", f"ac lin 1 {GATE_HZ:g} {GATE_HZ:g}",
-            "write gate_vbp.raw i(vvbp)",
+            f"write {gate}_vbp.raw i(vvbp)",
             ".endc", ".end"]
-        self.simulate(lines, "gate", ["gate_vbn.raw", "gate_vbp.raw"])
+        self.simulate(lines, gate, [f"{gate}_vbn.raw", f"{gate}_vbp.raw"])
         omega = 2 * math.pi * GATE_HZ
         loads = {}
         for node in ("vbn", "vbp"):
-            admittance = read_raw(self.directory / f"gate_{node}.raw")[0]
+            admittance = read_raw(self.directory / f"{gate}_{node}.raw")[0]
             loads[node] = abs(float(np.imag(vector(admittance, f"i(v{node})")[0]))) / omega
-        self.oscillate(points, "gains")
+        self.oscillate(points, self.named("gains", temp))
         kn = (points[1].frequency - points[0].frequency) / (2 * GAIN_STEP)
         kp = (points[3].frequency - points[2].frequency) / (2 * GAIN_STEP)
         for point in points:
-            self.note(f"{self.corner} band {band} held vbn {point.vbn:.4f} V vbp {point.vbp:.4f} V: "
+            self.note(f"{self.corner} {temp:g} C band {band} held vbn {point.vbn:.4f} V vbp {point.vbp:.4f} V: "
                       f"{point.frequency / 1e6:.2f} MHz")
         return kn, kp, loads
 
+    def lock_gains(self, vctrl, band, temp, c2):
+        """The Fit's end gains at a lock point at temp, with the filter's C2 of the corner."""
+        bias = self.bias(vctrl, band, temp)
+        kn, kp, loads = self.held_gains(band, bias["vbn"], bias["vbp"], bias["vtrim"], temp)
+        _, currents = self.detector(vctrl, band, loads["vbp"], temp)
+        gains = gains_at_lock(vctrl, bias, kn, kp, loads, currents, c2)
+        self.note(f"{self.corner} {temp:g} C: lock band {band} at {vctrl:.4f} V, vbn {bias['vbn']:.4f} V, "
+                  f"vbp {bias['vbp']:.4f} V, kn {kn / 1e6:.1f} MHz/V, kp {kp / 1e6:.1f} MHz/V, "
+                  f"r {bias['r_ohm'] / 1e3:.2f} kohm, C2 {gains['c2_f'] * 1e12:.4f} pF, pumps " + ", ".join(
+                      f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
+        return gains
+
     # PFD AND DIVIDER
 
-    def detector(self, vctrl, band, gate_vbp):
+    def detector(self, vctrl, band, gate_vbp, temp=None):
         """The PFD's reset pulse, and the charge each pump delivers per reference cycle against the
-        phase error, with the PFD driving the pumps at the lock point.
+        phase error, with the PFD driving the pumps at the lock point, at temp (default the corner's).
 
         vbp is the bias generator's own node with C2 and the ring's gate load, as in the loop, so
         the pumps see it move during a pulse; vctrl is held. The first edges come together, for
@@ -544,7 +565,9 @@ class Bench:
                            f"{fall + EDGE:.6e} 0"]
             return " ".join(points)
 
-        lines = self.head("detector and pumps") + self.codes(band) + [
+        temp = self.temp if temp is None else temp
+        deck = self.named("detector", temp)
+        lines = self.head("detector and pumps", temp) + self.codes(band) + [
             f"vcontrol vctrl 0 {vctrl:.6f}",
             self.instance("bias", "qsp_bias", vss="0"),
             self.instance("filter", "qsp_loop_filter", vctrl="vctrl", vbp="vbp", vss="0"),
@@ -568,12 +591,12 @@ class Bench:
             ".control",
             "set filetype=binary",
             f"tran {DETECTOR_STEP:g} {stop:.6e} 0 {DETECTOR_MAX_STEP:g}",
-            "write detector.raw v(up) v(dn) i(vint) i(vprop)",
+            f"write {deck}.raw v(up) v(dn) i(vint) i(vprop)",
             ".endc",
             ".end",
         ]
-        self.simulate(lines, "detector", ["detector.raw"])
-        plot = read_tran(self.directory / "detector.raw")
+        self.simulate(lines, deck, [f"{deck}.raw"])
+        plot = read_tran(self.directory / f"{deck}.raw")
         time = vector(plot, "time")
         coincident = time < start + DETECTOR_SPACING / 2
         up = fitting.pulses(time[coincident], vector(plot, "v(up)")[coincident], self.vdd / 2)
@@ -597,7 +620,7 @@ class Bench:
             # Feedback late drives the lowering side, so its charge falls as the offset grows.
             slopes[f"{kind}_dn"] = -fitting.slope(*zip(*late))
             slopes[f"{kind}_up"] = -fitting.slope(*zip(*early))
-            self.note(f"{self.corner}: {kind} pump charge " + ", ".join(
+            self.note(f"{self.corner} {temp:g} C: {kind} pump charge " + ", ".join(
                 f"{value * 1e15:.2f} fC at {offset * 1e12:.0f} ps" for offset, value in sorted(by_offset.items())))
         for name, value in slopes.items():
             if value <= 0:
@@ -654,6 +677,17 @@ class Bench:
         return delay
 
 
+def gains_at_lock(vctrl, bias, kn, kp, loads, currents, c2):
+    """The Fit's end gains from one lock point's bias, held gains and pump charge slopes.
+
+    c2_f holds everything on vbp, as the Fit's own does.
+    """
+    return {"vctrl_v": float(vctrl), "vbn_v": bias["vbn"], "vbp_v": bias["vbp"], "kn_hz_per_v": float(kn),
+            "kp_hz_per_v": float(kp), "r_ohm": bias["r_ohm"], "c2_f": c2 + loads["vbp"] + bias["c_vbp_f"],
+            "i_int_up_a": currents["int_up"], "i_int_dn_a": currents["int_dn"],
+            "i_prop_up_a": currents["prop_up"], "i_prop_dn_a": currents["prop_dn"]}
+
+
 class LockPoint:
     """Band and vctrl where the ring runs at the target, found by the loop fit's own search."""
 
@@ -672,7 +706,8 @@ class LockPoint:
 
 
 def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
-    """Every parameter of the loop model at the corner; ramp adds the tables at -40 and 105 C.
+    """Every parameter of the loop model at the corner; ramp adds the tables and the lock points'
+    gains at -40 and 105 C.
 
     The Fit's c2_f holds everything on vbp: the filter's C2, the bias generator's own output
     capacitance and the ring's gate load. Returns the Fit and the extra figures the settling
@@ -701,6 +736,7 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
             f"{name} {value * 1e6:.2f} uA" for name, value in static.items()) + "; from the charge per cycle " + ", ".join(
             f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
         delay = bench.divider_delay()
+        own = gains_at_lock(vctrl, bias, kn, kp, loads, currents, c2)
         tracked = kn * bias["dvbn_dvctrl"] + kp * bias["dvbp_dvctrl"]
         bench.note(f"{corner}: lock band {band} at {vctrl:.4f} V, vbn {bias['vbn']:.4f} V, vbp {bias['vbp']:.4f} V, "
                    f"kn {kn / 1e6:.1f} MHz/V, kp {kp / 1e6:.1f} MHz/V, tracked {tracked / 1e6:.1f} MHz/V, "
@@ -710,16 +746,18 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
         # The ramp locks at -40 C in the band the search keeps there, so that band gets a curve at
         # each end. The model interpolates between the two curves at one vctrl, so the cold curve
         # must reach the hot lock point too.
+        ends = {}
         if ramp:
-            cold_band = band
+            cold_band, cold_vctrl = band, vctrl
             if temp != COLD_C:
                 cold_guess = table[FIRST_BAND] * (1 - DRIFT_PER_C * (temp - COLD_C))
                 cold_band, cold_table = bench.search(COLD_C, preset, cold_guess)
                 search.update({(known, COLD_C): hz for known, hz in cold_table.items()})
                 cold_known = [Point(cold_band, COLD_C, vctrl=preset, frequency=cold_table[cold_band])] \
                     if cold_band in cold_table else []
-                _, curves[(cold_band, COLD_C)] = bench.lock(cold_band, COLD_C, cold_known, "lockcold", preset,
-                                                            cold_table[6] * BAND_RATIO if cold_band == 7 else None)
+                cold_start = cold_table[6] * BAND_RATIO if cold_band == 7 else None
+                cold_vctrl, curves[(cold_band, COLD_C)] = bench.lock(cold_band, COLD_C, cold_known, "lockcold", preset,
+                                                                     cold_start)
             if (cold_band, HOT_C) in curves:
                 hot_vctrl = vctrl
             else:
@@ -738,6 +776,15 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
                 guess = top.frequency * bench.target / float(np.interp(top.vctrl, *zip(*hot)))
                 curves[(cold_band, COLD_C)].append(
                     bench.tracking(cold_band, COLD_C, hot_vctrl, guess, REACH_MARGIN, "coldreach"))
+            bench.close()
+
+            # GAINS AT THE ENDS
+            # An end at the corner's own lock point takes its measurements.
+            for end, end_vctrl in ((COLD_C, cold_vctrl), (HOT_C, hot_vctrl)):
+                if (cold_band, end) == (band, temp):
+                    ends[(cold_band, end)] = own
+                else:
+                    ends[(cold_band, end)] = bench.lock_gains(end_vctrl, cold_band, end, c2)
 
         lock_curves = {}
         for key, known_points in curves.items():
@@ -752,8 +799,8 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
             r_ohm=bias["r_ohm"], preset_v=preset, window_v=window,
             i_int_up_a=currents["int_up"], i_int_dn_a=currents["int_dn"],
             i_prop_up_a=currents["prop_up"], i_prop_dn_a=currents["prop_dn"],
-            c1_f=c1, c2_f=c2 + loads["vbp"] + bias["c_vbp_f"], pfd_reset_s=reset, divider_delay_s=delay,
-            search_table_hz=search, lock_curves=lock_curves,
+            c1_f=c1, c2_f=own["c2_f"], pfd_reset_s=reset, divider_delay_s=delay,
+            search_table_hz=search, lock_curves=lock_curves, end_gains=ends,
         )
         extras = {"c_vbn_f": loads["vbn"], "c_vbp_f": loads["vbp"], "c2_filter_f": c2, "c_bias_vbp_f": bias["c_vbp_f"],
                   "runs": bench.runs, "points": bench.points}

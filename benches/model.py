@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import fit as fitting_bench  # noqa: E402
 from quasp import spice  # noqa: E402
-from quasp.model import LinearLoop, ModelError, lock_time, pole_time_constant_s, temperature_ramp  # noqa: E402
+from quasp.model import (FitError, LinearLoop, ModelError, lock_time, pole_time_constant_s,  # noqa: E402
+                         temperature_ramp)
+from quasp.model.fit import COLD_C  # noqa: E402
 
 REFERENCE_MHZ = 100
 LEAVES = ["qsp_pfd", "qsp_cp", "qsp_bias", "qsp_loop_filter", "qsp_preset", "qsp_delay", "qsp_phase_buffer",
@@ -59,8 +61,18 @@ def main():
         figures["ramp_slips"] = ramp.slips
         figures["ramp_headroom_mv"] = ramp.headroom_v * 1e3
         figures["ramp_band"] = ramp.band
-    except ModelError as error:
+    except (ModelError, FitError) as error:
         failures.append(f"ramp: {error}")
+
+    # GAINS AT THE RAMP'S ENDS
+    for (_, end_temp), gains in sorted(fit.end_gains.items()):
+        end = "cold" if end_temp == COLD_C else "hot"
+        figures[f"kp_{end}_mhz_per_v"] = gains["kp_hz_per_v"] / 1e6
+        figures[f"kn_{end}_mhz_per_v"] = gains["kn_hz_per_v"] / 1e6
+        figures[f"r_{end}_kohm"] = gains["r_ohm"] / 1e3
+        figures[f"c2_{end}_pf"] = gains["c2_f"] * 1e12
+        figures[f"i_int_{end}_ua"] = (gains["i_int_up_a"] + gains["i_int_dn_a"]) / 2 * 1e6
+        figures[f"i_prop_{end}_ua"] = (gains["i_prop_up_a"] + gains["i_prop_dn_a"]) / 2 * 1e6
 
     print(f"model: {fitting_bench.cpu_seconds() / 60:.1f} CPU minutes in the simulators", file=sys.stderr)
     for key, value in figures.items():

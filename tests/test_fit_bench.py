@@ -43,3 +43,21 @@ def test_band_codes_are_little_endian(tmp_path):
 def test_pfd_load_holds_every_other_input_low(tmp_path):
     line = bench(tmp_path).pfd_load()
     assert line == "xpfd 0 fb preset 0 pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 qsp_pfd"
+
+
+def test_runs_away_from_the_corner_are_named_by_temperature(tmp_path):
+    assert bench(tmp_path).named("bias", 27.0) == "bias"
+    assert bench(tmp_path).named("bias", -40.0) == "bias-40"
+    assert bench(tmp_path).named("gate", 105.0) == "gate105"
+
+
+def test_end_gains_take_each_measurement_under_its_own_name():
+    bias = {"vbn": 0.79, "vbp": 0.81, "r_ohm": 12e3, "c_vbp_f": 0.2e-12}
+    loads = {"vbn": 0.37e-12, "vbp": 0.1e-12}
+    currents = {"int_up": 4.5e-6, "int_dn": 4.1e-6, "prop_up": 22e-6, "prop_dn": 27e-6}
+    gains = fit.gains_at_lock(0.83, bias, 5.0e9, -0.59e9, loads, currents, 0.6e-12)
+    assert gains == {"vctrl_v": 0.83, "vbn_v": 0.79, "vbp_v": 0.81, "kn_hz_per_v": 5.0e9, "kp_hz_per_v": -0.59e9,
+                     "r_ohm": 12e3, "c2_f": pytest.approx(0.9e-12, rel=1e-12), "i_int_up_a": 4.5e-6,
+                     "i_int_dn_a": 4.1e-6, "i_prop_up_a": 22e-6, "i_prop_dn_a": 27e-6}
+    with pytest.raises(KeyError):
+        fit.gains_at_lock(0.83, bias, 5.0e9, -0.59e9, loads, {"int_up": 4.5e-6}, 0.6e-12)

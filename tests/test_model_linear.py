@@ -193,6 +193,13 @@ def test_fit_tracked_gain_and_its_magnitude():
     (lambda text: text.replace("c1_f = 2e-11", "c1_f = 20 pF"), "fit.toml"),
     (lambda text: text.replace("c1_f = 2e-11", 'c1_f = "20p"'), "bad value"),
     (lambda text: text.replace("vctrl_v = [0.7, 0.738,", "vctrl_v = [0.738, 0.7,"), "increasing"),
+    (lambda text: text.replace("kp_hz_per_v = -590000000.0\n", ""), "end_gains entry has a wrong key set"),
+    (lambda text: text.replace("kp_hz_per_v = -590000000.0", 'kp_hz_per_v = "-590 MHz/V"'), "bad value"),
+    (lambda text: text.replace("kp_hz_per_v = -590000000.0", "kp_hz_per_v = nan"), "end gains .* invalid"),
+    (lambda text: text.replace("r_ohm = 10100.0", "r_ohm = -10100.0"), "r_ohm must be positive"),
+    (lambda text: text.split("\n[[end_gains]]")[0], "no end gains at -40 C"),
+    (lambda text: text.replace("temp_c = 105.0\nvctrl_v = 0.9714", "temp_c = 27.0\nvctrl_v = 0.9714"),
+     "band 5 .* no end gains at 105 C"),
 ])
 def test_fit_rejects_a_bad_file(tmp_path, change, message):
     path = tmp_path / "fit.toml"

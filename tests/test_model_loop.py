@@ -90,6 +90,79 @@ def test_a_band_with_no_curve_fails(fit):
         CurveOscillator.from_fit(fit, 6)
 
 
+# GAINS AT THE ENDS
+
+def with_ends(fit, cold, hot, band=5):
+    """fit with band's end gains at -40 and 105 C changed as given."""
+    ends = {key: dict(gains) for key, gains in fit.end_gains.items()}
+    ends[(band, -40.0)].update(cold)
+    ends[(band, 105.0)].update(hot)
+    return dataclasses.replace(fit, end_gains=ends)
+
+
+@pytest.mark.parametrize("cold, hot", [
+    (dict(kp_hz_per_v=-600e6, r_ohm=14e3, c2_f=1.2e-12, i_int_up_a=5e-6, i_int_dn_a=4e-6, i_prop_up_a=30e-6,
+          i_prop_dn_a=20e-6),
+     dict(kp_hz_per_v=-200e6, r_ohm=8e3, c2_f=0.8e-12, i_int_up_a=3e-6, i_int_dn_a=2e-6, i_prop_up_a=16e-6,
+          i_prop_dn_a=10e-6)),
+    (dict(kp_hz_per_v=-200e6, r_ohm=8e3, c2_f=0.8e-12, i_int_up_a=3e-6, i_int_dn_a=2e-6, i_prop_up_a=16e-6,
+          i_prop_dn_a=10e-6),
+     dict(kp_hz_per_v=-600e6, r_ohm=14e3, c2_f=1.2e-12, i_int_up_a=5e-6, i_int_dn_a=4e-6, i_prop_up_a=30e-6,
+          i_prop_dn_a=20e-6)),
+])
+def test_circuit_takes_the_end_gains_at_its_temperature(fit, cold, hot):
+    circuit = Circuit.from_fit(with_ends(fit, cold, hot), 5)
+    middle = {name: (cold[name] + hot[name]) / 2 for name in cold}
+    quarter = {name: 0.75 * cold[name] + 0.25 * hot[name] for name in cold}
+    for temp, expected in ((-40.0, cold), (105.0, hot), (32.5, middle), (-3.75, quarter)):
+        present = circuit.at(temp)
+        for name, value in expected.items():
+            assert getattr(present, name) == pytest.approx(value, rel=1e-12)
+        assert present.c1_f == fit.c1_f
+        assert present.pfd_reset_s == fit.pfd_reset_s
+    with pytest.raises(FitError):
+        circuit.at(106.0)
+
+
+def test_circuit_without_a_band_keeps_the_corners_lock_point(fit):
+    circuit = Circuit.from_fit(fit)
+    assert circuit.at(-40.0) is circuit
+    assert circuit.at(-40.0).kp_hz_per_v == fit.kp_hz_per_v
+    with pytest.raises(FitError):
+        Circuit.from_fit(fit, 6)
+
+
+def test_loop_runs_on_the_gains_at_its_temperature(fit):
+    # A loop at either end runs edge for edge as one built from that end's gains alone.
+    cold = dict(kp_hz_per_v=-250e6, r_ohm=15e3, c2_f=0.7e-12, i_int_up_a=3e-6, i_int_dn_a=3.3e-6,
+                i_prop_up_a=18e-6, i_prop_dn_a=21e-6)
+    hot = dict(kp_hz_per_v=-650e6, r_ohm=9e3, c2_f=1.3e-12, i_int_up_a=5.5e-6, i_int_dn_a=5e-6,
+               i_prop_up_a=33e-6, i_prop_dn_a=30e-6)
+    oscillator = LinearOscillator(TARGET, 0.795, -1856e6)
+    ended = Circuit.from_fit(with_ends(fit, cold, hot), 5)
+    edges = {}
+    for temp, gains in ((-40.0, cold), (105.0, hot)):
+        for name, circuit in (("ends", ended), ("alone", Circuit.from_fit(fit, **gains))):
+            loop = Loop(circuit, oscillator, 0.80, 1.3e-9, temperature=temp)
+            loop.run(40)
+            edges[(temp, name)] = np.array(loop.fb_edges[:40])
+        assert edges[(temp, "ends")] == pytest.approx(edges[(temp, "alone")], abs=1e-16)
+    assert not np.allclose(edges[(-40.0, "ends")], edges[(105.0, "ends")], rtol=0, atol=1e-13)
+
+
+def test_ramp_with_a_rising_cold_gain_does_not_lock(fit):
+    # kp +366 MHz/V at -40 C, as slow process gave with band 7 kept there; -430 MHz/V locks.
+    assert temperature_ramp(with_ends(fit, dict(kp_hz_per_v=-430e6), {})).slips == 0
+    with pytest.raises(ModelError, match="no lock"):
+        temperature_ramp(with_ends(fit, dict(kp_hz_per_v=366e6), {}))
+
+
+def test_lock_time_keeps_the_corners_lock_point(fit):
+    # The cold end's gain belongs to the ramp; a power-up at the corner's temperature ignores it.
+    rising = with_ends(fit, dict(kp_hz_per_v=366e6), {}, band=3)
+    assert lock_time(rising, errors=[2.5e-9])[0] == lock_time(fit, errors=[2.5e-9])[0]
+
+
 # BAND SEARCH
 
 def table(*frequencies):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 COLD_C = -40.0
 HOT_C = 105.0
+END_KEYS = ("vctrl_v", "vbn_v", "vbp_v", "kn_hz_per_v", "kp_hz_per_v", "r_ohm", "c2_f", "i_int_up_a", "i_int_dn_a",
+            "i_prop_up_a", "i_prop_dn_a")
 
 
 class FitError(ValueError):
@@ -30,6 +32,13 @@ class Fit:
     with any between interpolated linearly in temperature. Points should span from
     preset_v past the lock point by the temperature drift; outside them the end segments
     are extended.
+
+    The scalars hold the corner's own lock point. end_gains maps (band, temperature) to the
+    lock point at -40 and at 105 C in the band the model locks in at -40 C: its vctrl, vbn
+    and vbp, and the gains, resistance, capacitance and pump currents named as the scalars
+    are, each measured at that temperature. The ramp takes kp, R, C2 and the pumps from them,
+    linear in temperature between the two. A band with lock curves at both -40 and 105 C
+    must have end gains at both.
     """
 
     corner: str
@@ -58,6 +67,7 @@ class Fit:
     divider_delay_s: float
     search_table_hz: dict[tuple[int, float], float] = field(default_factory=dict)
     lock_curves: dict[tuple[int, float], tuple[tuple[float, float], ...]] = field(default_factory=dict)
+    end_gains: dict[tuple[int, float], dict[str, float]] = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("divide", "lock_band"):
@@ -70,6 +80,12 @@ class Fit:
                                 for (band, temp), hz in self.search_table_hz.items()}
         self.lock_curves = {(int(band), float(temp)): tuple((float(v), float(hz)) for v, hz in points)
                             for (band, temp), points in self.lock_curves.items()}
+        for (band, temp), gains in self.end_gains.items():
+            if set(gains) != set(END_KEYS):
+                extra = sorted(set(gains) - set(END_KEYS)) or sorted(set(END_KEYS) - set(gains))
+                raise FitError(f"end gains for band {band} at {temp:g} C have a wrong key set ({extra[0]})")
+        self.end_gains = {(int(band), float(temp)): {name: float(gains[name]) for name in END_KEYS}
+                          for (band, temp), gains in self.end_gains.items()}
         self.check()
 
     @property
@@ -98,6 +114,13 @@ class Fit:
         if key not in self.lock_curves:
             raise FitError(f"{self.corner}: no lock curve for band {band} at {temp_c:g} C")
         return self.lock_curves[key]
+
+    def ends(self, band):
+        """{temperature: end gains} for band."""
+        found = {temp: gains for (key, temp), gains in self.end_gains.items() if key == int(band)}
+        if not found:
+            raise FitError(f"{self.corner}: no end gains for band {band}")
+        return found
 
     def check(self):
         for item in fields(self):
@@ -130,6 +153,19 @@ class Fit:
                 raise FitError(f"lock curve for band {band} at {temp:g} C is not in increasing vctrl")
             if any(not math.isfinite(v) or not math.isfinite(hz) or hz <= 0 for v, hz in points):
                 raise FitError(f"lock curve for band {band} at {temp:g} C holds an invalid point")
+        for (band, temp), gains in self.end_gains.items():
+            if not 0 <= band <= 7 or any(not math.isfinite(value) for value in gains.values()):
+                raise FitError(f"end gains for band {band} at {temp:g} C are invalid")
+            for name in ("r_ohm", "c2_f", "i_int_up_a", "i_int_dn_a", "i_prop_up_a", "i_prop_dn_a"):
+                if gains[name] <= 0:
+                    raise FitError(f"end gains for band {band} at {temp:g} C: {name} must be positive")
+        for band, temp in sorted(self.lock_curves):
+            if temp != COLD_C or (band, HOT_C) not in self.lock_curves:
+                continue
+            for end in (COLD_C, HOT_C):
+                if (band, end) not in self.end_gains:
+                    raise FitError(f"band {band} has lock curves at {COLD_C:g} and {HOT_C:g} C but no end gains "
+                                   f"at {end:g} C")
 
     # TOML
 
@@ -148,7 +184,8 @@ class Fit:
         data = dict(data)
         search = data.pop("search", [])
         curves = data.pop("lock_curve", [])
-        scalars = {item.name for item in fields(cls)} - {"search_table_hz", "lock_curves"}
+        ends = data.pop("end_gains", [])
+        scalars = {item.name for item in fields(cls)} - {"search_table_hz", "lock_curves", "end_gains"}
         unknown = sorted(set(data) - scalars)
         missing = sorted(scalars - set(data))
         if unknown:
@@ -166,10 +203,17 @@ class Fit:
                 if len(entry["vctrl_v"]) != len(entry["f_hz"]):
                     raise FitError("lock_curve vctrl_v and f_hz differ in length")
                 lock[(entry["band"], entry["temp_c"])] = tuple(zip(entry["vctrl_v"], entry["f_hz"]))
+            gains = {}
+            for entry in ends:
+                _only(entry, {"band", "temp_c", *END_KEYS}, "end_gains")
+                if any(isinstance(entry[name], bool) or not isinstance(entry[name], (int, float)) for name in END_KEYS):
+                    raise FitError(f"bad value: an end_gains entry for band {entry['band']} holds a value that is "
+                                   "not a number")
+                gains[(entry["band"], entry["temp_c"])] = {name: entry[name] for name in END_KEYS}
             values = {name: data[name] for name in scalars}
             for name in scalars - {"corner", "divide", "lock_band", "window_v"}:
                 values[name] = float(values[name])
-            return cls(**values, search_table_hz=table, lock_curves=lock)
+            return cls(**values, search_table_hz=table, lock_curves=lock, end_gains=gains)
         except (TypeError, ValueError) as error:
             if isinstance(error, FitError):
                 raise
@@ -178,7 +222,7 @@ class Fit:
     def to_toml(self, path):
         lines = []
         for item in fields(self):
-            if item.name in ("search_table_hz", "lock_curves"):
+            if item.name in ("search_table_hz", "lock_curves", "end_gains"):
                 continue
             lines.append(f"{item.name} = {_value(getattr(self, item.name))}")
         for (band, temp), hz in sorted(self.search_table_hz.items()):
@@ -186,6 +230,9 @@ class Fit:
         for (band, temp), points in sorted(self.lock_curves.items()):
             lines += ["", "[[lock_curve]]", f"band = {band}", f"temp_c = {_value(temp)}",
                       f"vctrl_v = {_value([v for v, _ in points])}", f"f_hz = {_value([hz for _, hz in points])}"]
+        for (band, temp), gains in sorted(self.end_gains.items()):
+            lines += ["", "[[end_gains]]", f"band = {band}", f"temp_c = {_value(temp)}"]
+            lines += [f"{name} = {_value(gains[name])}" for name in END_KEYS]
         Path(path).write_text("\n".join(lines) + "\n")
 
 

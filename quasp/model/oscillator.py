@@ -56,18 +56,12 @@ class CurveOscillator:
 
     def frequency(self, vctrl, temp_c):
         """(frequency, df/dvctrl) at vctrl and temp_c."""
-        temps = self.temperatures
-        if not temps[0] - 1e-9 <= temp_c <= temps[-1] + 1e-9:
-            raise FitError(f"no tuning curve reaches {temp_c:g} C (curves at {', '.join(f'{t:g}' for t in temps)} C)")
-        temp_c = min(max(temp_c, temps[0]), temps[-1])
-        upper = min(bisect.bisect_left(temps, temp_c), len(temps) - 1)
-        lower = max(upper - 1, 0) if temps[upper] != temp_c else upper
-        value, slope, outside = self.curves[temps[lower]](vctrl)
+        lower, upper, weight = between(self.temperatures, temp_c, "tuning curve")
+        value, slope, outside = self.curves[lower](vctrl)
         self.outside_v = max(self.outside_v, outside)
         if lower == upper:
             return value, slope
-        weight = (temp_c - temps[lower]) / (temps[upper] - temps[lower])
-        upper_value, upper_slope, upper_outside = self.curves[temps[upper]](vctrl)
+        upper_value, upper_slope, upper_outside = self.curves[upper](vctrl)
         self.outside_v = max(self.outside_v, upper_outside)
         return value + weight * (upper_value - value), slope + weight * (upper_slope - slope)
 
@@ -85,6 +79,20 @@ class CurveOscillator:
             else:
                 low = middle
         return (low + high) / 2
+
+
+def between(temperatures, temp_c, what):
+    """(lower, upper, weight): the measured temperatures either side of temp_c and temp_c's share of
+    the way from lower to upper. FitError outside them."""
+    temps = temperatures
+    if not temps[0] - 1e-9 <= temp_c <= temps[-1] + 1e-9:
+        raise FitError(f"no {what} reaches {temp_c:g} C ({what}s at {', '.join(f'{t:g}' for t in temps)} C)")
+    temp_c = min(max(temp_c, temps[0]), temps[-1])
+    upper = min(bisect.bisect_left(temps, temp_c), len(temps) - 1)
+    lower = max(upper - 1, 0) if temps[upper] != temp_c else upper
+    if lower == upper:
+        return temps[lower], temps[upper], 0.0
+    return temps[lower], temps[upper], (temp_c - temps[lower]) / (temps[upper] - temps[lower])
 
 
 class _Curve:

@@ -123,17 +123,20 @@ class Lock:
     oscillator: CurveOscillator = field(repr=False, compare=False)
 
 
-def power_up(fit, temp_c, start_error_s, max_cycles=4000):
+def power_up(fit, temp_c, start_error_s, max_cycles=4000, ends=False):
     """Search at temp_c, release the preset, acquire and detect lock, at a fixed temperature.
 
     The final band is set and the preset released at the reference edge that ends the third
     count; the first reference edge after it opens the loop's record, and the first feedback
     edge comes start_error_s after it (positive when feedback lags). The detector starts with
     the first falling edge after release. Raises ModelError with no lock within max_cycles.
+    The loop's gains are the corner's lock point's, or with ends the fit's end gains in the
+    band kept, taken at the loop's temperature.
     """
     search = band_search(fit.search_frequencies(temp_c).__getitem__, fit.fref_hz, fit.divide)
     oscillator = CurveOscillator.from_fit(fit, search.band)
-    loop = Loop.place(Circuit.from_fit(fit), oscillator, fit.preset_v, start_error_s, temperature=temp_c)
+    circuit = Circuit.from_fit(fit, search.band if ends else None)
+    loop = Loop.place(circuit, oscillator, fit.preset_v, start_error_s, temperature=temp_c)
     release = search.cycles * fit.reference_period_s
     locked = _run_until_locked(loop, max_cycles)
     return Lock(search=search, start_error_s=start_error_s, release_s=release,
@@ -211,7 +214,8 @@ def temperature_ramp(fit, rate_c_per_s=RAMP_C_PER_S, start_error_s=None, max_cyc
     """The ramp figures. Slips come from the loop's own phase error, never from the detector.
 
     The search and the lock run at -40 C from a start error of a quarter period (feedback
-    late) unless given. The ramp starts within 64 reference cycles after `locked`, dwells
+    late) unless given. The loop's gains follow the temperature between the fit's end gains
+    in the band kept. The ramp starts within 64 reference cycles after `locked`, dwells
     dwell_cycles at 105 C, so that the hot end's headroom does not hang on the rate, and
     ends with hold_cycles at -40 C. Slips and headroom are taken from the ramp's start to
     its end. Headroom is the least distance of vctrl at the reference edges from either end
@@ -219,7 +223,7 @@ def temperature_ramp(fit, rate_c_per_s=RAMP_C_PER_S, start_error_s=None, max_cyc
     """
     period = fit.reference_period_s
     start = period / 4 if start_error_s is None else start_error_s
-    lock = power_up(fit, COLD_C, start, max_cycles)
+    lock = power_up(fit, COLD_C, start, max_cycles, ends=True)
     loop = lock.loop
     begin_index = loop.next_ref
     begin = begin_index * period

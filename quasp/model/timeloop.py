@@ -1,10 +1,12 @@
 import math
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .oscillator import LinearOscillator
+from .oscillator import LinearOscillator, between
+
+END_GAINS = ("kp_hz_per_v", "r_ohm", "c2_f", "i_int_up_a", "i_int_dn_a", "i_prop_up_a", "i_prop_dn_a")
 
 
 class ModelError(RuntimeError):
@@ -19,6 +21,10 @@ class Circuit:
     node, is vbp's departure from the value the bias generator gives for the present vctrl.
     The pumps are taken as ideal current sources at any vctrl and vbp; the window says where
     the circuit's stay so.
+
+    ends holds (temperature, values in END_GAINS order) from the fit's end gains; at() then
+    gives the circuit at a temperature, each of those linear in temperature between the ends.
+    Without ends the circuit is the same at every temperature.
     """
 
     fref_hz: float
@@ -33,17 +39,31 @@ class Circuit:
     i_prop_dn_a: float
     pfd_reset_s: float
     divider_delay_s: float
+    ends: tuple = ()
 
     @classmethod
-    def from_fit(cls, fit, **changes):
+    def from_fit(cls, fit, band=None, **changes):
+        """The corner's lock point; with band, the fit's end gains in that band as well."""
         values = dict(
             fref_hz=fit.fref_hz, divide=fit.divide, c1_f=fit.c1_f, c2_f=fit.c2_f, r_ohm=fit.r_ohm,
             kp_hz_per_v=fit.kp_hz_per_v, i_int_up_a=fit.i_int_up_a, i_int_dn_a=fit.i_int_dn_a,
             i_prop_up_a=fit.i_prop_up_a, i_prop_dn_a=fit.i_prop_dn_a,
             pfd_reset_s=fit.pfd_reset_s, divider_delay_s=fit.divider_delay_s,
         )
+        if band is not None:
+            values["ends"] = tuple(sorted((temp, tuple(gains[name] for name in END_GAINS))
+                                          for temp, gains in fit.ends(band).items()))
         values.update(changes)
         return cls(**values)
+
+    def at(self, temp_c):
+        """The circuit at temp_c, with no ends of its own; itself when it has none."""
+        if not self.ends:
+            return self
+        ends = dict(self.ends)
+        lower, upper, weight = between(sorted(ends), temp_c, "end gain")
+        values = {name: low + weight * (high - low) for name, low, high in zip(END_GAINS, ends[lower], ends[upper])}
+        return replace(self, ends=(), **values)
 
     @property
     def period_s(self):
@@ -60,7 +80,8 @@ class Loop:
     end of the PFD's reset pulse. The PFD is tri-state: an edge on an input whose output is
     already high is lost, and once both outputs are high they clear after pfd_reset_s.
 
-    temperature is a number or a function of time in C, sampled at each reference edge.
+    temperature is a number or a function of time in C, sampled at each reference edge, and
+    the circuit's gains follow it (Circuit.at).
     The first feedback edge comes start_error_s after the first reference edge (positive
     when feedback lags) for a ring left at its starting frequency; a late edge comes a
     little earlier, as the PFD speeds the ring from the reference edge on. place() makes it
@@ -71,7 +92,6 @@ class Loop:
         self.circuit = circuit
         self.oscillator = oscillator
         self.temperature = temperature if callable(temperature) else (lambda time, value=float(temperature): value)
-        self.tau = circuit.r_ohm * circuit.c2_f
         self.period = circuit.period_s
         self.count = circuit.divide
 
@@ -84,6 +104,7 @@ class Loop:
         self.pending = deque()
         self.next_ref = 0
         self.temp_c = self.temperature(0.0)
+        self._present = (None, None, None)
 
         self.ref_edges = []
         self.fb_edges = []
@@ -117,11 +138,26 @@ class Loop:
             shift += miss * oscillator.frequency(vctrl_v, trial.temperature(0.0))[0]
         raise ModelError("the first feedback edge could not be placed")
 
+    # PRESENT CIRCUIT
+
+    @property
+    def present(self):
+        """The circuit at the loop's temperature, kept until either changes."""
+        circuit, temp_c, present = self._present
+        if circuit is not self.circuit or temp_c != self.temp_c:
+            present = self.circuit.at(self.temp_c)
+            self._present = (self.circuit, self.temp_c, present)
+        return present
+
+    @property
+    def tau(self):
+        return self.present.r_ohm * self.present.c2_f
+
     # CURRENTS
 
     def currents(self):
         """(into C1, into the proportional node) for the PFD's present outputs."""
-        circuit = self.circuit
+        circuit = self.present
         integral = proportional = 0.0
         if self.up:
             integral -= circuit.i_int_dn_a
@@ -136,12 +172,12 @@ class Loop:
     def _phase_after(self, h, frequency, slope, integral, settled, decay_gap):
         ramp = integral / self.circuit.c1_f
         relax = self.tau * (1 - math.exp(-h / self.tau)) if h > 0 else 0.0
-        kp = self.circuit.kp_hz_per_v
+        kp = self.present.kp_hz_per_v
         return self.phase + frequency * h + slope * ramp * h * h / 2 + kp * (settled * h + decay_gap * relax)
 
     def _rate_after(self, h, frequency, slope, integral, settled, decay_gap):
         ramp = integral / self.circuit.c1_f
-        return frequency + slope * ramp * h + self.circuit.kp_hz_per_v * (settled + decay_gap * math.exp(-h / self.tau))
+        return frequency + slope * ramp * h + self.present.kp_hz_per_v * (settled + decay_gap * math.exp(-h / self.tau))
 
     def _advance(self, h, frequency, slope, integral, settled, decay_gap):
         self.phase = self._phase_after(h, frequency, slope, integral, settled, decay_gap)
@@ -186,7 +222,7 @@ class Loop:
         frequency, slope = self.oscillator.frequency(self.vctrl, self.temp_c)
         if frequency <= 0:
             raise ModelError("the oscillator frequency fell to zero")
-        settled = proportional * circuit.r_ohm
+        settled = proportional * self.present.r_ohm
         terms = (frequency, slope, integral, settled, self.x - settled)
         h = event - self.time
         if h > 0 and self._phase_after(h, *terms) >= self.count:

@@ -126,3 +126,63 @@ band = 5
 temp_c = 105.0
 vctrl_v = [0.7, 0.795, 0.866, 0.95, 1.02]
 f_hz = [1322100000.0, 1139000000.0, 1003500000.0, 843000000.0, 702500000.0]
+
+[[end_gains]]
+band = 3
+temp_c = -40.0
+vctrl_v = 0.738
+vbn_v = 0.812
+vbp_v = 0.735
+kn_hz_per_v = 1180000000.0
+kp_hz_per_v = -410000000.0
+r_ohm = 12400.0
+c2_f = 9.5e-13
+i_int_up_a = 4.1e-06
+i_int_dn_a = 4.0e-06
+i_prop_up_a = 2.45e-05
+i_prop_dn_a = 2.4e-05
+
+[[end_gains]]
+band = 3
+temp_c = 105.0
+vctrl_v = 0.866
+vbn_v = 0.771
+vbp_v = 0.87
+kn_hz_per_v = 1520000000.0
+kp_hz_per_v = -560000000.0
+r_ohm = 10300.0
+c2_f = 1.05e-12
+i_int_up_a = 4.7e-06
+i_int_dn_a = 4.8e-06
+i_prop_up_a = 2.8e-05
+i_prop_dn_a = 2.85e-05
+
+[[end_gains]]
+band = 5
+temp_c = -40.0
+vctrl_v = 0.812
+vbn_v = 0.79
+vbp_v = 0.806
+kn_hz_per_v = 1250000000.0
+kp_hz_per_v = -430000000.0
+r_ohm = 12100.0
+c2_f = 9.6e-13
+i_int_up_a = 4.2e-06
+i_int_dn_a = 4.1e-06
+i_prop_up_a = 2.5e-05
+i_prop_dn_a = 2.45e-05
+
+[[end_gains]]
+band = 5
+temp_c = 105.0
+vctrl_v = 0.9714
+vbn_v = 0.745
+vbp_v = 0.975
+kn_hz_per_v = 1580000000.0
+kp_hz_per_v = -590000000.0
+r_ohm = 10100.0
+c2_f = 1.06e-12
+i_int_up_a = 4.8e-06
+i_int_dn_a = 4.9e-06
+i_prop_up_a = 2.85e-05
+i_prop_dn_a = 2.9e-05
