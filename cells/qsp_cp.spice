@@ -1,13 +1,14 @@
 .subckt qsp_cp up upb dn dnb vcp vctrl vbp vdd vss
 
 * PUMP CURRENTS
-* One unit is an nfet_01v8 W=0.8 L=2 on vcp, about 1/56 of a stage tail current (2.2 uA at the
-* typical lock point). Driven by the PFD, a unit delivers about 1.4 uA of integral and 1.1 to 1.4 uA
+* One unit is an nfet_01v8 W=0.8 L=2 on vcp, about 1/56 of a stage tail current (2.1 uA at the
+* typical lock point). Driven by the PFD, a unit delivers about 1.5 uA of integral and 0.7 to 1.3 uA
 * of proportional charge per unit of phase error, less than it holds at DC, so the counts come from
-* the loop model fitted on that charge. 3 and 19 units hold the bandwidth within the reference over
-* 17 to 37 and the peaking under 1.4 dB where the ring's gain on vbp is usable. Two integral units
-* narrow the window where up and down match to 60 mV at ss, 75 MHz.
-.param mint=3 mprop=19
+* the loop model fitted on that charge. 3 and 14 units hold the reference over the bandwidth between
+* 20 and 35 and the peaking under 1.25 dB at the three corners and at every crossing of supply and
+* temperature, with both references. Two integral units narrow the window where up and down match
+* to 60 mV at ss, 75 MHz.
+.param mint=3 mprop=14
 
 * AMPLIFIER BIAS
 XMb1 ga vcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit for the amplifier tails

@@ -465,3 +465,9 @@ crossing (N17).
        the swap gates are sized for the cold case.
      - Not covered yet: ``crossings`` and ``generator_arming`` in
        ``signoff/pending``.
+   * - N18
+     - At -40 °C, slow or typical, band 7 locks where the ring's gain on vbp
+       collapsed or turned positive.
+     - major
+     - Diode segments switched at their sources.
+     - The cold ``model`` rows at ss and tt.

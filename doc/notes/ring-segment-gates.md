@@ -22,3 +22,5 @@ We confirmed it with held-vbn runs of a four-stage ring at the old fit's lock po
 A band segment is now switched at its gates, with its sources on vdd. The bias device's gate takes vbp through a transmission gate and is pulled to vdd when the segment is off. The diode's gate takes the output through a transmission gate and is pulled to vdd when off. An off segment then has no floating node and no device that follows vbp. The bias generator's replica, vbp and pump legs are switched the same way, so they still copy the stage.
 
 With the gate-switched cell the held-vbn runs gave -683 MHz/V in band 1 at tt_1v80_27c and -627 and -872 MHz/V in bands 0 and 1 at ff_1v89_m40c. The `vco` bench rows stay met at the three corners and both temperature ends (schematic, `signoff sim signoff/quasp.toml vco` at each corner): 577 MHz is the highest low end (ff_1v89_m40c, 105 C), 965 MHz the lowest high end (ss_1v71_105c, -40 C) and 61% the least overlap.
+
+The diode segments have since moved to source switches, because their gate switches lagged and clipped the gate's swing at large swing (see the note on the diode segments' switches).
