@@ -59,6 +59,10 @@ REACH_MARGIN = 1.45
 LOCK_TOLERANCE = 1e-2
 LOCK_STEPS = 5
 GAIN_STEP = 0.025
+# Points of a tuning curve closer than this are averaged into one, and a lock search whose last
+# two points lie this close takes one more point a gain step away: a count scatters by about 0.2%,
+# so two points 1 mV apart gave a slope of the wrong sign (band 1 at tt, 1.89 V, -40 C).
+CURVE_SPACING = 5e-3
 
 # BIAS AND PUMPS
 TRACK_STEP = 0.02
@@ -72,10 +76,13 @@ WINDOW_MATCH = 0.05
 GATE_HZ = 10e6
 
 # PFD AND DIVIDER
-# The detector run's offsets span the errors of a settling loop's first cycles.
+# The detector run's offsets span the errors of a settling loop's first cycles, up to 4 ns at
+# ff_1v89_m40c, where the proportional pump's charge per ns grows from 14 to 25 uA between
+# 1.2 and 4 ns. The small-signal currents are fitted over the offsets up to SLOPE_SPAN.
 DETECTOR_SPACING = 10e-9
 DETECTOR_COINCIDENT = 3
-DETECTOR_OFFSETS = [0.1e-9, -0.1e-9, 0.4e-9, -0.4e-9, 1.2e-9, -1.2e-9]
+DETECTOR_OFFSETS = [0.1e-9, -0.1e-9, 0.4e-9, -0.4e-9, 1.2e-9, -1.2e-9, 2.5e-9, -2.5e-9, 4e-9, -4e-9]
+SLOPE_SPAN = 1.2e-9
 DETECTOR_SETTLE = 40e-9
 DETECTOR_STEP = 10e-12
 DETECTOR_MAX_STEP = 100e-12  # trtol=1 refines the pulses; the ceiling only paces the quiet spans
@@ -217,8 +224,10 @@ class Bench:
     def oscillator_deck(self, point, title):
         # KLU gives the same time points and frequencies as the default solver here, in two thirds of the time.
         # reltol=2e-3 takes 30% off a count, with no step rejected, and moves its frequency by under 0.1%.
+        # The ring's operating point needs gmin stepping at every point, so noopiter goes to it at once:
+        # the direct Newton start hit a singular matrix at one vctrl of band 7 at ss_1v71_105c.
         return self.head(title, point.temp) + self.ring(point) + [
-            f".options method=trap klu reltol={OSCILLATOR_RELTOL:g}"]
+            f".options method=trap klu noopiter reltol={OSCILLATOR_RELTOL:g}"]
 
     def session(self, point):
         """The tracking ring at the point's temperature, parsed once and kept for the tracking points there
@@ -357,6 +366,10 @@ class Bench:
                 break
         else:
             raise FitError(f"band {band} at {temp:g} C: no lock point within {LOCK_STEPS} steps")
+        if min(abs(other.vctrl - point.vctrl) for other in points[:-1]) < CURVE_SPACING:
+            points.append(self.tracking(band, temp, point.vctrl + GAIN_STEP,
+                                        self.target * (1 + RELATIVE_GAIN_GUESS * GAIN_STEP), SEARCH_MARGIN,
+                                        f"{name}_spread"))
         pairs = [(point.vctrl, point.frequency) for point in points]
         return fitting.crossing_point(pairs, self.target), points
 
@@ -527,7 +540,7 @@ class Bench:
         """The Fit's end gains at a lock point at temp, with the filter's C2 of the corner."""
         bias = self.bias(vctrl, band, temp)
         kn, kp, loads = self.held_gains(band, bias["vbn"], bias["vbp"], bias["vtrim"], temp)
-        _, currents = self.detector(vctrl, band, loads["vbp"], temp)
+        _, currents, _ = self.detector(vctrl, band, loads["vbp"], temp)
         gains = gains_at_lock(vctrl, bias, kn, kp, loads, currents, c2)
         self.note(f"{self.corner} {temp:g} C: lock band {band} at {vctrl:.4f} V, vbn {bias['vbn']:.4f} V, "
                   f"vbp {bias['vbp']:.4f} V, kn {kn / 1e6:.1f} MHz/V, kp {kp / 1e6:.1f} MHz/V, "
@@ -546,9 +559,11 @@ class Bench:
         the reset pulse; then each offset in DETECTOR_OFFSETS (feedback minus reference) gets
         one cycle, long enough for vbp to settle back. Zero-volt meters give the charges.
 
-        Returns the reset pulse and {pump current name: charge slope in A}, each slope fitted over
-        the offsets of one sign, so a fixed charge per event drops out. These are the currents the
-        sampled loop sees; the pumps' turn-on makes them smaller than the currents held at DC.
+        Returns the reset pulse, {pump current name: charge slope in A}, each slope fitted over
+        the offsets of one sign up to SLOPE_SPAN, so a fixed charge per event drops out, and
+        {pump current name: ((offset, charge), ...)} over every offset of that sign, magnitudes in
+        increasing offset. The slopes are the currents the sampled loop sees for small errors; the
+        pumps' turn-on makes them smaller than the currents held at DC.
         """
         edges = [(DETECTOR_SPACING * (index + 1), 0.0) for index in range(DETECTOR_COINCIDENT)]
         start = edges[-1][0]
@@ -613,19 +628,10 @@ class Bench:
             for kind in charges:
                 current = vector(plot, f"i(v{kind})")[inside]
                 charges[kind][offset] = float(np.trapezoid(current, time[inside]))
-        slopes = {}
         for kind, by_offset in charges.items():
-            late = [(offset, charge) for offset, charge in by_offset.items() if offset > 0]
-            early = [(offset, charge) for offset, charge in by_offset.items() if offset < 0]
-            # Feedback late drives the lowering side, so its charge falls as the offset grows.
-            slopes[f"{kind}_dn"] = -fitting.slope(*zip(*late))
-            slopes[f"{kind}_up"] = -fitting.slope(*zip(*early))
             self.note(f"{self.corner} {temp:g} C: {kind} pump charge " + ", ".join(
                 f"{value * 1e15:.2f} fC at {offset * 1e12:.0f} ps" for offset, value in sorted(by_offset.items())))
-        for name, value in slopes.items():
-            if value <= 0:
-                raise FitError(f"the {name} pump's charge does not follow the phase error")
-        return reset, slopes
+        return (reset, *pump_charges(charges))
 
     def pfd_load(self):
         """The PFD as the divider's load, held in preset: every input but fb and preset, and any
@@ -675,6 +681,41 @@ class Bench:
                 raise FitError(f"no {output} edge after {settled:g} s")
             delay += float(np.mean(fitting.edge_delays(edges[source], later)))
         return delay
+
+
+def curve_points(points):
+    """(vctrl, frequency) pairs in increasing vctrl, with each run of points closer than CURVE_SPACING
+    to the one before averaged into one."""
+    groups = []
+    for vctrl, frequency in sorted((float(vctrl), float(frequency)) for vctrl, frequency in points):
+        if groups and vctrl - groups[-1][-1][0] < CURVE_SPACING:
+            groups[-1].append((vctrl, frequency))
+        else:
+            groups.append([(vctrl, frequency)])
+    return [(float(np.mean([v for v, _ in group])), float(np.mean([f for _, f in group]))) for group in groups]
+
+
+def pump_charges(charges):
+    """{pump current name: slope in A} and {pump current name: ((width, charge), ...)} from
+    {"int" or "prop": {offset: charge}}, the charge into the node for each offset of the feedback
+    edge. Each slope is fitted over the offsets of one sign up to SLOPE_SPAN, and each table holds
+    every offset of that sign, as magnitudes in increasing width."""
+    slopes, tables = {}, {}
+    for kind, by_offset in charges.items():
+        late = [(offset, charge) for offset, charge in by_offset.items() if offset > 0]
+        early = [(offset, charge) for offset, charge in by_offset.items() if offset < 0]
+        # Feedback late drives the lowering side, so its charge falls as the offset grows.
+        slopes[f"{kind}_dn"] = -fitting.slope(*zip(*[pair for pair in late if pair[0] <= SLOPE_SPAN]))
+        slopes[f"{kind}_up"] = -fitting.slope(*zip(*[pair for pair in early if -pair[0] <= SLOPE_SPAN]))
+        tables[f"{kind}_dn"] = tuple(sorted((offset, -charge) for offset, charge in late))
+        tables[f"{kind}_up"] = tuple(sorted((-offset, charge) for offset, charge in early))
+    for name, value in slopes.items():
+        if value <= 0:
+            raise FitError(f"the {name} pump's charge does not follow the phase error")
+    for name, points in tables.items():
+        if any(later <= earlier for (_, earlier), (_, later) in zip(points, points[1:])):
+            raise FitError(f"the {name} pump's charge does not rise with the pulse width")
+    return slopes, tables
 
 
 def gains_at_lock(vctrl, bias, kn, kp, loads, currents, c2):
@@ -731,7 +772,7 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
         bias = bench.bias(vctrl, band)
         static, window = bench.pumps(vctrl, bias["vbp"], band)
         kn, kp, loads = bench.held_gains(band, bias["vbn"], bias["vbp"], bias["vtrim"])
-        reset, currents = bench.detector(vctrl, band, loads["vbp"])
+        reset, currents, charges = bench.detector(vctrl, band, loads["vbp"])
         bench.note(f"{corner}: pump currents held at the lock point " + ", ".join(
             f"{name} {value * 1e6:.2f} uA" for name, value in static.items()) + "; from the charge per cycle " + ", ".join(
             f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()))
@@ -786,10 +827,8 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
                 else:
                     ends[(cold_band, end)] = bench.lock_gains(end_vctrl, cold_band, end, c2)
 
-        lock_curves = {}
-        for key, known_points in curves.items():
-            pairs = sorted({round(float(point.vctrl), 6): float(point.frequency) for point in known_points}.items())
-            lock_curves[key] = tuple(pairs)
+        lock_curves = {key: tuple(curve_points((point.vctrl, point.frequency) for point in known_points))
+                       for key, known_points in curves.items()}
 
         search = {key: float(hz) for key, hz in search.items()}
         fit = Fit(
@@ -800,7 +839,7 @@ def measure_fit(directory, header, netlist, corner, vdd, temp, fref, ramp=True):
             i_int_up_a=currents["int_up"], i_int_dn_a=currents["int_dn"],
             i_prop_up_a=currents["prop_up"], i_prop_dn_a=currents["prop_dn"],
             c1_f=c1, c2_f=own["c2_f"], pfd_reset_s=reset, divider_delay_s=delay,
-            search_table_hz=search, lock_curves=lock_curves, end_gains=ends,
+            search_table_hz=search, lock_curves=lock_curves, end_gains=ends, pump_charge=charges,
         )
         extras = {"c_vbn_f": loads["vbn"], "c_vbp_f": loads["vbp"], "c2_filter_f": c2, "c_bias_vbp_f": bias["c_vbp_f"],
                   "runs": bench.runs, "points": bench.points}

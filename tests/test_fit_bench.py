@@ -61,3 +61,54 @@ def test_end_gains_take_each_measurement_under_its_own_name():
                      "i_int_dn_a": 4.1e-6, "i_prop_up_a": 22e-6, "i_prop_dn_a": 27e-6}
     with pytest.raises(KeyError):
         fit.gains_at_lock(0.83, bias, 5.0e9, -0.59e9, loads, {"int_up": 4.5e-6}, 0.6e-12)
+
+
+# PUMP CHARGE
+
+def detector_charges(up_ua, dn_ua, wide_ua):
+    """Charges of a pump pair whose sides run at up_ua and dn_ua uA, and at wide_ua past 1.2 ns."""
+    charges = {}
+    for kind, scale in (("int", 1.0), ("prop", 5.0)):
+        by_offset = {}
+        for offset in fit.DETECTOR_OFFSETS:
+            width = abs(offset)
+            current = up_ua if offset < 0 else dn_ua
+            charge = scale * 1e-6 * (current * min(width, 1.2e-9) + wide_ua * max(width - 1.2e-9, 0.0))
+            by_offset[offset] = charge if offset < 0 else -charge
+        charges[kind] = by_offset
+    return charges
+
+
+@pytest.mark.parametrize("up_ua, dn_ua", [(4.0, 6.0), (6.0, 4.0)])
+def test_pump_charges_give_each_side_its_slope_and_table(up_ua, dn_ua):
+    slopes, tables = fit.pump_charges(detector_charges(up_ua, dn_ua, 20.0))
+    assert slopes["int_up"] == pytest.approx(up_ua * 1e-6) and slopes["int_dn"] == pytest.approx(dn_ua * 1e-6)
+    assert slopes["prop_up"] == pytest.approx(5 * up_ua * 1e-6) and slopes["prop_dn"] == pytest.approx(5 * dn_ua * 1e-6)
+    widths = sorted({abs(offset) for offset in fit.DETECTOR_OFFSETS})
+    assert [width for width, _ in tables["int_dn"]] == widths
+    assert tables["int_up"][2][1] == pytest.approx(up_ua * 1e-6 * 1.2e-9, abs=1e-21)
+    assert tables["int_dn"][-1][1] == pytest.approx(1e-6 * (dn_ua * 1.2e-9 + 20.0 * 2.8e-9), abs=1e-21)
+    assert tables["prop_dn"][-1][1] == pytest.approx(5e-6 * (dn_ua * 1.2e-9 + 20.0 * 2.8e-9), abs=1e-21)
+
+
+def test_pump_charges_that_fall_with_the_width_fail():
+    charges = detector_charges(4.0, 6.0, 20.0)
+    charges["prop"][4e-9] = charges["prop"][2.5e-9] / 2
+    with pytest.raises(fit.FitError, match="prop_dn"):
+        fit.pump_charges(charges)
+    charges = detector_charges(4.0, 6.0, 20.0)
+    charges["int"] = {offset: -charge for offset, charge in charges["int"].items()}
+    with pytest.raises(fit.FitError, match="does not follow"):
+        fit.pump_charges(charges)
+
+
+# TUNING CURVES
+
+def test_curve_points_average_points_closer_than_the_spacing():
+    def flat(points):
+        return [value for point in points for value in point]
+    points = [(0.971, 382e6), (0.8372, 601e6), (0.8379, 602e6), (0.90, 500e6)]
+    assert flat(fit.curve_points(points)) == pytest.approx(flat([(0.83755, 601.5e6), (0.90, 500e6), (0.971, 382e6)]))
+    chained = [(0.80, 800e6), (0.80 + 0.99 * fit.CURVE_SPACING, 790e6), (0.80 + 1.5 * fit.CURVE_SPACING, 780e6)]
+    assert flat(fit.curve_points(chained)) == pytest.approx([0.80 + 2.49 / 3 * fit.CURVE_SPACING, 790e6])
+    assert fit.curve_points([(0.81, 780e6), (0.80, 800e6)]) == [(0.80, 800e6), (0.81, 780e6)]

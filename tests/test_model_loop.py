@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quasp.model import (Circuit, CurveOscillator, Fit, FitError, LinearOscillator, LockDetector, Loop, ModelError,
+from quasp.model import (Circuit, ConstantOscillator, CurveOscillator, Fit, FitError, LinearOscillator, LockDetector, Loop, ModelError,
                          agreement_pct, band_search, cal_clk_levels, count_slips, lock_time, nearest_errors, power_up,
                          start_errors, step_response, temperature_ramp)
 
@@ -305,3 +305,89 @@ def test_ramp_headroom_is_the_hot_lock_point(fit):
 def test_ramp_too_fast_to_follow_slips(fit):
     # 145 C in 1.45 us moves the lock point by 130 mV, faster than the integral pump follows.
     assert temperature_ramp(fit, rate_c_per_s=1e8).slips > 0
+
+
+# PUMP CHARGE AGAINST PULSE WIDTH
+
+NS = 1e-9
+FC = 1e-15
+
+
+def charge_tables(int_up, int_dn, prop_up=None, prop_dn=None):
+    """Tables at 1, 2 and 3 ns; the proportional ones default to the integral ones times five."""
+    def table(charges):
+        return tuple(zip((1e-9, 2e-9, 3e-9), (float(f"{charge}e-15") for charge in charges)))
+    prop_up = prop_up or [5 * charge for charge in int_up]
+    prop_dn = prop_dn or [5 * charge for charge in int_dn]
+    return {"int_up": table(int_up), "int_dn": table(int_dn), "prop_up": table(prop_up), "prop_dn": table(prop_dn)}
+
+
+def test_a_table_gives_the_current_at_each_width(fit):
+    # 2, 5 and 9 fC at 1, 2 and 3 ns: 3 uA up to 2 ns, then 4 uA; over a 1 uA scalar, factors 3 and 4.
+    case = dataclasses.replace(fit, i_int_up_a=1e-6, pump_charge=charge_tables([2, 5, 9], [1, 2, 3]))
+    circuit = Circuit.from_fit(case)
+    assert circuit.factor("int_up", 0.0) == pytest.approx(3.0)
+    assert circuit.factor("int_up", 1.999 * NS) == pytest.approx(3.0)
+    assert circuit.factor("int_up", 2.5 * NS) == pytest.approx(4.0)
+    assert circuit.factor("int_up", 50 * NS) == pytest.approx(4.0)
+    assert circuit.next_break("int_up", 0.5 * NS) == pytest.approx(1.5 * NS, abs=1e-18)
+    assert circuit.next_break("int_up", 2.5 * NS) == math.inf
+    assert Circuit.from_fit(fit).factor("int_up", 2.5 * NS) == 1.0
+
+
+@pytest.mark.parametrize("start, side, charge", [(2.5 * NS, "int_dn", -(2 * 1 + 1 * 0.5)),
+                                                 (-2.5 * NS, "int_up", 3 * 2 + 4 * 0.5)])
+def test_one_wide_pulse_moves_vctrl_by_the_tables_charge(fit, start, side, charge):
+    # Feedback late raises the PFD's up output, which drives the pump's lowering side, and early the
+    # raising side; the tables differ, so a swapped side or a lost step of current shows.
+    case = dataclasses.replace(fit, pfd_reset_s=0.0, divider_delay_s=0.0,
+                               pump_charge=charge_tables([2, 5, 9], [1, 2, 3]))
+    loop = Loop.place(Circuit.from_fit(case), ConstantOscillator(TARGET), 0.8, start)
+    while not (loop.ref_edges and loop.fb_edges) or loop.up or loop.dn:
+        loop._step()
+    assert len(loop.ref_edges) == len(loop.fb_edges) == 1
+    assert (loop.vctrl - 0.8) * case.c1_f == pytest.approx(charge * FC, rel=1e-9, abs=1e-21)
+
+
+def test_tables_with_the_scalar_slopes_change_nothing(fit):
+    tables = {name: tuple((width, getattr(fit, f"i_{name}_a") * width) for width in (0.5 * NS, 1 * NS, 3 * NS))
+              for name in ("int_up", "int_dn", "prop_up", "prop_dn")}
+    plain = step_response(fit, 1.3e-9, cycles=80, vctrl_v=0.78)
+    shaped = step_response(dataclasses.replace(fit, pump_charge=tables), 1.3e-9, cycles=80, vctrl_v=0.78)
+    assert shaped == pytest.approx(plain, abs=1e-16)
+
+
+def test_a_stronger_wide_pulse_pulls_in_faster(fit):
+    # The proportional pump's charge per ns doubles past 1 ns, as at ff_1v89_m40c, so the error of a
+    # start far from lock peaks lower.
+    flat = {name: tuple((width, getattr(fit, f"i_{name}_a") * width) for width in (0.5 * NS, 1 * NS, 4 * NS))
+            for name in ("int_up", "int_dn", "prop_up", "prop_dn")}
+    convex = dict(flat)
+    for name in ("prop_up", "prop_dn"):
+        current = getattr(fit, f"i_{name}_a")
+        convex[name] = ((0.5 * NS, current * 0.5 * NS), (1 * NS, current * 1 * NS), (4 * NS, current * 7 * NS))
+    errors = {name: step_response(dataclasses.replace(fit, pump_charge=tables), 3e-9, cycles=40, vctrl_v=0.74)
+              for name, tables in (("flat", flat), ("convex", convex))}
+    assert np.max(np.abs(errors["convex"])) < 0.9 * np.max(np.abs(errors["flat"]))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('pump = "prop_dn"', 'pump = "prop_down"'), "wrong set of pumps"),
+    (lambda text: text.replace('pump = "prop_dn"', 'pump = "prop_up"'), "given twice"),
+    (lambda text: text.replace("width_s = [1e-09, 2e-09, 3e-09]\ncharge_c = [2e-15",
+                               "width_s = [2e-09, 1e-09, 3e-09]\ncharge_c = [2e-15"), "increasing width"),
+    (lambda text: text.replace("charge_c = [2e-15, 5e-15, 9e-15]", "charge_c = [2e-15, 5e-15, 4e-15]"),
+     "does not rise"),
+    (lambda text: text.replace("charge_c = [2e-15, 5e-15, 9e-15]", "charge_c = [2e-15, 5e-15]"), "differ in length"),
+    (lambda text: text.replace('pump = "int_up"', 'pump = "int_up"\nunit = "fC"'), "wrong key set"),
+    (lambda text: text.replace("charge_c = [2e-15, 5e-15, 9e-15]", 'charge_c = [2e-15, 5e-15, "9 fC"]'),
+     "bad value|invalid"),
+])
+def test_a_bad_charge_table_fails(tmp_path, fit, change, message):
+    path = tmp_path / "fit.toml"
+    dataclasses.replace(fit, pump_charge=charge_tables([2, 5, 9], [1, 2, 3])).to_toml(path)
+    assert Fit.from_toml(path).pump_charge == dataclasses.replace(
+        fit, pump_charge=charge_tables([2, 5, 9], [1, 2, 3])).pump_charge
+    path.write_text(change(path.read_text()))
+    with pytest.raises(FitError, match=message):
+        Fit.from_toml(path)

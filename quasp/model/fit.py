@@ -8,6 +8,7 @@ COLD_C = -40.0
 HOT_C = 105.0
 END_KEYS = ("vctrl_v", "vbn_v", "vbp_v", "kn_hz_per_v", "kp_hz_per_v", "r_ohm", "c2_f", "i_int_up_a", "i_int_dn_a",
             "i_prop_up_a", "i_prop_dn_a")
+PUMPS = ("int_up", "int_dn", "prop_up", "prop_dn")
 
 
 class FitError(ValueError):
@@ -39,6 +40,10 @@ class Fit:
     are, each measured at that temperature. The ramp takes kp, R, C2 and the pumps from them,
     linear in temperature between the two. A band with lock curves at both -40 and 105 C
     must have end gains at both.
+
+    pump_charge maps each pump side (PUMPS) to ((width, charge), ...): the net charge of one
+    detector event against the difference of the PFD's pulse widths, in increasing width,
+    each a magnitude. Empty, the pumps run at their scalar currents however long a pulse is.
     """
 
     corner: str
@@ -68,6 +73,7 @@ class Fit:
     search_table_hz: dict[tuple[int, float], float] = field(default_factory=dict)
     lock_curves: dict[tuple[int, float], tuple[tuple[float, float], ...]] = field(default_factory=dict)
     end_gains: dict[tuple[int, float], dict[str, float]] = field(default_factory=dict)
+    pump_charge: dict[str, tuple[tuple[float, float], ...]] = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("divide", "lock_band"):
@@ -86,6 +92,11 @@ class Fit:
                 raise FitError(f"end gains for band {band} at {temp:g} C have a wrong key set ({extra[0]})")
         self.end_gains = {(int(band), float(temp)): {name: float(gains[name]) for name in END_KEYS}
                           for (band, temp), gains in self.end_gains.items()}
+        if self.pump_charge and set(self.pump_charge) != set(PUMPS):
+            extra = sorted(set(self.pump_charge) - set(PUMPS)) or sorted(set(PUMPS) - set(self.pump_charge))
+            raise FitError(f"pump charge tables have a wrong set of pumps ({extra[0]})")
+        self.pump_charge = {name: tuple((float(width), float(charge)) for width, charge in points)
+                            for name, points in self.pump_charge.items()}
         self.check()
 
     @property
@@ -159,6 +170,16 @@ class Fit:
             for name in ("r_ohm", "c2_f", "i_int_up_a", "i_int_dn_a", "i_prop_up_a", "i_prop_dn_a"):
                 if gains[name] <= 0:
                     raise FitError(f"end gains for band {band} at {temp:g} C: {name} must be positive")
+        for name, points in self.pump_charge.items():
+            widths = [width for width, _ in points]
+            if len(points) < 2:
+                raise FitError(f"pump charge table {name} needs at least two points")
+            if any(not math.isfinite(value) for point in points for value in point) or widths[0] <= 0:
+                raise FitError(f"pump charge table {name} holds an invalid point")
+            if any(b <= a for a, b in zip(widths, widths[1:])):
+                raise FitError(f"pump charge table {name} is not in increasing width")
+            if any(b <= a for a, b in zip((charge for _, charge in points), (charge for _, charge in points[1:]))):
+                raise FitError(f"pump charge table {name} does not rise with the width")
         for band, temp in sorted(self.lock_curves):
             if temp != COLD_C or (band, HOT_C) not in self.lock_curves:
                 continue
@@ -185,7 +206,8 @@ class Fit:
         search = data.pop("search", [])
         curves = data.pop("lock_curve", [])
         ends = data.pop("end_gains", [])
-        scalars = {item.name for item in fields(cls)} - {"search_table_hz", "lock_curves", "end_gains"}
+        charges = data.pop("pump_charge", [])
+        scalars = {item.name for item in fields(cls)} - {"search_table_hz", "lock_curves", "end_gains", "pump_charge"}
         unknown = sorted(set(data) - scalars)
         missing = sorted(scalars - set(data))
         if unknown:
@@ -210,10 +232,18 @@ class Fit:
                     raise FitError(f"bad value: an end_gains entry for band {entry['band']} holds a value that is "
                                    "not a number")
                 gains[(entry["band"], entry["temp_c"])] = {name: entry[name] for name in END_KEYS}
+            pumps = {}
+            for entry in charges:
+                _only(entry, {"pump", "width_s", "charge_c"}, "pump_charge")
+                if len(entry["width_s"]) != len(entry["charge_c"]):
+                    raise FitError("pump_charge width_s and charge_c differ in length")
+                if entry["pump"] in pumps:
+                    raise FitError(f"pump_charge {entry['pump']} given twice")
+                pumps[entry["pump"]] = tuple(zip(entry["width_s"], entry["charge_c"]))
             values = {name: data[name] for name in scalars}
             for name in scalars - {"corner", "divide", "lock_band", "window_v"}:
                 values[name] = float(values[name])
-            return cls(**values, search_table_hz=table, lock_curves=lock, end_gains=gains)
+            return cls(**values, search_table_hz=table, lock_curves=lock, end_gains=gains, pump_charge=pumps)
         except (TypeError, ValueError) as error:
             if isinstance(error, FitError):
                 raise
@@ -222,7 +252,7 @@ class Fit:
     def to_toml(self, path):
         lines = []
         for item in fields(self):
-            if item.name in ("search_table_hz", "lock_curves", "end_gains"):
+            if item.name in ("search_table_hz", "lock_curves", "end_gains", "pump_charge"):
                 continue
             lines.append(f"{item.name} = {_value(getattr(self, item.name))}")
         for (band, temp), hz in sorted(self.search_table_hz.items()):
@@ -233,6 +263,10 @@ class Fit:
         for (band, temp), gains in sorted(self.end_gains.items()):
             lines += ["", "[[end_gains]]", f"band = {band}", f"temp_c = {_value(temp)}"]
             lines += [f"{name} = {_value(gains[name])}" for name in END_KEYS]
+        for name in PUMPS if self.pump_charge else ():
+            points = self.pump_charge[name]
+            lines += ["", "[[pump_charge]]", f"pump = {_value(name)}", f"width_s = {_value([w for w, _ in points])}",
+                      f"charge_c = {_value([q for _, q in points])}"]
         Path(path).write_text("\n".join(lines) + "\n")
 
 

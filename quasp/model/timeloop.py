@@ -1,3 +1,4 @@
+import bisect
 import math
 from collections import deque
 from dataclasses import dataclass, replace
@@ -6,6 +7,8 @@ import numpy as np
 
 from .oscillator import LinearOscillator, between
 
+# Two times closer than this are one: an elapsed time read just short of a break still takes the new current.
+SAME_TIME_S = 1e-18
 END_GAINS = ("kp_hz_per_v", "r_ohm", "c2_f", "i_int_up_a", "i_int_dn_a", "i_prop_up_a", "i_prop_dn_a")
 
 
@@ -25,6 +28,12 @@ class Circuit:
     ends holds (temperature, values in END_GAINS order) from the fit's end gains; at() then
     gives the circuit at a temperature, each of those linear in temperature between the ends.
     Without ends the circuit is the same at every temperature.
+
+    shapes holds (pump, breaks, factors) from the fit's pump charge tables: a pump side's
+    current is its scalar current times factors[k] while the time since its PFD output rose,
+    less the reset pulse, lies in [breaks[k - 1], breaks[k]). The factors are the tables'
+    slopes over the scalar currents, so a wide pulse carries the current a wide pulse draws.
+    Without shapes every pump runs at its scalar current.
     """
 
     fref_hz: float
@@ -40,6 +49,7 @@ class Circuit:
     pfd_reset_s: float
     divider_delay_s: float
     ends: tuple = ()
+    shapes: tuple = ()
 
     @classmethod
     def from_fit(cls, fit, band=None, **changes):
@@ -53,8 +63,25 @@ class Circuit:
         if band is not None:
             values["ends"] = tuple(sorted((temp, tuple(gains[name] for name in END_GAINS))
                                           for temp, gains in fit.ends(band).items()))
+        values["shapes"] = tuple(pump_shape(name, points, getattr(fit, f"i_{name}_a"))
+                                 for name, points in sorted(fit.pump_charge.items()))
         values.update(changes)
         return cls(**values)
+
+    def factor(self, pump, elapsed_s):
+        """A pump side's current over its scalar current, elapsed_s after the reset pulse's length."""
+        for name, breaks, factors in self.shapes:
+            if name == pump:
+                return factors[bisect.bisect_right(breaks, elapsed_s + SAME_TIME_S)]
+        return 1.0
+
+    def next_break(self, pump, elapsed_s):
+        """Time from elapsed_s to the pump side's next change of current; inf when none is left."""
+        for name, breaks, _ in self.shapes:
+            if name == pump:
+                later = [point - elapsed_s for point in breaks if point > elapsed_s + SAME_TIME_S]
+                return min(later) if later else math.inf
+        return math.inf
 
     def at(self, temp_c):
         """The circuit at temp_c, with no ends of its own; itself when it has none."""
@@ -68,6 +95,14 @@ class Circuit:
     @property
     def period_s(self):
         return 1.0 / self.fref_hz
+
+
+def pump_shape(pump, points, scalar_a):
+    """(pump, breaks, factors) from ((width, charge), ...): the slope between each pair of
+    points over the scalar current, the first slope from zero width and the last past the end."""
+    widths = [width for width, _ in points]
+    slopes = [(q1 - q0) / (w1 - w0) for (w0, q0), (w1, q1) in zip(points, points[1:])]
+    return pump, tuple(widths[1:-1]), tuple(slope / scalar_a for slope in slopes)
 
 
 class Loop:
@@ -100,6 +135,7 @@ class Loop:
         self.x = 0.0  # V, proportional node
         self.up = False
         self.dn = False
+        self.up_since = self.dn_since = None
         self.reset_at = math.inf
         self.pending = deque()
         self.next_ref = 0
@@ -160,12 +196,25 @@ class Loop:
         circuit = self.present
         integral = proportional = 0.0
         if self.up:
-            integral -= circuit.i_int_dn_a
-            proportional -= circuit.i_prop_dn_a
+            elapsed = self.time - self.up_since - circuit.pfd_reset_s
+            integral -= circuit.i_int_dn_a * circuit.factor("int_dn", elapsed)
+            proportional -= circuit.i_prop_dn_a * circuit.factor("prop_dn", elapsed)
         if self.dn:
-            integral += circuit.i_int_up_a
-            proportional += circuit.i_prop_up_a
+            elapsed = self.time - self.dn_since - circuit.pfd_reset_s
+            integral += circuit.i_int_up_a * circuit.factor("int_up", elapsed)
+            proportional += circuit.i_prop_up_a * circuit.factor("prop_up", elapsed)
         return integral, proportional
+
+    def next_change(self):
+        """Time of the next change of a pump's current within a pulse; inf when none."""
+        circuit = self.present
+        soonest = math.inf
+        for high, since, pumps in ((self.up, self.up_since, ("int_dn", "prop_dn")),
+                                   (self.dn, self.dn_since, ("int_up", "prop_up"))):
+            if high:
+                elapsed = self.time - since - circuit.pfd_reset_s
+                soonest = min([soonest] + [circuit.next_break(pump, elapsed) for pump in pumps])
+        return self.time + soonest
 
     # STATE OVER AN INTERVAL
 
@@ -217,6 +266,7 @@ class Loop:
         ref_time = self.next_ref * self.period
         fb_time = self.pending[0] if self.pending else math.inf
         event = min(ref_time, fb_time, self.reset_at)
+        change = self.next_change()
 
         integral, proportional = self.currents()
         frequency, slope = self.oscillator.frequency(self.vctrl, self.temp_c)
@@ -224,7 +274,7 @@ class Loop:
             raise ModelError("the oscillator frequency fell to zero")
         settled = proportional * self.present.r_ohm
         terms = (frequency, slope, integral, settled, self.x - settled)
-        h = event - self.time
+        h = min(event, change) - self.time
         if h > 0 and self._phase_after(h, *terms) >= self.count:
             h = self._crossing(h, terms)
             self._advance(h, *terms)
@@ -233,6 +283,9 @@ class Loop:
             return
         if h > 0:
             self._advance(h, *terms)
+        if change < event:
+            self.time = change
+            return
         self.time = event
 
         if event == self.reset_at:
@@ -243,6 +296,7 @@ class Loop:
             self.fb_edges.append(event)
             if not self.dn:
                 self.dn = True
+                self.dn_since = event
                 if self.up:
                     self.reset_at = event + circuit.pfd_reset_s
         else:
@@ -253,6 +307,7 @@ class Loop:
             self.next_ref += 1
             if not self.up:
                 self.up = True
+                self.up_since = event
                 if self.dn:
                     self.reset_at = event + circuit.pfd_reset_s
 
