@@ -321,12 +321,16 @@ def search_control(header, netlist, directory, vdd, band, points, start):
 def long_run(header, netlist, directory, vdd, band, points, control):
     """The long run at the searched vctrl, again along the search's line while it misses.
 
-    It starts from its own operating point, as the positions always have. Returns vctrl,
-    frequency, positions, period, the run's initial levels and the code runs' stop."""
+    The first starts from its own operating point, as the positions always have, and a later one
+    from the one before's levels as nodesets: on one mismatch sample at tt_1v80_27c a second run
+    started afresh 2 mV away stopped at its first time point. Returns vctrl, frequency, positions,
+    period, the run's initial levels and the code runs' stop."""
+    start = None
     for attempt in range(LONG_RUNS):
         raw = f"long{attempt}.raw"
         (plot,), levels = ring_session(header, netlist, directory, vdd, band,
-                                       [(raw, control, TRIM_RESET, LONG_STOP, RING_VECTORS)], f"long{attempt}")
+                                       [(raw, control, TRIM_RESET, LONG_STOP, RING_VECTORS)], f"long{attempt}", start)
+        start = levels
         edges = [rising(plot, f"v(ph{k})", vdd) for k in range(8)]
         position, period = phases.positions(edges, LONG_FROM, LONG_STOP)
         print(f"spacing: long run {attempt}: vctrl {control:.5f} V, {1 / period / 1e6:.2f} MHz", file=sys.stderr)
