@@ -3,15 +3,16 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/quasp.toml
 CORNER ?= tt_1v80_27c
 
-# The drawn blocks' own configurations are short and take a core or three, so they run beside the
-# main one at a lower priority, and the main run's ordered rows keep their cores.
+# The drawn blocks' own configurations take a few minutes, and they run together after the main
+# one. Beside it at a lower priority they got too little of a main run that keeps every core busy,
+# and the drawn DSC's bench, 1.8 minutes alone, passed its 15-minute time-out at every corner.
 DRAWN := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 BESIDE := nice -n 10
 
 # Each drawn configuration's output is printed after the main run's, from its log.
-SIGNOFF_ALL = verdict=0; drawn=""; \
-	for config in $(DRAWN); do $(BESIDE) signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & drawn="$$drawn $$!"; done; \
+SIGNOFF_ALL = verdict=0; \
 	signoff run $(CONFIG) || verdict=1; \
+	drawn=""; for config in $(DRAWN); do signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & drawn="$$drawn $$!"; done; \
 	for job in $$drawn; do wait $$job || verdict=1; done; \
 	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done
 
@@ -25,8 +26,8 @@ layout:
 	mkdir -p build/gds
 	for script in layout/qsp_*.py; do $(LAYOUT_PYTHON) $$script || exit 1; done
 
-# The unit tests hold one long transistor run, so they go alongside the sign-off runs, at the
-# drawn blocks' priority.
+# The unit tests hold one long transistor run, so they go alongside the sign-off runs at a lower
+# priority.
 test: layout
 	mkdir -p build
 	$(BESIDE) $(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
@@ -56,7 +57,7 @@ dsc-drawn:
 decks:
 	$(PYTHON) -c 'from quasp import spice; spice.hand_includes("$(CORNER)")'
 
-# The whole loop on transistors from preset, about an hour of one core, outside CI.
+# The whole loop on transistors from preset, about half an hour of one core, outside CI.
 loop-full:
 	mkdir -p build
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop_full.py > build/loop-full-$(CORNER).log 2>&1; \
