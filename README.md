@@ -38,40 +38,53 @@ The analog macro `qsp_pll` and the logic `qsp_ctrl` meet at these signals. Buses
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 2ec440c (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
+All figures below come from one `.ci/run` on a clean clone of commit 03684ee (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
 
 ### Oscillator, at -40 / 105 C (`vco`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Lowest frequency, slowest band (at most 600 MHz) | 193 / 392 MHz | 73 / 241 MHz | 381 / 577 MHz |
-| Highest frequency, fastest band (at least 800 MHz) | 1616 / 1637 MHz | 965 / 1165 MHz | 2458 / 2182 MHz |
-| Smallest band overlap (at least 5%) | 233 / 74% | 435 / 98% | 157 / 61% |
+| Lowest frequency, slowest band (at most 600 MHz) | 190 / 390 MHz | 71 / 240 MHz | 374 / 573 MHz |
+| Highest frequency, fastest band (at least 800 MHz) | 1690 / 1720 MHz | 1062 / 1263 MHz | 2479 / 2264 MHz |
+| Smallest band overlap (at least 5%) | 218 / 74% | 405 / 99% | 139 / 55% |
 
 ### Loop, model, at 75 / 100 MHz (`model`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Reference over bandwidth (15 to 50) | 23.7 / 25.8 | 26.8 / 27.9 | 21.0 / 19.0 |
-| Peaking (at most 1.5 dB) | 0.85 / 1.07 dB | 0.91 / 1.18 dB | 0.74 / 0.67 dB |
-| Lock time, band search included (at most 10 us) | 5.0 / 3.7 us | 5.0 / 3.5 us | 5.1 / 3.5 us |
+| Reference over bandwidth (15 to 50) | 28.1 / 25.8 | 29.0 / 25.9 | 27.0 / 25.5 |
+| Peaking (at most 1.5 dB) | 1.01 / 0.86 dB | 0.86 / 0.69 dB | 1.20 / 1.05 dB |
+| Lock time, band search included (at most 10 us) | 4.6 / 3.5 us | 4.6 / 3.5 us | 5.0 / 3.5 us |
 | Slips on the -40 to 105 C ramp (none) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Least headroom on the ramp (at least 0 mV) | 624 / 569 mV | 547 / 454 mV | 654 / 672 mV |
+| Least headroom on the ramp (at least 0 mV) | 631 / 608 mV | 544 / 525 mV | 676 / 690 mV |
+
+The ramp locks at -40 C in the band that the search keeps there and heats to 105 C and back, with the ring's gain on vbp, the loop resistance, C2 and the pump currents taken at that band's lock points at -40 and 105 C and interpolated in temperature. The pumps deliver the charge that the detector run measured for each pulse width, up to 4 ns.
+
+At -40 C the same bench holds the loop at slow process (1.71 and 1.89 V) and at typical process (1.71 V), where the search keeps the upper bands with the lock point near or below the preset:
+
+| Row at -40 C (limit), 75 / 100 MHz | ss, 1.71 V | ss, 1.89 V | tt, 1.71 V |
+|---|---|---|---|
+| Reference over bandwidth (15 to 50) | 23.3 / 20.0 | 24.7 / 23.7 | 23.9 / 21.9 |
+| Peaking (at most 1.5 dB) | 0.75 / 0.64 dB | 0.92 / 0.85 dB | 0.96 / 0.81 dB |
+| Lock time (at most 10 us) | 4.6 / 3.7 us | 4.6 / 3.5 us | 4.6 / 3.5 us |
+| Slips on the ramp to 105 C and back (none) | 0 / 0 | 0 / 0 | 0 / 0 |
+
+At ss, -40 C with 75 MHz the ramp prints -134 mV (1.71 V) and -78 mV (1.89 V) of headroom against the pumps' window measured at -40 C alone, where the integral pump's down current falls 5.3% below its up current above 0.79 V. No slip follows, and the point stands in `signoff/pending` as `control_window`. Every crossing of supply and temperature with typical, slow and fast transistors is in `doc/notes/ring-diode-segment-switches.md` (model bench, outside CI).
 
 ### Loop on transistors, 100 MHz (`loop`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 2.3 ps | 1.2 ps | 3.4 ps |
-| Settling run: frequency error, last 32 cycles (at most 100 ppm) | 0.7 ppm | 0.5 ppm | 0.4 ppm |
-| Model against the settling run, first 64 cycles (at most 20%) | 16.8% | 11.9% | 18.5% |
+| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 1.7 ps | 1.5 ps | 3.3 ps |
+| Settling run: frequency error, last 32 cycles (at most 100 ppm) | -0.3 ppm | 4.7 ppm | -0.1 ppm |
+| Model against the settling run, first 64 cycles (at most 20%) | 5.0% | 3.7% | 2.4% |
 | In-lock run: 8 ph0 and 1 fb edge per reference edge, 16 cycles | right | right | right |
 | In-lock run: 150 ps reference steps of each sign corrected | right | right | right |
-| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -16.9 ps said 0, +20.4 ps said 1 | -20.8 ps said 0, +22.1 ps said 1 | -12.3 ps said 0, +11.2 ps said 1 |
-| Power in lock, calibration running, loads on (at most 16 mW at typical) | 10.8 mW | 10.0 mW | 12.7 mW |
-| Reference spur from the control ripple (at most -35 dBc, estimate) | -47.5 dBc | -52.1 dBc | -51.2 dBc |
+| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -17.6 ps said 0, +19.0 ps said 1 | -20.5 ps said 0, +22.5 ps said 1 | -15.2 ps said 0, +14.3 ps said 1 |
+| Power in lock, calibration running, loads on (at most 16 mW at typical) | 10.8 mW | 9.6 mW | 12.3 mW |
+| Reference spur from the control ripple (at most -35 dBc, estimate) | -49.6 dBc | -49.3 dBc | -73.3 dBc |
 
-The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (4, 7 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`.
+The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (3, 5 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`.
 
 ### Sensing path (`sense`, `dsc`, `taps`)
 
@@ -82,23 +95,23 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 | DSC gain (at least 6 mV/ps) | 9.53 mV/ps | 7.20 mV/ps | 12.60 mV/ps |
 | Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
 | Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.250 / 0.250 ps | 0.236 / 0.236 ps | 0.278 / 0.278 ps |
-| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.065 ps | 0.074 ps | 0.056 ps |
+| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.074 ps | 0.070 ps | 0.070 ps |
 
-The tap row comes from `signoff sim signoff/quasp.toml taps --corner CORNER` on commit c1e0d1c, not from the CI run. The bench runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's rising edge 0.04 to 0.07 ps earlier and its falling edge by under 0.02 ps, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
+The bench behind the tap row runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's rising edge 0.07 ps earlier and its falling edge by under 0.03 ps, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
 
 ### Blocks (`frontend`, `trimstep`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| PFD reset pulse (150 to 250 ps) | 200 ps | 223 ps; 219 ps at -40 C | 167 ps |
+| PFD reset pulse (150 to 250 ps) | 203 ps | 236 ps; 232 ps at -40 C | 172 ps |
 | PFD widths follow the phase within 10% | yes | yes | yes |
-| Integral pump mismatch over its window (at most 5%) | 1.2% | 0.9% | 1.4% |
+| Integral pump mismatch over its window (at most 5%) | 1.8% | 1.5% | 3.2% |
 | Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns |
-| Trim step at the lock point (2 to 3 ps) | 3.42 ps, not met | 3.28 ps, not met | 2.65 ps |
-| Trim DNL at the lock point (at most 0.5 LSB) | 0.43 LSB | 0.44 LSB | 0.43 LSB |
-| Edge move with 300 ps bit skew, reset code to the one below and back (at most 2.7 ps) | 1.31 ps | 1.71 ps | 0.91 ps |
+| Trim step at the lock point (2 to 3 ps) | 3.27 ps, not met | 3.85 ps, not met | 2.75 ps |
+| Trim DNL at the lock point (at most 0.5 LSB) | 0.42 LSB | 0.42 LSB | 0.43 LSB |
+| Edge move with 300 ps bit skew, reset code to the one below and back (at most 2.7 ps) | 1.29 ps | 2.07 ps | 0.94 ps |
 
-The three trim rows come from `signoff sim signoff/quasp.toml trimstep --corner CORNER` on commit eb26206, not from the CI run. The bench drives the eight buffers from the ring with its bias generator at the corner's own lock point (band 4, 7 and 1), each buffer on its product load. From the reset code 8 a buffer reaches 32.2, 31.1 and 25.0 ps later at code 0 and 19.1, 18.1 and 14.7 ps earlier at code 15 (`doc/notes/trimstep-lock-point.md`).
+The trim bench drives the eight buffers from the ring with its bias generator at the corner's own lock point (band 3, 5 and 1), each buffer on its product load. From the reset code 8 a buffer reaches 30.9, 36.3 and 26.0 ps later at code 0 and 18.2, 21.5 and 15.3 ps earlier at code 15 (`doc/notes/trimstep-lock-point.md`).
 
 ### Logic (`logic`)
 
@@ -106,12 +119,12 @@ The cocotb bench around the model ran its eleven cases with no failed check, and
 
 ### Drawn comparator and DSC (`signoff/quasp_comparator.toml`, `signoff/quasp_dsc.toml`)
 
-The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The figures below are from that CI run, on the extracted netlists. signoff runs the comparator's samples at typical only, so its ss and ff figures come from `signoff sim signoff/quasp_comparator.toml comparator` at those corners.
+The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The figures below are from that CI run, on the extracted netlists, with ten mismatch samples of the comparator at each corner.
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
 | Comparator offset with mismatch, worst of ten samples (at most 5 mV) | 4.39 mV | 4.73 mV | 4.11 mV |
-| Drawn DSC gain with the right sign in both orders (at least 2.5 mV/ps) | 11.26 mV/ps | -0.12 mV/ps, not met: the run flop never takes the run | 10.36 mV/ps |
+| Drawn DSC gain with the right sign in both orders (at least 2.5 mV/ps) | 11.26 mV/ps | -0.12 mV/ps, not met: the run flop never takes the run | 11.09 mV/ps |
 
 - Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 230 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC carries 3.05 pF of wiring.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
@@ -123,25 +136,25 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 ### Spacing (`spacing`)
 
-The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and two whole offset DAC runs, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). A sample took 3.5 to 4.9 CPU minutes with six measured codes and four-cycle decisions in the CI run of 2ec440c, whose figures the table gives. With every code measured, the band search and whole decisions, samples 1 and 2 took 598 and 623 CPU s at commit c81803e (`doc/notes/spacing-bench-runtime.md`).
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and two whole offset DAC runs, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). The simulators took 181 to 196 CPU s a sample in the CI run (`doc/notes/spacing-bench-runtime.md`).
 
 | Figure (limit) | Ten samples |
 |---|---|
-| Worst adjacent spacing error before trim | 36.8 to 161.5 ps |
-| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 13.3 to 134.2 ps, not met |
-| The same with +3 or -3 ps of shared offset injected (at most 12 ps, no trim at an end stop) | 13.3 to 134.2 ps, trims at an end stop, not met |
+| Worst adjacent spacing error before trim | 31.5 to 112.0 ps |
+| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 14.0 to 81.3 ps, not met |
+| The same with +3 or -3 ps of shared offset injected (at most 12 ps, no trim at an end stop) | 14.0 to 81.3 ps, trims at an end stop, not met |
 | Least distance of a trim from its end stops | 0 in every sample |
 | Worst triple's offset, multiplexer paths and DSC together | 2.8 to 5.2 ps |
-| Offset DAC step over the bench's four-cycle window | 0.198 to 0.241 ps |
-| Self-test's worst disagreement with the map, +12 and -12 ps neighbours alone (at most one step) | 4.0 to 9.5 steps, and test_fail set |
+| Offset DAC step over a whole decision | 0.228 to 0.265 ps |
+| Self-test's worst disagreement with the map, +12 and -12 ps neighbours alone (at most one step) | 3.6 to 8.3 steps, and test_fail set |
 
-The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). In that run the bench read the DSC's step over a four-cycle window, about 15% below a whole decision's, and now reads it over a whole decision. The self-test's limit register counts steps of the largest step that the `dsc` bench measured (33 for 600 to 800 MHz, 43 written for 800 MHz), so it fails a part at 12 ps whose own step is smaller, and the per-triple path errors move its reading by several steps (`doc/notes/spacing-self-test-limit.md`).
+The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). The self-test's limit register counts steps of the largest step that the `dsc` bench measured (33 for 600 to 800 MHz, 43 written for 800 MHz), so it fails a part at 12 ps whose own step is smaller, and the per-triple path errors move its reading by several steps (`doc/notes/spacing-self-test-limit.md`).
 
 The jitter and flow rows have no bench yet. They and the rows not met are listed in `signoff/pending`, which CI prints.
 
 ### Whole transistor loop from preset (`make loop-full`)
 
-The whole transistor deck at tt_1v80_27c, started in preset in band 4 with a reference error of 1148 ps and left to acquire for 1.4 us, ended with a worst phase error of 21.2 ps and a frequency error of 31.5 ppm over its last 32 reference cycles, at vctrl 0.836 V and 8.04 mW without the sensing path running (schematic, 82.6 CPU minutes). It ran on commit 60c10c3, whose cells are those of this commit, with the whole-loop deck then at a trtol of 25.
+The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 03684ee).
 
 ### Plots
 
@@ -157,6 +170,6 @@ Run the tests, which are the unit tests and `signoff run` of every configuration
 make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about half an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
 
 The committed decks in `benches/` (`trimstep.spice`, `taps.spice`, `dsc_sign.spice`) are plain ngspice decks. Each includes the corner's models and the leaf cells as `../build/header.spice` and `../build/cells.spice`, which `make decks CORNER=ss_1v71_105c` writes together with the benches' start-up file, so that `cd benches && ngspice taps.spice` runs a deck by hand. The header sets vdd, and the deck's own parameters start at typical values (the lock point at tt_1v80_27c for the ring decks). Its bench script sets them for the corner through `quasp/spice.py`'s `bench_deck` and runs the deck in the run folder.
