@@ -263,15 +263,15 @@ def triple_offsets(path_errors, shared_ps):
     return errors + measure._number(shared_ps, "shared offset")
 
 
-def settled_difference(time, va, vb, sample, lead, fraction):
-    """A-B at sample, which must have moved by no more than fraction of itself over the lead before it,
+def settled_difference(time, va, vb, sample, span, fraction):
+    """A-B at sample, which must have moved by no more than fraction of itself over the span before it,
     as a run whose integration has stopped does."""
-    lead = measure._number(lead, "lead", positive=True)
+    span = measure._number(span, "span", positive=True)
     fraction = measure._number(fraction, "fraction", positive=True)
     reading = sensing.difference(time, va, vb, sample)
-    moved = reading - sensing.difference(time, va, vb, sample - lead)
+    moved = reading - sensing.difference(time, va, vb, sample - span)
     if abs(moved) > fraction * abs(reading):
-        raise ValueError(f"A-B still moved by {moved * 1e3:.3f} mV over the {lead * 1e9:.2f} ns before the sample")
+        raise ValueError(f"A-B still moved by {moved * 1e3:.3f} mV over the {span * 1e9:.2f} ns before the sample")
     return reading
 
 

@@ -399,11 +399,11 @@ def test_a_dac_run_whose_stop_was_not_taken_fails():
         spacing.settled_difference(time, va, vb, 43.35e-9, 0.625e-9, 1e-3)
 
 
-@pytest.mark.parametrize("lead, fraction", [(0.0, 1e-3), (0.625e-9, None), (float("nan"), 1e-3)])
-def test_settled_difference_with_a_bad_window_fails(lead, fraction):
+@pytest.mark.parametrize("span, fraction", [(0.0, 1e-3), (0.625e-9, None), (float("nan"), 1e-3)])
+def test_settled_difference_with_a_bad_window_fails(span, fraction):
     time, va, vb = dac_ramp()
     with pytest.raises(ValueError):
-        spacing.settled_difference(time, va, vb, 43.35e-9, lead, fraction)
+        spacing.settled_difference(time, va, vb, 43.35e-9, span, fraction)
 
 
 def test_settled_difference_outside_the_record_fails():
