@@ -347,14 +347,14 @@ class Bench:
 
         known holds earlier points of this band and temperature, else the first runs at start with
         the frequency guess. The next vctrl steps from a lone point by the typical relative gain, and
-        later ones follow the secant.
+        later ones follow the secant, through points closer than CURVE_SPACING averaged into one.
         Returns the interpolated lock vctrl and every point of the band at temp.
         """
         points = list(known)
         if not points:
             points.append(self.tracking(band, temp, start, guess, SEARCH_MARGIN, f"{name}_start"))
         for step in range(LOCK_STEPS):
-            pairs = [(point.vctrl, point.frequency) for point in points]
+            pairs = curve_points((point.vctrl, point.frequency) for point in points)
             if len(pairs) >= 2:
                 vctrl = fitting.crossing_point(pairs, self.target)
             else:
@@ -370,7 +370,7 @@ class Bench:
             points.append(self.tracking(band, temp, point.vctrl + GAIN_STEP,
                                         self.target * (1 + RELATIVE_GAIN_GUESS * GAIN_STEP), SEARCH_MARGIN,
                                         f"{name}_spread"))
-        pairs = [(point.vctrl, point.frequency) for point in points]
+        pairs = curve_points((point.vctrl, point.frequency) for point in points)
         return fitting.crossing_point(pairs, self.target), points
 
     # STATIC BLOCKS

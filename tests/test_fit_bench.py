@@ -112,3 +112,24 @@ def test_curve_points_average_points_closer_than_the_spacing():
     chained = [(0.80, 800e6), (0.80 + 0.99 * fit.CURVE_SPACING, 790e6), (0.80 + 1.5 * fit.CURVE_SPACING, 780e6)]
     assert flat(fit.curve_points(chained)) == pytest.approx([0.80 + 2.49 / 3 * fit.CURVE_SPACING, 790e6])
     assert fit.curve_points([(0.81, 780e6), (0.80, 800e6)]) == [(0.80, 800e6), (0.81, 780e6)]
+
+
+def test_lock_through_two_close_points_takes_a_spread_point(tmp_path, monkeypatch):
+    # The ring runs 600 MHz at 0.8366 V and falls 1650 MHz/V; the second point's count scatters to
+    # 601.05 MHz 0.7 mV from the first, a slope of nearly zero through the pair alone.
+    def frequency(vctrl):
+        return 601.05e6 if abs(vctrl - 0.8379) < 2e-4 else 600e6 - 1650e6 * (vctrl - 0.8366)
+
+    runs = []
+
+    def tracking(band, temp, vctrl, guess, margin, name, fast=fit.FAST_MARGIN):
+        runs.append(vctrl)
+        return fit.Point(band, temp, vctrl=vctrl, frequency=frequency(vctrl))
+
+    target_bench = fit.Bench(tmp_path, CASES / "ports.spice", CASES / "ports.spice", "tt_1v80_27c", 1.8, -40.0, 75e6)
+    monkeypatch.setattr(target_bench, "tracking", tracking)
+    known = [fit.Point(1, -40.0, vctrl=0.8372, frequency=601e6)]
+    vctrl, points = target_bench.lock(1, -40.0, known, "lock")
+    assert vctrl == pytest.approx(0.8366, abs=2e-3)
+    assert runs[-1] == pytest.approx(runs[0] + fit.GAIN_STEP)
+    assert len(fit.curve_points((point.vctrl, point.frequency) for point in points)) == 2

@@ -10,4 +10,4 @@ The search at -40 C kept band 1 at 601 MHz at the preset, within the 1% toleranc
 
 ## Fix
 
-A lock search whose last two points lie within 5 mV takes one more point a gain step (25 mV) up, and points of a curve closer than 5 mV are averaged into one. The ramp at that crossing then held with no slip and 703 mV of headroom.
+A lock search whose last two points lie within 5 mV takes one more point a gain step (25 mV) up, and points of a curve closer than 5 mV are averaged into one. The search's next step and the lock vctrl it returns come from the averaged points too, since a near-level pair would have put the lock point 14 mV off (a unit test holds this with a pair 0.7 mV apart and 1.05 MHz up). The ramp at that crossing then held with no slip and 703 mV of headroom.
