@@ -38,7 +38,7 @@ The analog macro `qsp_pll` and the logic `qsp_ctrl` meet at these signals. Buses
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 03684ee (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
+All figures below come from one `.ci/run` on a clean clone of commit 64bb4e0 (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
 
 ### Oscillator, at -40 / 105 C (`vco`)
 
@@ -52,8 +52,8 @@ All figures below come from one `.ci/run` on a clean clone of commit 03684ee (`s
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Reference over bandwidth (15 to 50) | 28.1 / 25.8 | 29.0 / 25.9 | 27.0 / 25.5 |
-| Peaking (at most 1.5 dB) | 1.01 / 0.86 dB | 0.86 / 0.69 dB | 1.20 / 1.05 dB |
+| Reference over bandwidth (15 to 50) | 28.1 / 25.8 | 29.0 / 25.9 | 27.2 / 25.5 |
+| Peaking (at most 1.5 dB) | 1.01 / 0.86 dB | 0.86 / 0.69 dB | 1.22 / 1.05 dB |
 | Lock time, band search included (at most 10 us) | 4.6 / 3.5 us | 4.6 / 3.5 us | 5.0 / 3.5 us |
 | Slips on the -40 to 105 C ramp (none) | 0 / 0 | 0 / 0 | 0 / 0 |
 | Least headroom on the ramp (at least 0 mV) | 631 / 608 mV | 544 / 525 mV | 676 / 690 mV |
@@ -64,7 +64,7 @@ At -40 C the same bench holds the loop at slow process (1.71 and 1.89 V) and at 
 
 | Row at -40 C (limit), 75 / 100 MHz | ss, 1.71 V | ss, 1.89 V | tt, 1.71 V |
 |---|---|---|---|
-| Reference over bandwidth (15 to 50) | 23.3 / 20.0 | 24.7 / 23.7 | 23.9 / 21.9 |
+| Reference over bandwidth (15 to 50) | 23.3 / 20.0 | 24.7 / 23.6 | 23.9 / 21.9 |
 | Peaking (at most 1.5 dB) | 0.75 / 0.64 dB | 0.92 / 0.85 dB | 0.96 / 0.81 dB |
 | Lock time (at most 10 us) | 4.6 / 3.7 us | 4.6 / 3.5 us | 4.6 / 3.5 us |
 | Slips on the ramp to 105 C and back (none) | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -154,7 +154,7 @@ The jitter and flow rows have no bench yet. They and the rows not met are listed
 
 ### Whole transistor loop from preset (`make loop-full`)
 
-The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 03684ee).
+The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 64bb4e0).
 
 ### Plots
 
