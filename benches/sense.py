@@ -12,14 +12,15 @@ DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
 
 # TIMING
 # The controls follow a ph0 edge by the divider and the sequencer's flop, as cal_clk's do. Reset
-# and the latch wait are cut to one cycle each: reset holds both caps at one level from the
-# operating point on, and A-B settles within 1 uV in 0.94 ns after the stop edge. The 16 + 16
-# cycles of integration are the product's.
+# and the latch wait are cut from the product's 16 cycles: reset holds both caps at one level from
+# the operating point on, and its second cycle gives the DSC's retiming flops one pc edge with the
+# idle controls before the run, as the product's reset does; A-B settles within 1 uV in 0.94 ns
+# after the stop edge. The 16 + 16 cycles of integration are the product's.
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.5e-9
 EDGE = 60e-12
 CONTROL_LAG = 0.45e-9
-RESET_CYCLES = 1
+RESET_CYCLES = 2
 RUN_CYCLES = 32
 LATCH_CYCLES = 1
 # The sequencer takes cmp at the next cal_clk edge, 20 ns after the latch clock. The bench reads it

@@ -377,8 +377,8 @@ crossing (N17).
      - major
      - The swap changes only while run is low, and one compact flop on the
        generator's pc retimes the run.
-     - Not covered yet: ``quasp_dsc:spec:dsc_gain`` and ``drawn_dsc_in_loop``
-       stand in ``signoff/pending``.
+     - ``dsc_gain`` and ``dsc_sign`` of ``signoff/quasp_dsc.toml``, behind the
+       multiplexer; ``drawn_dsc_in_loop`` stands in ``signoff/pending``.
    * - N6
      - The benches read the DSC earlier than the product does, and only one
        control phase was ever simulated.
@@ -397,7 +397,7 @@ crossing (N17).
      - medium
      - The fast groups drawn by hand in the script, the DAC as a
        common-centroid array.
-     - Not covered yet: ``quasp_dsc:spec:dsc_gain`` in ``signoff/pending``.
+     - Not covered yet: the script still draws every device in its stub style.
    * - N9
      - The ramp headroom is taken against the pump's window, where the ring was
        never measured above 0.55 vdd.
@@ -463,11 +463,17 @@ crossing (N17).
      - major
      - The generator arms on edges, or the taps' rising edge gets the margin;
        the swap gates are sized for the cold case.
-     - Not covered yet: ``crossings`` and ``generator_arming`` in
-       ``signoff/pending``.
+     - The taps' rising edge got the margin. The drawn DSC's ``dsc`` bench reads
+       right at the twelve crossings, outside CI (``doc/notes/layout-dsc.md``).
    * - N18
      - At -40 °C, slow or typical, band 7 locks where the ring's gain on vbp
        collapsed or turned positive.
      - major
      - Diode segments switched at their sources.
      - The cold ``model`` rows at ss and tt.
+   * - N19
+     - Behind qsp_mux the drawn DSC's run flop never took the run at tt and ss:
+       its master opened only while pc was low.
+     - major
+     - Slave window from pc's rise, stronger drivers, equal tap edges.
+     - ``dsc_sign``, ``dsc_gain`` of ``quasp_dsc``.

@@ -73,12 +73,12 @@ def capacitor(cell, x, y, side, riser_bottom):
 # (name, drain, gate, source, finger width, length, fingers), in the order drawn in each row.
 def flop_n(name, data):
     return [
-        (f"{name}_in_n", data, "clock", f"{name}_m", 0.42, 0.15, 1),
-        (f"{name}_m_invn", f"{name}_m_n", f"{name}_m", "vss", 0.42, 0.15, 1),
+        (f"{name}_in_n", data, "clock", f"{name}_m", 1.5, 0.15, 1),
+        (f"{name}_m_invn", f"{name}_m_n", f"{name}_m", "vss", 1, 0.15, 1),
         (f"{name}_m_fbn", f"{name}_m_fb", f"{name}_m_n", "vss", 0.42, 0.15, 1),
         (f"{name}_m_hold_n", f"{name}_m_fb", "clock_n", f"{name}_m", 0.42, 0.15, 1),
-        (f"{name}_s_pass_n", f"{name}_m_n", "clock_n", f"{name}_s", 0.42, 0.15, 1),
-        (f"{name}_s_invn", f"{name}_r", f"{name}_s", "vss", 0.42, 0.15, 1),
+        (f"{name}_s_pass_n", f"{name}_m_n", "clock_n", f"{name}_s", 1.5, 0.15, 1),
+        (f"{name}_s_invn", f"{name}_r", f"{name}_s", "vss", 2, 0.15, 2),
         (f"{name}_s_fbn", f"{name}_s_fb", f"{name}_r", "vss", 0.42, 0.15, 1),
         (f"{name}_s_hold_n", f"{name}_s_fb", "clock", f"{name}_s", 0.42, 0.15, 1),
     ]
@@ -86,12 +86,12 @@ def flop_n(name, data):
 
 def flop_p(name, data):
     return [
-        (f"{name}_in_p", data, "clock_n", f"{name}_m", 0.42, 0.15, 1),
-        (f"{name}_m_invp", f"{name}_m_n", f"{name}_m", "vdd", 0.84, 0.15, 1),
+        (f"{name}_in_p", data, "clock_n", f"{name}_m", 1.5, 0.15, 1),
+        (f"{name}_m_invp", f"{name}_m_n", f"{name}_m", "vdd", 2, 0.15, 1),
         (f"{name}_m_fbp", f"{name}_m_fb", f"{name}_m_n", "vdd", 0.84, 0.15, 1),
         (f"{name}_m_hold_p", f"{name}_m_fb", "clock", f"{name}_m", 0.42, 0.15, 1),
-        (f"{name}_s_pass_p", f"{name}_m_n", "clock", f"{name}_s", 0.42, 0.15, 1),
-        (f"{name}_s_invp", f"{name}_r", f"{name}_s", "vdd", 0.84, 0.15, 1),
+        (f"{name}_s_pass_p", f"{name}_m_n", "clock", f"{name}_s", 1.5, 0.15, 1),
+        (f"{name}_s_invp", f"{name}_r", f"{name}_s", "vdd", 2, 0.15, 4),
         (f"{name}_s_fbp", f"{name}_s_fb", f"{name}_r", "vdd", 0.84, 0.15, 1),
         (f"{name}_s_hold_p", f"{name}_s_fb", "clock_n", f"{name}_s", 0.42, 0.15, 1),
     ]
@@ -114,23 +114,33 @@ def latch_p(name):
     return [device for device in flop_p(name, f"dsc_{name}") if device[2] not in ("clock", "clock_n")]
 
 
+# The slaves' window line, the clock NAND and its buffer, in fingers of 2 um at most so that the
+# retiming row stays low.
 CLOCK_N = [
-    ("clock_invn", "clock", "pc_late", "vss", 0.42, 0.15, 1),
-    ("clock_bufn", "clock_n", "clock", "vss", 0.42, 0.15, 1),
+    ("window_d0n", "window_d0", "pc_late", "vss", 0.42, 0.15, 1),
+    ("window_d1n", "window_d1", "window_d0", "vss", 1, 0.15, 1),
+    ("window_d2n", "window_n", "window_d1", "vss", 0.42, 0.15, 1),
+    ("clock_nand_nc", "clock", "pc_late", "clock_s1", 1.5, 0.15, 2),
+    ("clock_nand_nw", "clock_s1", "window_n", "vss", 1.5, 0.15, 2),
+    ("clock_bufn", "clock_n", "clock", "vss", 2, 0.15, 1),
 ]
 CLOCK_P = [
-    ("clock_invp", "clock", "pc_late", "vdd", 0.84, 0.15, 1),
-    ("clock_bufp", "clock_n", "clock", "vdd", 0.84, 0.15, 1),
+    ("window_d0p", "window_d0", "pc_late", "vdd", 2, 0.15, 1),
+    ("window_d1p", "window_d1", "window_d0", "vdd", 1, 0.15, 1),
+    ("window_d2p", "window_n", "window_d1", "vdd", 2, 0.15, 1),
+    ("clock_nand_pc", "clock", "pc_late", "vdd", 2, 0.15, 1),
+    ("clock_nand_pw", "clock", "window_n", "vdd", 2, 0.15, 1),
+    ("clock_bufp", "clock_n", "clock", "vdd", 2, 0.15, 2),
 ]
 CONTROL_N = [
-    ("run_invn", "run_n", "run_r", "vss", 1, 0.15, 1),
-    *[(f"run{k}_bufn", f"run{k}", "run_n", "vss", 1, 0.15, 1) for k in (1, 2, 3)],
+    ("run_invn", "run_n", "run_r", "vss", 2, 0.15, 1),
+    *[(f"run{k}_bufn", f"run{k}", "run_n", "vss", 4, 0.15, 1) for k in (1, 2, 3)],
     ("reset_invn", "reset_n", "dsc_reset", "vss", 1, 0.15, 1),
     ("reset_bufn", "reset", "reset_n", "vss", 2, 0.15, 1),
 ]
 CONTROL_P = [
-    ("run_invp", "run_n", "run_r", "vdd", 2, 0.15, 1),
-    *[(f"run{k}_bufp", f"run{k}", "run_n", "vdd", 2, 0.15, 1) for k in (1, 2, 3)],
+    ("run_invp", "run_n", "run_r", "vdd", 4, 0.15, 1),
+    *[(f"run{k}_bufp", f"run{k}", "run_n", "vdd", 4, 0.15, 2) for k in (1, 2, 3)],
     ("reset_invp", "reset_n", "dsc_reset", "vdd", 2, 0.15, 1),
     ("reset_bufp", "reset", "reset_n", "vdd", 4, 0.15, 1),
 ]
@@ -138,12 +148,12 @@ CONTROL_P = [
 
 def phase_n(phase):
     return [(f"{phase}_invn", f"{phase}_n", phase, "vss", 4, 0.15, 3),
-            (f"{phase}_againn", f"{phase}_late", f"{phase}_n", "vss", 2, 0.15, 1)]
+            (f"{phase}_againn", f"{phase}_late", f"{phase}_n", "vss", 4, 0.15, 1)]
 
 
 def phase_p(phase):
     return [(f"{phase}_invp", f"{phase}_n", phase, "vdd", 4, 0.15, 2),
-            (f"{phase}_againp", f"{phase}_late", f"{phase}_n", "vdd", 4, 0.15, 1)]
+            (f"{phase}_againp", f"{phase}_late", f"{phase}_n", "vdd", 4, 0.15, 2)]
 
 
 # generator gates: (inner node, start phase, end phase, enable, output, name)
@@ -158,14 +168,14 @@ def gate_n(inner, start, end, enable, out, gate):
     return [(f"{gate}_na", inner, start, f"{gate}_s1", 4, 0.15, 4),
             (f"{gate}_nb", f"{gate}_s1", end, f"{gate}_s2", 4, 0.15, 4),
             (f"{gate}_nr", f"{gate}_s2", enable, "vss", 4, 0.15, 4),
-            (f"{out}_bufn", out, inner, "vss", 4, 0.15, 4)]
+            (f"{out}_bufn", out, inner, "vss", 8, 0.15, 3)]
 
 
 def gate_p(inner, start, end, enable, out, gate):
     return [(f"{gate}_pa", inner, start, "vdd", 2, 0.15, 1),
             (f"{gate}_pb", inner, end, "vdd", 4, 0.15, 4),
             (f"{gate}_pr", inner, enable, "vdd", 1, 0.15, 1),
-            (f"{out}_bufp", out, inner, "vdd", 4, 0.15, 8)]
+            (f"{out}_bufp", out, inner, "vdd", 8, 0.15, 6)]
 
 
 # selects: (name, first pulse, second pulse)
@@ -174,8 +184,8 @@ SELECTS = [("up1", "pulse1", "pulse2"), ("down1", "pulse2", "pulse1"),
 
 
 def select_n(name, first, second):
-    return [(f"{name}_swap_invn", f"{name}_swap_n", "swap_r", "vss", 1, 0.15, 1),
-            (f"{name}_swap_bufn", f"{name}_swap", f"{name}_swap_n", "vss", 1, 0.15, 1),
+    return [(f"{name}_swap_invn", f"{name}_swap_n", "swap_r", "vss", 2, 0.15, 1),
+            (f"{name}_swap_bufn", f"{name}_swap", f"{name}_swap_n", "vss", 2, 0.15, 1),
             (f"{name}_firstn", first, f"{name}_swap_n", f"{name}_sel", 4, 0.15, 2),
             (f"{name}_secondn", second, f"{name}_swap", f"{name}_sel", 4, 0.15, 2),
             (f"{name}_drive1n", f"{name}_low", f"{name}_sel", "vss", 2, 0.15, 1),
@@ -183,8 +193,8 @@ def select_n(name, first, second):
 
 
 def select_p(name, first, second):
-    return [(f"{name}_swap_invp", f"{name}_swap_n", "swap_r", "vdd", 2, 0.15, 1),
-            (f"{name}_swap_bufp", f"{name}_swap", f"{name}_swap_n", "vdd", 2, 0.15, 1),
+    return [(f"{name}_swap_invp", f"{name}_swap_n", "swap_r", "vdd", 4, 0.15, 1),
+            (f"{name}_swap_bufp", f"{name}_swap", f"{name}_swap_n", "vdd", 4, 0.15, 1),
             (f"{name}_firstp", first, f"{name}_swap", f"{name}_sel", 4, 0.15, 4),
             (f"{name}_secondp", second, f"{name}_swap_n", f"{name}_sel", 4, 0.15, 4),
             (f"{name}_drive1p", f"{name}_low", f"{name}_sel", "vdd", 4, 0.15, 1),
@@ -253,16 +263,16 @@ def pump_p(k):
 
 
 SWAP_N = [
-    ("cap_swap_invn", "cap_swap_n", "swap_r", "vss", 1, 0.15, 1),
-    ("cap_swap_bufn", "cap_swap", "cap_swap_n", "vss", 1, 0.15, 1),
+    ("cap_swap_invn", "cap_swap_n", "swap_r", "vss", 4, 0.15, 1),
+    ("cap_swap_bufn", "cap_swap", "cap_swap_n", "vss", 4, 0.15, 1),
     ("pump1_an", "pump1", "cap_swap_n", "va", 4, 0.15, 2),
     ("pump1_bn", "pump1", "cap_swap", "vb", 4, 0.15, 2),
     ("pump2_an", "pump2", "cap_swap", "va", 4, 0.15, 2),
     ("pump2_bn", "pump2", "cap_swap_n", "vb", 4, 0.15, 2),
 ]
 SWAP_P = [
-    ("cap_swap_invp", "cap_swap_n", "swap_r", "vdd", 2, 0.15, 1),
-    ("cap_swap_bufp", "cap_swap", "cap_swap_n", "vdd", 2, 0.15, 1),
+    ("cap_swap_invp", "cap_swap_n", "swap_r", "vdd", 4, 0.15, 2),
+    ("cap_swap_bufp", "cap_swap", "cap_swap_n", "vdd", 4, 0.15, 2),
     ("pump1_ap", "pump1", "cap_swap", "va", 4, 0.15, 5),
     ("pump1_bp", "pump1", "cap_swap_n", "vb", 4, 0.15, 5),
     ("pump2_ap", "pump2", "cap_swap_n", "va", 4, 0.15, 5),
@@ -305,11 +315,13 @@ TAP_REACH = 12.0                # longest run of diffusion after a tap, under th
 # va and vb each lie next to the supplies or a held bias in every channel, column and feed, never
 # next to each other or a switching net. Nets with many stubs and fast edges take the lowest tracks,
 # so their stubs are short, and the clocks and the generator's nets have quiet tracks between them.
+# cap_swap, static through each half of the run, keeps pulse1 off bias_p: next to it, pulse1's
+# edges moved bias_p through 9 fF, and so the up current in T1 alone.
 # Nets joined by a slash share one track, each within its own generator slice, so the three slices
 # see the same tracks.
 TRACK_ORDER = """
-vss va pulse1_n/pulse2_n/spare_n vdd vb bias_p pulse1 reset_n cap_swap pulse2 cap_swap_n spare
-clock dsc_run dsc_swap clock_n run_m run_m_n run_m_fb run_s run_s_fb swap_m swap_m_n swap_m_fb swap_s swap_s_fb
+vss va pulse1_n/pulse2_n/spare_n vdd vb bias_p cap_swap pulse1 reset_n cap_swap_n pulse2 spare
+window_d0 window_d1 window_n clock clock_s1 dsc_run dsc_swap clock_n run_m run_m_n run_m_fb run_s run_s_fb swap_m swap_m_n swap_m_fb swap_s swap_s_fb
 run_r swap_r run_n dsc_reset reset run1 run2 run3
 pa_n/pb_n/pc_n gate1_s1/gate2_s1/gate3_s1 gate1_s2/gate2_s2/gate3_s2 pa/pb/pc pa_late pc_late pb_late
 up1_swap_n up1_swap up1_sel up1_low up1_high down1_swap_n down1_swap down1_sel down1_low down1_high up2_swap_n

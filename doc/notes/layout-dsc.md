@@ -6,14 +6,14 @@ The floorplan from the bottom:
 
 | Row | Devices |
 |---|---|
-| 1 | retiming flops, their clocked devices grouped around the clock inverters |
+| 1 | retiming flops, their clocked devices grouped around the slaves' window line, the clock NAND and its buffer |
 | 2 | control buffers, then the generator as three equal slices (a phase's inverters and the gate that the phase starts) |
 | 3, 4 | each pump between its up select and its down select, with its cap switches |
 | 5 | offset DAC logic and switches, bias mirror, reset switches |
 | 6, 7 | the DAC's reference diode and unit groups |
 | 8 | the three xhigh_po resistors |
 
-The 5 fF wire loads are gone from `cells/qsp_dsc.spice`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches (230 devices and 18 ports), and the extraction holds 3.05 pF of wiring, all nets together.
+The 5 fF wire loads are gone from `cells/qsp_dsc.spice`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches (238 devices and 18 ports), and the extraction holds 3.21 pF of wiring, all nets together, on 46,937 um2 (`signoff run signoff/quasp_dsc.toml --only drawn -v`).
 
 ## Retiming flops that never took the run
 
@@ -29,9 +29,9 @@ The clock inverters are minimum devices, sized for a schematic with no wire on c
 
 The clocked devices of both flops sit around the clock inverters, and the control buffers moved to the generator's row, so the row is 0.84 um high. clock carries about 17 fF and clock_n about 19 fF, and the flops take run and swap on the first pc edge at tt_1v80_27c, where clock_n falls to about 0.17 V.
 
-### Not met at ss_1v71_105c
+### At ss_1v71_105c
 
-At ss_1v71_105c clock_n falls only to 0.44 V and the run flop never takes the run, so A-B stays near zero in both orders. We tried clock inverters of 1 by 2 um, the size of the other control inverters, in a debug deck of the extracted netlist at ss_1v71_105c. clock and clock_n then swung rail to rail, but the master still did not flip: in each 0.4 ns window run_m rose only to about 1.3 V through the 0.42 um pass gate and fell back through the hold devices when the window closed. Grouping the clocked devices around the clock inverters had stretched the flops' inner nets (run_m about 16 fF). The larger clock inverters did not make the flop work, so they were taken back out of the schematic and the layout. The flops need their inner nets and the clock nets short together, which means a compact flop drawn apart from this row's stub style.
+At ss_1v71_105c clock_n fell only to 0.44 V and the run flop never took the run. Larger clock inverters alone did not mend it: run_m rose to about 1.3 V through the 0.42 um pass gate in the 0.4 ns window and fell back. The section below, behind the multiplexer, has the fix.
 
 ## Runt pulses at the pump switches
 
@@ -94,3 +94,62 @@ Four more layouts were drawn and checked, each with DRC clean in both decks and 
 - On the schematic every attempt kept the `dsc` bench's rows of `signoff/quasp.toml` at tt_1v80_27c (D: 10.76 mV/ps, offset -0.74 ps, steps 0.223 and 0.296 ps). In D's schematic the controls arrive while the enable latch is still open, so nothing is blanked there. A blanking that depends on the drawn wire's delay is not a design, which is a second reason D was not kept.
 
 The control path has to fit in the idle part of the cycle at every corner, and the flop's own delay (0.40 to 0.49 ns) uses most of it. The next attempt takes the control changes out of the race by design: the sequencer changes run and swap only at a pulse pair's start through a second, explicit stage clocked from pa, and the generator and its pulse buffers are drawn compactly with the selects beside them.
+
+## Behind the multiplexer
+
+### What we saw
+
+The `dsc` bench of `signoff/quasp_dsc.toml` drove pa, pb and pc from bench drivers at a 50% duty cycle. Fed through qsp_mux, as qsp_pll wires it, the drawn DSC read A-B of +0.571 mV at both +5 and -5 ps at tt_1v80_27c and +0.524 mV at ss_1v71_105c, and the comparator read 1 in both orders; ff_1v89_m40c read +25.9 and -78.5 mV. The bench now feeds the drawn DSC through the multiplexer's schematic, with the `sense` bench's phases and controls, and the row `dsc_sign` holds the comparator's two decisions.
+
+### Cause
+
+- qsp_mux's outputs were high for 816 ps of the 1250 ps period at tt_1v80_27c and for 999 ps at ss, 1.71 V, -40 C. The tap inverter's 4 um pfet brought the tap's rising edge 225 ps after the phase's fall at ss, 1.71 V, -40 C, against 27 ps for the falling edge, and the node behind the pass gates rose in 171 ps against 36 ps. At that crossing pb was still high when pa rose, so the generator failed there on the schematic too: the `dsc_sign` bench of `signoff/quasp.toml` read +84.5 and +46.6 mV.
+- The run and swap flops' masters were open only while pc was low: 425 ps at tt_1v80_27c and 347 ps at ss_1v71_105c. Their minimum clock inverters drove 16 and 19 fF of drawn wire, so clock peaked at 1.6 V and clock_n bottomed at 0.72 V at tt_1v80_27c, and run_m stayed below 0.4 V.
+- Behind the flops, minimum inverters drove run_r and swap_r with 101 and 106 fF of wire, and 1 by 2 um buffers drove the generator's 16 um enables and the cap switches' 56 um of gates, so the retimed controls took 950 ps from pc's rise at ss_1v71_105c against the 938 ps to the next pa.
+- At ss_1v71_105c the pulses were runts. Each pulse net carries about 102 fF of wire and, with its four selects, about 315 fF; the 16 by 32 um buffer brought pulse1 to 1.45 V and pulse2 to 1.41 V of 1.71 V, and the pulse2 side's select outputs were 61 ps wide against 142 ps for pulse1's.
+
+### Fix
+
+- Multiplexer: the tap pfets are 8 um, as wide as the nfets; the restore inverters' nfets are 8 um, so the slow rising node switches them early; the drive stages' pfets are 16 um. The outputs are high for 616 ps at tt_1v80_27c and 690 ps at ss, 1.71 V, -40 C (a debug copy of the bench's deck). Each phase carries about 23 fF of tap in place of 17 fF.
+- Retiming: the slaves open for a window that pc's rising edge starts and a three-stage delay line ends, and the masters are open for the rest of the cycle. pc alone clocks the flops, which the DAC runs need with pa and pb held low. The line's stages are weak in the direction that pc's rise takes and strong back, so it resets within pc's low time. On the extracted netlist the window is 652, 827 and 518 ps at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c.
+- The flops' pass gates are 1.5 um, the masters' inverters 1 by 2 um and the slaves' outputs 4 by 8 um; run_n, the enables and the selects' and cap switches' controls each drive about four times their input; the delayed phases are driven by 4 by 8 um inverters, since pc_late carries 55 fF of drawn wire to the retiming row.
+- Pulses: the buffers are 24 by 48 um, drawn in 8 um fingers, and cap_swap's track lies between bias_p and pulse1, whose edges had moved bias_p through 9.3 fF; 1.3 fF is left.
+- Bench: the `sense` bench's reset has a second cycle, so the retiming flops take the idle controls at one pc edge before the run, as the product's 16 cycles of reset give them. With one cycle the flops kept the state of the operating point (run and swap high), and the swap took effect during the first pulse pair: -29 mV at tt_1v80_27c in both orders.
+
+The drawn DSC behind the multiplexer (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER --at temp=T --at vdd=V -j 1`, extracted DSC and comparator, the multiplexer's schematic):
+
+| Process | Supply | Temperature | A-B at +5 ps | A-B at -5 ps | Gain |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 27 C | +59.4 mV | -32.1 mV | 9.15 mV/ps |
+| ss | 1.71 V | 105 C | +145.0 mV | -23.2 mV | 16.82 mV/ps |
+| ff | 1.89 V | -40 C | +36.5 mV | -57.5 mV | 9.40 mV/ps |
+| tt | 1.71 V | -40 C | +55.4 mV | -42.0 mV | 9.75 mV/ps |
+| tt | 1.89 V | -40 C | +45.1 mV | -45.4 mV | 9.06 mV/ps |
+| tt | 1.71 V | 105 C | +60.1 mV | -38.9 mV | 9.90 mV/ps |
+| tt | 1.89 V | 105 C | +57.3 mV | -31.2 mV | 8.85 mV/ps |
+| ss | 1.71 V | -40 C | +60.0 mV | -51.2 mV | 11.12 mV/ps |
+| ss | 1.89 V | -40 C | +54.1 mV | -33.0 mV | 8.71 mV/ps |
+| ss | 1.89 V | 105 C | +68.1 mV | -31.4 mV | 9.96 mV/ps |
+| ff | 1.71 V | -40 C | +50.9 mV | -41.3 mV | 9.22 mV/ps |
+| ff | 1.71 V | 105 C | +60.9 mV | -30.2 mV | 9.10 mV/ps |
+| ff | 1.89 V | 105 C | +46.4 mV | -44.4 mV | 9.08 mV/ps |
+
+The comparator decided right in both orders at every point. The offsets run from -1.1 ps (ff, 1.89 V, -40 C) to +3.6 ps (ss, 1.71 V, 105 C), against the schematic's -0.3 to -0.9 ps at the three corners.
+
+### Attempts not kept
+
+Each was drawn with DRC clean and LVS matched. Figures are A-B at +5 and -5 ps from the `dsc` bench of `signoff/quasp_dsc.toml` at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c.
+
+| Attempt | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|---|
+| H: flops clocked by the NAND of the three delayed phases, with the sizes above | +128.4 / -0.2 mV | +21.6 / +9.6 mV | +24.6 / -80.5 mV |
+| I: the first delay line, 0.35 um long devices, which on its drawn wire took about 900 ps | +107.3 / -32.9 mV | +46.7 / +20.3 mV | +21.3 / -84.9 mV |
+| J: as I, pulse buffers in three stages (8 by 16, 16 by 32, 40 by 80 um), select drivers 4 by 8 um, bias_p's track beside vb, a vss column between the pulse columns | -1.8 / -70.5 mV | +63.5 / +4.5 mV | +10.0 / -71.3 mV |
+| K: as J, buffers in 8 um fingers, swap_r's track between bias_p and pulse1 | -11.9 / -81.5 mV | +47.3 / -6.2 mV | -14.9 / -96.0 mV |
+| L: the fixed retiming and multiplexer, 16 by 32 um pulse buffers | +103.5 / -16.1 mV | +250.6 / +45.5 mV | +17.7 / -86.3 mV |
+| M: as L, with J's pulse path and cap_swap beside pulse1 | +7.1 / -56.7 mV | -50.7 / -101.7 mV | -17.1 / -98.9 mV |
+| N: as L, 24 by 48 um pulse buffers, bias_p beside pulse1 | +15.7 / -74.4 mV | +112.3 / -50.0 mV | -34.7 / -127.1 mV |
+
+- H could not clock its flops in the DAC runs, which hold pa and pb low; the DAC steps read 0 at ff_1v89_m40c on the schematic.
+- Stronger pulse paths (J, K, M) moved the offset negative at every corner, by up to -15 ps. With every coupling of pulse1 and pulse2 moved to ground on K's extracted netlist, A-B still moved by -1.2 and -3.3 mV a pair at tt_1v80_27c, so that offset is not the pulse nets' coupling; it was not traced further.
+- N against the fix shows bias_p's part: with pulse1 beside bias_p the offset at ff_1v89_m40c was -8.9 ps, and with cap_swap between them -1.1 ps.
