@@ -136,6 +136,9 @@ def deck(header, netlist, vdd, runs, period=PERIOD, held=(), title="sense bench"
         # The drawn comparator's loads are resistors in series, whose inner nodes leave the
         # operating point singular at its first step; a nodeset at the loads' level avoids it.
         f".nodeset v(xcomparator.pre_p)={vdd - 0.4:.3f} v(xcomparator.pre_n)={vdd - 0.4:.3f}",
+        # The kit's voltage fit of the xhigh_po body turns negative far above the supply, which gives
+        # the DSC's common-level divider a second operating point with vcm near 20 V.
+        f".nodeset v(xdsc.vcm)={0.55 * vdd:.3f}",
         "xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pa pb pc vdd 0 qsp_mux",
         f"xdsc pa pb pc dsc_reset dsc_run dsc_swap {offsets} va vb vdd 0 qsp_dsc",
         "xcomparator va vb cmp_clk cmp vdd 0 qsp_comparator",

@@ -489,6 +489,10 @@ def sensing_deck(header, netlist, vdd, runs):
         # The retiming flops hold either state at DC. With run held high the offset current flowed
         # against the reset from the start and left up to 3 mV in A-B, so they start at reset's state.
         f".nodeset v(xdsc.run_m)=0 v(xdsc.run_s)={vdd} v(xdsc.swap_m)=0 v(xdsc.swap_s)={vdd}",
+        # The kit's voltage fit of the xhigh_po body turns negative far above the supply, which gives
+        # the common-level divider a second operating point with vcm near 20 V (found on one
+        # mismatch sample); the divider starts at its own level.
+        f".nodeset v(xdsc.vcm)={0.55 * vdd:.3f}",
         # The drawn comparator's series loads leave the operating point singular without it.
         f".nodeset v(xcomparator.pre_p)={vdd - 0.4:.3f} v(xcomparator.pre_n)={vdd - 0.4:.3f}",
         "xcomparator va vb cmp_clk cmp vdd 0 qsp_comparator",
