@@ -38,7 +38,7 @@ The analog macro `qsp_pll` and the logic `qsp_ctrl` meet at these signals. Buses
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 64bb4e0 (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
+All figures below come from one `.ci/run` on a clean clone of commit 6eb2e8e (`signoff run` of every configuration in `signoff/`, each bench at each corner), unless a table says otherwise. They are schematic simulations (transistors with junction areas and estimated wire loads) unless marked model, where the sampled loop model is fitted from schematic block benches in the same run, or extracted, where a drawn block's netlist comes from its layout (capacitance only). In that run the drawn comparator's extracted netlist stood in the `sense`, `dsc`, `loop` and `spacing` benches, and the DSC was its schematic without estimated wire loads.
 
 ### Oscillator, at -40 / 105 C (`vco`)
 
@@ -80,9 +80,9 @@ At ss, -40 C with 75 MHz the ramp prints -134 mV (1.71 V) and -78 mV (1.89 V) of
 | Model against the settling run, first 64 cycles (at most 20%) | 5.0% | 3.7% | 2.4% |
 | In-lock run: 8 ph0 and 1 fb edge per reference edge, 16 cycles | right | right | right |
 | In-lock run: 150 ps reference steps of each sign corrected | right | right | right |
-| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -17.6 ps said 0, +19.0 ps said 1 | -20.5 ps said 0, +22.5 ps said 1 | -15.2 ps said 0, +14.3 ps said 1 |
-| Power in lock, calibration running, loads on (at most 16 mW at typical) | 10.8 mW | 9.6 mW | 12.3 mW |
-| Reference spur from the control ripple (at most -35 dBc, estimate) | -49.6 dBc | -49.3 dBc | -73.3 dBc |
+| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -14.2 ps said 0, +18.6 ps said 1 | -20.5 ps said 0, +22.5 ps said 1 | -13.1 ps said 0, +17.2 ps said 1 |
+| Power in lock, calibration running, loads on (at most 16 mW at typical) | 11.5 mW | 10.3 mW | 13.1 mW |
+| Reference spur from the control ripple (at most -35 dBc, estimate) | -47.4 dBc | -50.8 dBc | -56.8 dBc |
 
 The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (3, 5 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`.
 
@@ -90,14 +90,14 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Right sign at +5 and -5 ps with mismatch, extracted comparator (every sample) | 10 of 10; offsets -3.7 to +1.9 ps | 10 of 10; offsets -3.7 to +3.8 ps | 10 of 10; offsets -2.9 to +0.9 ps |
+| Right sign at +5 and -5 ps with mismatch, extracted comparator (every sample) | 10 of 10; offsets -4.0 to +2.3 ps | 10 of 10; offsets -4.9 to +3.1 ps | 10 of 10; offsets -3.2 to +1.4 ps |
 | Sign without mismatch (right) | right | right | right |
-| DSC gain (at least 6 mV/ps) | 9.53 mV/ps | 7.20 mV/ps | 12.60 mV/ps |
+| DSC gain (at least 6 mV/ps) | 9.42 mV/ps | 7.40 mV/ps | 12.66 mV/ps |
 | Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
-| Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.250 / 0.250 ps | 0.236 / 0.236 ps | 0.278 / 0.278 ps |
-| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.074 ps | 0.070 ps | 0.070 ps |
+| Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.252 / 0.252 ps | 0.229 / 0.229 ps | 0.275 / 0.275 ps |
+| Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.032 ps | 0.018 ps | 0.058 ps |
 
-The bench behind the tap row runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's rising edge 0.07 ps earlier and its falling edge by under 0.03 ps, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
+The bench behind the tap row runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's edges by 0.06 ps at most, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
 
 ### Blocks (`frontend`, `trimstep`)
 
@@ -108,8 +108,8 @@ The bench behind the tap row runs the ring with its bias generator and its eight
 | Integral pump mismatch over its window (at most 5%) | 1.8% | 1.5% | 3.2% |
 | Preset settling (at most 80 ns) | 43 ns | 58 ns | 31 ns |
 | Trim step at the lock point (2 to 3 ps) | 3.27 ps, not met | 3.85 ps, not met | 2.75 ps |
-| Trim DNL at the lock point (at most 0.5 LSB) | 0.42 LSB | 0.42 LSB | 0.43 LSB |
-| Edge move with 300 ps bit skew, reset code to the one below and back (at most 2.7 ps) | 1.29 ps | 2.07 ps | 0.94 ps |
+| Trim DNL at the lock point (at most 0.5 LSB) | 0.43 LSB | 0.42 LSB | 0.42 LSB |
+| Edge move with 300 ps bit skew, reset code to the one below and back (at most 2.7 ps) | 1.26 ps | 2.04 ps | 0.95 ps |
 
 The trim bench drives the eight buffers from the ring with its bias generator at the corner's own lock point (band 3, 5 and 1), each buffer on its product load. From the reset code 8 a buffer reaches 30.9, 36.3 and 26.0 ps later at code 0 and 18.2, 21.5 and 15.3 ps earlier at code 15 (`doc/notes/trimstep-lock-point.md`).
 
@@ -119,7 +119,7 @@ The cocotb bench around the model ran its eleven cases with no failed check, and
 
 ### Drawn comparator and DSC (`signoff/quasp_comparator.toml`, `signoff/quasp_dsc.toml`)
 
-The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The DSC's bench feeds it through the multiplexer's schematic at 800 MHz, as qsp_pll wires it, with the `sense` bench's phases and controls. The figures below are from the CI run, on the extracted netlists, with ten mismatch samples of the comparator at each corner.
+The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The DSC's bench feeds it through the multiplexer's schematic at 800 MHz, as qsp_pll wires it, with the `sense` bench's phases and controls. The figures below are from the CI run, on the extracted netlists, with ten mismatch samples of the comparator at each corner. The DSC's rows stand open in `signoff/pending`, since signoff holds a row open while a cell of its bench, here qsp_mux, has no layout.
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 | Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 9.15 mV/ps | 16.82 mV/ps | 9.40 mV/ps |
 | Drawn comparator's decisions for +5 and -5 ps behind the multiplexer (both right) | right | right | right |
 
-- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2 with 3.2 pF.
+- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2 with 3.28 pF.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
 - The DSC's retiming flops open their slaves for a window that pc's rise starts and a delay line ends, so the multiplexer's duty cycle does not set it, and the pulse buffers swing the drawn pulse nets fully at ss_1v71_105c. Outside CI the bench also reads right at the twelve crossings of process, 1.71 and 1.89 V and -40 and 105 C, with gains of 8.7 to 16.8 mV/ps and offsets of -1.1 to +3.6 ps (`doc/notes/layout-dsc.md`).
 - The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
@@ -137,17 +137,17 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 ### Spacing (`spacing`)
 
-The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and two whole offset DAC runs, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). The simulators took 181 to 196 CPU s a sample in the CI run (`doc/notes/spacing-bench-runtime.md`).
+The `spacing` bench runs ten mismatch samples at tt_1v80_27c. Each sample picks the band by the model's band search on its own ring runs, lands the ring within 0.2% of 800 MHz, simulates the ring with its bias and its eight loaded buffers at every trim code, runs the multiplexer paths, two whole DSC decisions and two whole offset DAC runs, and feeds the measured phase map, trim tables and per-triple offsets to the model's calibration rounds (`benches/spacing.py`, schematic with the extracted comparator, then the model). The simulators took 229 to 261 CPU s a sample in the CI run (`doc/notes/spacing-bench-runtime.md`).
 
 | Figure (limit) | Ten samples |
 |---|---|
-| Worst adjacent spacing error before trim | 31.5 to 112.0 ps |
-| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 14.0 to 81.3 ps, not met |
-| The same with +3 or -3 ps of shared offset injected (at most 12 ps, no trim at an end stop) | 14.0 to 81.3 ps, trims at an end stop, not met |
+| Worst adjacent spacing error before trim | 31.7 to 112.0 ps |
+| Worst adjacent spacing error after trim, dither included (at most 12 ps) | 15.2 to 81.3 ps, not met |
+| The same with +3 or -3 ps of shared offset injected (at most 12 ps, no trim at an end stop) | 14.2 to 81.3 ps, trims at an end stop, not met |
 | Least distance of a trim from its end stops | 0 in every sample |
-| Worst triple's offset, multiplexer paths and DSC together | 2.8 to 5.2 ps |
-| Offset DAC step over a whole decision | 0.228 to 0.265 ps |
-| Self-test's worst disagreement with the map, +12 and -12 ps neighbours alone (at most one step) | 3.6 to 8.3 steps, and test_fail set |
+| Worst triple's offset, multiplexer paths and DSC together | 1.8 to 6.6 ps |
+| Offset DAC step over a whole decision | 0.241 to 0.271 ps |
+| Self-test's worst disagreement with the map, +12 and -12 ps neighbours alone (at most one step) | 4.0 to 8.8 steps, and test_fail set |
 
 The first-cut phase buffer's delay spreads by tens of picoseconds against a trim of about +24 to +37 and -15 to -21 ps around code 8, so every sample runs trims into their end stops and sets `cal_fail` (`doc/notes/spacing-first-cut-buffer.md`). The self-test's limit register counts steps of the largest step that the `dsc` bench measured (33 for 600 to 800 MHz, 43 written for 800 MHz), so it fails a part at 12 ps whose own step is smaller, and the per-triple path errors move its reading by several steps (`doc/notes/spacing-self-test-limit.md`).
 
@@ -155,7 +155,7 @@ The jitter and flow rows have no bench yet. They and the rows not met are listed
 
 ### Whole transistor loop from preset (`make loop-full`)
 
-The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 64bb4e0).
+The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 64bb4e0; not rerun on the multiplexer and DSC of c78a614).
 
 ### Plots
 

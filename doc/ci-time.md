@@ -10,30 +10,32 @@ The unit tests run at `nice -n 10` (`BESIDE` in the Makefile) beside the main ru
 
 ## The last CI run
 
-One `.ci/run` on a clean clone of commit 64bb4e0 took 1,597 s (26.6 minutes) on 8 cores, with an empty HOME and nothing else running. It ended SIGNOFF OPEN for `quasp` and `quasp_dsc` and SIGNOFF PASS for `quasp_comparator`, and the 695 unit tests passed (one listed miss) in 12.2 minutes beside signoff.
+One `.ci/run` on a clean clone of commit 6eb2e8e took 1,814 s (30.2 minutes) on 8 cores, with an empty HOME and nothing else running. It ended SIGNOFF OPEN for `quasp` and `quasp_dsc` and SIGNOFF PASS for `quasp_comparator`, and the 695 unit tests passed (one listed miss) in 15.6 minutes beside signoff. The run of c78a614, the same cells without the nodeset on the DSC's common level, took 1,572 s; there the unit tests took 10.9 minutes.
 
-A run's minutes below are the time from its first file to its last in `build/signoff/`, so they are wall minutes with every core busy. The run of 03684ee, whose benches differ only in how the fit's lock search takes close points, took 1,520 s, and the run of 41cbfa8, with the drawn blocks beside the main run, 1,457 s.
+A run's minutes below are the time from its first file to its last in `build/signoff/`, so they are wall minutes with every core busy, and they grow with the unit tests beside them: the `loop` bench's three runs took 38.0 minutes here and 29.2 in the run of c78a614.
 
 | Stage or bench | Runs | Minutes, all runs | Plan's budget | Started, ended (minutes into the run) |
 |---|---|---|---|---|
-| `loop` | 3 | 29.2 | 73 | 0.0, 13.9 |
-| `spacing` | 10 | 33.6 | 57 | 0.0, 6.8 |
+| `loop` | 3 | 38.0 | 73 | 0.0, 17.2 |
+| `spacing` | 10 | 42.5 | 57 | 0.0, 9.0 |
 | `logic` | 1 | 0.2 | 3 | 0.0, 0.2 |
-| `sense` | 30 | 40.4 | 90 | 6.7, 13.6 |
-| `vco` | 6 | 8.8 | 36 | 12.2, 15.1 |
-| `model` | 12 | 25.7 | 26 | 13.5, 21.9 |
-| `frontend` | 4 | 5.8 | 35 with `trimstep` | 14.7, 17.6 |
-| `trimstep` | 3 | 6.4 | 35 with `frontend` | 16.1, 18.5 |
-| `dsc` | 3 | 10.3 | 20 | 16.4, 20.5 |
-| `dsc_sign` | 1 | 2.0 | 4 | 17.5, 19.5 |
-| `taps` | 3 | 6.4 | | 17.6, 20.6 |
-| fault `cal_step_next` (logic) | 1 | 0.2 | | 21.9, 22.1 |
-| fault `dsc_swap_generator` (`dsc_sign`) | 1 | 1.9 | | 21.9, 23.8 |
-| fault `cp_proportional_mirror` (model) | 1 | 2.6 | | 21.9, 24.5 |
-| `quasp_comparator` (DRC, LVS, extraction, offset bench with ten samples at each corner, via fault) | 1 + 1 | 0.4 | | 24.6, 25.0 |
-| `quasp_dsc` (DRC, LVS, extraction, gain bench) | 3 | 2.0 | | 24.6, 26.6 |
+| `sense` | 30 | 48.0 | 90 | 8.3, 16.5 |
+| `vco` | 6 | 9.3 | 36 | 14.9, 18.0 |
+| `model` | 12 | 24.4 | 26 | 16.5, 24.8 |
+| `frontend` | 4 | 5.7 | 35 with `trimstep` | 17.7, 20.7 |
+| `trimstep` | 3 | 6.4 | 35 with `frontend` | 19.1, 21.6 |
+| `dsc` | 3 | 11.7 | 20 | 19.4, 24.3 |
+| `dsc_sign` | 1 | 2.4 | 4 | 20.5, 22.9 |
+| `taps` | 3 | 6.4 | | 20.7, 23.5 |
+| fault `cal_step_next` (logic) | 1 | 0.1 | | 24.8, 25.0 |
+| fault `dsc_swap_generator` (`dsc_sign`) | 1 | 2.0 | | 24.8, 26.8 |
+| fault `cp_proportional_mirror` (model) | 1 | 2.5 | | 24.8, 27.3 |
+| `quasp_comparator` (DRC, LVS, extraction, offset bench with ten samples at each corner, via fault) | 1 + 1 | 0.5 | | 27.3, 27.8 |
+| `quasp_dsc` (DRC, LVS, extraction, the DSC behind the multiplexer's schematic) | 3 | 2.8 | | 27.3, 30.2 |
 
-The `model` bench now runs twelve points: the six of the locked rows and six at -40 C (slow process at 1.71 and 1.89 V, typical at 1.71 V, each at 75 and 100 MHz). A point also measures the bias generator, the held gains and the pumps at the ramp band's lock points at -40 and 105 C, which added 27 to 48% to a point in `signoff sim` runs one at a time. Against the run of 2ec440c (78 minutes) the loop, sense and vco benches take less than half their minutes. The sense bench's decks did not change, and its 30 runs took 40.4 minutes against 92.2, so this machine ran about 2.3 times as fast as the one of that run on those decks, and the loop at ff_1v89_m40c, 13.9 minutes against 36 (10.0 CPU minutes in its in-lock run), is no cheaper than that ratio gives.
+The spacing samples' simulators took 229 to 261 CPU s each, against 181 to 196 s in the run of 64bb4e0: the sensing runs, with the larger DSC drivers and multiplexer and a second reset cycle, took 113 to 126 s of it.
+
+The `model` bench now runs twelve points: the six of the locked rows and six at -40 C (slow process at 1.71 and 1.89 V, typical at 1.71 V, each at 75 and 100 MHz). A point also measures the bias generator, the held gains and the pumps at the ramp band's lock points at -40 and 105 C, which added 27 to 48% to a point in `signoff sim` runs one at a time. Against the run of 2ec440c (78 minutes) the loop, sense and vco benches take less than half their minutes. In the run of 64bb4e0, whose sense decks were still those of 2ec440c, the sense bench's 30 runs took 40.4 minutes against 92.2, so this machine ran about 2.3 times as fast as the one of that run on those decks, and the loop at ff_1v89_m40c, 13.9 minutes against 36 (10.0 CPU minutes in its in-lock run), was no cheaper than that ratio gives.
 
 ## Notes
 

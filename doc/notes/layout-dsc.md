@@ -13,7 +13,7 @@ The floorplan from the bottom:
 | 6, 7 | the DAC's reference diode and unit groups |
 | 8 | the three xhigh_po resistors |
 
-The 5 fF wire loads are gone from `cells/qsp_dsc.spice`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches (238 devices and 18 ports), and the extraction holds 3.21 pF of wiring, all nets together, on 46,937 um2 (`signoff run signoff/quasp_dsc.toml --only drawn -v`).
+The 5 fF wire loads are gone from `cells/qsp_dsc.spice`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches (238 devices and 18 ports), and the extraction holds 3.28 pF of wiring, all nets together, on 45,976 um2 (CI run of 6eb2e8e).
 
 ## Retiming flops that never took the run
 
