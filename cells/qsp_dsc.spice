@@ -7,7 +7,7 @@
 * the rest of the cycle, so neither depends on the multiplexer's duty cycle.
 * window delay: each stage weak in the direction that pc's rise takes and strong back, so the line
 * resets in pc's low time
-xwindow_d0n window_d0 pc_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak devices set the slaves' window, 520 to 830 ps on the drawn wire over the corners, inside pc's high time
+xwindow_d0n window_d0 pc_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak devices: the line ends the slaves' window 0.5 ns or more after it opens (516 ps at ff on the drawn wire); at tt and ss pc's fall ends it first
 xwindow_d0p window_d0 pc_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset through the line's drawn wire
 xwindow_d1n window_d1 window_d0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_d1p window_d1 window_d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
