@@ -116,6 +116,9 @@ def nodesets(vdd, vbn):
         values.update({f"xpll.{block}.{node}": level * vdd for node, level in nodes.items()})
     # The drawn comparator's series load resistors leave the operating point singular without these.
     values.update({f"xpll.xcomparator.{node}": vdd - 0.4 for node in ("pre_p", "pre_n")})
+    # The kit's voltage fit of the xhigh_po body turns negative far above the supply, which gives
+    # the DSC's common-level divider a second operating point with vcm near 20 V.
+    values["xpll.xdsc.vcm"] = 0.55 * vdd
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in values.items())
 
 

@@ -14,8 +14,8 @@ DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
 # The controls follow a ph0 edge by the divider and the sequencer's flop, as cal_clk's do. Reset
 # and the latch wait are cut from the product's 16 cycles: reset holds both caps at one level from
 # the operating point on, and its second cycle gives the DSC's retiming flops one pc edge with the
-# idle controls before the run, as the product's reset does; A-B settles within 1 uV in 0.94 ns
-# after the stop edge. The 16 + 16 cycles of integration are the product's.
+# idle controls before the run, as the product's reset does; A-B settles within 1 uV 0.76 to
+# 0.98 ns after the stop edge, before the sample at 1.15 ns. The 16 + 16 cycles of integration are the product's.
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.5e-9
 EDGE = 60e-12

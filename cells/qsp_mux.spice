@@ -54,7 +54,7 @@ cline7_n line7_n vss 5f
 * TAP INVERTERS
 * Each phase drives one inverter that switches whether its phase is selected or not, so the
 * phase sees the same load in every state. The rising phase edge leaves it as a falling tap edge.
-xtap0n tap0 ph0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sensed edge, wide against mismatch; about 23 fF on the phase with its pfet
+xtap0n tap0 ph0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sensed edge, wide against mismatch; 16 um of gate on the phase with its pfet
 xtap0p tap0 ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ falling phase edge, as wide as the nfet so that the outputs stay near half the period high at ss and -40 C
 ctap0 tap0 vss 5f
 xtap1n tap1 ph1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -110,7 +110,7 @@ The `dsc` bench of `signoff/quasp_dsc.toml` drove pa, pb and pc from bench drive
 
 ### Fix
 
-- Multiplexer: the tap pfets are 8 um, as wide as the nfets; the restore inverters' nfets are 8 um, so the slow rising node switches them early; the drive stages' pfets are 16 um. The outputs are high for 616 ps at tt_1v80_27c and 690 ps at ss, 1.71 V, -40 C (a debug copy of the bench's deck). Each phase carries about 23 fF of tap in place of 17 fF.
+- Multiplexer: the tap pfets are 8 um, as wide as the nfets; the restore inverters' nfets are 8 um, so the slow rising node switches them early; the drive stages' pfets are 16 um. The outputs are high for 615 ps at tt_1v80_27c and 692 ps at ss, 1.71 V, -40 C (a debug copy of the bench's deck on the final cells). Each phase now drives 16 um of tap gate in place of 12 um.
 - Retiming: the slaves open for a window that pc's rising edge starts and a three-stage delay line ends, and the masters are open for the rest of the cycle. pc alone clocks the flops, which the DAC runs need with pa and pb held low. The line's stages are weak in the direction that pc's rise takes and strong back, so it resets within pc's low time. On the extracted netlist of the CI run of 6eb2e8e the slaves are open for 648, 752 and 516 ps at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c, against pc high for 615, 632 and 604 ps: at tt and ss pc's fall ends the window, and the line ends it at ff (a debug copy of the bench's deck).
 - The flops' pass gates are 1.5 um, the masters' inverters 1 by 2 um and the slaves' outputs 4 by 8 um; run_n, the enables and the selects' and cap switches' controls each drive about four times their input; the delayed phases are driven by 4 by 8 um inverters, since pc_late carries 55 fF of drawn wire to the retiming row.
 - Pulses: the buffers are 24 by 48 um, drawn in 8 um fingers, and cap_swap's track lies between bias_p and pulse1, whose edges had moved bias_p through 9.3 fF; 1.3 fF is left.

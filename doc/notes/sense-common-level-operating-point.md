@@ -10,4 +10,4 @@ The DSC's common level comes from two xhigh_po resistors. The kit's voltage fit 
 
 ## Fix
 
-The `sense` and `spacing` benches set a nodeset on vcm at its 0.55 vdd. The same deck then reads +279.2 mV at +127 steps.
+The `sense` and `spacing` benches and the `loop` bench's whole-PLL decks set a nodeset on vcm at its 0.55 vdd. The same deck then reads +279.2 mV at +127 steps.

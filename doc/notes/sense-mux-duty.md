@@ -16,4 +16,4 @@ At this crossing the outputs were still high for 999 ps of the 1250 ps period. T
 
 ### Fix
 
-The tap pfets are 8 um, as wide as the nfets, the restore inverters' nfets 8 um, so that the slow rising node switches them early, and the drive stages' pfets 16 um. The outputs are high for 616 ps at tt_1v80_27c and 690 ps at this crossing (a debug copy of the `dsc` bench's deck of `signoff/quasp_dsc.toml`), and the schematic path reads +43.8 and -33.3 mV there (`signoff sim signoff/quasp_dsc.toml dsc --schematic --corner ss_1v71_105c --at temp=-40 --at vdd=1.71`). Each phase carries about 23 fF of tap in place of 17 fF.
+The tap pfets are 8 um, as wide as the nfets, the restore inverters' nfets 8 um, so that the slow rising node switches them early, and the drive stages' pfets 16 um. The outputs are high for 615 ps at tt_1v80_27c and 692 ps at this crossing (a debug copy of the `dsc` bench's deck of `signoff/quasp_dsc.toml`, drawn DSC of c78a614), and the schematic path reads +43.8 and -33.3 mV there (`signoff sim signoff/quasp_dsc.toml dsc --schematic --corner ss_1v71_105c --at temp=-40 --at vdd=1.71`). Each phase now drives 16 um of tap gate in place of 12 um.
