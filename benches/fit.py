@@ -76,13 +76,19 @@ WINDOW_MATCH = 0.05
 GATE_HZ = 10e6
 
 # PFD AND DIVIDER
-# The detector run's offsets span the errors of a settling loop's first cycles, up to 4 ns at
-# ff_1v89_m40c, where the proportional pump's charge per ns grows from 14 to 25 uA between
-# 1.2 and 4 ns. The small-signal currents are fitted over the offsets up to SLOPE_SPAN.
+# The detector run's offsets span the errors of a locked loop and of a settling loop's first
+# cycles, up to 4 ns at ff_1v89_m40c, where the proportional pump's charge per ns grows from 14
+# to 25 uA between 1.2 and 4 ns. Near lock both PFD outputs run about the reset pulse, and the
+# pumps deliver about their held current per unit error, nearly twice the slope of one side's
+# charge beyond 0.1 ns (see Fit.gain_at_lock). The small-signal currents are fitted over the
+# offsets from SLOPE_START to SLOPE_SPAN.
 DETECTOR_SPACING = 10e-9
 DETECTOR_COINCIDENT = 3
-DETECTOR_OFFSETS = [0.1e-9, -0.1e-9, 0.4e-9, -0.4e-9, 1.2e-9, -1.2e-9, 2.5e-9, -2.5e-9, 4e-9, -4e-9]
+DETECTOR_OFFSETS = [25e-12, -25e-12, 50e-12, -50e-12, 0.1e-9, -0.1e-9, 0.4e-9, -0.4e-9, 1.2e-9, -1.2e-9,
+                    2.5e-9, -2.5e-9, 4e-9, -4e-9]
+SLOPE_START = 0.1e-9
 SLOPE_SPAN = 1.2e-9
+LOCK_WIDTHS = (25e-12, 50e-12)
 DETECTOR_SETTLE = 40e-9
 DETECTOR_STEP = 10e-12
 DETECTOR_MAX_STEP = 100e-12  # trtol=1 refines the pulses; the ceiling only paces the quiet spans
@@ -698,15 +704,16 @@ def curve_points(points):
 def pump_charges(charges):
     """{pump current name: slope in A} and {pump current name: ((width, charge), ...)} from
     {"int" or "prop": {offset: charge}}, the charge into the node for each offset of the feedback
-    edge. Each slope is fitted over the offsets of one sign up to SLOPE_SPAN, and each table holds
-    every offset of that sign, as magnitudes in increasing width."""
+    edge. Each slope is fitted over the offsets of one sign from SLOPE_START to SLOPE_SPAN, and
+    each table holds every offset of that sign, as magnitudes in increasing width."""
     slopes, tables = {}, {}
     for kind, by_offset in charges.items():
         late = [(offset, charge) for offset, charge in by_offset.items() if offset > 0]
         early = [(offset, charge) for offset, charge in by_offset.items() if offset < 0]
         # Feedback late drives the lowering side, so its charge falls as the offset grows.
-        slopes[f"{kind}_dn"] = -fitting.slope(*zip(*[pair for pair in late if pair[0] <= SLOPE_SPAN]))
-        slopes[f"{kind}_up"] = -fitting.slope(*zip(*[pair for pair in early if -pair[0] <= SLOPE_SPAN]))
+        slopes[f"{kind}_dn"] = -fitting.slope(*zip(*[pair for pair in late if SLOPE_START <= pair[0] <= SLOPE_SPAN]))
+        slopes[f"{kind}_up"] = -fitting.slope(*zip(*[pair for pair in early
+                                                       if SLOPE_START <= -pair[0] <= SLOPE_SPAN]))
         tables[f"{kind}_dn"] = tuple(sorted((offset, -charge) for offset, charge in late))
         tables[f"{kind}_up"] = tuple(sorted((-offset, charge) for offset, charge in early))
     for name, value in slopes.items():

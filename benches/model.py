@@ -49,6 +49,17 @@ def main():
             figures[f"pole{index}_im"] = pole.imag
             figures[f"pole{index}_ns"] = pole_time_constant_s(pole, linear.period_s) * 1e9
 
+        # The same loop with each pump's charge across a locked loop's errors, the worst of them.
+        try:
+            at_lock = [LinearLoop.from_fit(fit, width) for width in fitting_bench.LOCK_WIDTHS]
+            for width, loop in zip(fitting_bench.LOCK_WIDTHS, at_lock):
+                figures[f"i_int_at_lock_{width * 1e12:.0f}ps_ua"] = loop.i_int_a * 1e6
+                figures[f"i_prop_at_lock_{width * 1e12:.0f}ps_ua"] = loop.i_prop_a * 1e6
+            figures["ref_over_bw_at_lock"] = min(loop.ref_over_bw() for loop in at_lock)
+            figures["peaking_db_at_lock"] = max(loop.peaking_db() for loop in at_lock)
+        except (ValueError, FitError) as error:
+            failures.append(f"linear loop at lock: {error}")
+
     # LOCK AND RAMP
     try:
         locked, lock = lock_time(fit)

@@ -86,9 +86,28 @@ def test_pump_charges_give_each_side_its_slope_and_table(up_ua, dn_ua):
     assert slopes["prop_up"] == pytest.approx(5 * up_ua * 1e-6) and slopes["prop_dn"] == pytest.approx(5 * dn_ua * 1e-6)
     widths = sorted({abs(offset) for offset in fit.DETECTOR_OFFSETS})
     assert [width for width, _ in tables["int_dn"]] == widths
-    assert tables["int_up"][2][1] == pytest.approx(up_ua * 1e-6 * 1.2e-9, abs=1e-21)
+    assert dict(tables["int_up"])[1.2e-9] == pytest.approx(up_ua * 1e-6 * 1.2e-9, abs=1e-21)
+    assert dict(tables["int_dn"])[25e-12] == pytest.approx(dn_ua * 1e-6 * 25e-12, abs=1e-21)
     assert tables["int_dn"][-1][1] == pytest.approx(1e-6 * (dn_ua * 1.2e-9 + 20.0 * 2.8e-9), abs=1e-21)
     assert tables["prop_dn"][-1][1] == pytest.approx(5e-6 * (dn_ua * 1.2e-9 + 20.0 * 2.8e-9), abs=1e-21)
+
+
+def test_the_slopes_leave_out_a_locked_loop_s_errors():
+    # 0.1 fC more at every error within 0.1 ns moves no slope; the tables keep it.
+    charges = detector_charges(4.0, 6.0, 20.0)
+    for kind in charges:
+        for offset in charges[kind]:
+            if abs(offset) < fit.SLOPE_START:
+                charges[kind][offset] += 0.1e-15 if offset < 0 else -0.1e-15
+    slopes, tables = fit.pump_charges(charges)
+    assert slopes["int_up"] == pytest.approx(4e-6) and slopes["prop_dn"] == pytest.approx(30e-6)
+    assert dict(tables["int_up"])[50e-12] == pytest.approx(4e-6 * 50e-12 + 0.1e-15, abs=1e-21)
+
+
+def test_the_detector_run_reaches_the_lock_widths_on_both_sides():
+    for width in fit.LOCK_WIDTHS:
+        assert width < fit.SLOPE_START
+        assert width in fit.DETECTOR_OFFSETS and -width in fit.DETECTOR_OFFSETS
 
 
 def test_pump_charges_that_fall_with_the_width_fail():

@@ -186,6 +186,43 @@ def test_fit_tracked_gain_and_its_magnitude():
     assert LinearLoop.from_fit(fit).kp_hz_per_v == pytest.approx(493e6)
 
 
+def lock_tables(fit, int_up, int_dn, prop_up, prop_dn):
+    """The fit with charge tables at 25 ps, 50 ps and 1 ns whose sides run at the given uA up to
+    50 ps and at half of it beyond."""
+    def table(ua):
+        return ((25e-12, ua * 1e-6 * 25e-12), (50e-12, ua * 1e-6 * 50e-12), (1e-9, ua * 1e-6 * 525e-12))
+    return dataclasses.replace(fit, pump_charge={"int_up": table(int_up), "int_dn": table(int_dn),
+                                                 "prop_up": table(prop_up), "prop_dn": table(prop_dn)})
+
+
+@pytest.mark.parametrize("sides", [(6.0, 8.0, 30.0, 34.0), (8.0, 6.0, 34.0, 30.0)])
+def test_gain_at_lock_is_the_charge_across_zero(sides):
+    fit = lock_tables(Fit.from_toml(CASES / "model_fit_typical.toml"), *sides)
+    assert fit.gain_at_lock("int", 25e-12) == pytest.approx(7e-6, rel=1e-9)
+    assert fit.gain_at_lock("prop", 50e-12) == pytest.approx(32e-6, rel=1e-9)
+    # Past 50 ps each side's charge grows at half that, so 1 ns reads (7 x 0.525 / 1) uA.
+    assert fit.gain_at_lock("int", 1e-9) == pytest.approx(3.675e-6, rel=1e-9)
+    loop = LinearLoop.from_fit(fit, 50e-12)
+    assert (loop.i_int_a, loop.i_prop_a) == pytest.approx((7e-6, 32e-6), rel=1e-9)
+    assert LinearLoop.from_fit(fit).i_int_a == pytest.approx((fit.i_int_up_a + fit.i_int_dn_a) / 2)
+
+
+def test_stronger_pumps_at_lock_widen_the_bandwidth():
+    fit = Fit.from_toml(CASES / "model_fit_typical.toml")
+    weak = LinearLoop.from_fit(lock_tables(fit, 4.0, 4.0, 15.0, 15.0), 50e-12)
+    strong = LinearLoop.from_fit(lock_tables(fit, 8.0, 8.0, 30.0, 30.0), 50e-12)
+    assert strong.ref_over_bw() < 0.6 * weak.ref_over_bw()
+
+
+def test_gain_at_lock_without_its_width_fails():
+    fit = lock_tables(Fit.from_toml(CASES / "model_fit_typical.toml"), 6.0, 8.0, 30.0, 34.0)
+    with pytest.raises(FitError, match="at 100 ps"):
+        fit.gain_at_lock("int", 100e-12)
+    with pytest.raises(FitError, match="no int_dn"):
+        dataclasses.replace(fit, pump_charge={**fit.pump_charge, "int_dn": ((50e-12, 0.3e-15), (1e-9, 1e-15))}).gain_at_lock(
+            "int", 25e-12)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("c1_f = 2e-11\n", ""), "missing key c1_f"),
     (lambda text: "c3_f = 1e-12\n" + text, "unknown key c3_f"),

@@ -108,6 +108,23 @@ class Fit:
     def reference_period_s(self):
         return 1.0 / self.fref_hz
 
+    def gain_at_lock(self, kind, width_s):
+        """A pump's charge per unit phase error across zero, in A, from its charge tables:
+        (Q(-w) - Q(+w)) / 2w for a feedback edge w early and w late, which is
+        (up(w) + dn(w)) / 2w in the tables' magnitudes. kind is "int" or "prop".
+
+        Near lock both PFD outputs run about the reset pulse and both pump sides are on, so a
+        small error changes one side's charge at about the held current; a fixed charge per
+        event that one side's slope drops (it changes sign with the error) counts here.
+        """
+        charges = []
+        for side in ("up", "dn"):
+            points = dict(self.pump_charge.get(f"{kind}_{side}", ()))
+            if width_s not in points:
+                raise FitError(f"no {kind}_{side} pump charge at {width_s * 1e12:g} ps")
+            charges.append(points[width_s])
+        return sum(charges) / (2 * width_s)
+
     @property
     def target_hz(self):
         return self.divide * self.fref_hz

@@ -53,13 +53,20 @@ class LinearLoop:
             raise ValueError("divider_delay_s must lie within one reference period")
 
     @classmethod
-    def from_fit(cls, fit):
-        """Average up and down currents; gains turned to magnitudes through the pump wiring."""
+    def from_fit(cls, fit, lock_width_s=None):
+        """Average up and down currents; gains turned to magnitudes through the pump wiring.
+        With lock_width_s, each pump's current is its charge across that error either side of
+        lock (Fit.gain_at_lock)."""
+        if lock_width_s is None:
+            i_int = (fit.i_int_up_a + fit.i_int_dn_a) / 2
+            i_prop = (fit.i_prop_up_a + fit.i_prop_dn_a) / 2
+        else:
+            i_int = fit.gain_at_lock("int", lock_width_s)
+            i_prop = fit.gain_at_lock("prop", lock_width_s)
         return cls(
             fref_hz=fit.fref_hz, divide=fit.divide,
             kv_hz_per_v=-fit.kv_hz_per_v, kp_hz_per_v=-fit.kp_hz_per_v, r_ohm=fit.r_ohm,
-            c1_f=fit.c1_f, c2_f=fit.c2_f,
-            i_int_a=(fit.i_int_up_a + fit.i_int_dn_a) / 2, i_prop_a=(fit.i_prop_up_a + fit.i_prop_dn_a) / 2,
+            c1_f=fit.c1_f, c2_f=fit.c2_f, i_int_a=i_int, i_prop_a=i_prop,
             divider_delay_s=fit.divider_delay_s,
         )
 
