@@ -77,17 +77,14 @@ GATE_HZ = 10e6
 
 # PFD AND DIVIDER
 # The detector run's offsets span the errors of a locked loop and of a settling loop's first
-# cycles, up to 4 ns at ff_1v89_m40c, where the proportional pump's charge per ns grows from 14
-# to 25 uA between 1.2 and 4 ns. Near lock both PFD outputs run about the reset pulse, and the
-# pumps deliver about their held current per unit error, nearly twice the slope of one side's
-# charge beyond 0.1 ns (see Fit.gain_at_lock). The small-signal currents are fitted over the
-# offsets from SLOPE_START to SLOPE_SPAN.
+# cycles, up to 4 ns at ff_1v89_m40c. Near lock both PFD outputs run about the reset pulse, and
+# the pumps deliver about their held current per unit error; beyond 0.1 ns one side's charge grows
+# at about half of that, and faster again past 1.2 ns. The small-signal currents are each side's
+# charge per unit error over LOCK_WIDTHS, the errors of a locked loop.
 DETECTOR_SPACING = 10e-9
 DETECTOR_COINCIDENT = 3
 DETECTOR_OFFSETS = [25e-12, -25e-12, 50e-12, -50e-12, 0.1e-9, -0.1e-9, 0.4e-9, -0.4e-9, 1.2e-9, -1.2e-9,
                     2.5e-9, -2.5e-9, 4e-9, -4e-9]
-SLOPE_START = 0.1e-9
-SLOPE_SPAN = 1.2e-9
 LOCK_WIDTHS = (25e-12, 50e-12)
 DETECTOR_SETTLE = 40e-9
 DETECTOR_STEP = 10e-12
@@ -565,11 +562,11 @@ class Bench:
         the reset pulse; then each offset in DETECTOR_OFFSETS (feedback minus reference) gets
         one cycle, long enough for vbp to settle back. Zero-volt meters give the charges.
 
-        Returns the reset pulse, {pump current name: charge slope in A}, each slope fitted over
-        the offsets of one sign up to SLOPE_SPAN, so a fixed charge per event drops out, and
-        {pump current name: ((offset, charge), ...)} over every offset of that sign, magnitudes in
-        increasing offset. The slopes are the currents the sampled loop sees for small errors; the
-        pumps' turn-on makes them smaller than the currents held at DC.
+        Returns the reset pulse, {pump current name: current in A}, each side's charge per unit
+        error at lock (pump_charges), and {pump current name: ((offset, charge), ...)} over every
+        offset of that sign, magnitudes in increasing offset. The currents are what the sampled
+        loop sees for small errors; wider pulses get less per unit error, since a pump side that
+        turns on after an idle spell loses charge.
         """
         edges = [(DETECTOR_SPACING * (index + 1), 0.0) for index in range(DETECTOR_COINCIDENT)]
         start = edges[-1][0]
@@ -702,20 +699,22 @@ def curve_points(points):
 
 
 def pump_charges(charges):
-    """{pump current name: slope in A} and {pump current name: ((width, charge), ...)} from
+    """{pump current name: current in A} and {pump current name: ((width, charge), ...)} from
     {"int" or "prop": {offset: charge}}, the charge into the node for each offset of the feedback
-    edge. Each slope is fitted over the offsets of one sign from SLOPE_START to SLOPE_SPAN, and
-    each table holds every offset of that sign, as magnitudes in increasing width."""
+    edge. Each current is its side's charge per unit error at lock, sum(w q) / sum(w^2) over the
+    offsets of that sign in LOCK_WIDTHS (a line through zero), and each
+    table holds every offset of that sign, as magnitudes in increasing width."""
     slopes, tables = {}, {}
     for kind, by_offset in charges.items():
-        late = [(offset, charge) for offset, charge in by_offset.items() if offset > 0]
-        early = [(offset, charge) for offset, charge in by_offset.items() if offset < 0]
         # Feedback late drives the lowering side, so its charge falls as the offset grows.
-        slopes[f"{kind}_dn"] = -fitting.slope(*zip(*[pair for pair in late if SLOPE_START <= pair[0] <= SLOPE_SPAN]))
-        slopes[f"{kind}_up"] = -fitting.slope(*zip(*[pair for pair in early
-                                                       if SLOPE_START <= -pair[0] <= SLOPE_SPAN]))
-        tables[f"{kind}_dn"] = tuple(sorted((offset, -charge) for offset, charge in late))
-        tables[f"{kind}_up"] = tuple(sorted((-offset, charge) for offset, charge in early))
+        tables[f"{kind}_dn"] = tuple(sorted((offset, -charge) for offset, charge in by_offset.items() if offset > 0))
+        tables[f"{kind}_up"] = tuple(sorted((-offset, charge) for offset, charge in by_offset.items() if offset < 0))
+    for name, points in tables.items():
+        near = dict(points)
+        missing = [width for width in LOCK_WIDTHS if width not in near]
+        if missing:
+            raise FitError(f"the {name} pump has no charge at {missing[0] * 1e12:g} ps")
+        slopes[name] = sum(width * near[width] for width in LOCK_WIDTHS) / sum(width ** 2 for width in LOCK_WIDTHS)
     for name, value in slopes.items():
         if value <= 0:
             raise FitError(f"the {name} pump's charge does not follow the phase error")

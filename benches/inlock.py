@@ -305,10 +305,13 @@ def corrections(plot, plan, vdd):
         step = plan.offsets[index] - plan.offsets[index - 1]
         before, first, last = errors[index - 1], errors[index], errors[index + OBSERVED]
         ok = inlock.corrected(before, first, last, step)
+        # Each level is a node's mean over whole reference cycles, the cycle before the step and
+        # the OBSERVED cycles after it, so vbp's level holds the proportional pump's kicks, which
+        # die away within a cycle and have gone by the next reference edge.
         for node in ("vctrl", "vbp"):
             value = vector(plot, f"v(xpll.{node})")
-            level_before = float(measure.value_at(time, value, ref[index] - plan.period / 4))
-            level_after = float(np.mean(measure.value_at(time, value, ref[index + 1:index + OBSERVED + 1])))
+            level_before = measure.mean_value(time, value, ref[index - 1], ref[index])
+            level_after = measure.mean_value(time, value, ref[index], ref[index + OBSERVED])
             ok = ok and inlock.moved_right(level_before, level_after, step)
             results[f"step{number}_{node}_mv"] = (level_after - level_before) * 1e3
         results[f"step{number}_first_ps"] = first * 1e12

@@ -2,13 +2,14 @@
 
 * PUMP CURRENTS
 * One unit is an nfet_01v8 W=0.8 L=2 on vcp, about 1/56 of a stage tail current (2.1 uA at the
-* typical lock point). Driven by the PFD, a unit delivers about 1.5 uA of integral and 0.7 to 1.3 uA
-* of proportional charge per unit of phase error, less than it holds at DC, so the counts come from
-* the loop model fitted on that charge. 3 and 14 units hold the reference over the bandwidth between
-* 20 and 35 and the peaking under 1.25 dB at the three corners and at every crossing of supply and
-* temperature, with both references. Two integral units narrow the window where up and down match
-* to 60 mV at ss, 75 MHz.
-.param mint=3 mprop=14
+* typical lock point). Near lock both PFD outputs run about the reset pulse, and a unit delivers
+* about 2.2 uA of integral and 1.8 to 2.1 uA of proportional charge per unit of phase error; wide
+* pulses get less, so the counts come from the loop model fitted on the charge at lock. 3 integral
+* units on C1 = 40 pF and 8 proportional units hold the reference over the bandwidth between 20
+* and 29 and the peaking under 0.85 dB at the three corners and at every crossing of supply and
+* temperature, with both references. Two integral units would keep C1 at 20 pF, but they narrow
+* the window where up and down match to 60 mV at ss, 75 MHz.
+.param mint=3 mprop=8
 
 * AMPLIFIER BIAS
 XMb1 ga vcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit for the amplifier tails

@@ -430,7 +430,7 @@ crossing (N17).
      - Each fault aims at a short project row at the one point where it shows,
        the lock rows start first, and the side configurations and unit tests
        run at a lower priority.
-     - ``dsc_sign_typical`` (swap fault) and ``loop_peaking_slow``
+     - ``dsc_sign_typical`` (swap fault) and ``loop_peaking_fast``
        (proportional-mirror fault), each confirmed on a copy
        (``doc/ci-time.md``); the CI time recorded there.
    * - N14
@@ -477,3 +477,9 @@ crossing (N17).
      - major
      - Slave window from pc's rise, stronger drivers, equal tap edges.
      - ``dsc_sign``, ``dsc_gain`` of ``quasp_dsc``.
+   * - N20
+     - Near lock the pumps deliver about twice the charge slope the model took,
+       so the bandwidth was 1/10.7 to 1/13.2 of the reference.
+     - major
+     - Model takes the charge at lock; 8 proportional units, C1 40 pF.
+     - ``loop_bandwidth_at_lock``, ``loop_peaking_at_lock``.

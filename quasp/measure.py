@@ -177,6 +177,15 @@ def value_at(time, value, when):
     return float(result) if result.ndim == 0 else result
 
 
+def mean_value(time, value, start, stop):
+    """Time average of a node between start and stop, trapezoidal."""
+    time, value = _signal(time, value)
+    start, stop = _span(time, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
 def decision(time, value, when, vdd):
     """Logic level at one time, 1 or 0; fails between 20% and 80% of vdd."""
     supply = _number(vdd, "vdd", positive=True)

@@ -66,48 +66,54 @@ def test_end_gains_take_each_measurement_under_its_own_name():
 # PUMP CHARGE
 
 def detector_charges(up_ua, dn_ua, wide_ua):
-    """Charges of a pump pair whose sides run at up_ua and dn_ua uA, and at wide_ua past 1.2 ns."""
+    """Charges of a pump pair whose sides run at up_ua and dn_ua uA up to 50 ps, half of that to
+    1.2 ns and wide_ua past it."""
     charges = {}
     for kind, scale in (("int", 1.0), ("prop", 5.0)):
         by_offset = {}
         for offset in fit.DETECTOR_OFFSETS:
             width = abs(offset)
             current = up_ua if offset < 0 else dn_ua
-            charge = scale * 1e-6 * (current * min(width, 1.2e-9) + wide_ua * max(width - 1.2e-9, 0.0))
+            charge = scale * 1e-6 * (current * min(width, 50e-12) + current / 2 * min(max(width - 50e-12, 0.0), 1.15e-9)
+                                     + wide_ua * max(width - 1.2e-9, 0.0))
             by_offset[offset] = charge if offset < 0 else -charge
         charges[kind] = by_offset
     return charges
 
 
 @pytest.mark.parametrize("up_ua, dn_ua", [(4.0, 6.0), (6.0, 4.0)])
-def test_pump_charges_give_each_side_its_slope_and_table(up_ua, dn_ua):
-    slopes, tables = fit.pump_charges(detector_charges(up_ua, dn_ua, 20.0))
-    assert slopes["int_up"] == pytest.approx(up_ua * 1e-6) and slopes["int_dn"] == pytest.approx(dn_ua * 1e-6)
-    assert slopes["prop_up"] == pytest.approx(5 * up_ua * 1e-6) and slopes["prop_dn"] == pytest.approx(5 * dn_ua * 1e-6)
+def test_pump_charges_give_each_side_its_current_at_lock_and_table(up_ua, dn_ua):
+    currents, tables = fit.pump_charges(detector_charges(up_ua, dn_ua, 20.0))
+    assert currents["int_up"] == pytest.approx(up_ua * 1e-6) and currents["int_dn"] == pytest.approx(dn_ua * 1e-6)
+    assert currents["prop_up"] == pytest.approx(5 * up_ua * 1e-6)
+    assert currents["prop_dn"] == pytest.approx(5 * dn_ua * 1e-6)
     widths = sorted({abs(offset) for offset in fit.DETECTOR_OFFSETS})
     assert [width for width, _ in tables["int_dn"]] == widths
-    assert dict(tables["int_up"])[1.2e-9] == pytest.approx(up_ua * 1e-6 * 1.2e-9, abs=1e-21)
+    assert dict(tables["int_up"])[1.2e-9] == pytest.approx(up_ua * 1e-6 * 0.625e-9, abs=1e-21)
     assert dict(tables["int_dn"])[25e-12] == pytest.approx(dn_ua * 1e-6 * 25e-12, abs=1e-21)
-    assert tables["int_dn"][-1][1] == pytest.approx(1e-6 * (dn_ua * 1.2e-9 + 20.0 * 2.8e-9), abs=1e-21)
-    assert tables["prop_dn"][-1][1] == pytest.approx(5e-6 * (dn_ua * 1.2e-9 + 20.0 * 2.8e-9), abs=1e-21)
+    assert tables["prop_dn"][-1][1] == pytest.approx(5e-6 * (dn_ua * 0.625e-9 + 20.0 * 2.8e-9), abs=1e-21)
 
 
-def test_the_slopes_leave_out_a_locked_loop_s_errors():
-    # 0.1 fC more at every error within 0.1 ns moves no slope; the tables keep it.
+def test_the_current_at_lock_is_a_line_through_zero():
+    # 0.05 fC more at 25 and 50 ps on the raising side: 0.05 fC x (25 + 50) ps / (25^2 + 50^2) ps^2 = 1.2 uA.
     charges = detector_charges(4.0, 6.0, 20.0)
-    for kind in charges:
-        for offset in charges[kind]:
-            if abs(offset) < fit.SLOPE_START:
-                charges[kind][offset] += 0.1e-15 if offset < 0 else -0.1e-15
-    slopes, tables = fit.pump_charges(charges)
-    assert slopes["int_up"] == pytest.approx(4e-6) and slopes["prop_dn"] == pytest.approx(30e-6)
-    assert dict(tables["int_up"])[50e-12] == pytest.approx(4e-6 * 50e-12 + 0.1e-15, abs=1e-21)
+    for offset in (-25e-12, -50e-12):
+        charges["int"][offset] += 0.05e-15
+    currents, _ = fit.pump_charges(charges)
+    assert currents["int_up"] == pytest.approx(5.2e-6) and currents["int_dn"] == pytest.approx(6e-6)
 
 
 def test_the_detector_run_reaches_the_lock_widths_on_both_sides():
     for width in fit.LOCK_WIDTHS:
-        assert width < fit.SLOPE_START
+        assert width < 0.1e-9
         assert width in fit.DETECTOR_OFFSETS and -width in fit.DETECTOR_OFFSETS
+
+
+def test_a_missing_lock_width_fails():
+    charges = detector_charges(4.0, 6.0, 20.0)
+    del charges["prop"][50e-12]
+    with pytest.raises(fit.FitError, match="prop_dn pump has no charge at 50 ps"):
+        fit.pump_charges(charges)
 
 
 def test_pump_charges_that_fall_with_the_width_fail():

@@ -360,3 +360,19 @@ def test_worst_of_picks_largest(values, expected):
 def test_worst_of_rejects_bad_input(values):
     with pytest.raises(ValueError):
         measure.worst_of(values)
+
+
+# MEAN OF A NODE
+
+def test_mean_value_of_a_kick_within_its_cycle():
+    # A 3 mV kick held for 2 ns of a 10 ns cycle on 745 mV averages 745.6 mV; a ramp averages its middle.
+    time = np.array([0.0, 1e-9, 1e-9 + 1e-15, 3e-9, 3e-9 + 1e-15, 10e-9])
+    value = np.array([0.745, 0.745, 0.748, 0.748, 0.745, 0.745])
+    assert measure.mean_value(time, value, 0.0, 10e-9) == pytest.approx(0.7456, abs=1e-9)
+    assert measure.mean_value([0.0, 1.0], [0.0, 2.0], 0.25, 0.75) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5, 0.5), (0.8, 0.2), (-0.1, 0.5), (0.5, 1.1), (None, 0.5)])
+def test_mean_value_rejects_a_bad_span(start, stop):
+    with pytest.raises(ValueError):
+        measure.mean_value([0.0, 1.0], [0.0, 2.0], start, stop)

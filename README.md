@@ -50,41 +50,47 @@ All figures below come from one `.ci/run` on a clean clone of commit 6eb2e8e (`s
 
 ### Loop, model, at 75 / 100 MHz (`model`)
 
+The linear loop takes each pump side's charge per unit error at lock, over errors of 25 and 50 ps, where both detector outputs run about the reset pulse and the pumps deliver about their held current. The rows at lock take the worse of the loops with each pump's charge across ±25 and across ±50 ps.
+
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Reference over bandwidth (15 to 50) | 28.1 / 25.8 | 29.0 / 25.9 | 27.2 / 25.5 |
-| Peaking (at most 1.5 dB) | 1.01 / 0.86 dB | 0.86 / 0.69 dB | 1.22 / 1.05 dB |
-| Lock time, band search included (at most 10 us) | 4.6 / 3.5 us | 4.6 / 3.5 us | 5.0 / 3.5 us |
+| Reference over bandwidth (15 to 50) | 25.1 / 25.7 | 24.8 / 26.1 | 25.0 / 25.8 |
+| Peaking (at most 1.5 dB) | 0.63 / 0.63 dB | 0.53 / 0.53 dB | 0.81 / 0.79 dB |
+| Reference over bandwidth at lock, the lower (15 to 50) | 24.0 / 24.6 | 24.0 / 24.8 | 23.7 / 24.0 |
+| Peaking at lock, the higher (at most 1.5 dB) | 0.64 / 0.64 dB | 0.53 / 0.54 dB | 0.81 / 0.80 dB |
+| Lock time, band search included (at most 10 us) | 4.6 / 3.5 us | 4.6 / 3.5 us | 5.5 / 3.8 us |
 | Slips on the -40 to 105 C ramp (none) | 0 / 0 | 0 / 0 | 0 / 0 |
-| Least headroom on the ramp (at least 0 mV) | 631 / 608 mV | 544 / 525 mV | 676 / 690 mV |
+| Least headroom on the ramp (at least 0 mV) | 662 / 654 mV | 585 / 546 mV | 702 / 726 mV |
 
-The ramp locks at -40 C in the band that the search keeps there and heats to 105 C and back, with the ring's gain on vbp, the loop resistance, C2 and the pump currents taken at that band's lock points at -40 and 105 C and interpolated in temperature. The pumps deliver the charge that the detector run measured for each pulse width, up to 4 ns.
+The ramp locks at -40 C in the band that the search keeps there and heats to 105 C and back, with the ring's gain on vbp, the loop resistance, C2 and the pump currents taken at that band's lock points at -40 and 105 C and interpolated in temperature. The pumps deliver the charge that the detector run measured for each pulse width, from 25 ps to 4 ns.
 
 At -40 C the same bench holds the loop at slow process (1.71 and 1.89 V) and at typical process (1.71 V), where the search keeps the upper bands with the lock point near or below the preset:
 
 | Row at -40 C (limit), 75 / 100 MHz | ss, 1.71 V | ss, 1.89 V | tt, 1.71 V |
 |---|---|---|---|
-| Reference over bandwidth (15 to 50) | 23.3 / 20.0 | 24.7 / 23.6 | 23.9 / 21.9 |
-| Peaking (at most 1.5 dB) | 0.75 / 0.64 dB | 0.92 / 0.85 dB | 0.96 / 0.81 dB |
-| Lock time (at most 10 us) | 4.6 / 3.7 us | 4.6 / 3.5 us | 4.6 / 3.5 us |
+| Reference over bandwidth (15 to 50) | 21.1 / 23.2 | 22.7 / 24.0 | 21.9 / 22.5 |
+| Peaking (at most 1.5 dB) | 0.45 / 0.55 dB | 0.57 / 0.62 dB | 0.60 / 0.60 dB |
+| Reference over bandwidth at lock, the lower (15 to 50) | 20.9 / 22.6 | 20.9 / 22.1 | 20.5 / 20.9 |
+| Peaking at lock, the higher (at most 1.5 dB) | 0.46 / 0.55 dB | 0.58 / 0.63 dB | 0.61 / 0.61 dB |
+| Lock time (at most 10 us) | 4.6 / 4.2 us | 4.9 / 3.5 us | 4.6 / 3.5 us |
 | Slips on the ramp to 105 C and back (none) | 0 / 0 | 0 / 0 | 0 / 0 |
 
-At ss, -40 C with 75 MHz the ramp prints -134 mV (1.71 V) and -78 mV (1.89 V) of headroom against the pumps' window measured at -40 C alone, where the integral pump's down current falls 5.3% below its up current above 0.79 V. No slip follows, and the point stands in `signoff/pending` as `control_window`. Every crossing of supply and temperature with typical, slow and fast transistors is in `doc/notes/ring-diode-segment-switches.md` (model bench, outside CI).
+The figures of both tables come from `signoff sim signoff/quasp.toml model --corner CORNER --at temp=T --at vdd=V --at fref_mhz=F`, one run per point, on the cells of this commit before the preset was scaled with C1 (the preset's ratio, which the model takes, is unchanged). At ss, -40 C with 75 MHz the ramp prints -133 mV (1.71 V) and -77 mV (1.89 V) of headroom against the pumps' window measured at -40 C alone, where the integral pump's down current falls 5.3% below its up current above 0.79 V. No slip follows, and the point stands in `signoff/pending` as `control_window`. The same bench at every crossing of supply and temperature with typical, slow and fast transistors, at 75 and 100 MHz, gives the reference over the bandwidth at lock of 20.5 to 28.8 and peaking at lock of at most 0.81 dB, with lock within 7.3 us and no slip (`doc/notes/loop-bandwidth-at-lock.md`, model bench, outside CI).
 
 ### Loop on transistors, 100 MHz (`loop`)
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 1.7 ps | 1.5 ps | 3.3 ps |
-| Settling run: frequency error, last 32 cycles (at most 100 ppm) | -0.3 ppm | 4.7 ppm | -0.1 ppm |
-| Model against the settling run, first 64 cycles (at most 20%) | 5.0% | 3.7% | 2.4% |
+| Settling run: worst phase error, last 32 cycles (at most 100 ps) | 0.9 ps | 2.0 ps | 2.5 ps |
+| Settling run: frequency error, last 32 cycles (at most 100 ppm) | -4.4 ppm | 6.4 ppm | -1.1 ppm |
+| Model against the settling run, first 64 cycles (at most 20%) | 2.9% | 6.4% | 3.4% |
 | In-lock run: 8 ph0 and 1 fb edge per reference edge, 16 cycles | right | right | right |
 | In-lock run: 150 ps reference steps of each sign corrected | right | right | right |
-| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -14.2 ps said 0, +18.6 ps said 1 | -20.5 ps said 0, +22.5 ps said 1 | -13.1 ps said 0, +17.2 ps said 1 |
-| Power in lock, calibration running, loads on (at most 16 mW at typical) | 11.5 mW | 10.3 mW | 13.1 mW |
-| Reference spur from the control ripple (at most -35 dBc, estimate) | -47.4 dBc | -50.8 dBc | -56.8 dBc |
+| In-lock run: decisions on (0, 1, 2) and (1, 2, 3) | -15.0 ps said 0, +17.9 ps said 1 | -20.7 ps said 0, +22.5 ps said 1 | -13.1 ps said 0, +16.7 ps said 1 |
+| Power in lock, calibration running, loads on (at most 16 mW at typical) | 11.5 mW | 10.2 mW | 13.0 mW |
+| Reference spur from the control ripple (at most -35 dBc, estimate) | -54.8 dBc | -73.7 dBc | -71.3 dBc |
 
-The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (3, 5 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`.
+The settling run starts 1.2 to 1.5 ns from lock in the band that the model's search keeps (3, 5 and 1) and runs the transistor detector, pumps, bias generator, filter and preset with a behavioural oscillator and dividers fitted in the same run. The in-lock run is the whole transistor deck `qsp_pll`. A step is corrected when the phase error shrinks after it and vctrl and vbp, each averaged over whole reference cycles, move the way that slows the ring for a later reference. The figures come from `signoff sim signoff/quasp.toml loop --corner CORNER` on the cells of this commit, one run per corner.
 
 ### Sensing path (`sense`, `dsc`, `taps`)
 
@@ -155,7 +161,7 @@ The jitter and flow rows have no bench yet. They and the rows not met are listed
 
 ### Whole transistor loop from preset (`make loop-full`)
 
-The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 64bb4e0; not rerun on the multiplexer and DSC of c78a614).
+The whole transistor deck at tt_1v80_27c, started in preset in band 3 with a reference error of 1149 ps and left to acquire for 1.4 us, ended with a worst phase error of 36.8 ps and a frequency error of -33.9 ppm over its last 32 reference cycles, still settling, at vctrl 0.801 V and 7.97 mW without the sensing path running (schematic, 30.9 CPU minutes, `make loop-full` on commit 769bdce, whose cells are those of 64bb4e0; not rerun on the multiplexer and DSC of c78a614, nor on the 8 proportional units, 40 pF C1 and doubled preset that followed).
 
 ### Plots
 

@@ -4,7 +4,7 @@
 
 ## How the time is spent
 
-signoff starts the runs in the order of the rows, the locked rows first, gives each run one core and runs as many at once as there are cores. The locked rows start with the whole-loop rows, so the `loop` bench's three runs start at once. A planted fault reruns its row at every corner and sample after every other check, on `cores // faults` cores each (2 of 8 with three faults), so each fault sits on a short row at the point where it shows: the swap fault on one `dsc_sign` run at tt_1v80_27c, the proportional-mirror fault on one `model` run at ss_1v71_105c and 100 MHz (the project row `loop_peaking_slow`), and the logic fault on the logic bench.
+signoff starts the runs in the order of the rows, the locked rows first, gives each run one core and runs as many at once as there are cores. The locked rows start with the whole-loop rows, so the `loop` bench's three runs start at once. A planted fault reruns its row at every corner and sample after every other check, on `cores // faults` cores each (2 of 8 with three faults), so each fault sits on a short row at the point where it shows: the swap fault on one `dsc_sign` run at tt_1v80_27c, the proportional-mirror fault on one `model` run at ff_1v89_m40c and 75 MHz (the project row `loop_peaking_fast`), and the logic fault on the logic bench.
 
 The unit tests run at `nice -n 10` (`BESIDE` in the Makefile) beside the main run. The drawn blocks' configurations run together after it. Beside it at the same lower priority they got too little of a main run that keeps every core busy, and in two runs the drawn DSC's bench, 1.8 minutes alone at tt_1v80_27c, passed its 15-minute time-out at every corner.
 
@@ -46,6 +46,6 @@ Each fault was applied with `patch -p1` to a copy of the project (`rsync` of the
 | Fault, row | Command and corner | Commit | Clean copy | With the fault |
 |---|---|---|---|---|
 | `dsc_swap_generator`, `dsc_sign_typical` | `signoff sim signoff/quasp.toml dsc_sign --corner tt_1v80_27c` | f385462 | right sign: A-B +39.323 and -56.004 mV | wrong sign: A-B -5.704 and +9.847 mV, so `right_sign` is 0 |
-| `cp_proportional_mirror`, `loop_peaking_slow` | `signoff sim signoff/quasp.toml model --corner ss_1v71_105c --at fref_mhz=100` | 83865f7 | 0.692 dB, ζ 1.484 (model) | 2.061 dB, ζ 0.730 (model) |
+| `cp_proportional_mirror`, `loop_peaking_fast` | `signoff sim signoff/quasp.toml model --corner ff_1v89_m40c --at temp=-40 --at vdd=1.89 --at fref_mhz=75` | the cells of `doc/notes/loop-bandwidth-at-lock.md` | 0.805 dB, ζ 1.351 (model) | 1.976 dB, ζ 0.751 (model) |
 
-With the fault the same bench at ff_1v89_m40c and 75 MHz, where the clean loop has its least damping (ζ 1.05), gave 2.745 dB, and the CI runs of 03684ee and 64bb4e0 gave 2.061 dB and ζ 0.730 at the row's point.
+With the pumps' gain at lock and 8 proportional units on 40 pF, the same fault at ss_1v71_105c and 100 MHz, the row's earlier point, gave only 1.437 dB (ζ 0.931 against 1.730 clean), so the row moved to the point with the least damping.
