@@ -125,7 +125,7 @@ The cocotb bench around the model ran its eleven cases with no failed check, and
 
 ### Drawn comparator and DSC (`signoff/quasp_comparator.toml`, `signoff/quasp_dsc.toml`)
 
-The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The DSC's bench feeds it through the multiplexer's schematic at 800 MHz, as qsp_pll wires it, with the `sense` bench's phases and controls. The figures below are from the CI run, on the extracted netlists, with ten mismatch samples of the comparator at each corner. The DSC's rows stand open in `signoff/pending`, since signoff holds a row open while a cell of its bench, here qsp_mux, has no layout.
+The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The DSC's bench feeds it through the multiplexer's schematic at 800 MHz, as qsp_pll wires it, with the `sense` bench's phases and controls: each phase of the triple comes through two small inverters (1/2 and 2/4 um) onto 20 fF of route, and the phases outside the triple are held still. The figures below are from the CI run, on the extracted netlists, with ten mismatch samples of the comparator at each corner. The DSC's rows stand open in `signoff/pending`, since signoff holds a row open while a cell of its bench, here qsp_mux, has no layout.
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
@@ -135,7 +135,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 - Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2 with 3.28 pF.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The DSC's retiming flops open their slaves for a window that pc's rise starts and a delay line ends, so the multiplexer's duty cycle does not set it, and the pulse buffers swing the drawn pulse nets fully at ss_1v71_105c. Outside CI the bench also reads right at the twelve crossings of process, 1.71 and 1.89 V and -40 and 105 C, with gains of 8.7 to 16.8 mV/ps and offsets of -1.1 to +3.6 ps (`doc/notes/layout-dsc.md`).
+- The DSC's retiming flops open their slaves for a window that pc's rise starts and a delay line ends, so the multiplexer's duty cycle does not set it, and the pulse buffers swing the drawn pulse nets fully at ss_1v71_105c. Outside CI the bench, with those inverters driving the phases, also reads right at the twelve crossings of process, 1.71 and 1.89 V and -40 and 105 C, with gains of 8.7 to 16.8 mV/ps and offsets of -1.1 to +3.6 ps (`doc/notes/layout-dsc.md`). Fed by the ring's own phase buffers on their PHY load, with the ring held at the corner's lock point, the same path reads a difference of about -7 ps with the wrong sign at ss_1v71_105c, since its offset there grows with the buffers' slower edges to about 7.6 ps; so the DSC's sign row fails there for the product's phases. No bench of the project drives the sensing path from the ring's buffers yet; this was seen in a deck built for it outside the benches, and the mend is open.
 - The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 
