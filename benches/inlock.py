@@ -307,7 +307,7 @@ def corrections(plot, plan, vdd):
         ok = inlock.corrected(before, first, last, step)
         # Each level is a node's mean over whole reference cycles, the cycle before the step and
         # the OBSERVED cycles after it, so vbp's level holds the proportional pump's kicks, which
-        # die away within a cycle and have gone by the next reference edge.
+        # decay through the cycle and have mostly gone by the next reference edge.
         for node in ("vctrl", "vbp"):
             value = vector(plot, f"v(xpll.{node})")
             level_before = measure.mean_value(time, value, ref[index - 1], ref[index])
