@@ -1,4 +1,6 @@
 .subckt qsp_preset preset vctrl vdd vss
+* Every width and resistor count is twice that of the preset for 20 pF, so that it settles C1 = 40 pF
+* as fast; the times, resistances and leakage below are that preset's measured figures scaled by two.
 
 * SWITCH DRIVE
 XMi1 presetb preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the 1.6 pF top switch gate within about 3 ns
