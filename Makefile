@@ -16,7 +16,7 @@ SIGNOFF_ALL = verdict=0; \
 	for job in $$drawn; do wait $$job || verdict=1; done; \
 	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done
 
-.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn decks plots layout-plots clean
+.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn dsc-ring decks plots layout-plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -51,6 +51,9 @@ comparator:
 
 dsc-drawn:
 	signoff sim signoff/quasp_dsc.toml dsc --corner $(CORNER)
+
+dsc-ring:
+	signoff sim signoff/quasp_dsc.toml ring --corner $(CORNER)
 
 # The corner's models and the leaf cells where the committed decks include them, so that a deck
 # runs by hand in benches/ (cd benches && ngspice taps.spice).

@@ -176,3 +176,55 @@ def latched_reading(time, va, vb, cmp, clock, vdd, lead, wait):
         raise ValueError(f"{edges.size} rising edges of the latch clock, not one")
     latch = float(edges[0])
     return reading(time, va, vb, cmp, latch - _finite(lead, "lead"), latch + _finite(wait, "wait"), vdd)
+
+
+# PHASES FROM THE RING
+
+def mean_spacing_difference(edges0, edges1, edges2, start, stop):
+    """Mean T1 - T2 over the cycles whose ph0 rising edge lies in [start, stop]."""
+    first = measure.window(edges0, _finite(start, "start"), _finite(stop, "stop"))
+    if first.size < 2:
+        raise ValueError(f"{first.size} ph0 edges between {start:g} and {stop:g} s, need 2")
+    return float(np.mean(measure.spacing_differences(first, edges1, edges2)))
+
+
+def added_load(probe_difference, probe_load, target):
+    """Load on ph1 that moves T1 - T2 by target, from the difference that probe_load gave.
+
+    A load on ph1 delays it, so T1 - T2 must grow with it; the line goes through zero, since
+    equal loads leave equal spacings.
+    """
+    difference = _finite(probe_difference, "the probe's T1 - T2")
+    load = _finite(probe_load, "the probe's load")
+    wanted = _finite(target, "target")
+    if load <= 0 or wanted <= 0:
+        raise ValueError("the probe's load and the target must be positive")
+    if difference <= 0:
+        raise ValueError(f"the probe's load moved T1 - T2 by {difference * 1e12:.3f} ps, not later")
+    return wanted * load / difference
+
+
+def checked_difference(value, sign, limit):
+    """T1 - T2 of one run, which must have the given sign (+1 or -1) and a size within limit."""
+    difference = _finite(value, "T1 - T2")
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be 1 or -1, not {sign!r}")
+    if difference * sign <= 0 or abs(difference) > _finite(limit, "limit"):
+        raise ValueError(f"T1 - T2 is {difference * 1e12:.3f} ps, wanted a {'positive' if sign > 0 else 'negative'} "
+                         f"difference of at most {limit * 1e12:.2f} ps")
+    return difference
+
+
+def line_through(difference_a, ab_a, difference_b, ab_b):
+    """Gain (A-B per second of T1 - T2) and offset of the line through two readings.
+
+    The offset is the difference at which A-B would be zero, sign flipped, as offset gives it.
+    """
+    da, db = _finite(difference_a, "first T1 - T2"), _finite(difference_b, "second T1 - T2")
+    va, vb = _finite(ab_a, "first A-B"), _finite(ab_b, "second A-B")
+    if da == db:
+        raise ValueError("the two readings have one T1 - T2")
+    slope = (va - vb) / (da - db)
+    if slope == 0:
+        raise ValueError("A-B does not move with T1 - T2")
+    return slope, va / slope - da

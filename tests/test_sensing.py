@@ -352,3 +352,105 @@ def test_window_mean_rejects(start, stop):
     time = np.linspace(0, 10, 101) * NS
     with pytest.raises(ValueError):
         sensing.window_mean(time, time, start, stop)
+
+
+# PHASES FROM THE RING
+
+def _edges(first, period, count, shift=0.0):
+    return first + shift + period * np.arange(count)
+
+
+def test_mean_spacing_difference_known_answer():
+    period = 1.25 * NS
+    ph0 = _edges(1 * NS, period, 10)
+    ph1 = _edges(1 * NS, period, 10, period / 8 + 2 * PS)
+    ph2 = _edges(1 * NS, period, 10, period / 4)
+    # ph1 2 ps late: T1 is 2 ps long and T2 2 ps short
+    assert sensing.mean_spacing_difference(ph0, ph1, ph2, 2 * NS, 8 * NS) == pytest.approx(4 * PS, abs=1e-18)
+
+
+def test_mean_spacing_difference_sign_follows_ph1():
+    period = 1.25 * NS
+    ph0 = _edges(1 * NS, period, 10)
+    ph1 = _edges(1 * NS, period, 10, period / 8 - 3 * PS)
+    ph2 = _edges(1 * NS, period, 10, period / 4)
+    assert sensing.mean_spacing_difference(ph0, ph1, ph2, 2 * NS, 8 * NS) == pytest.approx(-6 * PS, abs=1e-18)
+
+
+def test_mean_spacing_difference_takes_only_the_window():
+    period = 1.25 * NS
+    ph0 = _edges(1 * NS, period, 10)
+    late = np.where(ph0 > 6 * NS, 5 * PS, 0.0)
+    ph1 = ph0 + period / 8 + late
+    ph2 = ph0 + period / 4
+    assert sensing.mean_spacing_difference(ph0, ph1, ph2, 1 * NS, 5 * NS) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("start, stop", [(2 * NS, 2.5 * NS), (20 * NS, 30 * NS), (NAN, 8 * NS)])
+def test_mean_spacing_difference_rejects_short_or_bad_windows(start, stop):
+    period = 1.25 * NS
+    ph0 = _edges(1 * NS, period, 10)
+    with pytest.raises(ValueError):
+        sensing.mean_spacing_difference(ph0, ph0 + period / 8, ph0 + period / 4, start, stop)
+
+
+def test_mean_spacing_difference_rejects_swapped_phases():
+    period = 1.25 * NS
+    ph0 = _edges(1 * NS, period, 10)
+    with pytest.raises(ValueError):
+        sensing.mean_spacing_difference(ph0, ph0 + period / 4, ph0 + period / 8 + period, 2 * NS, 8 * NS)
+
+
+def test_added_load_known_answer():
+    femto = 1e-15
+    # 4 fF moved T1 - T2 by 2 ps, so 4 ps needs 8 fF
+    assert sensing.added_load(2 * PS, 4 * femto, 4 * PS) == pytest.approx(8 * femto, rel=1e-12)
+    assert sensing.added_load(8 * PS, 4 * femto, 4 * PS) == pytest.approx(2 * femto, rel=1e-12)
+
+
+@pytest.mark.parametrize("difference, load, target", [
+    (-2 * PS, 4e-15, 4 * PS), (0.0, 4e-15, 4 * PS), (2 * PS, 0.0, 4 * PS), (2 * PS, 4e-15, -4 * PS),
+    (NAN, 4e-15, 4 * PS), (None, 4e-15, 4 * PS),
+])
+def test_added_load_rejects(difference, load, target):
+    with pytest.raises(ValueError):
+        sensing.added_load(difference, load, target)
+
+
+@pytest.mark.parametrize("value, sign", [(4 * PS, 1), (-4 * PS, -1), (5 * PS, 1)])
+def test_checked_difference_keeps_a_right_value(value, sign):
+    assert sensing.checked_difference(value, sign, 5 * PS) == value
+
+
+@pytest.mark.parametrize("value, sign", [(4 * PS, -1), (-4 * PS, 1), (5.1 * PS, 1), (-10 * PS, -1), (0.0, 1),
+                                         (NAN, 1), (4 * PS, 0)])
+def test_checked_difference_rejects(value, sign):
+    with pytest.raises(ValueError):
+        sensing.checked_difference(value, sign, 5 * PS)
+
+
+def test_line_through_known_answer():
+    # A-B = 10 mV/ps * (x - 1 ps): reads T1 > T2 short, so the offset is -1 ps
+    gain, offset = sensing.line_through(4 * PS, 30 * MV, -5 * PS, -60 * MV)
+    assert gain == pytest.approx(10 * MV / PS, rel=1e-12)
+    assert offset == pytest.approx(-1 * PS, abs=1e-18)
+
+
+def test_line_through_either_order():
+    first = sensing.line_through(4 * PS, 50 * MV, -5 * PS, -40 * MV)
+    second = sensing.line_through(-5 * PS, -40 * MV, 4 * PS, 50 * MV)
+    assert first == pytest.approx(second)
+    assert first[1] == pytest.approx(1 * PS, abs=1e-18)
+
+
+def test_line_through_agrees_with_the_symmetric_offset():
+    slope = sensing.gain(30 * MV, -10 * MV, 2.5 * PS)
+    assert sensing.line_through(2.5 * PS, 30 * MV, -2.5 * PS, -10 * MV)[1] == pytest.approx(
+        sensing.offset(30 * MV, -10 * MV, slope), abs=1e-18)
+
+
+@pytest.mark.parametrize("args", [(4 * PS, 30 * MV, 4 * PS, -60 * MV), (4 * PS, 30 * MV, -5 * PS, 30 * MV),
+                                  (NAN, 30 * MV, -5 * PS, -60 * MV), (4 * PS, None, -5 * PS, -60 * MV)])
+def test_line_through_rejects(args):
+    with pytest.raises(ValueError):
+        sensing.line_through(*args)

@@ -135,7 +135,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 - Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2 with 3.28 pF.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The DSC's retiming flops open their slaves for a window that pc's rise starts and a delay line ends, so the multiplexer's duty cycle does not set it, and the pulse buffers swing the drawn pulse nets fully at ss_1v71_105c. Outside CI the bench, with those inverters driving the phases, also reads right at the twelve crossings of process, 1.71 and 1.89 V and -40 and 105 C, with gains of 8.7 to 16.8 mV/ps and offsets of -1.1 to +3.6 ps (`doc/notes/layout-dsc.md`). Fed by the ring's own phase buffers on their PHY load, with the ring held at the corner's lock point, the same path reads a difference of about -7 ps with the wrong sign at ss_1v71_105c, since its offset there grows with the buffers' slower edges to about 7.6 ps; so the DSC's sign row fails there for the product's phases. No bench of the project drives the sensing path from the ring's buffers yet; this was seen in a deck built for it outside the benches, and the mend is open.
+- The DSC's retiming flops open their slaves for a window that pc's rise starts and a delay line ends, so the multiplexer's duty cycle does not set it, and the pulse buffers swing the drawn pulse nets fully at ss_1v71_105c. Outside CI the bench, with those inverters driving the phases, also reads right at the twelve crossings of process, 1.71 and 1.89 V and -40 and 105 C, with gains of 8.7 to 16.8 mV/ps and offsets of -1.1 to +3.6 ps (`doc/notes/layout-dsc.md`). The `ring` bench of the same configuration feeds the path from the ring's own phase buffers on their PHY load and TSPC stages, with the ring, its bias and all eight buffers at the corner's lock point, and sets T1 - T2 of about 4 ps either way with a load of 2.5 to 4.2 fF added to ph1. There the path reads +4.08 and -4.11 ps as A-B +247.2 and +58.7 mV at ss_1v71_105c, both as T1 > T2 (an offset of +6.7 ps), so `dsc_ring_sign` fails there; tt_1v80_27c, ff_1v89_m40c and ss at 1.71 V, -40 C read both orders right, with offsets of +1.4, -0.9 and +3.9 ps (`signoff sim signoff/quasp_dsc.toml ring`, extracted DSC and comparator, the multiplexer's schematic). The mend is open.
 - The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 
@@ -177,6 +177,6 @@ Run the tests, which are the unit tests and `signoff run` of every configuration
 make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator` and `make dsc-drawn` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about half an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator`, `make dsc-drawn` and `make dsc-ring` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about half an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
 
 The committed decks in `benches/` (`trimstep.spice`, `taps.spice`, `dsc_sign.spice`) are plain ngspice decks. Each includes the corner's models and the leaf cells as `../build/header.spice` and `../build/cells.spice`, which `make decks CORNER=ss_1v71_105c` writes together with the benches' start-up file, so that `cd benches && ngspice taps.spice` runs a deck by hand. The header sets vdd, and the deck's own parameters start at typical values (the lock point at tt_1v80_27c for the ring decks). Its bench script sets them for the corner through `quasp/spice.py`'s `bench_deck` and runs the deck in the run folder.
