@@ -483,3 +483,9 @@ crossing (N17).
      - major
      - Model takes the charge at lock; 8 proportional units, C1 40 pF.
      - ``loop_bandwidth_at_lock``, ``loop_peaking_at_lock``.
+   * - N21
+     - Fed by the ring's buffers, the drawn DSC read -4 ps as T1 > T2 at
+       ss_1v71_105c: triangular switch pulses, slow swap master.
+     - major
+     - Select drivers 4 by 8 um, flop input gates 4 um.
+     - ``dsc_ring_sign``; ``dsc_ring_crossings`` in ``signoff/pending``.

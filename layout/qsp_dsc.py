@@ -73,8 +73,8 @@ def capacitor(cell, x, y, side, riser_bottom):
 # (name, drain, gate, source, finger width, length, fingers), in the order drawn in each row.
 def flop_n(name, data):
     return [
-        (f"{name}_in_n", data, "clock", f"{name}_m", 1.5, 0.15, 1),
-        (f"{name}_m_invn", f"{name}_m_n", f"{name}_m", "vss", 1, 0.15, 1),
+        (f"{name}_in_n", data, "clock", f"{name}_m", 2, 0.15, 2),
+        (f"{name}_m_invn", f"{name}_m_n", f"{name}_m", "vss", 2, 0.15, 1),
         (f"{name}_m_fbn", f"{name}_m_fb", f"{name}_m_n", "vss", 0.42, 0.15, 1),
         (f"{name}_m_hold_n", f"{name}_m_fb", "clock_n", f"{name}_m", 0.42, 0.15, 1),
         (f"{name}_s_pass_n", f"{name}_m_n", "clock_n", f"{name}_s", 1.5, 0.15, 1),
@@ -86,8 +86,8 @@ def flop_n(name, data):
 
 def flop_p(name, data):
     return [
-        (f"{name}_in_p", data, "clock_n", f"{name}_m", 1.5, 0.15, 1),
-        (f"{name}_m_invp", f"{name}_m_n", f"{name}_m", "vdd", 2, 0.15, 1),
+        (f"{name}_in_p", data, "clock_n", f"{name}_m", 2, 0.15, 2),
+        (f"{name}_m_invp", f"{name}_m_n", f"{name}_m", "vdd", 2, 0.15, 2),
         (f"{name}_m_fbp", f"{name}_m_fb", f"{name}_m_n", "vdd", 0.84, 0.15, 1),
         (f"{name}_m_hold_p", f"{name}_m_fb", "clock", f"{name}_m", 0.42, 0.15, 1),
         (f"{name}_s_pass_p", f"{name}_m_n", "clock", f"{name}_s", 1.5, 0.15, 1),
@@ -188,8 +188,8 @@ def select_n(name, first, second):
             (f"{name}_swap_bufn", f"{name}_swap", f"{name}_swap_n", "vss", 2, 0.15, 1),
             (f"{name}_firstn", first, f"{name}_swap_n", f"{name}_sel", 4, 0.15, 2),
             (f"{name}_secondn", second, f"{name}_swap", f"{name}_sel", 4, 0.15, 2),
-            (f"{name}_drive1n", f"{name}_low", f"{name}_sel", "vss", 2, 0.15, 1),
-            (f"{name}_drive2n", f"{name}_high", f"{name}_low", "vss", 2, 0.15, 1)]
+            (f"{name}_drive1n", f"{name}_low", f"{name}_sel", "vss", 4, 0.15, 1),
+            (f"{name}_drive2n", f"{name}_high", f"{name}_low", "vss", 4, 0.15, 1)]
 
 
 def select_p(name, first, second):
@@ -197,8 +197,8 @@ def select_p(name, first, second):
             (f"{name}_swap_bufp", f"{name}_swap", f"{name}_swap_n", "vdd", 4, 0.15, 1),
             (f"{name}_firstp", first, f"{name}_swap", f"{name}_sel", 4, 0.15, 4),
             (f"{name}_secondp", second, f"{name}_swap_n", f"{name}_sel", 4, 0.15, 4),
-            (f"{name}_drive1p", f"{name}_low", f"{name}_sel", "vdd", 4, 0.15, 1),
-            (f"{name}_drive2p", f"{name}_high", f"{name}_low", "vdd", 4, 0.15, 1)]
+            (f"{name}_drive1p", f"{name}_low", f"{name}_sel", "vdd", 4, 0.15, 2),
+            (f"{name}_drive2p", f"{name}_high", f"{name}_low", "vdd", 4, 0.15, 2)]
 
 
 # The unit sources are drawn as wider fingers of whole units, which LVS merges back to the units.

@@ -125,17 +125,38 @@ The cocotb bench around the model ran its eleven cases with no failed check, and
 
 ### Drawn comparator and DSC (`signoff/quasp_comparator.toml`, `signoff/quasp_dsc.toml`)
 
-The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The DSC's bench feeds it through the multiplexer's schematic at 800 MHz, as qsp_pll wires it, with the `sense` bench's phases and controls: each phase of the triple comes through two small inverters (1/2 and 2/4 um) onto 20 fF of route, and the phases outside the triple are held still. The figures below are from the CI run, on the extracted netlists, with ten mismatch samples of the comparator at each corner. The DSC's rows stand open in `signoff/pending`, since signoff holds a row open while a cell of its bench, here qsp_mux, has no layout.
+The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_comparator.py` and `layout/qsp_dsc.py` (`make layout` writes the GDS to `build/gds/`, which is never committed). Each has a configuration of kind analog of its own, with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and Netgen, and a capacitance-only extraction that its bench simulates. The DSC's bench feeds it through the multiplexer's schematic at 800 MHz, as qsp_pll wires it, with the `sense` bench's phases and controls: each phase of the triple comes through two small inverters (1/2 and 2/4 um) onto 20 fF of route, and the phases outside the triple are held still. The comparator's figures below are from `signoff run signoff/quasp_comparator.toml` on this layout, on its extracted netlist, with ten mismatch samples at each corner; the DSC's are from `signoff sim` runs of its benches (`dsc` and `ring`) on the present layout. The DSC's rows stand open in `signoff/pending`, since signoff holds a row open while a cell of its bench, here qsp_mux, has no layout.
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
 | Comparator offset with mismatch, worst of ten samples (at most 5 mV) | 4.39 mV | 4.73 mV | 4.11 mV |
-| Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 9.15 mV/ps | 16.82 mV/ps | 9.40 mV/ps |
+| Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 7.62 mV/ps | 9.53 mV/ps | 8.96 mV/ps |
 | Drawn comparator's decisions for +5 and -5 ps behind the multiplexer (both right) | right | right | right |
+| Drawn comparator's decisions for about +4 and -4 ps, fed by the ring's buffers (both right) | right | right | right |
 
-- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2 with 3.28 pF.
+- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The DSC's retiming flops open their slaves for a window that pc's rise starts and a delay line ends, so the multiplexer's duty cycle does not set it, and the pulse buffers swing the drawn pulse nets fully at ss_1v71_105c. Outside CI the bench, with those inverters driving the phases, also reads right at the twelve crossings of process, 1.71 and 1.89 V and -40 and 105 C, with gains of 8.7 to 16.8 mV/ps and offsets of -1.1 to +3.6 ps (`doc/notes/layout-dsc.md`). The `ring` bench of the same configuration feeds the path from the ring's own phase buffers on their PHY load and TSPC stages, with the ring, its bias and all eight buffers at the corner's lock point, and sets T1 - T2 of about 4 ps either way with a load of 2.5 to 4.2 fF added to ph1. There the path reads +4.08 and -4.11 ps as A-B +247.2 and +58.7 mV at ss_1v71_105c, both as T1 > T2 (an offset of +6.7 ps), so `dsc_ring_sign` fails there; tt_1v80_27c, ff_1v89_m40c and ss at 1.71 V, -40 C read both orders right, with offsets of +1.4, -0.9 and +3.9 ps (`signoff sim signoff/quasp_dsc.toml ring`, extracted DSC and comparator, the multiplexer's schematic). The mend is open.
+- The `ring` bench of the same configuration feeds the path as the product does: the ring, its bias and all eight phase buffers at the corner's lock point, each phase on its PHY load and TSPC stage, into the multiplexer's schematic, the drawn DSC and comparator, with the sequencer's control timing. A load of 2.5 to 4.2 fF added to ph1 sets T1 - T2 of about 4 ps either way, measured at the phase nodes. The table holds its figures (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V`, one run a point, extracted DSC and comparator):
+
+| Process | Supply | Temperature | Lock band, vctrl | T1 - T2 | A-B | Decisions | Gain | Offset |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 V | 27 C | 3, 0.8019 V | +4.16 / -4.11 ps | +33.1 / -50.1 mV | right | 10.06 mV/ps | -0.87 ps |
+| tt | 1.71 V | -40 C | 6, 0.7606 V | +4.03 / -4.08 ps | +41.5 / -49.6 mV | right | 11.23 mV/ps | -0.33 ps |
+| tt | 1.71 V | 105 C | 3, 0.7813 V | +4.06 / -4.11 ps | +84.3 / +1.8 mV | wrong: T1 < T2 read as T1 > T2 | 10.10 mV/ps | +4.28 ps |
+| tt | 1.89 V | -40 C | 3, 0.8402 V | +4.06 / -4.07 ps | +87.6 / -2.7 mV | right | 11.12 mV/ps | +3.83 ps |
+| tt | 1.89 V | 105 C | 2, 0.8984 V | +4.18 / -4.16 ps | +35.6 / -45.1 mV | right | 9.68 mV/ps | -0.50 ps |
+| ss | 1.71 V | -40 C | 7, 0.6604 V | +3.99 / -4.02 ps | +34.2 / -65.1 mV | right | 12.39 mV/ps | -1.23 ps |
+| ss | 1.71 V | 105 C | 5, 0.7428 V | +4.08 / -4.10 ps | +65.1 / -45.9 mV | right | 13.55 mV/ps | +0.72 ps |
+| ss | 1.89 V | -40 C | 6, 0.8212 V | +4.03 / -4.08 ps | +85.7 / -0.2 mV | right | 10.59 mV/ps | +4.06 ps |
+| ss | 1.89 V | 105 C | 4, 0.8887 V | +4.12 / -4.18 ps | +78.3 / -3.2 mV | right | 9.82 mV/ps | +3.85 ps |
+| ff | 1.71 V | -40 C | 2, 0.7379 V | +4.09 / -4.11 ps | +24.2 / -72.4 mV | right | 11.79 mV/ps | -2.03 ps |
+| ff | 1.71 V | 105 C | 1, 0.7869 V | +4.19 / -4.24 ps | +38.2 / -46.7 mV | right | 10.07 mV/ps | -0.40 ps |
+| ff | 1.89 V | -40 C | 1, 0.8674 V | +4.19 / -4.22 ps | +6.0 / -90.7 mV | right | 11.50 mV/ps | -3.67 ps |
+| ff | 1.89 V | 105 C | 0, 0.8478 V | +4.30 / -4.35 ps | +31.4 / -58.6 mV | right | 10.41 mV/ps | -1.28 ps |
+
+The four points that CI holds (`dsc_ring_sign` at the three corners and `dsc_ring_sign_cold_slow`) read right. Of the other crossings, tt at 1.71 V, 105 C reads -4.11 ps as T1 > T2, and three more keep the right sign by 0.2 to 3.2 mV: at those four A-B moves by +37 to +64 mV in both orders over the two periods in which the run stops, which the offset follows. That miss stands in `signoff/pending` as `dsc_ring_crossings`.
+
+- The select drivers are 4 by 8 um and the retiming flops' input gates 4 um, so that at ss_1v71_105c the pump switches see whole pulses through the drawn wires and the flops' masters follow their inputs within the open window; with the earlier 2 by 4 um drivers and 1.5 um gates the path read +6.7 ps of offset there, and T1 < T2 as T1 > T2 (`doc/notes/layout-dsc.md`). The DSC's own bench, whose phases come through two small inverters onto 20 fF with the phases outside the triple held still, gives the gains of the table above.
 - The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 

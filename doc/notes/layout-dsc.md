@@ -116,7 +116,7 @@ The `dsc` bench of `signoff/quasp_dsc.toml` drove pa, pb and pc from bench drive
 - Pulses: the buffers are 24 by 48 um, drawn in 8 um fingers, and cap_swap's track lies between bias_p and pulse1, whose edges had moved bias_p through 9.3 fF; 1.3 fF is left.
 - Bench: the `sense` bench's reset has a second cycle, so the retiming flops take the idle controls at one pc edge before the run, as the product's 16 cycles of reset give them. With one cycle the flops kept the state of the operating point (run and swap high), and the swap took effect during the first pulse pair: -29 mV at tt_1v80_27c in both orders.
 
-The drawn DSC behind the multiplexer (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER --at temp=T --at vdd=V -j 1`, extracted DSC and comparator, the multiplexer's schematic):
+On that layout, before the drivers of the section "Fed by the ring's own phase buffers" below, the drawn DSC behind the multiplexer (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER --at temp=T --at vdd=V -j 1`, extracted DSC and comparator, the multiplexer's schematic):
 
 | Process | Supply | Temperature | A-B at +5 ps | A-B at -5 ps | Gain |
 |---|---|---|---|---|---|
@@ -153,3 +153,55 @@ Each was drawn with DRC clean and LVS matched. Figures are A-B at +5 and -5 ps f
 - H could not clock its flops in the DAC runs, which hold pa and pb low; the DAC steps read 0 at ff_1v89_m40c on the schematic.
 - Stronger pulse paths (J, K, M) moved the offset negative at every corner, by up to -15 ps. With every coupling of pulse1 and pulse2 moved to ground on K's extracted netlist, A-B still moved by -1.2 and -3.3 mV a pair at tt_1v80_27c, so that offset is not the pulse nets' coupling; it was not traced further.
 - N against the fix shows bias_p's part: with pulse1 beside bias_p the offset at ff_1v89_m40c was -8.9 ps, and with cap_swap between them -1.1 ps.
+
+## Fed by the ring's own phase buffers
+
+### What we saw
+
+The `ring` bench of `signoff/quasp_dsc.toml` runs the ring, its bias and its eight phase buffers at the corner's lock point, each phase on its PHY load and TSPC stage, into the multiplexer's schematic and the drawn DSC and comparator, and sets T1 - T2 of about 4 ps either way with a load added to ph1. At ss_1v71_105c it read +4.08 and -4.11 ps as A-B +247.2 and +58.7 mV, both as T1 > T2 (offset +6.7 ps); tt_1v80_27c, ff_1v89_m40c and ss at 1.71 V, -40 C read right, with offsets of +1.4, -0.9 and +3.9 ps. The same bench with the DSC's schematic read +32.8 and -48.2 mV at ss_1v71_105c (offset -0.7 ps), and the multiplexer's outputs carried the phases' T1 - T2 with an offset of -0.3 ps, so the error was the drawn DSC's.
+
+### Cause
+
+Two parts, both at ss_1v71_105c, seen in debug copies of the bench's decks on the extracted netlist with the DSC's inner nodes written out:
+
+- The select drivers (2 by 4 um) drove the pump switches' gates and their drawn wires with triangles: up1_low fell only to 0.15 V and rose again, and the pulses at the switch gates were 180 ps (up) and 171 ps (down) wide against 206 to 210 ps at the select nodes. A difference of 3 ps between pulse1 and pulse2 at the selects was gone at the switch gates, and A-B moved by the same amount per pulse pair in both halves of the run, so the chopping did not remove it: per pair the path read about +5.5 ps of offset.
+- The retiming flops' masters took their input through 1.5 um pass gates onto their drawn inner nets. swap_m rose from 0.1 to about 1.4 V in the 0.5 ns the master was open, whether dsc_swap changed just before the master closed or 0.35 ns before it opened, and then hung near 1.4 V; swap_r took about 1.5 ns to rise, so the selects and cap switches changed during a pulse pair. That pair stepped A-B by +9 to +42 mV with the bench's control timing and by about -60 mV with the controls half a period later.
+
+Where the phases' slower edges enter was not traced; with the bench's phase drivers the same path read +3.6 ps at ss_1v71_105c.
+
+### Attempts
+
+Each attempt was first tried on a copy of the extracted netlist at ss_1v71_105c, with devices added or their widths scaled in the netlist, and the two decisions of the bench's deck rerun. A-B at +4.08 / -4.11 ps:
+
+| Attempt | ss_1v71_105c |
+|---|---|
+| 1a: each select also joins the spare pulse through an off transmission gate, so pulse2's end sees a rising neighbour as pulse1's end does | +386.4 / +82.7 mV |
+| 1b: as 1a, with a spare that rises on pc and falls on pa through a NOR, and equal gate loads on pa, pb and pc | +424.0 / +94.4 mV |
+| 2: select drivers 4 by 8 um | +120.0 / +32.0 mV: the pairs now read right (chopped offset about +0.2 ps), and the swap stepped A-B by +68 and +80 mV |
+| 3: as 2, with the flops' input gates 4 um and their masters' inverters 2 by 4 um | +58.2 / -43.0 mV |
+
+Attempt 1 rested on the idea that pulse1's end and pulse2's start, on the same pb edge, couple through the selects' off gates, while pulse1's start and pulse2's end have no neighbour; balancing the neighbours made the offset larger, so that coupling is not the main part. It is not kept.
+
+### Fix
+
+Attempt 3, drawn: the select drivers are 4 by 8 um (the p devices in two fingers), the flops' input gates 4 um in two fingers, and the masters' inverters 2 by 4 um. DRC is clean in both decks and LVS matches (`signoff run signoff/quasp_dsc.toml --only drawn`). The `ring` bench (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V`, extracted DSC and comparator, the multiplexer's schematic):
+
+| Process | Supply | Temperature | Lock band, vctrl | T1 - T2 | A-B | Decisions | Gain | Offset |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 V | 27 C | 3, 0.8019 V | +4.16 / -4.11 ps | +33.1 / -50.1 mV | right | 10.06 mV/ps | -0.87 ps |
+| tt | 1.71 V | -40 C | 6, 0.7606 V | +4.03 / -4.08 ps | +41.5 / -49.6 mV | right | 11.23 mV/ps | -0.33 ps |
+| tt | 1.71 V | 105 C | 3, 0.7813 V | +4.06 / -4.11 ps | +84.3 / +1.8 mV | wrong: T1 < T2 read as T1 > T2 | 10.10 mV/ps | +4.28 ps |
+| tt | 1.89 V | -40 C | 3, 0.8402 V | +4.06 / -4.07 ps | +87.6 / -2.7 mV | right | 11.12 mV/ps | +3.83 ps |
+| tt | 1.89 V | 105 C | 2, 0.8984 V | +4.18 / -4.16 ps | +35.6 / -45.1 mV | right | 9.68 mV/ps | -0.50 ps |
+| ss | 1.71 V | -40 C | 7, 0.6604 V | +3.99 / -4.02 ps | +34.2 / -65.1 mV | right | 12.39 mV/ps | -1.23 ps |
+| ss | 1.71 V | 105 C | 5, 0.7428 V | +4.08 / -4.10 ps | +65.1 / -45.9 mV | right | 13.55 mV/ps | +0.72 ps |
+| ss | 1.89 V | -40 C | 6, 0.8212 V | +4.03 / -4.08 ps | +85.7 / -0.2 mV | right | 10.59 mV/ps | +4.06 ps |
+| ss | 1.89 V | 105 C | 4, 0.8887 V | +4.12 / -4.18 ps | +78.3 / -3.2 mV | right | 9.82 mV/ps | +3.85 ps |
+| ff | 1.71 V | -40 C | 2, 0.7379 V | +4.09 / -4.11 ps | +24.2 / -72.4 mV | right | 11.79 mV/ps | -2.03 ps |
+| ff | 1.71 V | 105 C | 1, 0.7869 V | +4.19 / -4.24 ps | +38.2 / -46.7 mV | right | 10.07 mV/ps | -0.40 ps |
+| ff | 1.89 V | -40 C | 1, 0.8674 V | +4.19 / -4.22 ps | +6.0 / -90.7 mV | right | 11.50 mV/ps | -3.67 ps |
+| ff | 1.89 V | 105 C | 0, 0.8478 V | +4.30 / -4.35 ps | +31.4 / -58.6 mV | right | 10.41 mV/ps | -1.28 ps |
+
+### Still open
+
+At tt, 1.71 V, 105 C the path reads -4.11 ps as T1 > T2 (offset +4.28 ps), and at tt, 1.89 V, -40 C and ss at 1.89 V, -40 and 105 C it keeps the right sign by 0.2 to 3.2 mV (offsets +3.8 to +4.1 ps). At those four crossings A-B moves by +37 to +64 mV in both orders over the two periods in which the run stops, and by 2 to 5 mV at the swap, while the pulse pairs themselves read with offsets near those of the other crossings; at ss_1v71_105c the swap still steps A-B by about -34 mV and the stop by +9 to +18 mV, and at ff_1v89_m40c the stop by -10 to -13 mV. A step that comes alike in both orders is a pulse cut short or left unpaired when run_r or swap_r changes. So the retimed controls still change inside a pulse pair at some crossings with the bench's control timing (the sequencer's edge 0.45 ns after a ph0 edge); where in the retiming window they land at each crossing was not measured. This is attempt 3 of 3 on the row, and it stands in `signoff/pending`.
