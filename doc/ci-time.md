@@ -10,7 +10,7 @@ The unit tests run at `nice -n 10` (`BESIDE` in the Makefile) beside the main ru
 
 ## The last CI run
 
-One `.ci/run` on a clean clone of commit 6b314d7 took 3,731 s (62.2 minutes) on 8 cores, with an empty HOME and nothing else running, over the 45 minutes aimed at here. It ended SIGNOFF OPEN for `quasp` (50 of 58 rows, only pending rows failing) and `quasp_dsc` and SIGNOFF PASS for `quasp_comparator`; 3 of 3 faults were caught, and the 708 unit tests passed (one listed miss) in 36.8 minutes beside signoff, against 15.6 in the run of 6eb2e8e. Where the time went in that run was not broken down; the table below is from the run of 6eb2e8e, which took 1,814 s.
+One `.ci/run` on a clean clone of commit 4edcb36 took 2,754 s (45.9 minutes) on 8 cores, with an empty HOME and no other simulation running (only a Python analysis of stored waveforms), just over the 45 minutes aimed at here. It ended SIGNOFF OPEN for `quasp` (50 of 58 rows, only pending rows failing) and `quasp_dsc` (5 of 9 rows, the four failing rows held open for undrawn cells and listed in `signoff/pending`), and SIGNOFF PASS for `quasp_comparator`. 3 of 3 faults were caught, and the 739 unit tests passed (one listed miss) in 18.3 minutes beside signoff. The drawn DSC's rows, with the `ring` bench's four runs, took 785 s after the main run. The run of 6b314d7 took 3,731 s with the same main configuration, and where the difference went was not broken down. The table below is from the run of 6eb2e8e, which took 1,814 s.
 
 A run's minutes below are the time from its first file to its last in `build/signoff/`, so they are wall minutes with every core busy, and they grow with the unit tests beside them: the `loop` bench's three runs took 38.0 minutes here and 29.2 in the run of c78a614.
 

@@ -205,3 +205,10 @@ Attempt 3, drawn: the select drivers are 4 by 8 um (the p devices in two fingers
 ### Still open
 
 At tt, 1.71 V, 105 C the path reads -4.11 ps as T1 > T2 (offset +4.28 ps), and at tt, 1.89 V, -40 C and ss at 1.89 V, -40 and 105 C it keeps the right sign by 0.2 to 3.2 mV (offsets +3.8 to +4.1 ps). At those four crossings A-B moves by +37 to +64 mV in both orders over the two periods in which the run stops, and by 2 to 5 mV at the swap, while the pulse pairs themselves read with offsets near those of the other crossings; at ss_1v71_105c the swap still steps A-B by about -34 mV and the stop by +9 to +18 mV, and at ff_1v89_m40c the stop by -10 to -13 mV. A step that comes alike in both orders is a pulse cut short or left unpaired when run_r or swap_r changes. So the retimed controls still change inside a pulse pair at some crossings with the bench's control timing (the sequencer's edge 0.45 ns after a ph0 edge); where in the retiming window they land at each crossing was not measured. This is attempt 3 of 3 on the row, and it stands in `signoff/pending`.
+
+Timing arithmetic on the stored waveforms (no new runs) points at the retiming's latency rather than a missed setup time:
+
+- At ss_1v71_105c the last pulse2 leaves the pump switches 324 to 412 ps after pc's rise and the next pa comes at 937 ps, so every retimed load must switch between about 412 and 937 ps (measured on the debug decks).
+- On the flop with 1.5 um input gates, the select controls and cap_swap switched 1297 to 1647 ps after pc, both when dsc_swap came 20 ps before pc and when it came 910 ps before the master closed (measured).
+- With the present cells the steps sort by corner, not by where the control edge lands against pc (correlation about 0.1). From the step sizes, the enables fall about 1047 to 1144 ps after pc at the four crossings above (estimated).
+- The clock falls 246 ps after pc, and clock_n follows 125 ps later (measured at ss). A local slave at each load group, or a first flop on pc's fall, are the candidates. Neither was drawn or run.
