@@ -136,7 +136,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 
 - Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The `ring` bench of the same configuration feeds the path as the product does: the ring, its bias and all eight phase buffers at the corner's lock point, each phase on its PHY load and TSPC stage, into the multiplexer's schematic, the drawn DSC and comparator, with the sequencer's control timing. A load of 2.5 to 4.2 fF added to ph1 sets T1 - T2 of about 4 ps either way, measured at the phase nodes. The table holds its figures (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V`, one run a point, extracted DSC and comparator):
+- The `ring` bench of the same configuration feeds the path as the product does: the ring, its bias and all eight phase buffers at the corner's lock point, each phase on its PHY load and TSPC stage, into the multiplexer's schematic, the drawn DSC and comparator. The controls follow a ph0 edge by 0.45 ns, as in the `sense` bench, with the sequencer's cycle counts. A load of 2.5 to 4.2 fF added to ph1 sets T1 - T2 of about 4 ps either way, measured at the phase nodes. The table holds its figures (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V`, one run a point, extracted DSC and comparator):
 
 | Process | Supply | Temperature | Lock band, vctrl | T1 - T2 | A-B | Decisions | Gain | Offset |
 |---|---|---|---|---|---|---|---|---|

@@ -177,7 +177,7 @@ Each attempt was first tried on a copy of the extracted netlist at ss_1v71_105c,
 |---|---|
 | 1a: each select also joins the spare pulse through an off transmission gate, so pulse2's end sees a rising neighbour as pulse1's end does | +386.4 / +82.7 mV |
 | 1b: as 1a, with a spare that rises on pc and falls on pa through a NOR, and equal gate loads on pa, pb and pc | +424.0 / +94.4 mV |
-| 2: select drivers 4 by 8 um | +120.0 / +32.0 mV: the pairs now read right (chopped offset about +0.2 ps), and the swap stepped A-B by +68 and +80 mV |
+| 2: select drivers 4 by 8 um | +120.0 / +32.0 mV: the swap stepped A-B by +68 and +80 mV, and without those steps the pairs read right with about +0.2 ps of offset |
 | 3: as 2, with the flops' input gates 4 um and their masters' inverters 2 by 4 um | +58.2 / -43.0 mV |
 
 Attempt 1 rested on the idea that pulse1's end and pulse2's start, on the same pb edge, couple through the selects' off gates, while pulse1's start and pulse2's end have no neighbour; balancing the neighbours made the offset larger, so that coupling is not the main part. It is not kept.
