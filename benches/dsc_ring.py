@@ -4,8 +4,11 @@
 The ring, its bias and its eight phase buffers run at the band and vctrl that the loop fit's search
 keeps with a 100 MHz reference, each phase on the PHY's 50 fF and a TSPC stage, and drive qsp_mux,
 the DSC and the comparator as qsp_pll wires them. One decision on triple (0, 1, 2) for each sign of
-T1 - T2, which a load added to ph1 sets and the phase nodes measure.
+T1 - T2, which a load added to ph1 sets and the phase nodes measure. The controls reach the DSC at
+the run's arrival after a ph0 rise (SIGNOFF_ARRIVAL_PS): they come from cal_clk, which the divider
+takes from ph0 through logic whose delays the flow sets, so they may arrive anywhere in the period.
 """
+import os
 import sys
 from pathlib import Path
 
@@ -40,8 +43,8 @@ IDLE = 1e-6
 # T1 - T2 of TARGET either way, which the runs must keep within the specification's 5 ps.
 TARGET = 4e-12
 LIMIT = 5e-12
-# Timing as dsc_ring.spice sets it, in periods after the first ph0 edge plus the lag.
-LAG = 0.45e-9
+# Timing as dsc_ring.spice sets it, in periods after the first ph0 edge plus the arrival.
+ARRIVAL = 450e-12
 RUN, SWAP, END, LATCH = 2, 18, 34, 42
 SAMPLE_LEAD = 0.1e-9
 READ_WAIT = 4e-9
@@ -50,9 +53,20 @@ READ_WAIT = 4e-9
 ALIGNMENT = 0.1e-9
 
 
-def deck_parameters(point, dload, period, first, stop):
+def deck_parameters(point, dload, period, first, stop, lag=ARRIVAL):
     return {"band": point.band, "vctrl": f"{point.vctrl:.6f}", "dload": f"{dload:.6e}", "period": f"{period:.6e}",
-            "first": f"{first:.6e}", "stop": f"{stop:.6e}", "ceiling": f"{CEILING:g}"}
+            "first": f"{first:.6e}", "stop": f"{stop:.6e}", "ceiling": f"{CEILING:g}", "lag": f"{lag:.6e}"}
+
+
+def arrival(text, period):
+    """The controls' arrival after a ph0 rise, in seconds, from its value in ps; it must lie in the period."""
+    try:
+        value = float(text) * 1e-12
+    except ValueError:
+        raise ValueError(f"arrival {text!r} is not a number of ps") from None
+    if not 0 <= value < period:
+        raise ValueError(f"arrival {value * 1e12:g} ps lies outside the {period * 1e12:.0f} ps period")
+    return value
 
 
 def simulate(directory, header, netlist, parameters, name):
@@ -88,11 +102,11 @@ def alignment(ph0_edges, first, period):
     return worst
 
 
-def decide(directory, header, netlist, point, vdd, dload, period, first, name):
+def decide(directory, header, netlist, point, vdd, dload, period, first, lag, name):
     """T1 - T2 over the integration, A-B just before the latch and cmp after it."""
-    latch = first + LAG + LATCH * period
+    latch = first + lag + LATCH * period
     plot = simulate(directory, header, netlist,
-                    deck_parameters(point, dload, period, first, latch + READ_WAIT + 0.2e-9), name)
+                    deck_parameters(point, dload, period, first, latch + READ_WAIT + 0.2e-9, lag), name)
     edges = phase_edges(plot, vdd)
     misplaced = alignment(edges[0], first, period)
     if misplaced > ALIGNMENT:
@@ -113,13 +127,16 @@ def main():
     print(f"dsc_ring: lock point band {point.band}, vctrl {point.vctrl:.4f} V", file=sys.stderr)
 
     period, first, probed = probe(directory, header, netlist, point, vdd)
+    lag = arrival(os.environ.get("SIGNOFF_ARRIVAL_PS", f"{ARRIVAL * 1e12:g}"), period)
     dload = sensing.added_load(probed, PROBE_LOAD, TARGET)
     print(f"dsc_ring: ring at {1e-6 / period:.2f} MHz; {PROBE_LOAD * 1e15:g} fF on ph1 gave T1 - T2 "
-          f"{probed * 1e12:.3f} ps, so {dload * 1e15:.3f} fF either way", file=sys.stderr)
+          f"{probed * 1e12:.3f} ps, so {dload * 1e15:.3f} fF either way; controls {lag * 1e12:.0f} ps after ph0",
+          file=sys.stderr)
 
     readings = {}
     for sign, label in ((1, "pos"), (-1, "neg")):
-        difference, ab, bit = decide(directory, header, netlist, point, vdd, sign * dload, period, first, f"dsc_ring_{label}")
+        difference, ab, bit = decide(directory, header, netlist, point, vdd, sign * dload, period, first, lag,
+                                   f"dsc_ring_{label}")
         sensing.checked_difference(difference, sign, LIMIT)
         print(f"dsc_ring: {label}: T1 - T2 {difference * 1e12:+.3f} ps, A-B {ab * 1e3:+.3f} mV, cmp {bit}",
               file=sys.stderr)
@@ -133,7 +150,7 @@ def main():
         "t1_minus_t2_pos_ps": d_pos * 1e12, "t1_minus_t2_neg_ps": d_neg * 1e12,
         "ab_pos_mv": ab_pos * 1e3, "ab_neg_mv": ab_neg * 1e3,
         "gain_mv_per_ps": gain * 1e-9, "offset_ps": offset * 1e12,
-        "lock_band": point.band, "lock_vctrl_v": point.vctrl, "ring_mhz": 1e-6 / period,
+        "arrival_ps": lag * 1e12, "lock_band": point.band, "lock_vctrl_v": point.vctrl, "ring_mhz": 1e-6 / period,
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -18,7 +18,8 @@
 .csparam stop={stop}
 
 * TIMING
-* The controls follow a ph0 edge by the divider and the sequencer's flop (lag). Reset is cut to two
+* The controls follow a ph0 edge by lag: the divider, the sequencer's flop and the logic's wiring,
+* which may put them anywhere in the output period, so benches/dsc_ring.py sets it. Reset is cut to two
 * periods, as in the sense bench: reset holds both caps at one level from the operating point on,
 * and the second period gives the DSC's retiming flops one pc edge with the idle controls. The
 * 16 + 16 periods of integration, the latch clock half a cal_clk period (eight periods) after the
@@ -161,8 +162,10 @@ xload_p cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 .ic v(xdivider4.n3)={vdd} v(xdivider5.n3)={vdd} v(xdivider6.n3)={vdd} v(xdivider7.n3)={vdd}
 
 * RUN
-* The DSC integrates pulses of about 150 ps, so the step ceiling is 5 ps.
+* The DSC integrates pulses of about 150 ps, so the step ceiling is 5 ps. Only the written vectors
+* are kept, which holds a run's memory to a fraction of all its nodes'.
 .options method=trap klu
+.save v(ph0) v(ph1) v(ph2) v(pa) v(pb) v(pc) v(va) v(vb) v(cmp) v(cmp_clk)
 .control
 set filetype=binary
 tran $&ceiling $&stop 0 $&ceiling

@@ -488,4 +488,10 @@ crossing (N17).
        ss_1v71_105c: triangular switch pulses, slow swap master.
      - major
      - Select drivers 4 by 8 um, flop input gates 4 um.
-     - ``dsc_ring_sign``; ``dsc_ring_crossings`` in ``signoff/pending``.
+     - ``dsc_ring_sign``; the ring bench at the crossings.
+   * - N22
+     - Controls arriving anywhere in the period reached the drawn DSC's enables
+       1.05 to 1.25 ns after pc, inside the next pair; the offset moved 2.4 ps.
+     - major
+     - Early latch opening after the master closes; enables one gate after the slave.
+     - ``dsc_ring_sign`` at five arrivals; ``dsc_ring_mismatch`` in ``signoff/pending``.

@@ -71,76 +71,85 @@ def capacitor(cell, x, y, side, riser_bottom):
 
 # DEVICES
 # (name, drain, gate, source, finger width, length, fingers), in the order drawn in each row.
-def flop_n(name, data):
+# Each control's early latch, master and slave, as cells/qsp_dsc.spice; pc_late and clock gate them.
+SIZES = {
+    # (master inverter n, p), (slave pass n, p), (slave inverter n, p), each as (finger width, fingers)
+    "run": (((2, 2), (2, 4)), ((2, 2), (2, 2)), ((2, 1), (2, 2))),
+    "swap": (((2, 1), (2, 2)), ((1.5, 1), (1.5, 1)), ((2, 2), (2, 4))),
+}
+
+
+def flop_n(name):
+    (master, _), (slave, _), (output, _) = SIZES[name]
     return [
-        (f"{name}_in_n", data, "clock", f"{name}_m", 2, 0.15, 2),
-        (f"{name}_m_invn", f"{name}_m_n", f"{name}_m", "vss", 2, 0.15, 1),
+        (f"{name}_in_invn", f"{name}_in_n", f"dsc_{name}", "vss", 1, 0.15, 1),
+        (f"{name}_e_pass_n", f"{name}_in_n", "early_open", f"{name}_e", 1, 0.15, 1),
+        (f"{name}_e_invn", f"{name}_e_n", f"{name}_e", "vss", 2, 0.15, 1),
+        (f"{name}_e_fbn", f"{name}_e_fb", f"{name}_e_n", "vss", 0.42, 0.15, 1),
+        (f"{name}_e_hold_n", f"{name}_e_fb", "early_open_n", f"{name}_e", 0.42, 0.15, 1),
+        (f"{name}_in_n", f"{name}_e_n", "clock", f"{name}_m", 2, 0.15, 2),
+        (f"{name}_m_invn", f"{name}_m_n", f"{name}_m", "vss", master[0], 0.15, master[1]),
         (f"{name}_m_fbn", f"{name}_m_fb", f"{name}_m_n", "vss", 0.42, 0.15, 1),
-        (f"{name}_m_hold_n", f"{name}_m_fb", "clock_n", f"{name}_m", 0.42, 0.15, 1),
-        (f"{name}_s_pass_n", f"{name}_m_n", "clock_n", f"{name}_s", 1.5, 0.15, 1),
-        (f"{name}_s_invn", f"{name}_r", f"{name}_s", "vss", 2, 0.15, 2),
+        (f"{name}_m_hold_n", f"{name}_m_fb", "pc_late", f"{name}_m", 0.42, 0.15, 1),
+        (f"{name}_s_pass_n", f"{name}_m_n", "pc_late", f"{name}_s", slave[0], 0.15, slave[1]),
+        (f"{name}_s_invn", f"{name}_r", f"{name}_s", "vss", output[0], 0.15, output[1]),
         (f"{name}_s_fbn", f"{name}_s_fb", f"{name}_r", "vss", 0.42, 0.15, 1),
         (f"{name}_s_hold_n", f"{name}_s_fb", "clock", f"{name}_s", 0.42, 0.15, 1),
     ]
 
 
-def flop_p(name, data):
+def flop_p(name):
+    (_, master), (_, slave), (_, output) = SIZES[name]
     return [
-        (f"{name}_in_p", data, "clock_n", f"{name}_m", 2, 0.15, 2),
-        (f"{name}_m_invp", f"{name}_m_n", f"{name}_m", "vdd", 2, 0.15, 2),
+        (f"{name}_in_invp", f"{name}_in_n", f"dsc_{name}", "vdd", 2, 0.15, 1),
+        (f"{name}_e_pass_p", f"{name}_in_n", "early_open_n", f"{name}_e", 1, 0.15, 1),
+        (f"{name}_e_invp", f"{name}_e_n", f"{name}_e", "vdd", 2, 0.15, 2),
+        (f"{name}_e_fbp", f"{name}_e_fb", f"{name}_e_n", "vdd", 0.84, 0.15, 1),
+        (f"{name}_e_hold_p", f"{name}_e_fb", "early_open", f"{name}_e", 0.42, 0.15, 1),
+        (f"{name}_in_p", f"{name}_e_n", "pc_late", f"{name}_m", 2, 0.15, 2),
+        (f"{name}_m_invp", f"{name}_m_n", f"{name}_m", "vdd", master[0], 0.15, master[1]),
         (f"{name}_m_fbp", f"{name}_m_fb", f"{name}_m_n", "vdd", 0.84, 0.15, 1),
         (f"{name}_m_hold_p", f"{name}_m_fb", "clock", f"{name}_m", 0.42, 0.15, 1),
-        (f"{name}_s_pass_p", f"{name}_m_n", "clock", f"{name}_s", 1.5, 0.15, 1),
-        (f"{name}_s_invp", f"{name}_r", f"{name}_s", "vdd", 2, 0.15, 4),
+        (f"{name}_s_pass_p", f"{name}_m_n", "clock", f"{name}_s", slave[0], 0.15, slave[1]),
+        (f"{name}_s_invp", f"{name}_r", f"{name}_s", "vdd", output[0], 0.15, output[1]),
         (f"{name}_s_fbp", f"{name}_s_fb", f"{name}_r", "vdd", 0.84, 0.15, 1),
-        (f"{name}_s_hold_p", f"{name}_s_fb", "clock_n", f"{name}_s", 0.42, 0.15, 1),
+        (f"{name}_s_hold_p", f"{name}_s_fb", "pc_late", f"{name}_s", 0.42, 0.15, 1),
     ]
 
 
-# The clocked devices of both flops sit around the clock inverters, which keeps clock and clock_n short.
+# The clocked devices of both controls sit around the clock inverter, which keeps clock short.
+CLOCKS = ("clock", "pc_late", "early_open", "early_open_n")
+
+
 def gated_n(name):
-    return [device for device in flop_n(name, f"dsc_{name}") if device[2] in ("clock", "clock_n")]
+    return [device for device in flop_n(name) if device[2] in CLOCKS]
 
 
 def gated_p(name):
-    return [device for device in flop_p(name, f"dsc_{name}") if device[2] in ("clock", "clock_n")]
+    return [device for device in flop_p(name) if device[2] in CLOCKS]
 
 
 def latch_n(name):
-    return [device for device in flop_n(name, f"dsc_{name}") if device[2] not in ("clock", "clock_n")]
+    return [device for device in flop_n(name) if device[2] not in CLOCKS]
 
 
 def latch_p(name):
-    return [device for device in flop_p(name, f"dsc_{name}") if device[2] not in ("clock", "clock_n")]
+    return [device for device in flop_p(name) if device[2] not in CLOCKS]
 
 
-# The slaves' window line, the clock NAND and its buffer, in fingers of 2 um at most so that the
-# retiming row stays low.
-CLOCK_N = [
-    ("window_d0n", "window_d0", "pc_late", "vss", 0.42, 0.15, 1),
-    ("window_d1n", "window_d1", "window_d0", "vss", 1, 0.15, 1),
-    ("window_d2n", "window_n", "window_d1", "vss", 0.42, 0.15, 1),
-    ("clock_nand_nc", "clock", "pc_late", "clock_s1", 1.5, 0.15, 2),
-    ("clock_nand_nw", "clock_s1", "window_n", "vss", 1.5, 0.15, 2),
-    ("clock_bufn", "clock_n", "clock", "vss", 2, 0.15, 1),
-]
-CLOCK_P = [
-    ("window_d0p", "window_d0", "pc_late", "vdd", 2, 0.15, 1),
-    ("window_d1p", "window_d1", "window_d0", "vdd", 1, 0.15, 1),
-    ("window_d2p", "window_n", "window_d1", "vdd", 2, 0.15, 1),
-    ("clock_nand_pc", "clock", "pc_late", "vdd", 2, 0.15, 1),
-    ("clock_nand_pw", "clock", "window_n", "vdd", 2, 0.15, 1),
-    ("clock_bufp", "clock_n", "clock", "vdd", 2, 0.15, 2),
-]
+CLOCK_N = [("clock_invn", "clock", "pc_late", "vss", 2, 0.15, 1),
+           ("early_open_invn", "early_open", "clock", "vss", 1, 0.15, 1),
+           ("early_open_n_invn", "early_open_n", "early_open", "vss", 1, 0.15, 1)]
+CLOCK_P = [("clock_invp", "clock", "pc_late", "vdd", 2, 0.15, 2),
+           ("early_open_invp", "early_open", "clock", "vdd", 2, 0.15, 1),
+           ("early_open_n_invp", "early_open_n", "early_open", "vdd", 2, 0.15, 1)]
 CONTROL_N = [
-    ("run_invn", "run_n", "run_r", "vss", 2, 0.15, 1),
-    *[(f"run{k}_bufn", f"run{k}", "run_n", "vss", 4, 0.15, 1) for k in (1, 2, 3)],
+    *[(f"run{k}_bufn", f"run{k}", "run_s", "vss", 4, 0.15, 1) for k in (1, 2, 3)],
     ("reset_invn", "reset_n", "dsc_reset", "vss", 1, 0.15, 1),
     ("reset_bufn", "reset", "reset_n", "vss", 2, 0.15, 1),
 ]
 CONTROL_P = [
-    ("run_invp", "run_n", "run_r", "vdd", 4, 0.15, 1),
-    *[(f"run{k}_bufp", f"run{k}", "run_n", "vdd", 4, 0.15, 2) for k in (1, 2, 3)],
+    *[(f"run{k}_bufp", f"run{k}", "run_s", "vdd", 4, 0.15, 2) for k in (1, 2, 3)],
     ("reset_invp", "reset_n", "dsc_reset", "vdd", 2, 0.15, 1),
     ("reset_bufp", "reset", "reset_n", "vdd", 4, 0.15, 1),
 ]
@@ -321,8 +330,8 @@ TAP_REACH = 12.0                # longest run of diffusion after a tap, under th
 # see the same tracks.
 TRACK_ORDER = """
 vss va pulse1_n/pulse2_n/spare_n vdd vb bias_p cap_swap pulse1 reset_n cap_swap_n pulse2 spare
-window_d0 window_d1 window_n clock clock_s1 dsc_run dsc_swap clock_n run_m run_m_n run_m_fb run_s run_s_fb swap_m swap_m_n swap_m_fb swap_s swap_s_fb
-run_r swap_r run_n dsc_reset reset run1 run2 run3
+clock early_open early_open_n dsc_run dsc_swap run_in_n run_e run_e_n run_e_fb swap_in_n swap_e swap_e_n swap_e_fb run_m run_m_n run_m_fb run_s run_s_fb
+swap_m swap_m_n swap_m_fb swap_s swap_s_fb run_r swap_r dsc_reset reset run1 run2 run3
 pa_n/pb_n/pc_n gate1_s1/gate2_s1/gate3_s1 gate1_s2/gate2_s2/gate3_s2 pa/pb/pc pa_late pc_late pb_late
 up1_swap_n up1_swap up1_sel up1_low up1_high down1_swap_n down1_swap down1_sel down1_low down1_high up2_swap_n
 up2_swap up2_sel up2_low up2_high down2_swap_n down2_swap down2_sel down2_low down2_high dump1 sink1 pump1
@@ -332,7 +341,7 @@ to_b_mid to_b_n trim_bias trim_dump cm_foot group0 sum group1 group2 group3 grou
 """.split()
 GROUP = {net: rank for rank, entry in enumerate(TRACK_ORDER) for net in entry.split("/")}
 COLUMN_ORDER = """
-pc_late run_r swap_r run1 run2 run3 reset reset_n cap_swap cap_swap_n trim_bias group0 group1 group2 group3 group4 group5 group6 cm_foot vcm
+pc_late run_r run_s swap_r run1 run2 run3 reset reset_n cap_swap cap_swap_n trim_bias group0 group1 group2 group3 group4 group5 group6 cm_foot vcm
 bias_n vss va vdd vb bias_p
 """.split()
 

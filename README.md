@@ -130,33 +130,36 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
 | Comparator offset with mismatch, worst of ten samples (at most 5 mV) | 4.39 mV | 4.73 mV | 4.11 mV |
-| Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 7.62 mV/ps | 9.53 mV/ps | 8.96 mV/ps |
+| Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 7.43 mV/ps | 9.37 mV/ps | 8.71 mV/ps |
 | Drawn comparator's decisions for +5 and -5 ps behind the multiplexer (both right) | right | right | right |
-| Drawn comparator's decisions for about +4 and -4 ps, fed by the ring's buffers (both right) | right | right | right |
+| Drawn comparator's decisions for about +4 and -4 ps, fed by the ring's buffers, controls at five arrivals across the period (all right) | right | right | right |
 
-- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices, the DSC 238 devices and 18 ports after parallel fingers are merged). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,976 um2.
+- Both layouts have no DRC error in either deck, and both match their schematics (the comparator 36 devices; the DSC 268 devices in Netgen's count after parallel fingers are merged, and 18 ports). The comparator is 3,710 um2 with 366 fF of wiring, and the DSC 45,965 um2.
 - The comparator is drawn mirrored about its centre devices, since about 1 mV of offset follows each femtofarad of imbalance on its preamplifier outputs (`doc/notes/layout-comparator-symmetry.md`). Its offset without mismatch is +0.39 mV.
-- The `ring` bench of the same configuration feeds the path as the product does: the ring, its bias and all eight phase buffers at the corner's lock point, each phase on its PHY load and TSPC stage, into the multiplexer's schematic, the drawn DSC and comparator. The controls follow a ph0 edge by 0.45 ns, as in the `sense` bench, with the sequencer's cycle counts. A load of 2.5 to 4.2 fF added to ph1 sets T1 - T2 of about 4 ps either way, measured at the phase nodes. The table holds its figures (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V`, one run a point, extracted DSC and comparator):
+- The `ring` bench of the same configuration feeds the path as qsp_pll does: the ring, its bias and all eight phase buffers at the corner's lock point, each phase on its PHY load and TSPC stage, into the multiplexer's schematic, the drawn DSC and comparator. The controls come from cal_clk, which the divider takes from ph0 through logic whose delays the flow sets, so each row runs them at five arrivals 0.25 ns apart, 0.20 to 1.20 ns after a ph0 rise, one run each, with the sequencer's cycle counts and the reset cut to two periods. A load of 2.5 to 4.2 fF added to ph1 sets T1 - T2 of about 4 ps either way, measured at the phase nodes. The figures of the four points that CI holds (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER`, extracted DSC and comparator):
 
-| Process | Supply | Temperature | Lock band, vctrl | T1 - T2 | A-B | Decisions | Gain | Offset |
+| Process | Supply | Temperature | Lock band, vctrl | T1 - T2 | A-B, five arrivals | Decisions | Gain | Offset, five arrivals |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V | 27 C | 3, 0.8019 V | +4.16 / -4.11 ps | +33.1 / -50.1 mV | right | 10.06 mV/ps | -0.87 ps |
-| tt | 1.71 V | -40 C | 6, 0.7606 V | +4.03 / -4.08 ps | +41.5 / -49.6 mV | right | 11.23 mV/ps | -0.33 ps |
-| tt | 1.71 V | 105 C | 3, 0.7813 V | +4.06 / -4.11 ps | +84.3 / +1.8 mV | wrong: T1 < T2 read as T1 > T2 | 10.10 mV/ps | +4.28 ps |
-| tt | 1.89 V | -40 C | 3, 0.8402 V | +4.06 / -4.07 ps | +87.6 / -2.7 mV | right | 11.12 mV/ps | +3.83 ps |
-| tt | 1.89 V | 105 C | 2, 0.8984 V | +4.18 / -4.16 ps | +35.6 / -45.1 mV | right | 9.68 mV/ps | -0.50 ps |
-| ss | 1.71 V | -40 C | 7, 0.6604 V | +3.99 / -4.02 ps | +34.2 / -65.1 mV | right | 12.39 mV/ps | -1.23 ps |
-| ss | 1.71 V | 105 C | 5, 0.7428 V | +4.08 / -4.10 ps | +65.1 / -45.9 mV | right | 13.55 mV/ps | +0.72 ps |
-| ss | 1.89 V | -40 C | 6, 0.8212 V | +4.03 / -4.08 ps | +85.7 / -0.2 mV | right | 10.59 mV/ps | +4.06 ps |
-| ss | 1.89 V | 105 C | 4, 0.8887 V | +4.12 / -4.18 ps | +78.3 / -3.2 mV | right | 9.82 mV/ps | +3.85 ps |
-| ff | 1.71 V | -40 C | 2, 0.7379 V | +4.09 / -4.11 ps | +24.2 / -72.4 mV | right | 11.79 mV/ps | -2.03 ps |
-| ff | 1.71 V | 105 C | 1, 0.7869 V | +4.19 / -4.24 ps | +38.2 / -46.7 mV | right | 10.07 mV/ps | -0.40 ps |
-| ff | 1.89 V | -40 C | 1, 0.8674 V | +4.19 / -4.22 ps | +6.0 / -90.7 mV | right | 11.50 mV/ps | -3.67 ps |
-| ff | 1.89 V | 105 C | 0, 0.8478 V | +4.30 / -4.35 ps | +31.4 / -58.6 mV | right | 10.41 mV/ps | -1.28 ps |
+| tt | 1.80 V | 27 C | 3, 0.8019 V | +4.17 / -4.12 ps | +28.3 to +35.9 / -47.7 to -55.3 mV | all right | 10.09 to 10.18 mV/ps | -1.36 to -0.61 ps |
+| ss | 1.71 V | 105 C | 5, 0.7428 V | +4.08 / -4.10 ps | +82.6 to +91.8 / -14.7 to -25.6 mV | all right | 13.02 to 13.23 mV/ps | +2.17 to +2.97 ps |
+| ss | 1.71 V | -40 C | 7, 0.6604 V | +3.99 to +4.00 / -4.02 to -4.03 ps | +72.6 to +87.7 / -9.7 to -26.5 mV | all right | 12.15 to 12.37 mV/ps | +1.87 to +3.22 ps |
+| ff | 1.89 V | -40 C | 1, 0.8674 V | +4.19 to +4.20 / -4.21 to -4.22 ps | +19.6 to +19.7 / -74.2 to -74.3 mV | all right | 11.17 to 11.18 mV/ps | -2.44 to -2.42 ps |
 
-The four points that CI holds (`dsc_ring_sign` at the three corners and `dsc_ring_sign_cold_slow`) read right. Of the other crossings, tt at 1.71 V, 105 C reads -4.11 ps as T1 > T2, and three more keep the right sign by 0.2 to 3.2 mV: at those four A-B moves by +37 to +64 mV in both orders over the two periods in which the run stops, which the offset follows. That miss stands in `signoff/pending` as `dsc_ring_crossings`.
+At the other nine crossings the bench ran at two arrivals, 0.45 and 1.20 ns, outside CI (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V --at arrival_ps=450,1200`), and every decision was right:
 
-- The select drivers are 4 by 8 um and the retiming flops' input gates 4 um, so that at ss_1v71_105c the pump switches see whole pulses through the drawn wires and the flops' masters follow their inputs within the open window; with the earlier 2 by 4 um drivers and 1.5 um gates the path read +6.7 ps of offset there, and T1 < T2 as T1 > T2 (`doc/notes/layout-dsc.md`). The DSC's own bench, whose phases come through two small inverters onto 20 fF with the phases outside the triple held still, gives the gains of the table above.
+| Process | Supply | Temperature | Lock band, vctrl | T1 - T2 | A-B, arrival 0.45 ns | A-B, arrival 1.20 ns | Decisions | Offset |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.71 V | -40 C | 6, 0.7606 V | +4.03 / -4.08 ps | +46.9 / -39.7 mV | +47.8 / -39.2 mV | right | +0.36, +0.42 ps |
+| tt | 1.71 V | 105 C | 3, 0.7813 V | +4.05 / -4.11 ps | +49.4 / -31.9 mV | +49.3 / -32.0 mV | right | +0.91, +0.89 ps |
+| tt | 1.89 V | -40 C | 3, 0.8402 V | +4.06 / -4.08 ps | +29.3 / -58.6 mV | +29.5 / -58.5 mV | right | -1.35, -1.33 ps |
+| tt | 1.89 V | 105 C | 2, 0.8984 V | +4.18 / -4.16 ps | +38.5 / -42.2 mV | +38.6 / -42.2 mV | right | -0.21, -0.20 ps |
+| ss | 1.89 V | -40 C | 6, 0.8212 V | +4.03 / -4.09 ps | +35.8 / -46.5 mV | +36.2 / -46.4 mV | right | -0.50, -0.47 ps |
+| ss | 1.89 V | 105 C | 4, 0.8887 V | +4.12 / -4.18 ps | +47.7 / -32.0 mV | +47.7 / -32.0 mV | right | +0.85, +0.86 ps |
+| ff | 1.71 V | -40 C | 2, 0.7379 V | +4.09 / -4.11 ps | +29.8 / -62.9 mV | +30.0 / -62.9 mV | right | -1.45, -1.44 ps |
+| ff | 1.71 V | 105 C | 1, 0.7869 V | +4.19 / -4.25 ps | +41.7 / -43.5 mV | +41.8 / -43.4 mV | right | -0.06, -0.05 ps |
+| ff | 1.89 V | 105 C | 0, 0.8478 V | +4.30 / -4.34 ps | +33.6 / -56.6 mV | +33.8 / -56.4 mV | right | -1.08, -1.06 ps |
+
+- Each control passes an early latch, open while pc is high from two gates after pc_late's rise, then the master and slave of a flop on pc's rise, and the generator's enables take the slave's node through one inverter each. So the run starts and stops between whole pulse pairs wherever its edge arrives, and a control edge that lands as the early latch closes has the rest of a half period to settle before the master takes it. The offset that is left, about +2.5 ps at ss and -2.4 ps at ff, is the pulse pairs' own in both halves of the run; it leaves about 1 ps of margin at 4 ps and none for the path's mismatch, which this bench does not sample (`dsc_ring_mismatch` in `signoff/pending`; `doc/notes/layout-dsc.md`). The DSC's own bench, whose phases come through two small inverters onto 20 fF with the phases outside the triple held still, gives the gains of the table above.
 - The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 

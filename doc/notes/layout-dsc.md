@@ -6,14 +6,14 @@ The floorplan from the bottom:
 
 | Row | Devices |
 |---|---|
-| 1 | retiming flops, their clocked devices grouped around the slaves' window line, the clock NAND and its buffer |
+| 1 | retiming latches, their clocked devices grouped around the clock inverters |
 | 2 | control buffers, then the generator as three equal slices (a phase's inverters and the gate that the phase starts) |
 | 3, 4 | each pump between its up select and its down select, with its cap switches |
 | 5 | offset DAC logic and switches, bias mirror, reset switches |
 | 6, 7 | the DAC's reference diode and unit groups |
 | 8 | the three xhigh_po resistors |
 
-The 5 fF wire loads are gone from `cells/qsp_dsc.spice`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches (238 devices and 18 ports), and the extraction holds 3.28 pF of wiring, all nets together, on 45,976 um2 (CI run of 6eb2e8e).
+The 5 fF wire loads are gone from `cells/qsp_dsc.spice`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches (268 devices in Netgen's count after parallel fingers are merged, and 18 ports), and the DSC is 45,965 um2 (`signoff run signoff/quasp_dsc.toml --only drawn` on the present layout). In the CI run of 6eb2e8e the extraction of that layout held 3.28 pF of wiring, all nets together.
 
 ## Retiming flops that never took the run
 
@@ -202,9 +202,9 @@ Attempt 3, drawn: the select drivers are 4 by 8 um (the p devices in two fingers
 | ff | 1.89 V | -40 C | 1, 0.8674 V | +4.19 / -4.22 ps | +6.0 / -90.7 mV | right | 11.50 mV/ps | -3.67 ps |
 | ff | 1.89 V | 105 C | 0, 0.8478 V | +4.30 / -4.35 ps | +31.4 / -58.6 mV | right | 10.41 mV/ps | -1.28 ps |
 
-### Still open
+### Left open on that layout
 
-At tt, 1.71 V, 105 C the path reads -4.11 ps as T1 > T2 (offset +4.28 ps), and at tt, 1.89 V, -40 C and ss at 1.89 V, -40 and 105 C it keeps the right sign by 0.2 to 3.2 mV (offsets +3.8 to +4.1 ps). At those four crossings A-B moves by +37 to +64 mV in both orders over the two periods in which the run stops, and by 2 to 5 mV at the swap, while the pulse pairs themselves read with offsets near those of the other crossings; at ss_1v71_105c the swap still steps A-B by about -34 mV and the stop by +9 to +18 mV, and at ff_1v89_m40c the stop by -10 to -13 mV. A step that comes alike in both orders is a pulse cut short or left unpaired when run_r or swap_r changes. So the retimed controls still change inside a pulse pair at some crossings with the bench's control timing (the sequencer's edge 0.45 ns after a ph0 edge); where in the retiming window they land at each crossing was not measured. This is attempt 3 of 3 on the row, and it stands in `signoff/pending`.
+At tt, 1.71 V, 105 C the path read -4.11 ps as T1 > T2 (offset +4.28 ps), and at tt, 1.89 V, -40 C and ss at 1.89 V, -40 and 105 C it kept the right sign by 0.2 to 3.2 mV (offsets +3.8 to +4.1 ps). At those four crossings A-B moves by +37 to +64 mV in both orders over the two periods in which the run stops, and by 2 to 5 mV at the swap, while the pulse pairs themselves read with offsets near those of the other crossings; at ss_1v71_105c the swap still steps A-B by about -34 mV and the stop by +9 to +18 mV, and at ff_1v89_m40c the stop by -10 to -13 mV. A step that comes alike in both orders is a pulse cut short or left unpaired when run_r or swap_r changes. So the retimed controls still change inside a pulse pair at some crossings with the bench's control timing (the sequencer's edge 0.45 ns after a ph0 edge); where in the retiming window they land at each crossing was not measured. This was attempt 3 of 3 on the row; the retiming of the next section mends it, and the crossings now read right.
 
 Timing arithmetic on the stored waveforms (no new runs) points at the retiming's latency rather than a missed setup time:
 
@@ -212,3 +212,53 @@ Timing arithmetic on the stored waveforms (no new runs) points at the retiming's
 - On the flop with 1.5 um input gates, the select controls and cap_swap switched 1297 to 1647 ps after pc, both when dsc_swap came 20 ps before pc and when it came 910 ps before the master closed (measured).
 - With the present cells the steps sort by corner, not by where the control edge lands against pc (correlation about 0.1). From the step sizes, the enables fall about 1047 to 1144 ps after pc at the four crossings above (estimated).
 - The clock falls 246 ps after pc, and clock_n follows 125 ps later (measured at ss). A local slave at each load group, or a first flop on pc's fall, are the candidates. Neither was drawn or run.
+
+## Controls arriving anywhere in the period
+
+### What we saw
+
+The controls come from cal_clk, which the divider takes from ph0 through logic whose delays the flow sets, so they may reach the DSC at any point of the 1.25 ns output period. The `ring` bench put them 0.45 ns after a ph0 rise. Debug copies of its decks at ss_1v71_105c on the layout of the section above, with the controls' source edges 0.20, 0.45, 0.70, 0.95 and 1.20 ns after a ph0 rise and the bench's two periods of reset, read +4.08 / -4.11 ps as:
+
+| Arrival | 0.20 ns | 0.45 ns | 0.70 ns | 0.95 ns | 1.20 ns |
+|---|---|---|---|---|---|
+| A-B | +89.3 / -19.3 mV | +65.1 / -45.9 mV | +95.1 / -13.5 mV | +86.7 / -20.8 mV | +89.3 / -19.4 mV |
+| Offset | +2.65 ps | +0.72 ps | +3.09 ps | +2.52 ps | +2.64 ps |
+
+All ten decisions were right there, but the offset moved by 2.4 ps with the arrival. With the sequencer's 16 periods of reset the -4.10 ps runs read -8.9, -35.2, -9.2, -9.2 and -9.1 mV. With the controls 0.55 ns after ph0, dsc_run fell 74 ps after pc's rise and run_r followed 1.84 ns later: the master had closed on a changing input and hung.
+
+### Cause
+
+Measured on the same decks at ss_1v71_105c, after pc's rise, with the next pa 935 to 937 ps after it:
+
+- run_r switched at 753 to 904 ps, and the enables run1 and run2 at 1051 to 1076 ps when the run started and 1208 to 1249 ps when it stopped, inside the next pair's first pulse, and 160 ps apart, so the first and last pulse1 were cut by different amounts.
+- The selects' swap controls switched at 1144 to 1166 ps and cap_swap at 1186 to 1210 ps.
+- The clock was three gates after pc (pc_n, pc_late, the window NAND) and clock_n four, and the enables three more after the slave (run_r, run_n, the buffers), each on drawn wire.
+- A control edge that lands while the master closes leaves it undecided, and the slave passes that on, so the launch time then follows the arrival.
+
+The enables must change between pc_n's fall, which ends pulse2 at its gate, and the next pa (about 0.1 to 0.94 ns after pc's rise at ss_1v71_105c). The selects must change after pulse2 has left them and before the next pulse1 reaches them, and the cap switches after pulse2's current has left the pumps (about 0.41 ns).
+
+### Attempts
+
+1. The clock straight from pc_late, with clock its inverse (no window line or NAND), the enables' inverters fed from run_s, and an early latch (0.42 um pass gates) in front of each master, open while pc is high. Tried first on a copy of the extracted netlist at ss_1v71_105c: the enables switched at 334 and 763 ps, the selects at 877 ps and cap_swap at 914 ps, alike for arrivals of 0.55 and 0.70 ns, and A-B read +87.7 / -13.8 mV at both. Drawn (DRC clean, LVS matched), it was arrival-independent at tt_1v80_27c (offset -0.66 to -0.68 ps) and ff_1v89_m40c (-2.42 to -2.49 ps). At ss it was not: offsets of +1.5 to +3.1 ps at 105 C, and at -40 C, 1.71 V the arrival of 1.20 ns read -4.02 ps as T1 > T2 (A-B +114.7 / +16.0 mV, offset +5.3 ps). On the drawn wire the early latch took 0.5 to 0.7 ns to flip and the master about 0.45 ns, so the early latch was still changing when pc fell and the master flipped, fell back and flipped again a period later; the swap then landed 1135 to 1175 ps after pc and stepped A-B by -28.5 mV.
+2. As 1, with the early latch opened two gates after pc_late's rise (early_open and early_open_n, after the master has closed, so a new value never races into a closing master), its input inverter 1 by 2 um, pass gates 1 um and inverter 2 by 4 um, and the masters' input gates 4 um. Kept.
+
+### Fix
+
+Attempt 2, drawn: each control passes an early latch open while pc is high, from two gates after pc_late's rise, then the master (open while pc is low) and the slave (open while pc is high) of a flop on pc's rise. The clock is pc_late and its inverse, and the enables' three inverters take the slave's node, so each enable is one gate after the slave. The window line, the clock NAND, its buffer and run_n are gone. DRC is clean in both decks and LVS matches (`signoff run signoff/quasp_dsc.toml --only drawn`).
+
+The `ring` bench now runs the controls at five arrivals, 0.20 to 1.20 ns after a ph0 rise, one run each (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER`, extracted DSC and comparator):
+
+| Point | A-B at about +4 ps | A-B at about -4 ps | Decisions | Offset over the five arrivals |
+|---|---|---|---|---|
+| tt_1v80_27c | +28.3 to +35.9 mV | -47.7 to -55.3 mV | all right | -1.36 to -0.61 ps |
+| ss_1v71_105c | +82.6 to +91.8 mV | -14.7 to -25.6 mV | all right | +2.17 to +2.97 ps |
+| ss, 1.71 V, -40 C | +72.6 to +87.7 mV | -9.7 to -26.5 mV | all right | +1.87 to +3.22 ps |
+| ff_1v89_m40c | +19.6 to +19.7 mV | -74.2 to -74.3 mV | all right | -2.44 to -2.42 ps |
+
+In the ss_1v71_105c runs, read pair by pair at each pc edge, A-B moves by at most about 1.5 mV, in both orders alike, as the run starts and stops, against +37 to +64 mV at the worst crossings before, so the first and last pairs are whole. The swap still steps A-B by -7 to -19 mV in the +4 ps runs and by +1 to -13 mV in the -4 ps runs, by different amounts at different arrivals; where it lands against the pairs was not measured on this layout. The DSC's own bench on this layout (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER`) gives +31.4 / -42.9, +78.1 / -15.7 and +18.2 / -68.9 mV for +5 / -5 ps at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c (7.43, 9.37 and 8.71 mV/ps).
+
+At the nine other crossings, with the controls at 0.45 and 1.20 ns (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V --at arrival_ps=450,1200`), every decision was right, with offsets of -1.45 to +0.91 ps; tt at 1.71 V, 105 C, which read -4.11 ps as T1 > T2 on the layout before, now reads +49.4 / -31.9 mV (offset +0.91 ps). The three other arrivals were not run there.
+
+### Still open
+
+The offset that is left, about +2.5 ps at ss and -2.4 ps at ff, is the pulse pairs' own: in the ss_1v71_105c runs each pair adds about +1.1 mV in both halves of the run beyond what T1 - T2 gives, so the chopping does not remove it, and with the DSC's schematic the same bench read -0.7 ps there (section above). It leaves about 1 ps of margin at 4 ps and none for the sensing path's mismatch, which the ring bench does not sample. It stands in `signoff/pending` as `dsc_ring_mismatch`.
