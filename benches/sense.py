@@ -11,18 +11,18 @@ LEAVES = ["qsp_mux", "qsp_dsc", "qsp_comparator"]
 DRIVERS = Path(__file__).resolve().parent / "lib" / "drivers.spice"
 
 # TIMING
-# The controls follow a ph0 edge by the divider and the sequencer's flop, as cal_clk's do. Reset
-# and the latch wait are cut from the product's 16 cycles: reset holds both caps at one level from
-# the operating point on, and its second cycle gives the DSC's retiming flops one pc edge with the
-# idle controls before the run, as the product's reset does; A-B settles within 1 uV 0.76 to
-# 0.98 ns after the stop edge, before the sample at 1.15 ns. The 16 + 16 cycles of integration are the product's.
+# The controls follow a ph0 edge by the divider and the sequencer's flop, as cal_clk's do. Reset is
+# cut from the product's 16 cycles: it holds both caps at one level from the operating point on, and
+# its second cycle gives the DSC's retiming one pc edge with the idle controls before the run. The
+# 16 + 16 cycles of integration and the latch half a cal_clk period (eight cycles) after the stop
+# edge are the product's: the DSC's retiming takes a control up to two pc edges after it arrives.
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.5e-9
 EDGE = 60e-12
 CONTROL_LAG = 0.45e-9
 RESET_CYCLES = 2
 RUN_CYCLES = 32
-LATCH_CYCLES = 1
+LATCH_CYCLES = 8
 # The sequencer takes cmp at the next cal_clk edge, 20 ns after the latch clock. The bench reads it
 # 4 ns after, twice the drawn comparator's slowest change of state, and stops soon after the read.
 READ_WAIT = 4e-9

@@ -87,10 +87,10 @@ SAVED = ["v(va)", "v(vb)"]
 HELD_DELAY = 1.0
 
 # In the DAC runs pc only clocks the retiming of run, swap and stop, and the caps see the offset
-# current alone. There ph2 runs only the cycle before and the cycle after each of those edges, so
-# each flop takes its control on the same pc edge as with ph2 running every cycle, and no phase
-# edge sets a breakpoint between. The DAC reading must have stopped moving over the last half cycle
-# before the sample, or the stop was not taken.
+# current alone. There ph2 runs only the cycle before and the two cycles after each of those edges,
+# which the DSC's early latch, master and slave need, so each control takes effect on the same pc
+# edge as with ph2 running every cycle, and no phase edge sets a breakpoint between. The DAC reading
+# must have stopped moving over the last half cycle before the sample, or the stop was not taken.
 CLOCK_EDGE = sense.FIRST_EDGE + 2 * PERIOD / 8
 SETTLED = 1e-3
 
@@ -397,7 +397,7 @@ def path_schedule():
 
 def control_clock():
     """ph2's first rising edge and period with clocked=0: its pulses then fall in the cycle before
-    run, swap and stop, and a second source adds the cycle after each."""
+    run, swap and stop, and two more sources add the two cycles after each."""
     times = decision_schedule()
     span = times["swap"] - times["run"]
     if not math.isclose(times["stop"] - times["swap"], span):
@@ -468,9 +468,11 @@ def sensing_deck(header, netlist, vdd, runs):
         lines.append(f"vph{k} ph{k}_src {ground} pulse(0 {level} {delay} {PHASE_EDGE:g} {PHASE_EDGE:g} {width:.6e} "
                      f"{period})")
         if k == 2:
-            lines.append(f"vph2_after ph2_after 0 pulse(0 {{(1-clocked)*{vdd}}} "
-                         f"{{{clock_first + PERIOD:.6e}+clocked*{HELD_DELAY:g}}} {PHASE_EDGE:g} {PHASE_EDGE:g} "
-                         f"{width:.6e} {clock_span:.6e})")
+            for after, ground_after in ((1, "ph2_later"), (2, "0")):
+                name = "ph2_after" if after == 1 else "ph2_later"
+                lines.append(f"v{name} {name} {ground_after} pulse(0 {{(1-clocked)*{vdd}}} "
+                             f"{{{clock_first + after * PERIOD:.6e}+clocked*{HELD_DELAY:g}}} {PHASE_EDGE:g} "
+                             f"{PHASE_EDGE:g} {width:.6e} {clock_span:.6e})")
         lines += [f"xph{k} ph{k}_src ph{k} vdd 0 bench_phase_driver", f"cph{k} ph{k} 0 {ROUTE_LOAD:g}"]
     lines += ["", "* CONTROLS", "* With paths=1 the DSC stays in reset and the select lines are raised one at a time."]
     decide = "(1-paths)"

@@ -475,13 +475,14 @@ def test_sensing_deck_defines_every_subcircuit_it_places():
     assert placed - defined == {"qsp_mux", "qsp_dsc", "qsp_comparator"}
 
 
-def test_gated_clock_runs_one_cycle_before_and_one_after_each_retimed_edge():
+def test_gated_clock_runs_one_cycle_before_and_two_after_each_retimed_edge():
     first, span = bench.control_clock()
     times = bench.decision_schedule()
-    edges = [first + n * span + extra for n in range(3) for extra in (0.0, bench.PERIOD)]
+    edges = [first + n * span + extra for n in range(3) for extra in (0.0, bench.PERIOD, 2 * bench.PERIOD)]
     for name in ("run", "swap", "stop"):
         assert sum(times[name] - bench.PERIOD < edge <= times[name] for edge in edges) == 1
         assert sum(times[name] < edge <= times[name] + bench.PERIOD for edge in edges) == 1
+        assert sum(times[name] + bench.PERIOD < edge <= times[name] + 2 * bench.PERIOD for edge in edges) == 1
     cycles = (np.array(edges) - bench.CLOCK_EDGE) / bench.PERIOD
     assert cycles == pytest.approx(np.round(cycles), abs=1e-9)
 
@@ -492,6 +493,9 @@ def test_gated_clock_pulses_are_those_of_the_free_running_clock_in_the_deck():
     first, span = bench.control_clock()
     source = next(line for line in deck.splitlines() if line.startswith("vph2 "))
     after = next(line for line in deck.splitlines() if line.startswith("vph2_after "))
+    later = next(line for line in deck.splitlines() if line.startswith("vph2_later "))
     assert f"{first - bench.CLOCK_EDGE:.6e}" in source and f"{span - bench.PERIOD:.6e}" in source
     assert f"{first + bench.PERIOD:.6e}+clocked*1" in after and after.rstrip(")").endswith(f"{span:.6e}")
+    assert f"{first + 2 * bench.PERIOD:.6e}+clocked*1" in later and later.rstrip(")").endswith(f"{span:.6e}")
+    assert source.split()[2] == "ph2_after" and after.split()[2] == "ph2_later" and later.split()[2] == "0"
     assert "alterparam clocked=0" in deck

@@ -130,7 +130,7 @@ The comparator and the DSC are drawn by the `klayout.db` scripts `layout/qsp_com
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
 | Comparator offset with mismatch, worst of ten samples (at most 5 mV) | 4.39 mV | 4.73 mV | 4.11 mV |
-| Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 7.43 mV/ps | 9.37 mV/ps | 8.71 mV/ps |
+| Drawn DSC gain behind the multiplexer, with the right sign in both orders (at least 2.5 mV/ps) | 7.63 mV/ps | 9.63 mV/ps | 8.94 mV/ps |
 | Drawn comparator's decisions for +5 and -5 ps behind the multiplexer (both right) | right | right | right |
 | Drawn comparator's decisions for about +4 and -4 ps, fed by the ring's buffers, controls at five arrivals across the period (all right) | right | right | right |
 

@@ -255,7 +255,7 @@ The `ring` bench now runs the controls at five arrivals, 0.20 to 1.20 ns after a
 | ss, 1.71 V, -40 C | +72.6 to +87.7 mV | -9.7 to -26.5 mV | all right | +1.87 to +3.22 ps |
 | ff_1v89_m40c | +19.6 to +19.7 mV | -74.2 to -74.3 mV | all right | -2.44 to -2.42 ps |
 
-In the ss_1v71_105c runs, read pair by pair at each pc edge, A-B moves by at most about 1.5 mV, in both orders alike, as the run starts and stops, against +37 to +64 mV at the worst crossings before, so the first and last pairs are whole. The swap still steps A-B by -7 to -19 mV in the +4 ps runs and by +1 to -13 mV in the -4 ps runs, by different amounts at different arrivals; where it lands against the pairs was not measured on this layout. The DSC's own bench on this layout (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER`) gives +31.4 / -42.9, +78.1 / -15.7 and +18.2 / -68.9 mV for +5 / -5 ps at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c (7.43, 9.37 and 8.71 mV/ps).
+In the ss_1v71_105c runs, read pair by pair at each pc edge, A-B moves by at most about 1.5 mV, in both orders alike, as the run starts and stops, against +37 to +64 mV at the worst crossings before, so the first and last pairs are whole. The swap still steps A-B by -7 to -19 mV in the +4 ps runs and by +1 to -13 mV in the -4 ps runs, by different amounts at different arrivals; where it lands against the pairs was not measured on this layout. The DSC's own bench on this layout (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER`) gives +31.8 / -44.5, +80.2 / -16.2 and +17.8 / -71.6 mV for +5 / -5 ps at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c (7.63, 9.63 and 8.94 mV/ps), with the latch eight cycles after the stop edge. The `sense`, `dsc` and `spacing` benches had read one cycle after the stop, which this retiming, up to two pc edges from a control's arrival, no longer allows: the spacing bench's DAC runs then stopped before the run had, and all ten samples failed their settling check in the CI run of 13ab04f (stopped after the main configuration). They now latch where the product does, half a cal_clk period after the stop, and the spacing bench's DAC runs clock pc for two cycles after each control edge.
 
 At the nine other crossings, with the controls at 0.45 and 1.20 ns (`signoff sim signoff/quasp_dsc.toml ring --corner CORNER --at temp=T --at vdd=V --at arrival_ps=450,1200`), every decision was right, with offsets of -1.45 to +0.91 ps; tt at 1.71 V, 105 C, which read -4.11 ps as T1 > T2 on the layout before, now reads +49.4 / -31.9 mV (offset +0.91 ps). The three other arrivals were not run there.
 
