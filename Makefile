@@ -16,7 +16,7 @@ SIGNOFF_ALL = verdict=0; \
 	for job in $$drawn; do wait $$job || verdict=1; done; \
 	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done
 
-.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn dsc-ring decks plots layout-plots clean
+.PHONY: setup layout test unit signoff loop loop-full vco sense model dsc dsc_sign frontend trimstep taps logic spacing comparator dsc-drawn dsc-ring dsc-ring-mismatch decks plots layout-plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -54,6 +54,19 @@ dsc-drawn:
 
 dsc-ring:
 	signoff sim signoff/quasp_dsc.toml ring --corner $(CORNER)
+
+# The ring bench with mismatch in the sensing path alone, outside CI: ten samples of about 16 CPU
+# minutes each, a line per sample after signoff's summary. The bench has no row, so signoff's
+# values.csv stays empty and the figures come from each sample's command.log.
+JOBS ?= 4
+RING_MISMATCH_OUT ?= build/dsc-ring-mismatch-$(CORNER)
+RING_MISMATCH_FIGURES := right_sign t1_minus_t2_pos_ps t1_minus_t2_neg_ps ab_pos_mv ab_neg_mv offset_ps gain_mv_per_ps
+
+dsc-ring-mismatch:
+	signoff sim signoff/quasp_dsc.toml ring_mismatch --corner $(CORNER) --samples 10 -j $(JOBS) --out $(RING_MISMATCH_OUT); \
+	status=$$?; \
+	$(PYTHON) scripts/sample_figures.py $(RING_MISMATCH_OUT) ring_mismatch $(RING_MISMATCH_FIGURES) || status=1; \
+	exit $$status
 
 # The corner's models and the leaf cells where the committed decks include them, so that a deck
 # runs by hand in benches/ (cd benches && ngspice taps.spice).

@@ -8,7 +8,9 @@ T1 - T2, which a load added to ph1 sets and the phase nodes measure. The control
 the run's arrival after a ph0 rise (SIGNOFF_ARRIVAL_PS): they come from cal_clk, which the divider
 takes from ph0 through logic whose delays the flow sets, so they may arrive anywhere in the period.
 """
+import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +30,14 @@ LEAVES = [
 REFERENCE_HZ = 100e6
 CEILING = 5e-12
 
+# MISMATCH MODE
+# The kit's mismatch acts in qsp_mux, the DSC and the comparator alone. Every kit device of the cells
+# below gets NOMINAL_MULT times its mult, which switches its mismatch off, so the phases keep the ring's
+# nominal spacing and T1 - T2 at the phase nodes is the one the load on ph1 sets.
+NOMINAL = ["qsp_bias", "qsp_delay", "qsp_phase_buffer", "qsp_tspc_div2", "qsp_preset", "qsp_loop_filter"]
+NOMINAL_MULT = 1e6
+SAMPLED = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
+
 # PROBE
 # A run with the controls idle and PROBE_LOAD on ph1 gives the ring's period, a ph0 edge for the
 # controls to follow and T1 - T2 per fF. The buffers' delays settle within a few cycles and drift by
@@ -40,8 +50,11 @@ FIRST_AFTER = 6e-9
 IDLE = 1e-6
 
 # DECISIONS
-# T1 - T2 of TARGET either way, which the runs must keep within the specification's 5 ps.
+# T1 - T2 of TARGET either way, which the runs must keep within the specification's 5 ps. The
+# mismatch mode aims nearer the limit, where the sensing path's spread is judged, and its runs
+# still measure the difference against LIMIT.
 TARGET = 4e-12
+MISMATCH_TARGET = 4.75e-12
 LIMIT = 5e-12
 # Timing as dsc_ring.spice sets it, in periods after the first ph0 edge plus the arrival.
 ARRIVAL = 450e-12
@@ -67,6 +80,36 @@ def arrival(text, period):
     if not 0 <= value < period:
         raise ValueError(f"arrival {value * 1e12:g} ps lies outside the {period * 1e12:.0f} ps period")
     return value
+
+
+def parents():
+    """The cells that the deck includes from cells/ itself, which signoff does not hand over."""
+    found = []
+    for line in DECK.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = (DECK.parent / words[1]).resolve()
+            if target.parent == spice.CELLS:
+                found.append(target)
+    return found
+
+
+def nominal_ring(directory, header, netlist):
+    """A copy of the netlist in the run folder in which the NOMINAL cells keep no mismatch.
+
+    The parents are taken from cells/ as they are, so a kit device of their own would keep its
+    mismatch; the run fails on one rather than sample it.
+    """
+    if not SAMPLED.search(Path(header).read_text()):
+        raise ValueError(f"{header} does not switch the kit's mismatch on; run the mismatch mode with samples")
+    for parent in parents():
+        own = spice.kit_devices(parent.read_text())
+        if own:
+            raise ValueError(f"{parent.name} holds kit devices of its own ({own[0][1]}), which would keep their mismatch")
+    text = spice.without_mismatch(Path(netlist).read_text(), NOMINAL, NOMINAL_MULT)
+    copy = Path(directory) / "cells_nominal_ring.spice"
+    copy.write_text(text)
+    return copy
 
 
 def simulate(directory, header, netlist, parameters, name):
@@ -120,15 +163,25 @@ def decide(directory, header, netlist, point, vdd, dload, period, first, lag, na
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mismatch", action="store_true",
+                        help="the kit's mismatch in qsp_mux, the DSC and the comparator alone")
+    options = parser.parse_args()
+
     name, vdd, temp = spice.corner()
     directory = spice.workdir("dsc_ring")
     header, netlist = spice.includes(directory, LEAVES)
+    target = TARGET
+    if options.mismatch:
+        netlist = nominal_ring(directory, header, netlist)
+        target = MISMATCH_TARGET
+        print(f"dsc_ring: {', '.join(NOMINAL)} without mismatch ({netlist.name})", file=sys.stderr)
     point = fit.LockPoint(directory, header, netlist, name, vdd, temp, REFERENCE_HZ)
     print(f"dsc_ring: lock point band {point.band}, vctrl {point.vctrl:.4f} V", file=sys.stderr)
 
     period, first, probed = probe(directory, header, netlist, point, vdd)
     lag = arrival(os.environ.get("SIGNOFF_ARRIVAL_PS", f"{ARRIVAL * 1e12:g}"), period)
-    dload = sensing.added_load(probed, PROBE_LOAD, TARGET)
+    dload = sensing.added_load(probed, PROBE_LOAD, target)
     print(f"dsc_ring: ring at {1e-6 / period:.2f} MHz; {PROBE_LOAD * 1e15:g} fF on ph1 gave T1 - T2 "
           f"{probed * 1e12:.3f} ps, so {dload * 1e15:.3f} fF either way; controls {lag * 1e12:.0f} ps after ph0",
           file=sys.stderr)

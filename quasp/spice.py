@@ -237,6 +237,95 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+# KIT MISMATCH
+
+KIT = "sky130_fd_pr__"
+ASSIGNMENT = re.compile(r"(?<![\w.])\w+\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+MULT = re.compile(r"(?<![\w.])mult\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", re.IGNORECASE)
+INLINE_COMMENT = re.compile(r"\s[$;]")
+EXPRESSION_MARKS = "{}'"
+
+
+def _content(line):
+    found = INLINE_COMMENT.search(line)
+    return line[:found.start()] if found else line
+
+
+def _cards(lines):
+    """Each card as the numbers of its lines, with the subcircuit it lies in (None at the top)."""
+    cards, open_cells = [], []
+    for number, line in enumerate(lines):
+        words = _content(line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not cards:
+                raise SimulationError(f"line {number + 1} continues no card")
+            cards[-1][1].append(number)
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"line {number + 1}: a .subckt without a name")
+            open_cells.append(words[1].lower())
+        elif keyword == ".ends":
+            if not open_cells:
+                raise SimulationError(f"line {number + 1}: an .ends with no .subckt open")
+            open_cells.pop()
+        cards.append((open_cells[-1] if open_cells else None, [number]))
+    if open_cells:
+        raise SimulationError(f"subcircuit {open_cells[-1]} has no .ends")
+    return cards
+
+
+def kit_devices(text):
+    """The kit devices of a netlist as (subcircuit, instance, line numbers of the card)."""
+    lines = text.splitlines()
+    devices = []
+    for cell, numbers in _cards(lines):
+        card = " ".join(_content(lines[number]).lstrip().lstrip("+") for number in numbers)
+        words = ASSIGNMENT.sub(" ", card).split()
+        if cell is not None and words[0][0] in "xX" and len(words) > 1 and words[-1].lower().startswith(KIT):
+            devices.append((cell, words[0], numbers))
+    return devices
+
+
+def _scaled(value, factor):
+    try:
+        return f"{float(value) * factor:.12g}"
+    except ValueError:
+        return f"{{({value.strip(EXPRESSION_MARKS)})*{factor:.12g}}}"
+
+
+def without_mismatch(text, cells, factor):
+    """The netlist with the kit devices of the named subcircuits given factor times their mult.
+
+    The kit divides every mismatch term of its fets, poly resistors and MIM capacitors by the square
+    root of mult and uses mult nowhere else, so a large factor switches those devices' mismatch off
+    and leaves their sizes and m as they were.
+    """
+    wanted = {cell.lower() for cell in cells}
+    lines = text.splitlines()
+    defined = {cell for cell, _ in _cards(lines) if cell is not None}
+    missing = sorted(wanted - defined)
+    if missing:
+        raise SimulationError(f"the netlist lacks {', '.join(missing)}")
+    for cell, _, numbers in kit_devices(text):
+        if cell not in wanted:
+            continue
+        for number in numbers:
+            line = lines[number]
+            found = MULT.search(_content(line))
+            if found:
+                lines[number] = line[:found.start(1)] + _scaled(found[1], factor) + line[found.end(1):]
+                break
+        else:
+            line = lines[numbers[-1]]
+            content = _content(line)
+            lines[numbers[-1]] = f"{content.rstrip()} mult={factor:.12g}{line[len(content):]}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 # COMMITTED DECKS
 
 DECKS = ROOT / "benches"
