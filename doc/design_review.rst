@@ -495,3 +495,9 @@ crossing (N17).
      - major
      - Early latch opening after the master closes; enables one gate after the slave.
      - ``dsc_ring_sign`` at five arrivals; ``dsc_ring_mismatch`` in ``signoff/pending``.
+   * - N23
+     - With mismatch at ss_1v71_105c the sensing path reads 5 ps wrong: the mux's
+       4 um output chains switch on slow edges; the drawn pulses couple at pb.
+     - major
+     - Open: 16 um chains keep the sign but not the idle outputs' hold.
+     - ``sense_sign_slow``; ``make dsc-ring-mismatch``.

@@ -96,12 +96,14 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 
 | Row (limit) | tt_1v80_27c | ss_1v71_105c | ff_1v89_m40c |
 |---|---|---|---|
-| Right sign at +5 and -5 ps with mismatch, extracted comparator (every sample) | 10 of 10; offsets -4.0 to +2.3 ps | 10 of 10; offsets -4.9 to +3.1 ps | 10 of 10; offsets -3.2 to +1.4 ps |
+| Right sign at +5 and -5 ps with mismatch, extracted comparator (every sample) | 10 of 10; offsets -4.0 to +2.3 ps | 9 of 10, failing: sample 7 decides +5 ps as T1 < T2 (A-B +1.43 / -71.8 mV); offsets -5.42 to +2.93 ps | 10 of 10; offsets -3.2 to +1.4 ps |
 | Sign without mismatch (right) | right | right | right |
 | DSC gain (at least 6 mV/ps) | 9.42 mV/ps | 7.40 mV/ps | 12.66 mV/ps |
 | Offset DAC monotonic, step at zero (at most 0.3 ps) | yes, 0.00 ps | yes, 0.00 ps | yes, 0.00 ps |
 | Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.252 / 0.252 ps | 0.229 / 0.229 ps | 0.275 / 0.275 ps |
 | Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.032 ps | 0.018 ps | 0.058 ps |
+
+The slow cell of the mismatch row is from `signoff sim signoff/quasp.toml sense --corner ss_1v71_105c --samples 10` on the present cells, with the latch eight cycles after the stop, where the sequencer reads it. The typical and fast cells are from the run of 6eb2e8e, whose bench latched one cycle after the stop, before the retimed run had ended. The multiplexer's output chains set most of the slow corner's spread (`doc/notes/sense-mux-output-chains.md`).
 
 The bench behind the tap row runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's edges by 0.06 ps at most, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
 
@@ -159,7 +161,7 @@ At the other nine crossings the bench ran at two arrivals, 0.45 and 1.20 ns, out
 | ff | 1.71 V | 105 C | 1, 0.7869 V | +4.19 / -4.25 ps | +41.7 / -43.5 mV | +41.8 / -43.4 mV | right | -0.06, -0.05 ps |
 | ff | 1.89 V | 105 C | 0, 0.8478 V | +4.30 / -4.34 ps | +33.6 / -56.6 mV | +33.8 / -56.4 mV | right | -1.08, -1.06 ps |
 
-- Each control passes an early latch, open while pc is high from two gates after pc_late's rise, then the master and slave of a flop on pc's rise, and the generator's enables take the slave's node through one inverter each. So the run starts and stops between whole pulse pairs wherever its edge arrives, and a control edge that lands as the early latch closes has the rest of a half period to settle before the master takes it. The offset that is left, about +2.5 ps at ss and -2.4 ps at ff, is the pulse pairs' own in both halves of the run; it leaves about 1 ps of margin at 4 ps and none for the path's mismatch, which this bench does not sample (`dsc_ring_mismatch` in `signoff/pending`; `doc/notes/layout-dsc.md`). The DSC's own bench, whose phases come through two small inverters onto 20 fF with the phases outside the triple held still, gives the gains of the table above.
+- Each control passes an early latch, open while pc is high from two gates after pc_late's rise, then the master and slave of a flop on pc's rise, and the generator's enables take the slave's node through one inverter each. So the run starts and stops between whole pulse pairs wherever its edge arrives, and a control edge that lands as the early latch closes has the rest of a half period to settle before the master takes it. The offset that is left, about +2.5 ps at ss and -2.4 ps at ff, is the pulse pairs' own in both halves of the run; it leaves about 1 ps of margin at 4 ps (`doc/notes/layout-dsc.md`). With the kit's mismatch in the multiplexer, DSC and comparator and the ring kept nominal (`make dsc-ring-mismatch CORNER=ss_1v71_105c`, ten samples, T1 - T2 of 4.71 to 4.96 ps either way), the path fails at ss_1v71_105c: samples 6 and 10 decide -4.86 and -4.96 ps as T1 > T2 (A-B +15.0 and +4.5 mV), and the offsets run from -3.56 to +6.01 ps. Sample 9's -5.01 ps run stopped at the bench's 5 ps check, and tt_1v80_27c and ff_1v89_m40c were not run (`dsc_ring_mismatch` in `signoff/pending`). The DSC's own bench, whose phases come through two small inverters onto 20 fF with the phases outside the triple held still, gives the gains of the table above.
 - The `sense`, `dsc`, `loop` and `spacing` benches simulate the drawn comparator's extracted netlist, and the DSC's schematic. The drawn comparator takes about twice as long as its schematic to decide (1.62 ns at worst, from 1 to 0 at ss_1v71_105c), so the benches read `cmp` 4 ns after the latch clock, well before the product's 20 ns (`doc/notes/layout-comparator-timing.md`, `doc/notes/drawn-vs-schematic.md`).
 - The planted fault drops the via between the comparator's tail device and its track, and LVS fails on it.
 
@@ -201,6 +203,6 @@ Run the tests, which are the unit tests and `signoff run` of every configuration
 make setup && make test
 ```
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator`, `make dsc-drawn` and `make dsc-ring` run the drawn blocks' benches on their extracted netlists. `make loop-full` runs the whole transistor loop from preset at typical, about half an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
+`.ci/run` does the same from a clean clone and prints `signoff/pending` first. One bench at one corner is `make vco CORNER=ss_1v71_105c` (also `loop`, `sense`, `model`, `dsc`, `dsc_sign`, `frontend`, `trimstep`, `taps`, `logic`, `spacing`). `make spacing` runs the ten spacing samples. `make comparator`, `make dsc-drawn` and `make dsc-ring` run the drawn blocks' benches on their extracted netlists, and `make dsc-ring-mismatch CORNER=ss_1v71_105c` runs the ring bench's ten mismatch samples of the sensing circuit, about 16 CPU minutes each, outside CI. `make loop-full` runs the whole transistor loop from preset at typical, about half an hour of one core, outside CI. `make crossings` runs the shortest benches at the crossings of process, supply and temperature, outside CI. `make plots` redraws the plots in `doc/plots/` from runs.
 
 The committed decks in `benches/` (`trimstep.spice`, `taps.spice`, `dsc_sign.spice`) are plain ngspice decks. Each includes the corner's models and the leaf cells as `../build/header.spice` and `../build/cells.spice`, which `make decks CORNER=ss_1v71_105c` writes together with the benches' start-up file, so that `cd benches && ngspice taps.spice` runs a deck by hand. The header sets vdd, and the deck's own parameters start at typical values (the lock point at tt_1v80_27c for the ring decks). Its bench script sets them for the corner through `quasp/spice.py`'s `bench_deck` and runs the deck in the run folder.
