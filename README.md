@@ -103,7 +103,7 @@ The settling run starts 1.2 to 1.5 ns from lock in the band that the model's sea
 | Offset DAC step at 800 MHz, up and down (0.22 to 0.34 ps) | 0.252 / 0.252 ps | 0.229 / 0.229 ps | 0.275 / 0.275 ps |
 | Tap edge move, selected against idle, phases from the ring at the lock point (at most 0.3 ps) | 0.032 ps | 0.018 ps | 0.058 ps |
 
-The slow cell of the mismatch row is from `signoff sim signoff/quasp.toml sense --corner ss_1v71_105c --samples 10` on the present cells, with the latch eight cycles after the stop, where the sequencer reads it. The typical and fast cells are from the run of 6eb2e8e, whose bench latched one cycle after the stop, before the retimed run had ended. The multiplexer's output chains set most of the slow corner's spread (`doc/notes/sense-mux-output-chains.md`).
+The slow cell of the mismatch row is from `signoff sim signoff/quasp.toml sense --corner ss_1v71_105c --samples 10` on the present cells, with the latch eight cycles after the stop, where the sequencer reads it. At typical and fast every sample decided right in the CI run of 764a294, which latched there too, and the offsets in those cells are from the run of 6eb2e8e, whose bench latched one cycle after the stop, before the retimed run had ended. The multiplexer's output chains set most of the slow corner's spread (`doc/notes/sense-mux-output-chains.md`).
 
 The bench behind the tap row runs the ring with its bias generator and its eight loaded buffers at the corner's own lock point, so each phase lands where the ring puts it (within 0.04 ps of its slot, without mismatch). A selected tap moves ph2's edges by 0.06 ps at most, and the figure is read to about 0.01 ps (`doc/notes/ring-driven-buffer-benches.md`, `doc/notes/bench-time-taps.md`).
 
