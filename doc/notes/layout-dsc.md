@@ -262,3 +262,67 @@ At the nine other crossings, with the controls at 0.45 and 1.20 ns (`signoff sim
 ### Still open
 
 The offset that is left, about +2.5 ps at ss and -2.4 ps at ff, is the pulse pairs' own: in the ss_1v71_105c runs each pair adds about +1.1 mV in both halves of the run beyond what T1 - T2 gives, so the chopping does not remove it, and with the DSC's schematic the same bench read -0.7 ps there (section above). It leaves about 1 ps of margin at 4 ps and none for the sensing path's mismatch, which the ring bench does not sample. It stands in `signoff/pending` as `dsc_ring_mismatch`.
+
+## The pulse pairs' own offset
+
+### What we saw
+
+The `dsc` bench read A-B of +31.8 / -44.5, +80.2 / -16.2 and +17.8 / -71.6 mV at tt_1v80_27c, ss_1v71_105c and ff_1v89_m40c, offsets of -0.8, +3.3 and -3.0 ps, against -0.5 to -0.8 ps for the DSC's schematic. Debug copies of the bench's deck at zero skew (16 + 16 pairs, a 0 V source between each pump and its cap switches, the generator's and selects' nodes written out) read A-B at the latch as +3.18 and -2.84 ps of offset at ss_1v71_105c and ff_1v89_m40c, so they stand in for the bench.
+
+Widths from 50% to 50%, steady pairs of the first half (the second half agrees), schematic against extracted:
+
+| Stage | ss, schematic | ss, extracted | ff, schematic | ff, extracted |
+|---|---|---|---|---|
+| T1 - T2 at pa, pb, pc | +0.60 ps | -0.22 ps | -0.02 ps | -0.33 ps |
+| pulse1_n, pulse2_n | 205.4, 205.6 ps | 232.8, 234.5 ps | 197.9, 198.5 ps | 217.5, 218.7 ps |
+| pulse1, pulse2 | 197.6, 197.6 ps | 206.7, 203.7 ps | 190.1, 190.5 ps | 202.2, 201.6 ps |
+| selects carrying pulse1, pulse2 | 197.5, 197.3 ps | 204.1, 198.5 ps | 194.4, 194.8 ps | 207.1, 206.6 ps |
+| pump switches on, pulse1 less pulse2 (up, down) | -0.1, -0.2 ps | +9.7, +9.3 ps | -0.3, -0.6 ps | +2.7, +2.3 ps |
+| A-B per pair, mean of the halves | -0.46 mV | +1.90 mV | -0.37 mV | -1.16 mV |
+
+### Cause
+
+The difference grows in the pulse buffers and the selects. pulse1's end and pulse2's start come from the same pb edge, 51 ps apart at ss_1v71_105c (pulse2 rises at pb + 162 ps, pulse1 falls at pb + 213 ps) with drawn edges of 65 to 84 ps at the pulse nets and 90 to 153 ps at the selects (20% to 80%; 36 to 76 ps in the schematic). There the pulse1 side falls while the pulse2 side rises, and each side's falling or rising edge is slowed by the other through 5.4 fF between the pulse nets and about 3.1 fF from each select node to the pulse on its off gate, 30 fF in all. Moving the select tracks below the pulse tracks left that 3.1 fF as it was, so it belongs to the transmission gates' own contacts and stubs. pulse1's start and pulse2's end have no such neighbour, so pulse1 comes out wider and pulse2 narrower, and each stage after that turns the slower edges into more width at its threshold. The slow corner's edges overlap most.
+
+The sign at ff_1v89_m40c comes from other couplings that pull the other way. With the couplings of one group moved to ground at both ends of the extracted netlist, the zero-skew offset became:
+
+| Couplings moved to ground | ss_1v71_105c | ff_1v89_m40c |
+|---|---|---|
+| none | +3.18 ps | -2.84 ps |
+| every coupling | -1.20 ps | -1.44 ps |
+| every parasitic capacitance removed | -0.58 ps | -0.55 ps |
+| pulse1, pulse2 and the four select nodes among themselves (30 fF) | -3.27 ps | -5.56 ps |
+| of those, the select nodes to the pulses (24.8 fF) | -1.67 ps | -4.90 ps |
+| bias_p and bias_n to every net | +3.60 ps | +0.05 ps |
+| bias_p to pulse1 alone (1.3 fF, against 0.24 fF to pulse2) | | -1.49 ps |
+| pa, pb and pc to every net | +5.61 ps | -1.51 ps |
+| pa_late to pa, pb and pc (7 fF) | +4.60 ps | |
+| pa to pa_n, pb to pb_n, pc to pc_n | +4.39 ps | |
+
+- bias_p lies one track from pulse1 where cap_swap's track ends. pulse1 is high in T1 alone, so its kick lowers the up current in T1 of both halves.
+- pa_late rises across pb's edge at ss_1v71_105c (50% at pa + 127 ps, 109 ps from 20% to 80%) and pulls pb earlier through 2.05 fF. pa_n carries 21.6 fF against 47 fF on pb_n and pc_n, so its faster fall holds back pa's rise through 6.55 fF.
+- Pump switch drives to the pump nodes, the pulses to the cap switch controls and swap_r, and the generator's inner nets each add a further -0.4 to -1.0 ps at ff_1v89_m40c.
+
+The drawn offset is the sum of these. Taking out one group moves the others into view: without the select couplings the path reads -5.6 ps at ff_1v89_m40c, and stronger pulse buffers alone (twice the width, in the netlist) read +1.18 and -4.16 ps, which fits the stronger pulse paths of J, K and M moving the offset negative.
+
+### Attempt, not in the layout yet
+
+The change below went with a rebuilt multiplexer that is not in the cells yet (`doc/notes/sense-mux-output-chains.md`), so the present layout keeps 24 by 48 um buffers and 10 by 10 um bias caps.
+
+- Pulse buffers 32 by 64 um, which cuts the overlap at pb.
+- Bias caps 30 by 30 um, so that the kicks on bias_p and bias_n that differ between T1 and T2 are a third as large.
+- cap_swap's track across all of bias_p's terminals, which left 0.25 fF between bias_p and pulse1.
+
+DRC was clean in both decks and LVS matched (268 devices in Netgen's count and 18 ports, `signoff run signoff/quasp_dsc.toml --only drawn` on commit 7e1932f); the DSC was 50,019 um2 with 3.67 pF of wiring. The `dsc` bench (`signoff sim signoff/quasp_dsc.toml dsc --corner CORNER`):
+
+| Corner | A-B at +5 ps | A-B at -5 ps | Gain | Offset |
+|---|---|---|---|---|
+| tt_1v80_27c | +29.7 mV | -44.9 mV | 7.47 mV/ps | -1.02 ps |
+| ss_1v71_105c | +59.9 mV | -31.5 mV | 9.14 mV/ps | +1.56 ps |
+| ff_1v89_m40c | +28.6 mV | -58.8 mV | 8.75 mV/ps | -1.73 ps |
+
+Behind the rebuilt multiplexer, the `.ci/run` of 7e1932f read +33.7 / -40.5, +57.2 / -38.6 and +30.3 / -57.6 mV (7.42, 9.58 and 8.80 mV/ps, offsets -0.46, +0.97 and -1.55 ps). The ring bench was not run to its end on this layout.
+
+### Still open
+
+The offset is still above 1 ps at all three corners. In the zero-skew debug deck, a drawn variant with 40 by 80 um buffers and 20 by 20 um bias caps read +1.23 and -2.22 ps at ss and ff; on the extracted netlists, 40 by 40 um bias caps read -1.40 ps at ff, and the present layout with the pulses' couplings to cap_swap, cap_swap_n and swap_r moved to ground read +1.48, -0.69 and -1.34 ps at ss, tt and ff. None meets the row at every corner, since the select couplings fall with the corner's edges and the others do not. The drawn path needs the coupling between the two pulse paths and the pulses' couplings to bias_p, pa_late and the switch controls removed together, or balanced with a neighbour that moves at pa's and pc's edges as pulse2 and pulse1 do at pb's.
